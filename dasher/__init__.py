@@ -1,0 +1,1 @@
+"""Dasher-strobe benches and measurements."""
