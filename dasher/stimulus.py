@@ -1,0 +1,119 @@
+"""DRAM-side stimulus of the lane bench: reads, strobe, data and gate_en."""
+
+from dataclasses import dataclass
+
+from .prbs import prbs7
+
+UI = 125e-12
+STEP = 1e-9            # controller clock period, the gate_en grid
+PREAMBLE = 8 * UI
+EDGE = 25e-12          # DRAM driver edges
+LOGIC_EDGE = 30e-12    # gate_en and bursts edges
+BURST_BITS = 16
+
+# Skews against DQS at the DRAM.
+SKEW = {"dq": 30e-12, "agg1": -30e-12, "agg2": 0.0}
+# Phases of the PRBS7 stream carried by each DQ line.
+PHASE = {"dq": 0, "agg1": 42, "agg2": 85}
+
+
+@dataclass
+class Read:
+    first_edge: float   # first rising strobe edge at the DRAM, s
+    bursts: int         # 1 to 8
+    first_bit: int      # index of bit 0 in the victim's stream
+
+    @property
+    def bits(self):
+        return BURST_BITS * self.bursts
+
+    @property
+    def last_fall(self):
+        return self.first_edge + (self.bits - 1) * UI
+
+    @property
+    def release(self):
+        # last bit, then one UI of postamble
+        return self.first_edge + (self.bits + 1) * UI
+
+    @property
+    def preamble(self):
+        return self.first_edge - PREAMBLE
+
+
+def spacing(bursts):
+    """Least time between the first strobe edges of two reads, the first of bursts bursts.
+
+    gate_en leads the first edge by up to two steps, stays high two steps after
+    the burst's nominal end and stays low at least one step, so a following
+    read never finds the gate opening into this read's release ringing.
+    """
+    return (2 * bursts + 4) * STEP
+
+
+def plan(first_edge=2.5e-9, bursts=(8, 1)):
+    reads, start, bit = [], first_edge, 0
+    for count in bursts:
+        reads.append(Read(start, count, bit))
+        bit += BURST_BITS * count
+        start += spacing(count)
+    return reads
+
+
+def gate_window(read, lead):
+    """gate_en rise and fall for a read, on the controller's 1 ns grid."""
+    return read.first_edge - lead * STEP, read.first_edge + (2 * read.bursts + 2) * STEP
+
+
+def stream(line, count):
+    phase = PHASE[line]
+    return prbs7(count + phase)[phase:]
+
+
+def pwl(changes, initial, edge):
+    """PWL points for a level that steps to each (time, level) in changes."""
+    points, level = [(0.0, initial)], initial
+    for time, new in sorted(changes):
+        if new == level:
+            continue
+        if time - edge / 2 <= points[-1][0]:
+            raise ValueError(f"stimulus edges overlap at {time * 1e12:.1f} ps")
+        points += [(time - edge / 2, level), (time + edge / 2, new)]
+        level = new
+    return points
+
+
+def format_pwl(name, node, points, per_line=6):
+    text = [f"{name} {node} 0 PWL("]
+    for k in range(0, len(points), per_line):
+        chunk = " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points[k:k + per_line])
+        text.append(f"+ {chunk}")
+    text.append("+ )")
+    return "\n".join(text)
+
+
+def strobe_changes(reads):
+    """Data and enable changes of DQS_t; DQS_c is its complement while driven."""
+    data, enable = [], []
+    for read in reads:
+        enable += [(read.preamble, 1), (read.release, 0)]
+        data.append((read.preamble, 0))
+        for cycle in range(read.bursts * 8):
+            data += [(read.first_edge + 2 * cycle * UI, 1), (read.first_edge + (2 * cycle + 1) * UI, 0)]
+    return data, enable
+
+
+def dq_changes(reads, line):
+    """Data and enable changes of a DQ line, and the bits it sends in each read."""
+    total = sum(read.bits for read in reads)
+    bits = stream(line, total)
+    skew = SKEW[line]
+    data, enable, sent = [], [], []
+    for read in reads:
+        own = bits[read.first_bit:read.first_bit + read.bits]
+        sent.append(own)
+        enable += [(read.preamble + skew, 1), (read.release + skew, 0)]
+        for index, bit in enumerate(own):
+            data.append((read.first_edge + index * UI + skew, bit))
+        data.append((read.first_edge + read.bits * UI + skew, 0))
+    return data, enable, sent
