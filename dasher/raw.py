@@ -10,6 +10,13 @@ class RawError(RuntimeError):
 def read(path):
     """Return {vector name: numpy array} for the first plot of a raw file."""
     try:
+        return _read(path)
+    except (ValueError, IndexError) as error:
+        raise RawError(f"raw file {path} is garbled: {error}") from None
+
+
+def _read(path):
+    try:
         data = open(path, "rb").read()
     except OSError as error:
         raise RawError(f"cannot read raw file {path}: {error.strerror}") from None

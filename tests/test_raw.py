@@ -42,6 +42,9 @@ def test_raw_failures(tmp_path):
     path.write_bytes(b"Title: x\nNo. Variables: 2\n")
     with pytest.raises(raw.RawError, match="header"):
         raw.read(path)
+    path.write_bytes(b"Title: x\nFlags: real\nNo. Variables: two\nNo. Points: 1\nVariables:\n")
+    with pytest.raises(raw.RawError, match="garbled"):
+        raw.read(path)
     path.write_bytes(b"")
     with pytest.raises(raw.RawError, match="empty"):
         raw.read(path)

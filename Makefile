@@ -1,0 +1,31 @@
+# Dasher-strobe read slice
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/dasher.toml
+
+.PHONY: deps test unit signoff lane channel plots clean
+
+deps:
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# unit tests, then the whole sign-off
+test: unit signoff
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	$(SIGNOFF) run $(CONFIG)
+
+# typical lane alone, through signoff's own corner header and netlist
+lane: deps
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+channel: deps
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+clean:
+	rm -rf build
