@@ -19,10 +19,7 @@ LEAVES = ["term", "rx_bias", "dq_rx", "dqs_rx", "dqs_gate", "dl_cell", "clk_buf"
           "word_timer", "sampler", "demux"]
 PARENTS = ["spice/delay_line.sp", "spice/lane.sp"]
 BENCH_MODELS = ["bench/channel.sp", "bench/dram.sp", "bench/clock_pins.sp"]
-STAND_INS = {"term": "receivers", "rx_bias": "receivers", "dq_rx": "receivers",
-             "dqs_rx": "receivers", "dl_cell": "delay", "delay_line": "delay_line",
-             "clk_buf": "delay", "dqs_gate": "logic", "word_timer": "logic",
-             "sampler": "logic", "demux": "logic"}
+STAND_INS = LEAVES + ["delay_line"]
 CODES = ROOT / "bench" / "lane_codes.toml"
 OTHER_BITS = 7
 WORD_PIN = "0.5f"       # logic input pin on each word bit
@@ -57,10 +54,9 @@ def continued(items, per_line=8):
 def deck(header, cells, codes, reads, vdd, stand_ins=()):
     """The lane deck and the bits the victim sends in each read."""
     lines = ["lane read through the channel", f".include {header}"]
-    for block in sorted({STAND_INS[name] for name in stand_ins}):
-        if block == "delay_line":
-            continue
-        lines.append(f".include {ROOT}/bench/stand_in/{block}.sp")
+    for name in stand_ins:
+        if name != "delay_line":
+            lines.append(f".include {ROOT}/bench/stand_in/{name}.sp")
     if stand_ins:
         lines.insert(2, f".include {ROOT}/bench/stand_in/models.sp")
     lines.append(f".include {cells}")
@@ -79,14 +75,14 @@ def deck(header, cells, codes, reads, vdd, stand_ins=()):
         data, enable, bits = stimulus.dq_changes(reads, line)
         if line == "dq":
             sent = bits
-        lines.append(stimulus.format_pwl(f"Vdata_{line}", f"data_{line}", stimulus.pwl(data, 0, stimulus.EDGE)))
-        lines.append(stimulus.format_pwl(f"Ven_{line}", f"en_{line}", stimulus.pwl(enable, 0, stimulus.EDGE)))
+        lines.append(stimulus.format_pwl(f"data_{line}", f"data_{line}", stimulus.pwl(data, 0, stimulus.EDGE)))
+        lines.append(stimulus.format_pwl(f"en_{line}", f"en_{line}", stimulus.pwl(enable, 0, stimulus.EDGE)))
         lines.append(f"Xdram_{line} dram_{line} data_{line} en_{line} vddq dram_driver")
     data, enable = stimulus.strobe_changes(reads)
     strobe = stimulus.pwl(data, 0, stimulus.EDGE)
-    lines.append(stimulus.format_pwl("Vdata_dqs_t", "data_dqs_t", strobe))
-    lines.append(stimulus.format_pwl("Vdata_dqs_c", "data_dqs_c", [(t, 1 - v) for t, v in strobe]))
-    lines.append(stimulus.format_pwl("Ven_dqs", "en_dqs", stimulus.pwl(enable, 0, stimulus.EDGE)))
+    lines.append(stimulus.format_pwl("data_dqs_t", "data_dqs_t", strobe))
+    lines.append(stimulus.format_pwl("data_dqs_c", "data_dqs_c", [(t, 1 - v) for t, v in strobe]))
+    lines.append(stimulus.format_pwl("en_dqs", "en_dqs", stimulus.pwl(enable, 0, stimulus.EDGE)))
     lines.append("Xdram_dqs_t dram_dqs_t data_dqs_t en_dqs vddq dram_driver")
     lines.append("Xdram_dqs_c dram_dqs_c data_dqs_c en_dqs vddq dram_driver")
     lines.append("Xchannel dram_agg1 dram_dq dram_agg2 dram_dqs_t dram_dqs_c "
@@ -100,14 +96,14 @@ def deck(header, cells, codes, reads, vdd, stand_ins=()):
     for read in reads:
         rise, fall = stimulus.gate_window(read, codes["gate_lead"])
         gate += [(rise, vdd), (fall, 0)]
-    lines.append(stimulus.format_pwl("Vgate_en", "gate_set", stimulus.pwl(gate, 0, stimulus.LOGIC_EDGE)))
+    lines.append(stimulus.format_pwl("gate_en", "gate_set", stimulus.pwl(gate, 0, stimulus.LOGIC_EDGE)))
     lines.append("Rgate_en gate_set gate_en 500")
     for bit in range(3):
         changes = [(stimulus.gate_window(read, codes["gate_lead"])[0] - 0.5e-9, vdd * (((read.bursts - 1) >> bit) & 1))
                    for read in reads]
         first = changes.pop(0)[1]
         points = stimulus.pwl(changes, first, stimulus.LOGIC_EDGE)
-        lines.append(stimulus.format_pwl(f"Vbursts{bit}", f"bursts_set{bit}", points))
+        lines.append(stimulus.format_pwl(f"bursts{bit}", f"bursts_set{bit}", points))
         lines.append(f"Rbursts{bit} bursts_set{bit} bursts{bit} 1k")
 
     # the lane and its loads
@@ -129,7 +125,9 @@ def deck(header, cells, codes, reads, vdd, stand_ins=()):
               "v(pad_dq)", "v(pad_dqs_t)", "v(pad_dqs_c)", "v(vref)", "v(gate_en)", "v(xlane.dqs_g)",
               "v(xlane.open)", "v(xlane.dq_rx_out)", "v(xlane.dqs_rx_out)", "i(vsupply)"]
     probes += [f"v(word{bit})" for bit in range(8)]
-    lines += ["", f".tran 1p {stop * 1e12:.0f}p 0 2p", ".save " + " ".join(probes),
+    # A shunt of 100 Gohm on every node gives the operating point a path at
+    # 0 C, where nodes between two off devices leak only picoamperes.
+    lines += ["", ".option rshunt=1e11", f".tran 1p {stop * 1e12:.0f}p 0 5p", ".save " + " ".join(probes),
               ".control", "run", "write lane.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n", sent
 

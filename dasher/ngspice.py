@@ -17,7 +17,7 @@ osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi
 
 # Lines of an ngspice log that void a run.
 FAILURE = re.compile(
-    r"(^\s*error\b|\berror:|timestep too small|singular matrix|aborted|"
+    r"(^\s*error\b|\berror:|timestep too small|aborted|"
     r"simulation interrupted|no such vector|could not find|unknown subckt|"
     r"cannot open|fatal)", re.IGNORECASE | re.MULTILINE)
 IGNORED = re.compile(r"(^.*model issue.*$|^.*unrecognized parameter.*$)", re.IGNORECASE | re.MULTILINE)

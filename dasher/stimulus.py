@@ -84,11 +84,17 @@ def pwl(changes, initial, edge):
 
 
 def format_pwl(name, node, points, per_line=6):
-    text = [f"{name} {node} 0 PWL("]
-    for k in range(0, len(points), per_line):
-        chunk = " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points[k:k + per_line])
-        text.append(f"+ {chunk}")
-    text.append("+ )")
+    """A source that follows points.
+
+    It is a B source of pwl(time), not a PWL voltage source, because each PWL
+    corner is a breakpoint, and the thousand corners of a read cut the time
+    step a thousand times.
+    """
+    pairs = [f"{t * 1e12:.3f}p, {v:g}" for t, v in points]
+    text = [f"B{name} {node} 0 V = pwl(time,"]
+    for k in range(0, len(pairs), per_line):
+        last = k + per_line >= len(pairs)
+        text.append("+ " + ", ".join(pairs[k:k + per_line]) + (")" if last else ","))
     return "\n".join(text)
 
 
