@@ -1,0 +1,373 @@
+Receivers, termination and bias
+===============================
+
+Every pin of the lane (DQ, DQS_t, DQS_c and the aggressor pads) carries a ``term``
+block with the pad capacitance and a switched 40 ohm termination to ground. The DQ
+bit is compared with Vref by ``dq_rx``, and the strobe pair is converted to a CMOS
+clock by ``dqs_rx``. One ``rx_bias`` feeds the tail currents of one ``dq_rx`` and one
+``dqs_rx``. All four blocks run from vdd and are built from ASAP7 devices, resistors
+and capacitors only.
+
+The two receivers follow the complementary-pair receiver of "Design of a High-Speed
+LVDS Receiver" (section 2, receiver circuit design), and ``dqs_rx`` adds the
+built-in fail-safe of the same paper (section 3).
+
+Termination
+-----------
+
+``term`` holds the pad and ESD capacitance of 200 fF and a termination leg of a 35 ohm
+resistor in series with an rvt NMOS switch of 1200 fins. The resistor is placed on
+the pad side, so the switch sees at most 35 mV and its share of the leg (4.9 ohm at
+tt) does not change over the DQ swing. When ``odt_en`` is low the switch is off and
+the pin is open apart from its capacitance. The switch is rvt rather than slvt
+because an slvt switch of the same resistance leaks far more at ss when off.
+
+.. list-table:: term ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - pad
+     - inout
+     - pin, 200 fF to vss plus the leg
+   * - odt_en
+     - input
+     - high turns the 40 ohm termination on (1200 fins of gate, about 54 fF)
+   * - vss
+     - supply
+     - ground
+
+Bias
+----
+
+``rx_bias`` sets a reference current of 90 uA at tt with a 3 kohm resistor from vdd
+into an lvt NMOS diode (``vbn``). An NMOS mirror copies it into an lvt PMOS diode
+(``vbp``). Each receiver mirrors ``vbn`` into an NMOS tail of 16 fins (twice the
+reference) and ``vbp`` into a PMOS tail of 96 fins (six times the reference). Both
+outputs are decoupled with 100 fF inside the block. When ``en`` is low the reference
+branch is opened by a PMOS switch, ``vbn`` is held at vss and ``vbp`` at vdd, and the
+block draws only leakage.
+
+The current follows (vdd - Vgs)/R, so it falls by about a quarter at ss and rises by
+about 40 % at ff. The receivers were sized with this spread in place.
+
+.. list-table:: rx_bias ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - en
+     - input
+     - high turns the bias on
+   * - vbn
+     - output
+     - NMOS tail gate, 409 mV at tt. Load: two lvt tails of 16 fins
+   * - vbp
+     - output
+     - PMOS tail gate, 330 mV at tt. Load: two lvt tails of 96 fins
+   * - vdd, vss
+     - supply
+     -
+
+DQ receiver
+-----------
+
+``dq_rx`` has a PMOS pair and an NMOS pair driven in parallel by ``inp`` and ``inn``.
+The PMOS pair (lvt, 96 fins a side) carries the signal over the whole DQ range of
+0.05 to 0.25 V and works into two NMOS diodes (slvt, 128 fins). The NMOS pair (slvt,
+32 fins a side) conducts only above about 0.25 V. Its PMOS diode loads are copied 1:1
+into the same two NMOS diodes, so each diode carries the sum of the currents that rise
+with one input. The two diodes are mirrored into the second stage, whose PMOS mirror
+load converts the difference to the single-ended ``stage`` node. Two slvt inverters
+restore full CMOS levels at ``out``, which is high when ``inp`` is above ``inn``.
+
+The input pair is lvt so that its common source sits high enough to keep about 0.1 V
+across each input device at 0.05 V common mode. An slvt pair, tried first, ran nearly
+linear at ss in that corner. Every diode and mirror has source degeneration of about
+40 mV (0.12 V in the second-stage mirror). This halves their share of the
+input-referred offset, because a resistor carries no threshold mismatch. The mirror
+output resistor is 20 ohm below its input resistor, which cancels the small
+systematic offset of the second stage.
+
+Each diode node and each mirror node has a 100 kohm bleed resistor. The bleeds keep a
+few microamps in every branch when a pair is off or fully steered, so no node floats
+in a DC solution. They are equal on both sides and add no offset.
+
+.. list-table:: dq_rx ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp
+     - input
+     - DQ pad, 128 fins of gate (about 6 fF)
+   * - inn
+     - input
+     - Vref, 128 fins of gate
+   * - out
+     - output
+     - full swing, high when inp > inn. Drives the first deskew inverter (about 4 fins)
+   * - vbn, vbp
+     - input
+     - from rx_bias
+   * - vdd, vss
+     - supply
+     -
+
+The offset of a device is modelled as a threshold shift of 10 mV over the square root
+of its fin count. Summing the gain of each device to the input times that shift gives an
+estimated sigma of 2.3 mV at tt. The input pair takes 1.4 mV of it, the summing diodes
+1.0 mV, the second stage 1.3 mV and its mirror 0.8 mV. The gains come from a DC
+sensitivity run of the schematic at tt, which is not kept as a deck. The seeded runs
+of ``bench/rx_offset.sp`` are listed under Results.
+
+DQS receiver
+------------
+
+``dqs_rx`` is ``dq_rx`` with the same devices and sizes, plus two changes:
+
+* A 10 kohm pull-up from each input to vdd. On a terminated pin it moves the level by
+  2.8 mV, and on an open pin it pulls both inputs to vdd.
+* A deliberately skewed mirror load. The mirror input has 150 ohm of degeneration and
+  the output 400 ohm, so the output sources less current than the diode carries and
+  equal inputs read low.
+
+Because of the skew, ``out`` rises only when ``inp`` is about 30 mV above ``inn``.
+The skew is set by resistors, not by a fin ratio. The degeneration of the output side
+removes less current as gm falls at high temperature, which offsets the rise of the
+I/gm of the input pair, so the built-in offset stays between 29 and 31 mV over corners. A
+fin ratio would let the offset grow with temperature together with I/gm.
+
+The built-in offset depends on the input common mode. It is 29 to 31 mV at 0.125 V,
+where the strobe operates, and falls to 16.5 mV at 0.4 V, where both pairs conduct
+weakly. An idle strobe reaches 0.4 V only when the pins are shorted and driven there.
+Open pins sit near vdd, where the NMOS pair alone conducts and the output stays low.
+
+The ports and loads are those of ``dq_rx``, except that ``inp`` is DQS_t, ``inn`` is
+DQS_c, both carry the 10 kohm pull-up, and ``out`` drives the 6 fins of the strobe
+gate.
+
+Timing for the neighbouring blocks
+----------------------------------
+
+The receivers are combinational, so they have no setup or hold time. The delays below
+run from the differential zero crossing at the pins to ``out`` crossing vdd/2.
+
+.. list-table:: Output delays (schematic simulation, pre-layout)
+   :header-rows: 1
+
+   * - Case
+     - tt (ps)
+     - ss (ps)
+     - ff (ps)
+     - Run
+   * - dq_rx, +-50 mV step, 0.05 to 0.25 V
+     - 25.0 to 27.7
+     - 32.1 to 37.5
+     - 20.4 to 22.4
+     - bench/rx.sp
+   * - dq_rx, PRBS7 eye of 96 ps and +-48 mV, mean
+     - 32.2
+     - 40.5
+     - 26.7
+     - bench/rx_eye.sp
+   * - dqs_rx rising edge, 250 mV strobe
+     - 20.7
+     - 25.9
+     - 17.4
+     - bench/dqs_rx_duty.sp
+   * - dqs_rx falling edge, 250 mV strobe
+     - 16.6
+     - 21.7
+     - 13.5
+     - bench/dqs_rx_duty.sp
+   * - dqs_rx rising edge, 128 mV strobe
+     - 39.4
+     - 46.7
+     - 35.4
+     - bench/dqs_rx_duty.sp
+   * - dqs_rx falling edge, 128 mV strobe
+     - 16.5
+     - 22.6
+     - 11.8
+     - bench/dqs_rx_duty.sp
+
+The built-in offset shortens the high phase of the strobe at ``out``. With a clean
+strobe of 250 mV differential swing the loss is about 4 ps. After the channel stand-in
+of ``bench/dqs_rx_duty.sp`` the strobe swings 128 mV with a slope of 2.8 mV/ps at the
+crossing, and the high phase is 23 to 24 ps short at every corner. The clk_buf trims
+must remove this distortion. With a steeper crossing the loss shrinks in proportion.
+
+Results
+-------
+
+Every figure below comes from a schematic (transistor-level, pre-layout) simulation
+of the deck named in the table, at the corner of its column. The decks load each
+receiver with an inverter of its next stage and drive the pins through 20 ohm with
+25 ps edges.
+
+.. list-table:: Block figures
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Run
+   * - dq_rx delay spread (ps)
+     - 2.8
+     - 5.4
+     - 1.9
+     - at most 20
+     - bench/rx.sp
+   * - dq_rx delay spread, wirescale 2 (ps)
+     -
+     - 6.0
+     -
+     -
+     - bench/rx.sp
+   * - dq_rx eye closure on a 96 ps eye (ps)
+     - 0.8
+     - 1.1
+     - 0.8
+     - 15 with the deskew line, at ss
+     - bench/rx_eye.sp
+   * - dq_rx eye closure, wirescale 2 (ps)
+     -
+     - 1.2
+     -
+     -
+     - bench/rx_eye.sp
+   * - dq_rx offset, mean and sigma of 30 seeds (mV)
+     - 0.8, 1.9
+     - 0.7, 2.1
+     - 0.9, 1.8
+     - sigma at most 4
+     - bench/rx_offset.sp
+   * - dq_rx offset, worst of 30 seeds (mV)
+     - 4.9
+     - 5.5
+     - 4.5
+     -
+     - bench/rx_offset.sp
+   * - dqs_rx built-in offset at 0.125 V (mV)
+     - 29.4
+     - 30.3
+     - 30.8
+     - 25 to 35
+     - bench/rx_fail_safe.sp
+   * - dqs_rx built-in offset, lowest from 0.05 to 0.55 V (mV)
+     - 17.4
+     - 16.5
+     - 19.9
+     -
+     - bench/rx_fail_safe.sp
+   * - dqs_rx offset sigma of 30 seeds (mV)
+     - 2.6
+     - 2.9
+     - 2.5
+     - at most 4
+     - bench/rx_offset.sp
+   * - dqs_rx built-in offset, lowest of 30 seeds (mV)
+     - 22.1
+     - 21.9
+     - 23.9
+     -
+     - bench/rx_offset.sp
+   * - dqs_rx highest output, open, shorted and terminated idle (mV)
+     - 0.06
+     - 0.49
+     - 0.05
+     - constant low
+     - bench/rx_fail_safe.sp
+   * - ODT resistance over 0 to 0.27 V (ohm)
+     - 39.8 to 40.0
+     - 48.9 to 49.1
+     - 31.8
+     - 40 within 10 % at tt
+     - bench/term_odt.sp
+   * - Pin capacitance with ODT off (fF)
+     - 214
+     - 253
+     - 175
+     -
+     - bench/term_odt.sp
+   * - Pin leakage with ODT off, at 0.125 V (nA)
+     - 7
+     - 134
+     - 3
+     -
+     - bench/term_odt.sp
+
+.. list-table:: Power at tt (schematic simulation, bench/rx_power.sp)
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+     - Budget (mW)
+   * - dq_rx, PRBS7 at 8 Gb/s
+     - 0.60
+     - 1.2
+   * - dqs_rx, 4 GHz strobe, pull-ups included
+     - 0.70
+     - 1.3
+   * - rx_bias
+     - 0.12
+     - 0.3
+   * - rx_bias with en low
+     - under 0.01 uW
+     -
+
+The ODT resistance scales with the resistor spread of the corners (rscale 1.2 at ss
+and 0.8 at ff), and the termination power is outside the lane budget.
+
+Running the decks
+-----------------
+
+Run each deck from the project root at the corner you need, for example::
+
+    python3 -m dasher.sim bench/rx.sp --corner ss
+    python3 -m dasher.sim bench/rx_fail_safe.sp --corner ff
+    python3 -m dasher.sim bench/rx.sp --corner ss --at wirescale=2
+
+Each deck prints its figures as ``name = value``. ``bench/rx.sp`` prints
+``delay_spread_ps`` and the ten delays behind it. ``bench/rx_fail_safe.sp`` prints the
+highest output level in each idle state and ``builtin_offset_mv``, the mean of the
+thresholds found on a rising and a falling differential ramp of 4 mV/ns at 0.125 V
+common mode. A deck takes under two CPU minutes a corner.
+
+``bench/rx_offset.sp`` draws a ``delvtrand`` for every device of both receivers with a
+sigma of 10 mV over the square root of its fin count (``rndseed`` 1, 30 seeds). It finds
+the threshold of each seed with a DC sweep at 0.125 V common mode and prints the mean, the
+sigma and the extremes. A sigma from 30 seeds is uncertain by about 13 %. The same
+deck with 200 seeds gave 2.4 mV for ``dq_rx`` and 2.5 mV for ``dqs_rx`` at tt.
+
+Simulation notes
+----------------
+
+Every ASAP7 deck here starts with ngspice's dynamic gmin stepping, which can print a
+recoverable singular-matrix warning for the thermal node of an OSDI device. The
+runner treats that line as a failure. Each deck therefore sets ``.option
+rshunt=1e12``, which puts 1 Tohm from every node to ground and removes the warning.
+You should do the same in any deck that includes these blocks.
+
+The eye and duty decks use a stand-in for the channel, not the project's channel
+model. It mixes a two-pole path of 40 ps poles with a 300 ps tail so that PRBS7 at
+8 Gb/s gives an eye of 96 ps and +-48 mV at the pad, as expected from the channel.
+
+What was not run
+----------------
+
+* No layout exists, so every figure is pre-layout. Wire loads are the estimates of
+  0.15 fF a net and a doubled-wire run of ``bench/rx.sp`` and ``bench/rx_eye.sp`` at ss.
+* ``bench/rx_offset.sp`` varies the receiver devices only. The project's offset bench,
+  which includes the sampler, was not run here.
+* The built-in offset meets 25 to 35 mV at the strobe's common mode of 0.125 V only.
+  At 0.25 V it is 23.3 to 25.4 mV, and its lowest value over 0.05 to 0.55 V is 16.5 mV
+  at ss.
+* The strobe duty figures use the channel stand-in, so the distortion the trims must
+  remove should be taken again from the lane deck.
