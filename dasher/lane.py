@@ -108,14 +108,13 @@ def deck(header, cells, codes, reads, vdd, stand_ins=()):
 
     # the lane and its loads
     lines += ["", "* lane", "Xlane pad_dq pad_dqs_t pad_dqs_c vref vdd_logic vdd_logic gate_en bursts0 bursts1 bursts2",
-              "+ word0 word1 word2 word3 word4 word5 word6 word7 word_clk clk_even clk_odd load vdd 0"]
+              "+ word0 word1 word2 word3 word4 word5 word6 word7 word_clk clk_even clk_odd load open vdd 0"]
     lines.append(continued(thermometer(codes["strobe"], 127)))
     lines.append(continued(thermometer(codes["deskew"], 127)))
     lines.append(continued(thermometer(codes["trim_even"], 32)))
     lines.append(continued(thermometer(codes["trim_odd"], 32)))
     lines[-1] += " lane"
-    for bit in range(1, OTHER_BITS + 1):
-        lines.append(f"Xpins{bit} clk_even clk_odd load vdd_aux 0 clock_pins")
+    lines.append(f"Xpins clk_even clk_odd load open vdd_aux 0 clock_pins bits={OTHER_BITS}")
     for bit in range(8):
         lines.append(f"Cpin_word{bit} word{bit} 0 {WORD_PIN}")
     lines.append(f"Cpin_word_clk word_clk 0 {WORD_PIN}")
@@ -127,9 +126,41 @@ def deck(header, cells, codes, reads, vdd, stand_ins=()):
     probes += [f"v(word{bit})" for bit in range(8)]
     # A shunt of 100 Gohm on every node gives the operating point a path at
     # 0 C, where nodes between two off devices leak only picoamperes.
-    lines += ["", ".option rshunt=1e11", f".tran 1p {stop * 1e12:.0f}p 0 5p", ".save " + " ".join(probes),
+    levels = [f"v({node})={value:g}" for node, value in initial_levels(vdd).items()]
+    levels.append(f"v(vref)={codes['vref'] * 2.5e-3:g}")
+    lines += [""] + [".ic " + " ".join(levels[k:k + 6]) for k in range(0, len(levels), 6)]
+    # Short steps and a tight truncation tolerance carry the lane past the
+    # sampler evaluations where longer steps stalled with a time step too small.
+    lines += [".option rshunt=1e11 trtol=1", f".tran 1p {stop * 1e12:.0f}p 0 2p uic", ".save " + " ".join(probes),
               ".control", "run", "write lane.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n", sent
+
+
+def initial_levels(vdd):
+    """Settled levels of the delay lines and clk_buf with the strobe and DQ low.
+
+    The lane starts from these levels with uic. Its operating point does not
+    converge, because every latch of the back end starts balanced, and a run
+    from all nodes at 0 V stalls where the clock chain first switches.
+    """
+    levels = {}
+    for line, source, out, outb in (("xlane.xdqs_line", "xlane.dqs_g", "xlane.dqs_d", "xlane.dqs_db"),
+                                    ("xlane.xdeskew", "xlane.dq_rx_out", "xlane.d", "xlane.db")):
+        levels[source] = 0.0
+        for stage in range(1, 16):
+            levels[f"{line}.stage{stage}"] = 0.0
+            levels[f"{line}.stage{stage}_b"] = vdd
+        levels[out], levels[outb] = 0.0, vdd
+    high = ["split_b", "odd_head", "even1_b", "odd1", "even2_b", "odd2", "even3_b", "odd3",
+            "even_trim_b", "odd_trim", "even_buf1", "even_buf3", "odd_buf2"]
+    low = ["even_head", "even1", "odd1_b", "even2", "odd2_b", "even3", "odd3_b", "even_trim",
+           "odd_trim_b", "even_buf2", "odd_buf1", "odd_buf3"]
+    for name in high:
+        levels[f"xlane.xclk_buf.{name}"] = vdd
+    for name in low:
+        levels[f"xlane.xclk_buf.{name}"] = 0.0
+    levels["clk_even"], levels["clk_odd"] = 0.0, vdd
+    return levels
 
 
 def windows(reads, lead, stop):
@@ -177,12 +208,51 @@ def evaluate(vectors, reads, sent, lead, vdd):
     return errors, bits, min(eyes), energy * 1e12
 
 
+def plot(path, vectors, reads, lead, vdd, title):
+    """Eye of the sampler input over two UI, with the sampling edges of both clocks."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = vectors["time"]
+    data = (vectors["v(xlane.d)"] - vectors["v(xlane.db)"]) * 1e3
+    even = measure.crossings(t, vectors["v(clk_even)"], vdd / 2, direction=1, name="clk_even")
+    odd = measure.crossings(t, vectors["v(clk_odd)"], vdd / 2, direction=1, name="clk_odd")
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    for start, end in windows(reads, lead, t[-1]):
+        edges = even[(even >= start) & (even < end)]
+        for edge in edges:
+            # fold each strobe cycle on its even edge, which sits at 0.5 UI
+            window = (t >= edge - stimulus.UI / 2) & (t <= edge + 1.5 * stimulus.UI)
+            axes.plot((t[window] - edge) / stimulus.UI + 0.5, data[window], color="tab:blue",
+                      linewidth=0.3, alpha=0.4)
+        for edge in odd[(odd >= start) & (odd < end)]:
+            earlier = edges[edges <= edge]
+            if earlier.size:
+                axes.axvline((edge - earlier[-1]) / stimulus.UI + 0.5, color="tab:red", linewidth=0.3,
+                             alpha=0.4)
+    axes.axvline(0.5, color="tab:green", linewidth=1.0, label="clk_even edge")
+    axes.plot([], [], color="tab:red", linewidth=1.0, label="clk_odd edges")
+    axes.set_xlim(0, 2)
+    axes.set_xlabel("time (UI), folded on each clk_even edge")
+    axes.set_ylabel("v(d) - v(db) (mV)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, metadata={"Software": "python3 -m dasher.lane --plot"})
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run by hand (signoff sets SIGNOFF_CORNER)")
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins, by hand only")
     parser.add_argument("--folder", help="run folder when run by hand")
     parser.add_argument("--codes", default=str(CODES))
+    parser.add_argument("--plot", help="also write the eye at the sampler input to this PNG file")
+    parser.add_argument("--raw", help="evaluate this raw file of an earlier run, by hand only")
     args = parser.parse_args(argv)
 
     environment = corners.from_environment()
@@ -191,7 +261,7 @@ def main(argv=None):
     if unknown:
         parser.error(f"no stand-in for {', '.join(unknown)}")
     if environment:
-        if stand_ins or args.corner:
+        if stand_ins or args.corner or args.raw:
             parser.error("signoff runs the lane at its own corner and with transistors only")
         corner, vdd = environment["name"], environment["vdd"]
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -215,14 +285,21 @@ def main(argv=None):
         log(f"stand-ins for {', '.join(stand_ins)}")
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        ngspice.run(text, folder, name="lane", timeout=3600)
-        vectors = raw.read(folder / "lane.raw")
+        if args.raw:
+            log(f"evaluating {args.raw} without simulating")
+        else:
+            ngspice.run(text, folder, name="lane", timeout=3600)
+        vectors = raw.read(Path(args.raw) if args.raw else folder / "lane.raw")
         errors, bits, eye, energy = evaluate(vectors, reads, sent, codes["gate_lead"], vdd)
     except (ngspice.SimulationError, raw.RawError, measure.MeasureError) as error:
         log(f"failed: {error}")
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     log(f"ngspice took {used:.0f} s of CPU")
+    if args.plot:
+        plot(args.plot, vectors, reads, codes["gate_lead"], vdd,
+             f"Lane at {corner}, transistors, {bits} bits (bench lane)")
+        log(f"plot written to {args.plot}")
     print(f"errors = {errors}")
     print(f"bits = {bits}")
     print(f"eye_ui = {eye:.4f}")

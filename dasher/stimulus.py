@@ -41,14 +41,18 @@ class Read:
         return self.first_edge - PREAMBLE
 
 
+LEAD_MAX = 2            # largest gate_en lead, in steps
+
+
 def spacing(bursts):
     """Least time between the first strobe edges of two reads, the first of bursts bursts.
 
-    gate_en leads the first edge by up to two steps, stays high two steps after
-    the burst's nominal end and stays low at least one step, so a following
-    read never finds the gate opening into this read's release ringing.
+    gate_en leads the first edge by up to LEAD_MAX steps and stays high two
+    steps after the burst's nominal end. It must then stay low for one step,
+    because the gate reopens only on a rising gate_en, and the next read must
+    not open the gate into this read's release ringing.
     """
-    return (2 * bursts + 4) * STEP
+    return (2 * bursts + 2 + 1 + LEAD_MAX) * STEP
 
 
 def plan(first_edge=2.5e-9, bursts=(8, 1)):

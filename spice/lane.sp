@@ -3,7 +3,7 @@
 * Keep vdd and vss ahead of the code buses. ngspice turns a node named like a
 * parameter into that parameter on a subcircuit line of more than about 100 nodes.
 .subckt lane dq dqs_t dqs_c vref odt_en rx_en gate_en bursts0 bursts1 bursts2
-+ word0 word1 word2 word3 word4 word5 word6 word7 word_clk clk_even clk_odd load vdd vss
++ word0 word1 word2 word3 word4 word5 word6 word7 word_clk clk_even clk_odd load open vdd vss
 + strobe0 strobe1 strobe2 strobe3 strobe4 strobe5 strobe6 strobe7
 + strobe8 strobe9 strobe10 strobe11 strobe12 strobe13 strobe14 strobe15
 + strobe16 strobe17 strobe18 strobe19 strobe20 strobe21 strobe22 strobe23
@@ -96,6 +96,7 @@ Xclk_buf dqs_d
 Cwire_clk_even clk_even vss {30f*wirescale*cscale}
 Cwire_clk_odd clk_odd vss {30f*wirescale*cscale}
 Cwire_load load vss {30f*wirescale*cscale}
+Cwire_open open vss {30f*wirescale*cscale}
 
 * DQ deskew
 Xdeskew dq_rx_out d db vdd vss

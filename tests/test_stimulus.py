@@ -10,7 +10,7 @@ def test_plan_spaces_reads_by_the_read_gap():
     first, second = stimulus.plan(first_edge=2.5e-9, bursts=(8, 1))
     assert (first.bits, second.bits) == (128, 16)
     assert second.first_bit == 128
-    assert second.first_edge - first.first_edge == pytest.approx(20e-9)
+    assert second.first_edge - first.first_edge == pytest.approx(21e-9)
     assert first.last_fall == pytest.approx(2.5e-9 + 127 * 125e-12)
     assert first.release == pytest.approx(first.last_fall + 250e-12)
     assert first.preamble == pytest.approx(1.5e-9)
@@ -22,6 +22,13 @@ def test_gate_window_leads_and_trails_on_the_grid():
     assert rise == pytest.approx(1.5e-9)
     assert fall == pytest.approx(2.5e-9 + 4e-9)
     assert fall > read.release
+
+
+def test_gate_en_is_low_a_step_between_reads_at_the_largest_lead():
+    first, second = stimulus.plan(bursts=(8, 1))
+    _, fall = stimulus.gate_window(first, lead=stimulus.LEAD_MAX)
+    rise, _ = stimulus.gate_window(second, lead=stimulus.LEAD_MAX)
+    assert rise - fall == pytest.approx(stimulus.STEP)
 
 
 def test_pwl_steps_and_rejects_overlap():

@@ -1,0 +1,87 @@
+Design failures
+===============
+
+Each entry is a failure met while the lane was built, with its cause and the fix
+that is now in the sources. Entries are grouped by block and appear in the order
+they were met.
+
+Lane and bench
+--------------
+
+Supply node lost on long instance lines
+   The first lane deck failed its operating point with a singular matrix at a
+   node named ``{vdd}``. On an ``X`` line of more than about 100 nodes ngspice
+   rewrites a node that shares its name with a parameter into that parameter,
+   and every corner header defines ``vdd``. The supply ports of ``lane`` and
+   ``delay_line`` now come ahead of the code buses, and the bench drives high
+   code bits from a net named ``vdd_logic``.
+
+Gate request raced its own reset (stand-in)
+   The behavioural gate never opened, because gate_en clocked the request
+   flop in the same instant as it released the flop's reset. The stand-in
+   clocks the request from a delayed copy of gate_en. The transistor gate
+   clears its counter on the low level of gate_en and opens on the rising
+   edge, so the same race had to be ruled out there (see dqs_gate).
+
+Odd demultiplexer one slot ahead (stand-in)
+   The first stand-in demultiplexer stepped its slot pointer on the falling
+   clock edge. clk_odd is high through the preamble, so the first strobe
+   rising edge stepped the odd pointer before any odd bit was sampled, and
+   every odd bit landed one slot late. The pointer now steps on the rising
+   edge that samples the bit, and slot k is written while the pointer reads
+   k+1.
+
+Slot written in passing (stand-in)
+   A ripple pointer passed through a third state for a few picoseconds on
+   its 3-to-0 step, and the slot selected in passing took the previous bit.
+   The pointer is a two-bit Johnson counter, which moves one bit a step.
+
+Lane stalled where the clocks first switched
+   A lane started from 0 V on every node stopped with a time step too small
+   where the strobe first reached ``clk_buf``, and its operating point did not
+   converge at all, because every latch of the back end starts balanced. The
+   lane now starts with ``uic`` from ``.ic`` levels of the two delay lines and
+   ``clk_buf`` with the strobe and DQ low (``initial_levels`` in
+   ``dasher/lane.py``), with the supplies up at time zero.
+
+Lane stalled at the first sampler evaluations
+   The full transistor lane stopped with a time step too small at 3.7 to
+   4.3 ns, where ``clk_even`` first rose and the samplers and the word timer's
+   replica first evaluated. The node that ngspice named moved between runs
+   (``clk_buf``, the receivers, the pads), and neither gmin, the shunt, the
+   iteration limit, KLU, the thermal node nor capacitors in place of MOS loads
+   moved the stop by more than a few hundred picoseconds. The step was cut by
+   eight more than ten times in a row, so Newton failed at every step size,
+   which points at a glitch in a device equation rather than at the circuit.
+   Runs with a tight truncation tolerance and a short maximum step got
+   further (trapezoidal with ``trtol=1`` and a 2 ps maximum step ran the whole
+   28 ns). The lane deck uses these settings, at about twice the CPU time of
+   the default.
+
+Second read lost at the documented read spacing
+   At the first spacing rule of 2(b+1) + 4 controller cycles and a gate lead
+   of two cycles, ``gate_en`` of the second read rose exactly as that of the
+   first fell, so the gate never saw a low level and would not reopen. The
+   lane's stimulus generator also merged the two edges into none, which hid
+   the cause. The rule is now 2(b+1) + 5 cycles, and a unit test checks one
+   cycle of low ``gate_en`` at the largest lead.
+
+First lane codes put bit 0 outside the first edge
+   The first codes file held a deskew code only ten codes above the strobe
+   code and equal trims. The first rising edge of ``clk_even`` landed past the
+   end of bit 0 at tt, and 41 of 144 bits compared wrong. The codes now come
+   from the sweep recorded in ``doc/lane_codes.rst``, which also sets the odd
+   trim above the even trim by the strobe's duty loss.
+
+MOS multiplier ignored
+   The OSDI BSIM-CMG instances ignore the multiplier ``m``, so a load written
+   as one instance with ``m=7`` is a single copy. The clock pins of the seven
+   other bits are one ``clock_pins`` instance whose ``bits`` parameter scales
+   the fin counts.
+
+Breakpoints of the stimulus
+   Piecewise-linear voltage sources for the PRBS streams put a breakpoint at
+   every corner of five waveforms, which forced short steps through the whole
+   read. The stimulus is now written as behavioural sources of ``pwl(time,
+   ...)``, which set no breakpoints, and the edges are 25 ps long so that the
+   truncation control finds them.
