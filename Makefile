@@ -9,7 +9,7 @@ CONFIG := signoff/dasher.toml
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
 # unit tests, then the whole sign-off
 test: unit signoff
@@ -18,7 +18,7 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j 8
 
 # typical lane alone, through signoff's own corner header and netlist
 lane: deps

@@ -19,8 +19,8 @@ from dasher import measure, raw, stimulus
 
 # mean steps from bench/delay_line.sp (rising and falling) and bench/clk_buf.sp
 # (range over 31 steps), ps
-STEP_PS = {"tt": 1.885}
-TRIM_STEP_PS = {"tt": 1.97}
+STEP_PS = {"tt": 1.885, "ss": 2.375, "ff": 1.715}
+TRIM_STEP_PS = {"tt": 1.97, "ss": 2.48, "ff": 1.81}
 
 
 def edge_margins(edges, data_crossings, ui):

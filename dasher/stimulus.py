@@ -74,17 +74,26 @@ def stream(line, count):
     return prbs7(count + phase)[phase:]
 
 
+HOLD = 1e-6             # end of every stimulus, far past any bench
+
+
 def pwl(changes, initial, edge):
-    """PWL points for a level that steps to each (time, level) in changes."""
+    """PWL points for a level that steps to each (time, level) in changes.
+
+    The points end with the last level held to HOLD, because a pwl() of a B
+    source carries the slope of its last segment on past its last point.
+    """
     points, level = [(0.0, initial)], initial
     for time, new in sorted(changes):
         if new == level:
             continue
         if time - edge / 2 <= points[-1][0]:
             raise ValueError(f"stimulus edges overlap at {time * 1e12:.1f} ps")
+        if time + edge / 2 >= HOLD:
+            raise ValueError(f"stimulus edge at {time * 1e12:.1f} ps lies past the end of the stimulus")
         points += [(time - edge / 2, level), (time + edge / 2, new)]
         level = new
-    return points
+    return points + [(HOLD, level)]
 
 
 def format_pwl(name, node, points, per_line=6):

@@ -32,9 +32,8 @@ First review
      - Each bit is written into its demultiplexer slot by the edge that
        sampled it. ``word_timer`` fires a self-timed ``load`` pulse after each
        fourth ``clk_odd`` edge, and it is reset when the gate opens.
-     - Built: lane bench at tt, rows prbs_tt and prbs_bits_tt, with a
-       one-burst read after an eight-burst read. Other corners pending (prbs,
-       prbs_bits).
+     - Built: lane bench at tt, ss and ff, rows prbs_tt, prbs_bits_tt, prbs
+       and prbs_bits, with a one-burst read after an eight-burst read.
    * - R2
      - The gate is still open when the DRAM releases DQS, and the release
        undershoot at ff passes a false edge.
@@ -115,8 +114,8 @@ Second review
      - serious
      - The first strobe edges of two reads, the first b+1 bursts long, lie at
        least 2(b+1) + 5 controller cycles apart (:doc:`lane`).
-     - Built: the lane bench runs its two reads at exactly that spacing at tt.
-       Pending: the other corners, and the logic that enforces the spacing.
+     - Built: the lane bench runs its two reads at exactly that spacing at
+       tt, ss and ff. Pending: the logic that enforces the spacing.
 
 Review of the changed plan
 --------------------------
@@ -144,7 +143,7 @@ Review of the changed plan
      - serious
      - Codes from the sweep in :doc:`lane_codes`, with the odd trim above the
        even trim by the strobe's duty loss.
-     - Built at tt: the lane bench. Pending at ss and ff.
+     - Built: the lane bench at tt, ss and ff (prbs, prbs_bits).
    * - C3
      - The sampler takes ``d`` and ``db`` from the two last stages of the
        deskew line, one inverter apart, so its undecided window is the
@@ -157,8 +156,8 @@ Review of the changed plan
      - The lane bench cannot fit its CPU budget of 8 minutes a corner.
      - serious
      - A leaner back end, see ``signoff/pending``.
-     - Built: the timed lane run at tt in :doc:`lane_codes`. The budget is
-       not met.
+     - Built: the lane bench reports its CPU time, 1011 s at tt. The budget
+       is not met and stands in ``signoff/pending``.
    * - C5
      - The gate's enable latch is the one R3 warns about, and nothing yet
        detects a lost fail-safe.

@@ -44,6 +44,16 @@ Lane stalled where the clocks first switched
    ``clk_buf`` with the strobe and DQ low (``initial_levels`` in
    ``dasher/lane.py``), with the supplies up at time zero.
 
+Stimulus ran away after its last point
+   In the second read of every lane run the supply current climbed by about
+   70 mA a nanosecond and ``gate_en`` sagged by 0.2 V behind its 500 ohm
+   source, and the ff lane stopped with a time step too small at 27.1 ns. A
+   ``pwl(time, ...)`` of a B source carries the slope of its last segment on
+   past its last point, and every stimulus ended on an edge. The burst-count
+   inputs of the gate, whose last change came before the second read, were
+   driven towards -100 V through 1 kohm. Every stimulus now ends with its last
+   level held to 1 us, and a unit test checks the final segment of each.
+
 Lane stalled at the first sampler evaluations
    The full transistor lane stopped with a time step too small at 3.7 to
    4.3 ns, where ``clk_even`` first rose and the samplers and the word timer's
@@ -85,3 +95,25 @@ Breakpoints of the stimulus
    read. The stimulus is now written as behavioural sources of ``pwl(time,
    ...)``, which set no breakpoints, and the edges are 25 ps long so that the
    truncation control finds them.
+
+Missed limits
+-------------
+
+Each attempt at a limit that the lane still misses is listed here with its
+result.
+
+Eye width at the slow corner (at least 0.5 UI at ss)
+   Attempt 1: the ss codes carried over from tt (strobe 40, deskew 106). The
+   deskew line at code 106 swallowed the receiver's narrowest pulse, 80 ps,
+   so read 1 had 62 of its 64 transitions at the sampler input, one bit in
+   error and an eye of 0 UI. Attempt 2: both codes 40 lower (strobe 0,
+   deskew 73) with swept trims. Every bit is right and the eye is 0.471 UI.
+   The next attempt is the sampler input skew of design review C3, which
+   takes one inverter delay of the deskew line out of the window.
+
+Lane bench CPU time (8 CPU minutes a corner)
+   Attempt 1: default tolerances with a 5 ps maximum step. The lane stopped
+   with a time step too small at 3.7 to 4.3 ns (see above). Attempt 2:
+   ``trtol=1`` and a 2 ps maximum step run every corner in 991 to 1008 s. The
+   lane holds about 1500 BSIM-CMG instances, 870 of them in the gate, the word
+   timer and the demultiplexers, so a leaner back end is the next attempt.

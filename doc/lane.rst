@@ -72,6 +72,7 @@ No strobe edge precedes bit 0, so the strobe path must not be more than half a
 UI longer than the DQ path, or the first rising edge samples bit 1. The DQ and
 DQS paths both contain one delay line, and the strobe path adds the gate and
 ``clk_buf``. The deskew code is therefore larger than the strobe code by the
-insertion of the gate and ``clk_buf`` less half a UI, about 40 codes at tt. Bits
-are compared with those sent at a fixed alignment, bit 0 of a read against bit
-0 of its first word, so a lost bit 0 shows as errors.
+insertion of the gate and ``clk_buf`` less half a UI, which is 47 codes at tt
+with an even trim of 14 (see :doc:`lane_codes`). Bits are compared with those
+sent at a fixed alignment, bit 0 of a read against bit 0 of its first word, so
+a lost bit 0 shows as errors.

@@ -29,19 +29,45 @@ def test_worst_moves_with_data_and_pairs_crossings_again():
     assert codes.worst(edges, crossings, UI, 60e-12) == pytest.approx(10e-12)
 
 
+def alternating(bits, ui, edge=10e-12):
+    """Time and a +-1 waveform of bits, one UI each, with linear edges."""
+    times, values = [0.0], [1.0 if bits[0] else -1.0]
+    for k in range(1, len(bits)):
+        level = 1.0 if bits[k] else -1.0
+        if level != values[-1]:
+            times += [k * ui - edge / 2, k * ui + edge / 2]
+            values += [values[-1], level]
+    times.append(len(bits) * ui)
+    values.append(values[-1])
+    return np.array(times), np.array(values)
+
+
 def test_sweep_centres_both_phases_whatever_their_order():
-    # one edge a UI, even edges 32.5 ps early and odd edges 17.5 ps late
-    crossings = np.arange(0, 40) * UI
-    early = np.arange(2, 38, 2) * UI + 30e-12
-    late = np.arange(3, 38, 2) * UI + 80e-12
-    for even, odd, even_sign in ((early, late, 1), (late, early, -1)):
-        best, table = codes.sweep(even, odd, crossings, UI, 2e-12, 2.5e-12,
+    bits = [1, 0] * 20
+    t, data = alternating(bits, UI)
+    centres = (np.arange(40) + 0.5) * UI
+    early, late = -32.5e-12, 17.5e-12
+    for even_offset, odd_offset, even_sign in ((early, late, 1), (late, early, -1)):
+        reads = [(centres[0::2] + even_offset, centres[1::2] + odd_offset, bits)]
+        best, table = codes.sweep(t, data, reads, UI, 2e-12, 2.5e-12,
                                   range(-20, 21), range(-13, 14), range(-13, 14))
-        deskew, trim_even, trim_odd, margin = best
+        deskew, trim_even, trim_odd, margin, errors = best
+        assert errors == 0
         assert margin == pytest.approx(62.5e-12, abs=1.3e-12)
         # the earlier phase gets the larger trim
         assert (trim_even - trim_odd) * even_sign > 0
         assert len(table) == 41 * 27 * 27
+
+
+def test_sampled_errors_count_a_swapped_phase():
+    bits = [1, 1, 0, 1, 0, 0, 1, 0]
+    t, data = alternating(bits, UI)
+    centres = (np.arange(8) + 0.5) * UI
+    right = [(centres[0::2], centres[1::2], bits)]
+    swapped = [(centres[1::2], centres[0::2], bits)]
+    assert codes.sampled_errors(t, data, right, 0, 0.0) + codes.sampled_errors(t, data, right, 1, 0.0) == 0
+    wrong = codes.sampled_errors(t, data, swapped, 0, 0.0) + codes.sampled_errors(t, data, swapped, 1, 0.0)
+    assert wrong == sum(bits[k] != bits[k ^ 1] for k in range(8))
 
 
 def test_missing_edges_or_crossings_fail():

@@ -33,10 +33,18 @@ def test_gate_en_is_low_a_step_between_reads_at_the_largest_lead():
 
 def test_pwl_steps_and_rejects_overlap():
     points = stimulus.pwl([(100e-12, 1), (200e-12, 1), (300e-12, 0)], 0, 20e-12)
-    assert [t for t, _ in points] == pytest.approx([0, 90e-12, 110e-12, 290e-12, 310e-12])
-    assert [level for _, level in points] == [0, 0, 1, 1, 0]
+    assert [t for t, _ in points] == pytest.approx([0, 90e-12, 110e-12, 290e-12, 310e-12, stimulus.HOLD])
+    assert [level for _, level in points] == [0, 0, 1, 1, 0, 0]
     with pytest.raises(ValueError, match="overlap"):
         stimulus.pwl([(100e-12, 1), (110e-12, 0)], 0, 20e-12)
+
+
+def test_pwl_holds_its_last_level_whatever_its_last_edge():
+    for changes, initial, final in (([(100e-12, 1)], 0, 1), ([(100e-12, 0)], 1, 0), ([], 1, 1)):
+        points = stimulus.pwl(changes, initial, 20e-12)
+        (before, level_before), (end, level_end) = points[-2:]
+        assert end == stimulus.HOLD
+        assert level_before == level_end == final
 
 
 def test_format_pwl_keeps_every_point():

@@ -24,26 +24,34 @@ and the codes of the lane bench in [doc/lane_codes.rst](doc/lane_codes.rst).
 
 ## Results
 
-Every figure below is from a schematic (transistor) simulation in ngspice with
-the ASAP7 BSIM-CMG models. Nothing is extracted, because nothing analog is drawn
-on ASAP7, and no figure comes from a model.
+Every figure below is from ngspice. The lane, receiver and delay line figures
+are schematic (transistor) simulations with the ASAP7 BSIM-CMG models, and the
+channel figures are those of the channel bench model alone. Nothing is
+extracted, because nothing analog is drawn on ASAP7, and no figure comes from a
+behavioural model.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 bit errors through pads and channel, tt | LANE_ERRORS of LANE_BITS bits | 0 of at least 128 | bench `lane` at tt, `make lane` |
-| Eye width at the sampler input, tt | LANE_EYE UI | (0.5 UI at ss) | bench `lane` at tt |
-| Energy, one DQ bit with its DQS path, tt | LANE_ENERGY pJ/bit | at most 0.8 | bench `lane` at tt |
-| Lane bench CPU time, tt | LANE_CPU CPU minutes | (8 minutes) | bench `lane` at tt |
+| PRBS7 bit errors through pads and channel, tt / ss / ff | 0 / 0 / 0 of 144 bits each | 0 of at least 128 | bench `lane`, three corners |
+| Eye width at the sampler input, ss (tt, ff) | 0.471 UI (0.517, 0.608) | at least 0.5 UI at ss, not met | bench `lane`, three corners |
+| Energy, one DQ bit with its DQS path, tt | 0.257 pJ/bit | at most 0.8 | bench `lane` at tt |
+| Lane bench CPU time, tt | 16.8 CPU minutes (1008 s) | 8 minutes, not met | bench `lane` at tt |
 | Channel insertion loss at 4 GHz | 7.0025 dB | 6.9 to 7.1 | bench `channel` at tt |
 | Channel pulse response against the inverse FFT of S21 | 0.0011 % | at most 3 % | bench `channel` at tt |
-| DQ receiver delay spread, ±50 mV, 0.05 to 0.25 V | 2.76 ps (tt) | at most 20 ps | bench `rx` at tt |
+| DQ receiver delay spread, ±50 mV, 0.05 to 0.25 V | 1.94 to 5.39 ps (worst at ss) | at most 20 ps | bench `rx`, three corners |
 | DQS delay step, largest, tt / ss / ff | 2.22 / 2.75 / 2.13 ps | at most 3 ps | bench `delay_line` |
 | DQS delay monotonic range, tt / ss / ff | 237.5 / 299.6 / 216.1 ps | at least 150 ps | bench `delay_line` |
 
-The lane figures come from one run of 144 bits (a read of eight seamless bursts,
-then a one-burst read) at the codes of `bench/lane_codes.toml`. Every other row
-of the specification, and every block, bench and fault that is not built yet,
-is listed with its reason in `signoff/pending`.
+Every figure comes from `signoff run signoff/dasher.toml`. Each lane run
+simulates 144 bits (a read of eight seamless bursts, then a one-burst read) at
+the codes of `bench/lane_codes.toml`. Every row of the specification that is
+not met, and every block, bench and fault that is not built yet, is listed with
+its reason in `signoff/pending`.
+
+The eye at the sampler input at tt is in `doc/plots/eye_tt.png`, and the
+channel's loss and crosstalk in `doc/plots/channel_loss.png`. Both are written
+by the bench commands with `--plot` (`python3 -m dasher.lane --corner tt --plot
+FILE` and `python3 -m dasher.channel_bench --plot FILE`).
 
 ## Sign-off
 
@@ -59,7 +67,7 @@ On a fresh machine with ngspice 45, the ASAP7 PDK under `PDK_ROOT` and `signoff`
 these two commands do all the set-up:
 
 ```sh
-make lane     # runs the typical lane through signoff (about LANE_WALL minutes)
+make lane     # runs the typical lane through signoff (about 17 minutes)
 make test     # unit tests, then signoff run on signoff/dasher.toml
 ```
 
