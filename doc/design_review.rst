@@ -156,7 +156,7 @@ Review of the changed plan
      - The lane bench cannot fit its CPU budget of 8 minutes a corner.
      - serious
      - A leaner back end, see ``signoff/pending``.
-     - Built: the lane bench reports its CPU time, 1011 s at tt. The budget
+     - Built: the lane bench reports its CPU time, 1008 s at tt in the recorded run. The budget
        is not met and stands in ``signoff/pending``.
    * - C5
      - The gate's enable latch is the one R3 warns about, and nothing yet
