@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, raw, spectrum
+from . import ngspice, plots, raw, spectrum
 from .corners import ROOT
 
 CHANNEL = ROOT / "bench" / "channel.sp"
@@ -152,9 +152,7 @@ def measure(folder, header):
 
 
 def plot(path, curves, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = plots.pyplot()
 
     frequency, s21, crosstalk_frequency, near, far = curves
     shown = frequency <= 16e9
@@ -166,13 +164,7 @@ def plot(path, curves, title):
     axes.set_xlim(0, 16)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("dB, 40 ohm ports")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8, loc="lower left")
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
+    plots.finish(figure, axes, path, title, "lower left")
 
 
 def main(argv=None):

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dasher import measure, raw, stimulus
+from dasher import lane, measure, raw, stimulus
 
 # mean steps from bench/delay_line.sp (rising and falling) and bench/clk_buf.sp
 # (range over 31 steps), ps
@@ -107,15 +107,9 @@ def sweep(t, data, reads, ui, step, trim_step, deskew_range, even_range, odd_ran
 
 def run_reads(vectors, reads, sent, lead, vdd):
     """Time, sampler input and (even edges, odd edges, sent bits) of each read."""
-    t = vectors["time"]
     data = vectors["v(xlane.d)"] - vectors["v(xlane.db)"]
-    even = measure.crossings(t, vectors["v(clk_even)"], vdd / 2, direction=1, name="clk_even")
-    odd = measure.crossings(t, vectors["v(clk_odd)"], vdd / 2, direction=1, name="clk_odd")
-    starts = [stimulus.gate_window(read, lead)[0] for read in reads]
-    result = []
-    for start, end, own in zip(starts, starts[1:] + [t[-1]], sent):
-        result.append((even[(even >= start) & (even < end)], odd[(odd >= start) & (odd < end)], own))
-    return t, data, result
+    edges = lane.read_edges(vectors, reads, lead, vdd)
+    return vectors["time"], data, [(even, odd, own) for (_, _, even, odd), own in zip(edges, sent)]
 
 
 def main(argv=None):
@@ -135,7 +129,7 @@ def main(argv=None):
             if name not in vectors:
                 raise measure.MeasureError(f"{path} lacks {name}")
         plan = stimulus.plan()
-        sent = [stimulus.dq_changes(plan, "dq")[2][k] for k in range(len(plan))]
+        sent = stimulus.dq_changes(plan, "dq")[2]
         t, data, reads = run_reads(vectors, plan, sent, args.lead, args.vdd)
         step = STEP_PS[args.corner] * 1e-12
         trim_step = TRIM_STEP_PS[args.corner] * 1e-12

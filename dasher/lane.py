@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, measure, ngspice, raw, stimulus
+from . import corners, measure, ngspice, plots, raw, stimulus
 
 ROOT = corners.ROOT
 LEAVES = ["term", "rx_bias", "dq_rx", "dqs_rx", "dqs_gate", "dl_cell", "clk_buf",
@@ -124,8 +124,8 @@ def deck(header, cells, codes, reads, vdd, stand_ins=()):
               "v(pad_dq)", "v(pad_dqs_t)", "v(pad_dqs_c)", "v(vref)", "v(gate_en)", "v(xlane.dqs_g)",
               "v(xlane.open)", "v(xlane.dq_rx_out)", "v(xlane.dqs_rx_out)", "i(vsupply)"]
     probes += [f"v(word{bit})" for bit in range(8)]
-    # A shunt of 100 Gohm on every node gives the operating point a path at
-    # 0 C, where nodes between two off devices leak only picoamperes.
+    # A shunt of 100 Gohm on every node gives the nodes between two off devices
+    # a path to ground, because they leak only picoamperes at 0 C.
     levels = [f"v({node})={value:g}" for node, value in initial_levels(vdd).items()]
     levels.append(f"v(vref)={codes['vref'] * 2.5e-3:g}")
     lines += [""] + [".ic " + " ".join(levels[k:k + 6]) for k in range(0, len(levels), 6)]
@@ -168,6 +168,18 @@ def windows(reads, lead, stop):
     return list(zip(starts, starts[1:] + [stop]))
 
 
+def read_edges(vectors, reads, lead, vdd):
+    """(start, end, even edges, odd edges) of each read's window.
+
+    The edges are the rising crossings of clk_even and clk_odd at vdd/2.
+    """
+    t = vectors["time"]
+    even = measure.crossings(t, vectors["v(clk_even)"], vdd / 2, direction=1, name="clk_even")
+    odd = measure.crossings(t, vectors["v(clk_odd)"], vdd / 2, direction=1, name="clk_odd")
+    return [(start, end, even[(even >= start) & (even < end)], odd[(odd >= start) & (odd < end)])
+            for start, end in windows(reads, lead, t[-1])]
+
+
 def evaluate(vectors, reads, sent, lead, vdd):
     """errors, bits, eye_ui and energy_pj from the lane's waveforms."""
     for name in ("time", "v(xlane.d)", "v(xlane.db)", "v(clk_even)", "v(clk_odd)", "v(word_clk)",
@@ -175,21 +187,17 @@ def evaluate(vectors, reads, sent, lead, vdd):
         if name not in vectors:
             raise measure.MeasureError(f"lane raw file lacks {name}")
     t = vectors["time"]
-    stop = t[-1]
     words_bits = [vectors[f"v(word{bit})"] for bit in range(8)]
     errors = bits = 0
     eyes = []
-    even_edges = measure.crossings(t, vectors["v(clk_even)"], vdd / 2, direction=1, name="clk_even")
-    odd_edges = measure.crossings(t, vectors["v(clk_odd)"], vdd / 2, direction=1, name="clk_odd")
+    edges = read_edges(vectors, reads, lead, vdd)
     data = vectors["v(xlane.d)"] - vectors["v(xlane.db)"]
-    for index, ((start, end), read, own) in enumerate(zip(windows(reads, lead, stop), reads, sent)):
+    for index, ((start, end, even, odd), own) in enumerate(zip(edges, sent)):
         words = measure.sample_words(t, vectors["v(word_clk)"], words_bits, vdd, start, end)
         read_errors, read_bits = measure.compare(words, own)
         log(f"read {index + 1}: {len(words)} words, {read_bits} bits compared, {read_errors} in error")
         errors += read_errors
         bits += read_bits
-        even = even_edges[(even_edges >= start) & (even_edges < end)]
-        odd = odd_edges[(odd_edges >= start) & (odd_edges < end)]
         transitions = sum(own[k] != own[k + 1] for k in range(len(own) - 1))
         if len(even) == 0 or len(odd) == 0:
             log(f"read {index + 1}: no sampling clock edges, eye taken as closed")
@@ -199,8 +207,7 @@ def evaluate(vectors, reads, sent, lead, vdd):
         log(f"read {index + 1}: {len(even)} even and {len(odd)} odd clock edges, eye {eye:.3f} UI")
         eyes.append(eye)
 
-    first = windows(reads, lead, stop)[0]
-    even = even_edges[(even_edges >= first[0]) & (even_edges < first[1])]
+    even = edges[0][2]
     low, high = ENERGY_CYCLES
     if len(even) <= high:
         raise measure.MeasureError(f"read 1 has {len(even)} even clock edges, the energy needs {high + 1}")
@@ -210,23 +217,18 @@ def evaluate(vectors, reads, sent, lead, vdd):
 
 def plot(path, vectors, reads, lead, vdd, title):
     """Eye of the sampler input over two UI, with the sampling edges of both clocks."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = plots.pyplot()
 
     t = vectors["time"]
     data = (vectors["v(xlane.d)"] - vectors["v(xlane.db)"]) * 1e3
-    even = measure.crossings(t, vectors["v(clk_even)"], vdd / 2, direction=1, name="clk_even")
-    odd = measure.crossings(t, vectors["v(clk_odd)"], vdd / 2, direction=1, name="clk_odd")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
-    for start, end in windows(reads, lead, t[-1]):
-        edges = even[(even >= start) & (even < end)]
+    for _, _, edges, odd in read_edges(vectors, reads, lead, vdd):
         for edge in edges:
             # fold each strobe cycle on its even edge, which sits at 0.5 UI
             window = (t >= edge - stimulus.UI / 2) & (t <= edge + 1.5 * stimulus.UI)
             axes.plot((t[window] - edge) / stimulus.UI + 0.5, data[window], color="tab:blue",
                       linewidth=0.3, alpha=0.4)
-        for edge in odd[(odd >= start) & (odd < end)]:
+        for edge in odd:
             earlier = edges[edges <= edge]
             if earlier.size:
                 axes.axvline((edge - earlier[-1]) / stimulus.UI + 0.5, color="tab:red", linewidth=0.3,
@@ -236,13 +238,7 @@ def plot(path, vectors, reads, lead, vdd, title):
     axes.set_xlim(0, 2)
     axes.set_xlabel("time (UI), folded on each clk_even edge")
     axes.set_ylabel("v(d) - v(db) (mV)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8, loc="lower right")
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, metadata={"Software": "python3 -m dasher.lane --plot"})
-    plt.close(figure)
+    plots.finish(figure, axes, path, title, "lower right", software="python3 -m dasher.lane --plot")
 
 
 def main(argv=None):
@@ -294,8 +290,9 @@ def main(argv=None):
     except (ngspice.SimulationError, raw.RawError, measure.MeasureError) as error:
         log(f"failed: {error}")
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-    log(f"ngspice took {used:.0f} s of CPU")
+    if not args.raw:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+        log(f"ngspice took {used:.0f} s of CPU")
     if args.plot:
         plot(args.plot, vectors, reads, codes["gate_lead"], vdd,
              f"Lane at {corner}, transistors, {bits} bits (bench lane)")

@@ -42,17 +42,18 @@ class Read:
 
 
 LEAD_MAX = 2            # largest gate_en lead, in steps
+TRAIL = 2               # steps that gate_en stays high after a read's nominal end
 
 
 def spacing(bursts):
     """Least time between the first strobe edges of two reads, the first of bursts bursts.
 
-    gate_en leads the first edge by up to LEAD_MAX steps and stays high two
+    gate_en leads the first edge by up to LEAD_MAX steps and stays high TRAIL
     steps after the burst's nominal end. It must then stay low for one step,
     because the gate reopens only on a rising gate_en, and the next read must
     not open the gate into this read's release ringing.
     """
-    return (2 * bursts + 2 + 1 + LEAD_MAX) * STEP
+    return (2 * bursts + TRAIL + 1 + LEAD_MAX) * STEP
 
 
 def plan(first_edge=2.5e-9, bursts=(8, 1)):
@@ -66,7 +67,7 @@ def plan(first_edge=2.5e-9, bursts=(8, 1)):
 
 def gate_window(read, lead):
     """gate_en rise and fall for a read, on the controller's 1 ns grid."""
-    return read.first_edge - lead * STEP, read.first_edge + (2 * read.bursts + 2) * STEP
+    return read.first_edge - lead * STEP, read.first_edge + (2 * read.bursts + TRAIL) * STEP
 
 
 def stream(line, count):
