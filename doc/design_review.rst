@@ -8,7 +8,8 @@ added the gate cases S1 and S2. When the lane was built, its changes to the plan
 (the self-closing gate, the replica word timer, the slot-latch demultiplexers
 and the read spacing rule, see :doc:`lane`) were reviewed again in the same way
 from the specification and the changed plan, which gave C1 to C8. No finding
-below was found by simulation. The table gives the case that fails, the fix in
+below was found by simulation. The figures in the failing cases are the
+reviewers' arithmetic on the schematic figures of the block documents. The table gives the case that fails, the fix in
 the design, and the test or run that shows the case, and says whether that test
 is built. A pending test is listed in ``signoff/pending``.
 

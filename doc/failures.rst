@@ -4,6 +4,10 @@ Design failures
 Each entry is a failure met while the lane was built, with its cause and the fix
 that is now in the sources. Entries are grouped by block and appear in the order
 they were met.
+Every figure in these notes comes from a schematic (transistor) run of the lane
+bench, or of the block bench that the note cites, at the corner that the note
+names or at tt where it names none. Entries
+marked stand-in were met on the lane with behavioural stand-ins.
 
 Lane and bench
 --------------
@@ -95,6 +99,59 @@ Breakpoints of the stimulus
    read. The stimulus is now written as behavioural sources of ``pwl(time,
    ...)``, which set no breakpoints, and the edges are 25 ps long so that the
    truncation control finds them.
+
+Blocks
+------
+
+These failures were met on the block benches. The block documents give the
+runs in full.
+
+Receiver decks stopped on a singular-matrix warning
+   ngspice's gmin stepping printed a recoverable singular-matrix warning for
+   the thermal node of an OSDI device, which the deck runner treats as a
+   failure. The receiver decks set ``.option rshunt=1e12``
+   (:doc:`blocks/receivers`).
+
+Gate operating point at 0 C
+   At ff the nodes between two off devices leak only picoamperes, and ngspice
+   found no operating point for a deck that holds the gate. A shunt of
+   1 Tohm was not enough, so every deck with the gate, the lane included, sets
+   ``.option rshunt=1e11`` (:doc:`blocks/dqs_gate`).
+
+Unloaded node stalled the strobe line at ff
+   An inverter that switched into nothing but its own drains, placed after the
+   ``clk_buf`` input stage as a load, stopped some fast-corner runs of the
+   strobe line with a time step too small. The same deck with that node loaded
+   ran every code at every corner (:doc:`blocks/delay`).
+
+Sampler decision stretched by slow data edges
+   On the bare input pair the 15 to 30 ps edges of the delay line left the
+   pair partly switched near the sampling instant, which stretched the
+   decision over about 9 ps at tt and 14 ps at ss. An inverter in front of
+   each input device sharpens the edge (:doc:`blocks/backend`).
+
+Reset pulse too short for the opaque latches
+   A reset pulse of a few gate delays from the rising edge of ``open`` did not
+   flip the opaque latches of the demultiplexer counters. Three stacked
+   inverters stretch it to about 140 ps at tt (:doc:`blocks/backend`).
+
+Load pulse stretched into the next word at ss
+   With light loads on the word timer's delay stages, the doubled wire of the
+   slow corner stretched the ``load`` pulse into the next word. Each stage now
+   carries 20 fins of gate, which keeps the wire share of the node small
+   (:doc:`blocks/backend`).
+
+Back-end operating point
+   The operating point of the back end's latches did not converge, with or
+   without ``rshunt``. The back-end bench ramps the supplies from zero with
+   ``uic`` and lets the reset on ``open`` set the counters
+   (:doc:`blocks/backend`).
+
+Channel bench declared a cell it does not simulate
+   The channel bench first named ``term`` as its cell, and ``signoff run``
+   refused its figures because the command never read the netlist. The
+   channel rows measure the bench model alone with ideal 40 ohm ports, so the
+   bench now names no cell.
 
 Missed limits
 -------------

@@ -29,7 +29,8 @@ opens the gate once, with cleared counters, and the opening takes effect only
 while the strobe is low, so an edge of ``gate_en`` in a high phase gives no
 runt pulse. The gate counts the falling edges of the gated strobe and closes
 itself on falling edge number 8(b+1), where b is the ``bursts`` code. That
-edge passes whole, and the gate is closed about 13 ps later at tt, well inside
+edge passes whole, and the gate is closed about 13 ps later at tt (schematic run
+of ``bench/dqs_gate.sp``), well inside
 the postamble, so the release ringing never reaches the delay line. The gate
 then stays closed until ``gate_en`` has been low and high again. A low
 ``gate_en`` closes the gate and clears its counters at any time, which is how
@@ -46,8 +47,9 @@ edge after the gate opens writes slot k modulo 4 through a latch that is
 transparent while the clock is high, so each bit is written by the edge that
 sampled it. The word timer counts ``clk_odd`` edges and fires ``load`` about
 50 ps after each fourth one, through a replica of the sampler and a slot latch.
-The pulse is self-timed and about 300 ps wide at tt, so the last word of a read
-needs no further strobe edge. ``load`` registers both demultiplexers, and the
+The pulse is self-timed and about 300 ps wide at tt (both figures from the
+schematic run of ``bench/backend.sp``), so the last word of a read needs no
+further strobe edge. ``load`` registers both demultiplexers, and the
 same pulse leaves as ``word_clk``, whose falling edge the logic uses to take
 the word. The pointers and the word counter are reset by a pulse made from the
 rising edge of ``open``, never when the gate closes, because the last strobe
