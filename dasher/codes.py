@@ -1,12 +1,14 @@
-"""Lane code sweep: sampling margins of a lane run against deskew and trim codes.
+"""Lane code sweep: sampling margins of a lane run against deskew, strobe and trim codes.
 
 A run at known codes gives every sampling edge and every data crossing at the
 sampler input. A change of the deskew code moves the data crossings by the
 code change times the delay line's mean step, and a change of a trim code
-moves the clock edges of its phase by the trim's mean step. The sweep
-applies those shifts to the crossing times of one simulated run, pairs each
-edge again with its nearest crossings, and reports the worst setup and hold
-margin for each candidate.
+moves the clock edges of its phase by the trim's mean step. The strobe code
+moves both clock phases by the same line's step, so the sweep moves the data
+against the clocks and gives the move to the deskew code down to 0 and to the
+strobe code beyond. The sweep applies those shifts to the crossing times of
+one simulated run, pairs each edge again with its nearest crossings, and
+reports the worst setup and hold margin for each candidate.
 """
 
 import argparse
@@ -23,29 +25,23 @@ STEP_PS = {"tt": 1.885, "ss": 2.375, "ff": 1.715}
 TRIM_STEP_PS = {"tt": 1.97, "ss": 2.48, "ff": 1.81}
 
 
-def edge_margins(edges, data_crossings, ui):
-    """Setup and hold margin of each edge against the nearest data crossings.
+edge_margins = lane.edge_margins
 
-    Setup is the time from the last crossing within one UI before the edge,
-    hold the time to the first crossing within one UI after it. A side with
-    no crossing in that UI (a run of equal bits) gives NaN.
+
+def split_move(deskew, strobe, change):
+    """(deskew, strobe) codes after moving the data later by change codes.
+
+    The deskew code takes the move while it stays at or above 0, and the
+    strobe code takes the rest the other way. None when the strobe code would
+    leave 0 to 127, or the deskew code past 127.
     """
-    edges = np.asarray(edges, dtype=float)
-    data_crossings = np.sort(np.asarray(data_crossings, dtype=float))
-    if edges.size == 0:
-        raise measure.MeasureError("margins: no sampling edges")
-    if data_crossings.size == 0:
-        raise measure.MeasureError("margins: no data crossings")
-    setup = np.full(edges.shape, np.nan)
-    hold = np.full(edges.shape, np.nan)
-    for k, edge in enumerate(edges):
-        before = data_crossings[(data_crossings <= edge) & (data_crossings > edge - ui)]
-        after = data_crossings[(data_crossings > edge) & (data_crossings < edge + ui)]
-        if before.size:
-            setup[k] = edge - before.max()
-        if after.size:
-            hold[k] = after.min() - edge
-    return setup, hold
+    moved = deskew + change
+    if moved > 127:
+        return None
+    if moved >= 0:
+        return moved, strobe
+    strobe -= moved
+    return (0, strobe) if strobe <= 127 else None
 
 
 def worst(edges, data_crossings, ui, shift):
@@ -119,6 +115,7 @@ def main(argv=None):
     parser.add_argument("--lead", type=int, default=1)
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--deskew", type=int, required=True, help="deskew code of the run")
+    parser.add_argument("--strobe", type=int, required=True, help="strobe code of the run")
     parser.add_argument("--trim-even", type=int, required=True)
     parser.add_argument("--trim-odd", type=int, required=True)
     args = parser.parse_args(argv)
@@ -133,24 +130,35 @@ def main(argv=None):
         t, data, reads = run_reads(vectors, plan, sent, args.lead, args.vdd)
         step = STEP_PS[args.corner] * 1e-12
         trim_step = TRIM_STEP_PS[args.corner] * 1e-12
-        deskew_range = range(max(-60, -args.deskew), min(60, 127 - args.deskew) + 1)
+        deskew_range = [change for change in range(-60, 61) if split_move(args.deskew, args.strobe, change)]
         even_range = range(max(-12, -args.trim_even), min(12, 31 - args.trim_even) + 1)
         odd_range = range(max(-12, -args.trim_odd), min(12, 31 - args.trim_odd) + 1)
         best, table = sweep(t, data, reads, stimulus.UI, step, trim_step, deskew_range, even_range, odd_range)
+        if "v(pad_dq)" in vectors:
+            gates = [(start, end) for start, end, _, _ in lane.read_edges(vectors, plan, args.lead, args.vdd)]
+            threshold, pad_eye = lane.best_threshold(vectors["time"], vectors["v(pad_dq)"], gates, sent)
+        else:
+            threshold = None
     except (raw.RawError, measure.MeasureError, KeyError) as error:
         print(f"codes: failed: {error}", file=sys.stderr)
         return 1
     edges = sum(len(even) + len(odd) for even, odd, _ in reads)
     print(f"codes: {len(reads)} reads, {edges} sampling edges, run codes deskew {args.deskew}, "
-          f"trim_even {args.trim_even}, trim_odd {args.trim_odd}")
+          f"strobe {args.strobe}, trim_even {args.trim_even}, trim_odd {args.trim_odd}")
     print("deskew_change even_change odd_change worst_margin_ps bit_errors")
     for deskew, trim_even, trim_odd, margin, errors in table:
         if trim_even == best[1] and trim_odd == best[2] and deskew % 4 == 0:
             print(f"{deskew:+d} {trim_even:+d} {trim_odd:+d} {margin * 1e12:.1f} {errors}")
     print(f"best: deskew {best[0]:+d}, trim_even {best[1]:+d}, trim_odd {best[2]:+d}, "
           f"worst margin {best[3] * 1e12:.1f} ps, {best[4]} bit errors")
-    print(f"codes: deskew {args.deskew + best[0]}, trim_even {args.trim_even + best[1]}, "
+    deskew, strobe = split_move(args.deskew, args.strobe, best[0])
+    print(f"codes: deskew {deskew}, strobe {strobe}, trim_even {args.trim_even + best[1]}, "
           f"trim_odd {args.trim_odd + best[2]}")
+    if threshold is None:
+        print("codes: the raw file has no pad waveform, so no Vref code is given")
+    else:
+        print(f"codes: best pad threshold {threshold * 1e3:.1f} mV ({pad_eye:.3f} UI), "
+              f"vref {round(threshold / 2.5e-3)}")
     return 0
 
 

@@ -8,6 +8,7 @@ import os
 import resource
 import sys
 import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -15,19 +16,45 @@ import numpy as np
 from . import corners, measure, ngspice, plots, raw, stimulus
 
 ROOT = corners.ROOT
-LEAVES = ["term", "rx_bias", "dq_rx", "dqs_rx", "dqs_gate", "dl_cell", "clk_buf",
+LEAVES = ["term", "rx_bias", "dq_rx", "dqs_rx", "dqs_gate", "dl_cell", "dq_split", "clk_buf",
           "word_timer", "sampler", "demux"]
 PARENTS = ["spice/delay_line.sp", "spice/lane.sp"]
-BENCH_MODELS = ["bench/channel.sp", "bench/dram.sp", "bench/clock_pins.sp"]
-STAND_INS = LEAVES + ["delay_line"]
+BENCH_MODELS = ["bench/channel.sp", "bench/dram.sp", "bench/clock_pins.sp", "bench/vref_pins.sp"]
+STAND_INS = [name for name in LEAVES if name != "dq_split"] + ["delay_line"]
 CODES = ROOT / "bench" / "lane_codes.toml"
+CODE_TOPS = {"vref": 255, "strobe": 127, "deskew": 127, "trim_even": 32, "trim_odd": 32, "gate_lead": 2}
 OTHER_BITS = 7
 WORD_PIN = "0.5f"       # logic input pin on each word bit
 ENERGY_CYCLES = (8, 56)  # strobe cycles of the first read that the energy spans
 
+# Receivers of the other seven bits on Vref, by the aggressor pad they follow.
+# Each group switches with the data of its pad, so its tails and drains move as
+# a receiver's do. Two groups with unrelated PRBS phases, 30 ps apart, cancel
+# part of each other's kick as seven independent bits would, while the kick
+# within a group adds in full, which errs on the safe side. The groups copy the
+# pads through 20 ohm, the source impedance of a driven pad, so the channel
+# sees the load of one pad as in the channel bench.
+VREF_GROUPS = (("agg1", 4), ("agg2", 3))
+
+# Pad thresholds searched for the best pad eye, V
+THRESHOLD_RANGE = (0.04, 0.21)
+THRESHOLD_STEP = 0.5e-3
+PLATEAU = 0.002          # UI within which a threshold counts as best
+
 
 def log(text):
     print(f"lane: {text}", flush=True)
+
+
+def check_codes(codes, source="codes"):
+    """Raise on a missing key or a code outside its range."""
+    for key, top in CODE_TOPS.items():
+        if key not in codes:
+            raise KeyError(f"{source} has no {key}")
+        value = codes[key]
+        if isinstance(value, bool) or int(value) != value or not 0 <= value <= top:
+            raise ValueError(f"{source}: {key} = {value} lies outside 0..{top}")
+    return {key: int(codes[key]) for key in CODE_TOPS}
 
 
 def load_codes(corner, path=CODES):
@@ -35,12 +62,7 @@ def load_codes(corner, path=CODES):
         table = tomllib.load(handle)
     if corner not in table:
         raise KeyError(f"{path} has no codes for corner {corner}")
-    codes = table[corner]
-    for key, top in (("vref", 255), ("strobe", 127), ("deskew", 127), ("trim_even", 32),
-                     ("trim_odd", 32), ("gate_lead", 2)):
-        if not 0 <= int(codes[key]) <= top:
-            raise ValueError(f"{path}: {corner}.{key} = {codes[key]} lies outside 0..{top}")
-    return codes
+    return check_codes(table[corner], f"{path}, corner {corner}")
 
 
 def thermometer(code, count):
@@ -51,7 +73,57 @@ def continued(items, per_line=8):
     return "\n".join("+ " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line))
 
 
-def deck(header, cells, codes, reads, vdd, stand_ins=()):
+def vref_volts(codes):
+    return codes["vref"] * 2.5e-3
+
+
+def receiver_deck(header, cells, codes, vdd):
+    """Operating point of the receivers and Vref's load with the pads low.
+
+    The node names match the lane deck, so the levels can start the lane.
+    """
+    lines = ["receiver levels before a read", f".include {header}", f".include {cells}",
+             f".include {ROOT}/bench/vref_pins.sp",
+             "Vsupply vdd 0 {vdd}", "Vaux vdd_aux 0 {vdd}", "Vlogic vdd_logic 0 {vdd}",
+             ".subckt receivers dq vref rx_en vdd vss",
+             "Xterm_dq dq rx_en vss term",
+             "Xbias rx_en vbn vbp vdd vss rx_bias",
+             "Xdq_rx dq vref dq_rx_out vbn vbp vdd vss dq_rx",
+             ".ends receivers",
+             "Xlane pad_dq vref vdd_logic vdd 0 receivers",
+             f"Vvref vref_set 0 {vref_volts(codes):g}", "Rvref vref_set vref 2k",
+             "Xbias_pins vdd_logic vbn_pins vbp_pins vdd_aux 0 rx_bias"]
+    for line, bits in VREF_GROUPS:
+        lines += [f"Rfollow_{line} pins_{line} 0 20",
+                  f"Xvref_{line} vref pins_{line} vbn_pins vbp_pins vdd_aux 0 vref_pins bits={bits}"]
+    lines += [".option rshunt=1e11", ".control", "op", "write levels.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def receiver_levels(header, cells, codes, vdd, folder):
+    """Settled levels of the receivers and of Vref, from an operating point.
+
+    The lane starts from these, because eight receivers coming up from 0 V
+    kick Vref by about 2.5 mV, and behind 2 kohm and 1 pF that lasts into
+    the first read.
+    """
+    ngspice.run(receiver_deck(header, cells, codes, vdd), folder, name="levels", timeout=600)
+    vectors = raw.read(Path(folder) / "levels.raw")
+    levels = {}
+    for name, value in vectors.items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if "#" in node or node in ("vdd", "vdd_aux", "vdd_logic", "vref_set"):
+            continue
+        levels[node] = float(value[0])
+    for node in ("vref", "xlane.vbn", "xlane.vbp", "vbn_pins", "vbp_pins"):
+        if node not in levels:
+            raise measure.MeasureError(f"receiver operating point lacks {node}")
+    return levels
+
+
+def deck(header, cells, codes, reads, vdd, stand_ins=(), levels=None):
     """The lane deck and the bits the victim sends in each read."""
     lines = ["lane read through the channel", f".include {header}"]
     for name in stand_ins:
@@ -91,7 +163,7 @@ def deck(header, cells, codes, reads, vdd, stand_ins=()):
     lines.append("Xterm_agg2 pad_agg2 vdd 0 term")
 
     # Vref, gate_en and burst count from the logic
-    lines += ["", "* Vref and logic inputs", f"Vvref vref_set 0 {codes['vref'] * 2.5e-3:g}", "Rvref vref_set vref 2k"]
+    lines += ["", "* Vref and logic inputs", f"Vvref vref_set 0 {vref_volts(codes):g}", "Rvref vref_set vref 2k"]
     gate = []
     for read in reads:
         rise, fall = stimulus.gate_window(read, codes["gate_lead"])
@@ -119,16 +191,27 @@ def deck(header, cells, codes, reads, vdd, stand_ins=()):
         lines.append(f"Cpin_word{bit} word{bit} 0 {WORD_PIN}")
     lines.append(f"Cpin_word_clk word_clk 0 {WORD_PIN}")
 
+    # receivers of the other seven bits, see VREF_GROUPS
+    lines += ["", "* Vref inputs of the other seven bits, with a bias of their own",
+              "Xbias_pins vdd_logic vbn_pins vbp_pins vdd_aux 0 rx_bias"]
+    for line, bits in VREF_GROUPS:
+        lines += [f"Bfollow_{line} follow_{line} 0 V = v(pad_{line})",
+                  f"Rfollow_{line} follow_{line} pins_{line} 20",
+                  f"Xvref_{line} vref pins_{line} vbn_pins vbp_pins vdd_aux 0 vref_pins bits={bits}"]
+
     stop = stimulus.gate_window(reads[-1], codes["gate_lead"])[1] + 0.5e-9
     probes = ["v(xlane.d)", "v(xlane.db)", "v(clk_even)", "v(clk_odd)", "v(word_clk)", "v(load)",
               "v(pad_dq)", "v(pad_dqs_t)", "v(pad_dqs_c)", "v(vref)", "v(gate_en)", "v(xlane.dqs_g)",
-              "v(xlane.open)", "v(xlane.dq_rx_out)", "v(xlane.dqs_rx_out)", "i(vsupply)"]
+              "v(xlane.open)", "v(xlane.dq_rx_out)", "v(xlane.deskew_out)", "v(xlane.dqs_rx_out)",
+              "v(pad_agg1)", "v(pad_agg2)", "i(vsupply)"]
     probes += [f"v(word{bit})" for bit in range(8)]
     # A shunt of 100 Gohm on every node gives the nodes between two off devices
     # a path to ground, because they leak only picoamperes at 0 C.
-    levels = [f"v({node})={value:g}" for node, value in initial_levels(vdd).items()]
-    levels.append(f"v(vref)={codes['vref'] * 2.5e-3:g}")
-    lines += [""] + [".ic " + " ".join(levels[k:k + 6]) for k in range(0, len(levels), 6)]
+    start = dict(initial_levels(vdd))
+    start["vref"] = vref_volts(codes)
+    start.update(levels or {})
+    start = [f"v({node})={value:.6g}" for node, value in start.items()]
+    lines += [""] + [".ic " + " ".join(start[k:k + 6]) for k in range(0, len(start), 6)]
     # Short steps and a tight truncation tolerance carry the lane past the
     # sampler evaluations where longer steps stalled with a time step too small.
     lines += [".option rshunt=1e11 trtol=1", f".tran 1p {stop * 1e12:.0f}p 0 2p uic", ".save " + " ".join(probes),
@@ -137,7 +220,7 @@ def deck(header, cells, codes, reads, vdd, stand_ins=()):
 
 
 def initial_levels(vdd):
-    """Settled levels of the delay lines and clk_buf with the strobe and DQ low.
+    """Settled levels of the delay lines, dq_split and clk_buf with the strobe and DQ low.
 
     The lane starts from these levels with uic. Its operating point does not
     converge, because every latch of the back end starts balanced, and a run
@@ -145,12 +228,17 @@ def initial_levels(vdd):
     """
     levels = {}
     for line, source, out, outb in (("xlane.xdqs_line", "xlane.dqs_g", "xlane.dqs_d", "xlane.dqs_db"),
-                                    ("xlane.xdeskew", "xlane.dq_rx_out", "xlane.d", "xlane.db")):
+                                    ("xlane.xdeskew", "xlane.dq_rx_out", "xlane.deskew_out", "xlane.deskew_outb")):
         levels[source] = 0.0
         for stage in range(1, 16):
             levels[f"{line}.stage{stage}"] = 0.0
             levels[f"{line}.stage{stage}_b"] = vdd
         levels[out], levels[outb] = 0.0, vdd
+    high = ["pass_b", "trim1_b", "trim2_b", "trim3_b", "trim4_b", "buf1", "buf3", "split_b"]
+    low = ["gated", "trim1", "trim2", "trim3", "trim4", "buf2", "buf4"]
+    levels.update({f"xlane.xsplit.{name}": vdd for name in high})
+    levels.update({f"xlane.xsplit.{name}": 0.0 for name in low})
+    levels["xlane.d"], levels["xlane.db"] = 0.0, vdd
     high = ["split_b", "odd_head", "even1_b", "odd1", "even2_b", "odd2", "even3_b", "odd3",
             "even_trim_b", "odd_trim", "even_buf1", "even_buf3", "odd_buf2"]
     low = ["even_head", "even1", "odd1_b", "even2", "odd2_b", "even3", "odd3_b", "even_trim",
@@ -164,6 +252,7 @@ def initial_levels(vdd):
 
 
 def windows(reads, lead, stop):
+    """(start, end) of each read, from its gate_en rise to the next read's."""
     starts = [stimulus.gate_window(read, lead)[0] for read in reads]
     return list(zip(starts, starts[1:] + [stop]))
 
@@ -180,39 +269,317 @@ def read_edges(vectors, reads, lead, vdd):
             for start, end in windows(reads, lead, t[-1])]
 
 
+def transitions(bits):
+    return sum(bits[k] != bits[k + 1] for k in range(len(bits) - 1))
+
+
+def folded_eye(times, eye_windows, ui=stimulus.UI, name="eye"):
+    """Narrowest horizontal eye, in UI, of crossing times over the read windows.
+
+    eye_windows holds (start, stop, transitions) for each read. The crossings
+    of a window are folded on the unit interval and its eye is the widest gap
+    between neighbouring phases. A window whose crossings do not number its
+    data transitions holds a runt or a lost pulse, so its eye is 0.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise measure.MeasureError(f"{name}: crossing times must be a list of finite numbers")
+    if not eye_windows:
+        raise measure.MeasureError(f"{name}: no read windows")
+    eyes = []
+    for start, stop, count in eye_windows:
+        if count < 2:
+            raise measure.MeasureError(f"{name}: a window holds fewer than two data transitions")
+        inside = times[(times >= start) & (times < stop)]
+        if inside.size != count:
+            eyes.append(0.0)
+            continue
+        phases = np.sort(np.mod(inside, ui))
+        gaps = np.diff(np.concatenate([phases, [phases[0] + ui]]))
+        eyes.append(float(gaps.max() / ui))
+    return min(eyes)
+
+
+def data_windows(times, gates, sent, ui=stimulus.UI):
+    """Eye windows of a stage from its own crossings.
+
+    Bit 0 of every read is a 1 after the low preamble, so the first crossing in
+    a read's gate window is the leading edge of bit 0 at that stage. The window
+    runs from half a UI after it to half a UI before the end of the last bit.
+    """
+    times = np.sort(np.asarray(times, dtype=float))
+    found = []
+    for (start, stop), own in zip(gates, sent):
+        if own[0] != 1:
+            raise measure.MeasureError("data windows: a read does not start with a 1")
+        inside = times[(times >= start) & (times < stop)]
+        if inside.size == 0:
+            raise measure.MeasureError("data windows: a read has no crossing at this stage")
+        first = inside[0]
+        found.append((first + ui / 2, first + (len(own) - 0.5) * ui, transitions(own)))
+    return found
+
+
+def stage_eye(t, v, level, gates, sent, name):
+    """Eye of one waveform at a level, over windows of its own crossings."""
+    times = measure.crossings(t, v, level, name=name)
+    return folded_eye(times, data_windows(times, gates, sent), name=name)
+
+
+def best_threshold(t, pad, gates, sent, low=THRESHOLD_RANGE[0], high=THRESHOLD_RANGE[1],
+                   step=THRESHOLD_STEP):
+    """(threshold in V, eye in UI) of the widest pad eye over fixed thresholds.
+
+    Where several thresholds give the widest eye within PLATEAU, the middle of
+    that run of thresholds is taken.
+    """
+    levels = np.arange(low, high + step / 2, step)
+    eyes = []
+    for level in levels:
+        times = measure.crossings(t, pad, level, name="pad")
+        try:
+            eyes.append(folded_eye(times, data_windows(times, gates, sent), name="pad"))
+        except measure.MeasureError:
+            eyes.append(0.0)
+    eyes = np.array(eyes)
+    best = int(np.argmax(eyes))
+    if eyes[best] <= 0:
+        raise measure.MeasureError("pad: no threshold opens the eye")
+    first = last = best
+    while first > 0 and eyes[first - 1] >= eyes[best] - PLATEAU:
+        first -= 1
+    while last < len(eyes) - 1 and eyes[last + 1] >= eyes[best] - PLATEAU:
+        last += 1
+    middle = (first + last) // 2
+    return float(levels[middle]), float(eyes[middle])
+
+
+def sampler_windows(edges, sent):
+    """(first even edge, last odd edge, transitions) of each read."""
+    found = []
+    for (_, _, even, odd), own in zip(edges, sent):
+        if len(even) == 0 or len(odd) == 0:
+            raise measure.MeasureError("sampler input: a read has no sampling clock edges")
+        found.append((float(even[0]), float(odd[-1]), transitions(own)))
+    return found
+
+
+def edge_margins(edges, data_crossings, ui=stimulus.UI):
+    """Setup and hold margin of each edge against the nearest data crossings.
+
+    Setup is the time from the last crossing within one UI before the edge,
+    hold the time to the first crossing within one UI after it. A side with
+    no crossing in that UI (a run of equal bits) gives NaN.
+    """
+    edges = np.asarray(edges, dtype=float)
+    data_crossings = np.sort(np.asarray(data_crossings, dtype=float))
+    if edges.size == 0:
+        raise measure.MeasureError("margins: no sampling edges")
+    if data_crossings.size == 0:
+        raise measure.MeasureError("margins: no data crossings")
+    setup = np.full(edges.shape, np.nan)
+    hold = np.full(edges.shape, np.nan)
+    for k, edge in enumerate(edges):
+        before = data_crossings[(data_crossings <= edge) & (data_crossings > edge - ui)]
+        after = data_crossings[(data_crossings > edge) & (data_crossings < edge + ui)]
+        if before.size:
+            setup[k] = edge - before.max()
+        if after.size:
+            hold[k] = after.min() - edge
+    return setup, hold
+
+
+def worst_margins(edges, data_crossings, ui=stimulus.UI):
+    """(worst setup, worst hold) over all sampling edges and over the first two of each read.
+
+    edges holds (even edges, odd edges) of each read. The first two edges of
+    a read are its first even edge (bit 0) and its first odd edge (bit 1).
+    Returns {"setup", "hold", "first_setup", "first_hold"} in seconds.
+    """
+    every, first = [], []
+    for even, odd in edges:
+        if len(even) == 0 or len(odd) == 0:
+            raise measure.MeasureError("margins: a read has no sampling clock edges")
+        every += list(even) + list(odd)
+        first += [even[0], odd[0]]
+    figures = {}
+    for prefix, chosen in (("", every), ("first_", first)):
+        setup, hold = edge_margins(chosen, data_crossings, ui)
+        for side, values in (("setup", setup), ("hold", hold)):
+            values = values[np.isfinite(values)]
+            if values.size == 0:
+                raise measure.MeasureError(f"margins: no {prefix}{side} crossing within one UI")
+            figures[prefix + side] = float(values.min())
+    return figures
+
+
 def evaluate(vectors, reads, sent, lead, vdd):
-    """errors, bits, eye_ui and energy_pj from the lane's waveforms."""
+    """The lane's figures from its waveforms, as a dict.
+
+    errors, bits, eye_ui (sampler input), energy_pj, the eyes at the pad (at
+    the Vref used and at the pad's best threshold, with that threshold), at
+    the dq_rx output and at d, and the worst setup and hold margins.
+    """
     for name in ("time", "v(xlane.d)", "v(xlane.db)", "v(clk_even)", "v(clk_odd)", "v(word_clk)",
-                 "i(vsupply)"):
+                 "i(vsupply)", "v(pad_dq)", "v(vref)", "v(xlane.dq_rx_out)"):
         if name not in vectors:
             raise measure.MeasureError(f"lane raw file lacks {name}")
     t = vectors["time"]
+    figures = {"errors": 0, "bits": 0}
+
+    # compare the words with the bits sent
     words_bits = [vectors[f"v(word{bit})"] for bit in range(8)]
-    errors = bits = 0
-    eyes = []
     edges = read_edges(vectors, reads, lead, vdd)
-    data = vectors["v(xlane.d)"] - vectors["v(xlane.db)"]
     for index, ((start, end, even, odd), own) in enumerate(zip(edges, sent)):
         words = measure.sample_words(t, vectors["v(word_clk)"], words_bits, vdd, start, end)
         read_errors, read_bits = measure.compare(words, own)
-        log(f"read {index + 1}: {len(words)} words, {read_bits} bits compared, {read_errors} in error")
-        errors += read_errors
-        bits += read_bits
-        transitions = sum(own[k] != own[k + 1] for k in range(len(own) - 1))
-        if len(even) == 0 or len(odd) == 0:
-            log(f"read {index + 1}: no sampling clock edges, eye taken as closed")
-            eyes.append(0.0)
-            continue
-        eye = measure.eye_width(t, data, 0.0, stimulus.UI, even[0], odd[-1], transitions, name="sampler input")
-        log(f"read {index + 1}: {len(even)} even and {len(odd)} odd clock edges, eye {eye:.3f} UI")
-        eyes.append(eye)
+        log(f"read {index + 1}: {len(words)} words, {read_bits} bits compared, {read_errors} in error, "
+            f"{len(even)} even and {len(odd)} odd clock edges")
+        figures["errors"] += read_errors
+        figures["bits"] += read_bits
+
+    # read the eye stage by stage
+    gates = [(start, end) for start, end, _, _ in edges]
+    pad, vref = vectors["v(pad_dq)"], vectors["v(vref)"]
+    figures["pad_eye_ui"] = stage_eye(t, pad - vref, 0.0, gates, sent, "pad against vref")
+    threshold, figures["pad_best_eye_ui"] = best_threshold(t, pad, gates, sent)
+    figures["pad_threshold_mv"] = threshold * 1e3
+    inside = np.zeros(t.shape, dtype=bool)
+    for start, end in gates:
+        inside |= (t >= start) & (t < end)
+    figures["vref_mv"] = float(np.mean(vref[inside]) * 1e3)
+    figures["vref_ripple_mv"] = float((np.max(vref[inside]) - np.min(vref[inside])) * 1e3)
+    figures["rx_eye_ui"] = stage_eye(t, vectors["v(xlane.dq_rx_out)"], vdd / 2, gates, sent, "dq_rx output")
+    if "v(xlane.deskew_out)" in vectors:
+        figures["deskew_eye_ui"] = stage_eye(t, vectors["v(xlane.deskew_out)"], vdd / 2, gates, sent,
+                                             "deskew line output")
+    figures["d_eye_ui"] = stage_eye(t, vectors["v(xlane.d)"], vdd / 2, gates, sent, "d")
+    data = vectors["v(xlane.d)"] - vectors["v(xlane.db)"]
+    crossings = measure.crossings(t, data, 0.0, name="sampler input")
+    figures["eye_ui"] = folded_eye(crossings, sampler_windows(edges, sent), name="sampler input")
+
+    # take the sampling margins
+    # A lane that lost a strobe edge can leave an edge with no crossing in
+    # reach. The margins are then left out and said so, and the errors and
+    # the eye still come out.
+    try:
+        margins = worst_margins([(even, odd) for _, _, even, odd in edges], crossings)
+        figures.update({f"{key}_ps": value * 1e12 for key, value in margins.items()})
+    except measure.MeasureError as error:
+        log(f"sampling margins not measured: {error}")
 
     even = edges[0][2]
     low, high = ENERGY_CYCLES
     if len(even) <= high:
         raise measure.MeasureError(f"read 1 has {len(even)} even clock edges, the energy needs {high + 1}")
     energy = measure.energy_per_bit(t, -vectors["i(vsupply)"], vdd, even[low], even[high], 2 * (high - low))
-    return errors, bits, min(eyes), energy * 1e12
+    figures["energy_pj"] = energy * 1e12
+    return figures
+
+
+def model_edges(path):
+    """Times in seconds of the d edges in the model's eye dump.
+
+    The dump holds one line per edge of d, `d TIME_PS RISE` with RISE 1 or 0,
+    among lines of other kinds. A garbled d line fails.
+    """
+    times = []
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"model trace {path}: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] != "d":
+            continue
+        try:
+            if len(fields) != 3 or fields[2] not in ("0", "1"):
+                raise ValueError
+            times.append(float(fields[1]) * 1e-12)
+        except ValueError:
+            raise measure.MeasureError(f"model trace {path}, line {number}: garbled d edge: {line!r}") from None
+    if not times:
+        raise measure.MeasureError(f"model trace {path} holds no d edges")
+    return np.array(times)
+
+
+def model_eye(times, eye_windows):
+    """Eye in UI of the model's d edge times over the transistor lane's read windows."""
+    return folded_eye(times, eye_windows, name="model d")
+
+
+def eye_error_pct(eye_model, eye_lane):
+    if eye_lane <= 0:
+        raise measure.MeasureError("the transistor eye is closed, so no model error can be given")
+    return 100 * abs(eye_model - eye_lane) / eye_lane
+
+
+@dataclass
+class LaneRun:
+    """Figures, waveforms and read windows of one lane run."""
+    figures: dict
+    vectors: dict
+    reads: list
+    sent: list
+    windows: list           # sampler-input windows (start, stop, transitions), for model_eye
+    codes: dict = field(default_factory=dict)
+
+
+def run(codes, folder, header, cells, vdd, stand_ins=(), raw_path=None):
+    """Run the transistor lane at codes in folder and return a LaneRun.
+
+    codes has the keys of bench/lane_codes.toml. header and cells are the
+    corner header and the leaf netlist (SIGNOFF_HEADER and SIGNOFF_NETLIST
+    under signoff). With raw_path the waveforms of an earlier run are
+    evaluated again and nothing is simulated. Raises ngspice.SimulationError,
+    raw.RawError or measure.MeasureError.
+    """
+    codes = check_codes(codes)
+    folder = Path(folder)
+    reads = stimulus.plan()
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    if raw_path:
+        _, sent = deck(header, cells, codes, reads, vdd, stand_ins)
+        log(f"evaluating {raw_path} without simulating")
+        vectors = raw.read(Path(raw_path))
+    else:
+        levels = receiver_levels(header, cells, codes, vdd, folder)
+        log(f"receivers settled, vref {levels['vref'] * 1e3:.2f} mV")
+        text, sent = deck(header, cells, codes, reads, vdd, stand_ins, levels)
+        log(f"{len(reads)} reads, {sum(len(own) for own in sent)} bits, codes {codes}")
+        ngspice.run(text, folder, name="lane", timeout=3600)
+        vectors = raw.read(folder / "lane.raw")
+    figures = evaluate(vectors, reads, sent, codes["gate_lead"], vdd)
+    if not raw_path:
+        figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    edges = read_edges(vectors, reads, codes["gate_lead"], vdd)
+    return LaneRun(figures, vectors, reads, sent, sampler_windows(edges, sent), codes)
+
+
+def report(figures):
+    """Log the stage figures, then print the bench figures as name = value."""
+    log(f"pad eye {figures['pad_eye_ui']:.3f} UI at vref {figures['vref_mv']:.2f} mV "
+        f"(ripple {figures['vref_ripple_mv']:.2f} mV), {figures['pad_best_eye_ui']:.3f} UI at the best "
+        f"threshold {figures['pad_threshold_mv']:.1f} mV")
+    stages = [f"dq_rx output {figures['rx_eye_ui']:.3f} UI"]
+    if "deskew_eye_ui" in figures:
+        stages.append(f"deskew line output {figures['deskew_eye_ui']:.3f} UI")
+    stages += [f"d {figures['d_eye_ui']:.3f} UI", f"sampler input {figures['eye_ui']:.3f} UI"]
+    log("eye at " + ", ".join(stages))
+    if "setup_ps" in figures:
+        log(f"worst setup {figures['setup_ps']:.1f} ps and hold {figures['hold_ps']:.1f} ps over all sampling "
+            f"edges, {figures['first_setup_ps']:.1f} ps and {figures['first_hold_ps']:.1f} ps over the first two "
+            "of each read")
+    if "cpu_s" in figures:
+        log(f"ngspice took {figures['cpu_s']:.0f} s of CPU")
+    for key in ("errors", "bits"):
+        print(f"{key} = {figures[key]}")
+    for key in ("eye_ui", "energy_pj", "pad_eye_ui", "pad_best_eye_ui", "pad_threshold_mv", "rx_eye_ui",
+                "setup_ps", "hold_ps", "first_setup_ps", "first_hold_ps"):
+        if key in figures:
+            print(f"{key} = {figures[key]:.4f}")
+    if "cpu_s" in figures:
+        print(f"cpu_s = {figures['cpu_s']:.0f}")
 
 
 def plot(path, vectors, reads, lead, vdd, title):
@@ -273,34 +640,24 @@ def main(argv=None):
         cells.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n"
                                  for name in LEAVES if name not in stand_ins))
 
-    codes = load_codes(corner, args.codes)
-    reads = stimulus.plan()
-    text, sent = deck(header, cells, codes, reads, vdd, stand_ins)
-    log(f"corner {corner}, {len(reads)} reads, {sum(len(own) for own in sent)} bits, codes {dict(codes)}")
+    try:
+        codes = load_codes(corner, args.codes)
+    except (OSError, KeyError, ValueError) as error:
+        log(f"failed: {error}")
+        return 1
+    log(f"corner {corner}, codes from {args.codes}")
     if stand_ins:
         log(f"stand-ins for {', '.join(stand_ins)}")
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        if args.raw:
-            log(f"evaluating {args.raw} without simulating")
-        else:
-            ngspice.run(text, folder, name="lane", timeout=3600)
-        vectors = raw.read(Path(args.raw) if args.raw else folder / "lane.raw")
-        errors, bits, eye, energy = evaluate(vectors, reads, sent, codes["gate_lead"], vdd)
+        lane = run(codes, folder, header, cells, vdd, stand_ins, args.raw)
     except (ngspice.SimulationError, raw.RawError, measure.MeasureError) as error:
         log(f"failed: {error}")
         return 1
-    if not args.raw:
-        used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-        log(f"ngspice took {used:.0f} s of CPU")
     if args.plot:
-        plot(args.plot, vectors, reads, codes["gate_lead"], vdd,
-             f"Lane at {corner}, transistors, {bits} bits (bench lane)")
+        plot(args.plot, lane.vectors, lane.reads, codes["gate_lead"], vdd,
+             f"Lane at {corner}, transistors, {lane.figures['bits']} bits (bench lane)")
         log(f"plot written to {args.plot}")
-    print(f"errors = {errors}")
-    print(f"bits = {bits}")
-    print(f"eye_ui = {eye:.4f}")
-    print(f"energy_pj = {energy:.4f}")
+    report(lane.figures)
     return 0
 
 

@@ -13,15 +13,16 @@ BURST_BITS = 16
 
 # Skews against DQS at the DRAM.
 SKEW = {"dq": 30e-12, "agg1": -30e-12, "agg2": 0.0}
-# Phases of the PRBS7 stream carried by each DQ line.
-PHASE = {"dq": 0, "agg1": 42, "agg2": 85}
+# PRBS7 phase at which every read of a DQ line restarts. The victim is bit 3 of
+# the byte, agg1 bit 2 and agg2 bit 4. Each phase starts with 1, 0, so bits 0
+# and 1 of a read carry transitions after the low preamble.
+PHASE = {"dq": 62, "agg1": 42, "agg2": 86}
 
 
 @dataclass
 class Read:
     first_edge: float   # first rising strobe edge at the DRAM, s
     bursts: int         # 1 to 8
-    first_bit: int      # index of bit 0 in the victim's stream
 
     @property
     def bits(self):
@@ -57,10 +58,9 @@ def spacing(bursts):
 
 
 def plan(first_edge=2.5e-9, bursts=(8, 1)):
-    reads, start, bit = [], first_edge, 0
+    reads, start = [], first_edge
     for count in bursts:
-        reads.append(Read(start, count, bit))
-        bit += BURST_BITS * count
+        reads.append(Read(start, count))
         start += spacing(count)
     return reads
 
@@ -71,6 +71,7 @@ def gate_window(read, lead):
 
 
 def stream(line, count):
+    """count bits of a line's PRBS7 stream from its phase, as one read sends them."""
     phase = PHASE[line]
     return prbs7(count + phase)[phase:]
 
@@ -124,13 +125,14 @@ def strobe_changes(reads):
 
 
 def dq_changes(reads, line):
-    """Data and enable changes of a DQ line, and the bits it sends in each read."""
-    total = sum(read.bits for read in reads)
-    bits = stream(line, total)
+    """Data and enable changes of a DQ line, and the bits it sends in each read.
+
+    Every read restarts the line's stream at its phase.
+    """
     skew = SKEW[line]
     data, enable, sent = [], [], []
     for read in reads:
-        own = bits[read.first_bit:read.first_bit + read.bits]
+        own = stream(line, read.bits)
         sent.append(own)
         enable += [(read.preamble + skew, 1), (read.release + skew, 0)]
         for index, bit in enumerate(own):

@@ -2,15 +2,16 @@ Read lane
 =========
 
 The read lane is one DQ bit of the byte with the whole DQS path, from the pads
-to the 8-bit words at 1 GHz. Every block between the pads and the words is a
+to the 8-bit words at 1 GHz. It is bit 3 of the byte, the latest bit, 30 ps
+behind the strobe at the DRAM. Every block between the pads and the words is a
 transistor subcircuit in ``spice/``. The channel, the DRAM drivers, the Vref
-source and the clock pins of the other seven bits are bench models in
-``bench/``.
+source, the clock pins of the other seven bits and their receivers' Vref
+inputs are bench models in ``bench/``.
 
 .. code-block:: text
 
-   DQ pad ── term ── dq_rx ── delay_line (deskew) ──┬── sampler even ── demux ──> word bits 0, 2, 4, 6
-              Vref ──┘                               └── sampler odd ─── demux ──> word bits 1, 3, 5, 7
+   DQ pad ── term ── dq_rx ── delay_line (deskew) ── dq_split ──┬── sampler even ── demux ──> word bits 0, 2, 4, 6
+              Vref ──┘                                 d, db ──┘└── sampler odd ─── demux ──> word bits 1, 3, 5, 7
    DQS_t, DQS_c ── term ── dqs_rx ── dqs_gate ── delay_line (strobe) ── clk_buf ── clk_even, clk_odd
                                         gate_en ──┘                                  └── word_timer ── load, word_clk
 
@@ -41,6 +42,10 @@ The strobe delay line delays the gated strobe by its 7-bit code, and
 (rising with its falling edge), each through its own trim of four delay cells,
 which removes the strobe's duty distortion. The DQ bit goes through the same
 delay line as a deskew cell, so the deskew range equals the strobe range.
+``dq_split`` then delays the data by a fixed copy of the strobe path's
+insertion beyond its line (the gate's pass stage and ``clk_buf`` at its mid
+trim, with four trim steps more) and gives ``d`` and ``db`` to both samplers
+with equal delay (see :doc:`blocks/split`).
 
 Each sampler feeds a demultiplexer on the same clock. The k-th rising clock
 edge after the gate opens writes slot k modulo 4 through a latch that is
@@ -67,14 +72,138 @@ strobe edges of two reads, the first of them b+1 bursts long, must therefore
 lie at least 2(b+1) + 5 controller cycles apart. The lane testbench runs two
 reads at exactly this spacing, with the lead of its code file.
 
+Read phases
+-----------
+
+Each read restarts every DQ line at its own PRBS7 phase, as in the byte: the
+victim at stream bit 62, the first aggressor (bit 2 of the byte) at 42 and the
+second (bit 4) at 86, all from the seed 0x7F. Every phase starts with the bits
+1, 0, so bits 0 and 1 of each read carry transitions after the low preamble.
+The first strobe edges after the static preamble are displaced (the first rise
+came 18 to 23 ps late in the first lane), and these phases put data edges next
+to them. The lane
+testbench reads eight seamless bursts and then one burst, both from these
+phases, and compares all 144 bits with those sent at a fixed alignment, bit 0
+of a read against bit 0 of its first word.
+
 Timing of bit 0
 ---------------
 
 No strobe edge precedes bit 0, so the strobe path must not be more than half a
-UI longer than the DQ path, or the first rising edge samples bit 1. The DQ and
-DQS paths both contain one delay line, and the strobe path adds the gate and
-``clk_buf``. The deskew code is therefore larger than the strobe code by the
-insertion of the gate and ``clk_buf`` less half a UI, which is 47 codes at tt
-with an even trim of 14 (see :doc:`lane_codes`). Bits are compared with those
-sent at a fixed alignment, bit 0 of a read against bit 0 of its first word, so
-a lost bit 0 shows as errors.
+UI longer than the DQ path, or the first rising edge samples bit 1. The strobe
+passes the gate, its delay line and ``clk_buf``, and the data passes ``dq_rx``,
+its deskew line and ``dq_split``. Since ``dq_split`` copies the gate and
+``clk_buf``, the deskew code no longer makes up their insertion, and what is
+left between the paths is the receivers, the 30 ps by which the bit lags the
+strobe, the half UI that centres the edge, and the four extra trim steps of the
+copy. With the deskew code of the lane at 0, the strobe code that centres bit 0
+is 45 at tt, 34 at ss and 55 to 56 at ff (sweeps of ``python3 -m dasher.codes``
+with the trims held, on the lane runs at the codes of ``bench/lane_codes.toml``).
+Training gives the latest bit a deskew code of at most 16 and the earlier bits,
+up to 60 ps earlier at the DRAM, at most about 35 more, so every deskew code
+stays at or below 60 and the strobe code between 16 and 111. Bits are compared
+with those sent at a fixed alignment, so a lost bit 0 shows as errors.
+
+Vref load
+---------
+
+Vref runs 150 um to the eight receivers of the byte. The lane carries the
+victim's ``dq_rx`` on it, and the testbench hangs the input stages of the other
+seven (``bench/vref_pins.sp``, the input pairs, tails and first loads of
+``dq_rx`` with every device scaled by a ``bits`` parameter) with a bias block of
+their own. Four of them follow the pad of the first aggressor and three the pad
+of the second, through 20 ohm, so their inputs, tails and drains move with real
+data as their own bits would. The two groups carry unrelated PRBS phases 30 ps
+apart, so they cancel part of each other's kick, but within a group the kick
+adds in full, which is more than seven independent bits give. The ripple of
+Vref over the reads is 4.5 mV at ss, 5.6 mV at tt and 6.7 mV at ff (peak to
+peak, lane runs of the table below).
+
+The lane starts with ``uic``, because the back end's latches have no operating
+point. Eight receivers coming up from 0 V would kick Vref by millivolts, and
+behind 2 kohm and 1 pF the kick would last into the first read. The lane command
+therefore first takes an operating point of the receivers, Vref and its load
+with the pads low, and starts the lane from those levels.
+
+Results
+-------
+
+Every figure below is from schematic (transistor-level, pre-layout) simulation
+of the whole lane in ngspice with the ASAP7 models, 144 bits a corner (a read of
+eight seamless bursts and a one-burst read), at the hand-swept codes of
+``bench/lane_codes.toml`` (``python3 -m dasher.lane --corner CORNER``). The
+eyes are folded on the 125 ps grid over each read: the pad against ``v(vref)``
+and against a fixed threshold, ``dq_rx_out`` and ``d`` at half the supply, and
+``d - db`` at zero between the first and last sampling edges of a read. The
+margins are the worst over all 144 sampling edges, and over the first two of
+each read.
+
+.. list-table:: Lane runs at the codes of bench/lane_codes.toml
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bits in error
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
+   * - Vref code, mean Vref over the reads (mV)
+     - 48, 120.4
+     - 50, 125.4
+     - 44, 110.4
+   * - pad eye at that Vref (UI)
+     - 0.785
+     - 0.790
+     - 0.778
+   * - pad eye at the best threshold (UI), and that threshold (mV)
+     - 0.803, 119.5
+     - 0.804, 125.5
+     - 0.798, 111.0
+   * - eye at the ``dq_rx`` output (UI)
+     - 0.749
+     - 0.748
+     - 0.753
+   * - eye at the sampler input (UI)
+     - 0.734
+     - 0.732
+     - 0.738
+   * - worst setup and hold, all edges (ps)
+     - 37.1, 37.6
+     - 37.0, 36.2
+     - 40.0, 38.1
+   * - worst setup and hold, first two edges of each read (ps)
+     - 50.6, 37.6
+     - 52.9, 36.2
+     - 51.7, 38.1
+   * - energy, one DQ bit with its DQS path (pJ/bit)
+     - 0.257
+     - 0.205
+     - 0.349
+   * - ngspice CPU time (s)
+     - 863
+     - 851
+     - 873
+
+The eye at the sampler input at ss is 0.732 UI against the specification's
+0.5 UI. Between the pad and the sampler input the eye closes by 6.4 ps at tt,
+7.2 ps at ss and 5.0 ps at ff, of which ``dq_rx`` takes 4.5, 5.3 and 3.1 ps. The
+deskew line at code 0 and ``dq_split`` take the rest, mostly as a difference
+between rising and falling delay that adds to that of ``dq_rx`` while Vref sits
+at the pad's best threshold (see :doc:`blocks/split`). The three runs shared
+the machine, so their CPU times are those of runs side by side.
+
+What was not run
+----------------
+
+* The codes are hand-swept development codes. The lane has not yet run at
+  codes that training found on the model, and it prints no model eye error.
+* The lane at ss with doubled wire loads (wirescale 2) was run once at the ss
+  codes and compared 81 of 128 bits wrong. The strobe reaches the gate with a
+  first high phase of 76 ps after the static preamble (107 ps later in the
+  read), and with doubled wire that pulse does not reach ``clk_even``, so each
+  read loses its first strobe edge. The data path passed the read with eyes of
+  0.743 UI at the ``dq_rx`` output and 0.707 UI at ``d``.
+* The receivers of the other seven bits switch in two groups that follow the
+  two aggressor pads, not with seven streams of their own.

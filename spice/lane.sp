@@ -51,6 +51,7 @@ Xterm_dqs_t dqs_t odt_en vss term
 Xterm_dqs_c dqs_c odt_en vss term
 
 * Vref decoupling and its 150 um run
+* The receivers of the other seven bits hang on vref outside the lane.
 Cvref vref vss {1p*cscale}
 Cwire_vref vref vss {30f*wirescale*cscale}
 
@@ -98,8 +99,8 @@ Cwire_clk_odd clk_odd vss {30f*wirescale*cscale}
 Cwire_load load vss {30f*wirescale*cscale}
 Cwire_open open vss {30f*wirescale*cscale}
 
-* DQ deskew
-Xdeskew dq_rx_out d db vdd vss
+* DQ deskew and the copy of the strobe insertion
+Xdeskew dq_rx_out deskew_out deskew_outb vdd vss
 + deskew0 deskew1 deskew2 deskew3 deskew4 deskew5 deskew6 deskew7
 + deskew8 deskew9 deskew10 deskew11 deskew12 deskew13 deskew14 deskew15
 + deskew16 deskew17 deskew18 deskew19 deskew20 deskew21 deskew22 deskew23
@@ -116,6 +117,7 @@ Xdeskew dq_rx_out d db vdd vss
 + deskew104 deskew105 deskew106 deskew107 deskew108 deskew109 deskew110 deskew111
 + deskew112 deskew113 deskew114 deskew115 deskew116 deskew117 deskew118 deskew119
 + deskew120 deskew121 deskew122 deskew123 deskew124 deskew125 deskew126 delay_line
+Xsplit deskew_out d db vdd vss dq_split
 
 * samplers and demultiplexers
 Xsampler_even d db clk_even q_even qb_even vdd vss sampler

@@ -80,6 +80,16 @@ def test_missing_edges_or_crossings_fail():
 
 
 def test_command_fails_on_a_missing_raw_file(tmp_path, capsys):
-    status = codes.main([str(tmp_path / "lane.raw"), "--deskew", "50", "--trim-even", "0", "--trim-odd", "12"])
+    status = codes.main([str(tmp_path / "lane.raw"), "--deskew", "50", "--strobe", "40", "--trim-even", "0",
+                         "--trim-odd", "12"])
     assert status == 1
     assert "failed" in capsys.readouterr().err
+
+
+def test_a_move_below_deskew_0_goes_to_the_strobe_code():
+    assert codes.split_move(10, 40, 5) == (15, 40)
+    assert codes.split_move(10, 40, -10) == (0, 40)
+    assert codes.split_move(10, 40, -25) == (0, 55)
+    assert codes.split_move(0, 120, -7) == (0, 127)
+    assert codes.split_move(0, 120, -8) is None
+    assert codes.split_move(120, 40, 8) is None

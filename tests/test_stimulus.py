@@ -9,7 +9,6 @@ from dasher.prbs import prbs7
 def test_plan_spaces_reads_by_the_read_gap():
     first, second = stimulus.plan(first_edge=2.5e-9, bursts=(8, 1))
     assert (first.bits, second.bits) == (128, 16)
-    assert second.first_bit == 128
     assert second.first_edge - first.first_edge == pytest.approx(21e-9)
     assert first.last_fall == pytest.approx(2.5e-9 + 127 * 125e-12)
     assert first.release == pytest.approx(first.last_fall + 250e-12)
@@ -71,9 +70,44 @@ def test_strobe_toggles_eight_cycles_a_burst():
 def test_dq_lines_carry_their_phase_and_skew():
     reads = stimulus.plan(bursts=(1, 1))
     data, enable, sent = stimulus.dq_changes(reads, "dq")
-    assert sent[0] + sent[1] == prbs7(32)
+    assert sent[0] == sent[1] == prbs7(16 + 62)[62:]
     assert data[0] == (pytest.approx(reads[0].first_edge + 30e-12), sent[0][0])
     _, _, aggressor = stimulus.dq_changes(reads, "agg1")
-    assert aggressor[0] == prbs7(16 + 42)[42:]
+    assert aggressor[0] == aggressor[1] == prbs7(16 + 42)[42:]
+    _, _, aggressor = stimulus.dq_changes(reads, "agg2")
+    assert aggressor[1] == prbs7(16 + 86)[86:]
     data, _, _ = stimulus.dq_changes(reads, "agg1")
     assert data[1][0] == pytest.approx(reads[0].first_edge + 125e-12 - 30e-12)
+
+
+def test_every_read_restarts_its_stream():
+    reads = stimulus.plan(bursts=(8, 1))
+    for line, phase in (("dq", 62), ("agg1", 42), ("agg2", 86)):
+        _, _, sent = stimulus.dq_changes(reads, line)
+        assert [len(own) for own in sent] == [128, 16]
+        assert sent[0] == prbs7(128 + phase)[phase:]
+        assert sent[1] == sent[0][:16]
+
+
+def test_bits_0_and_1_of_every_read_carry_transitions():
+    reads = stimulus.plan(bursts=(8, 1))
+    for line in ("dq", "agg1", "agg2"):
+        data, enable, sent = stimulus.dq_changes(reads, line)
+        print(f"{line}: reads start with {[own[:2] for own in sent]}")
+        skew = stimulus.SKEW[line]
+        for read, own in zip(reads, sent):
+            # the preamble holds the line low, so bit 0 rises and bit 1 falls
+            assert own[:2] == [1, 0]
+            points = stimulus.pwl(data, 0, stimulus.EDGE)
+            bit0 = read.first_edge + skew + stimulus.UI / 2
+            assert level_at(points, read.preamble + skew + stimulus.UI) == 0
+            assert level_at(points, bit0) == 1
+            assert level_at(points, bit0 + stimulus.UI) == 0
+
+
+def level_at(points, time):
+    """Level of a pwl at a time between its edges."""
+    before = [level for when, level in points if when <= time]
+    after = [level for when, level in points if when >= time]
+    assert before[-1] == after[0], "time falls on an edge"
+    return before[-1]
