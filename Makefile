@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dasher.toml
 
-.PHONY: deps test unit signoff lane channel plots clean
+.PHONY: deps test unit signoff lane channel plots clean lint logic
 
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
@@ -26,6 +26,18 @@ lane: deps
 
 channel: deps
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# byte-lane logic: Verilator lint, then a Yosys elaboration and generic synthesis
+RTL := $(wildcard rtl/*.sv)
+
+lint:
+	verilator --lint-only -Wall --top-module dasher_lane $(RTL)
+	mkdir -p build/lint
+	yosys -q -l build/lint/yosys.log -p "read_slang $(RTL) --top dasher_lane; hierarchy -check -top dasher_lane; synth -top dasher_lane; stat"
+
+# lane testbench with the model, and the reset test
+logic:
+	$(PYTHON) -m dasher.logic_bench --build-only --folder build/logic
 
 clean:
 	rm -rf build
