@@ -1,0 +1,425 @@
+Real-number model
+=================
+
+The real-number model stands in for the analog slice of the byte lane, its
+channel and the DRAM, so that the byte-lane logic can be trained and long PRBS
+runs can be made in Verilator. It is SystemVerilog in ``model/``, one module a
+block, and every figure it uses comes from a parameter file that ngspice runs
+of the transistor blocks write at one corner. Every port between the model
+and the logic is digital.
+
+.. code-block:: text
+
+   dram ── channel ──┬── dq_rx ── delay_line (deskew) ── dq_split ──┬── sampler ── demux ──> word bits 0, 2, 4, 6
+     (8 DQ, DQS)     │     Vref ┘                                  └── sampler ── demux ──> word bits 1, 3, 5, 7
+                     └── dqs_rx ── dqs_gate ── delay_line (strobe) ── clk_buf ── clk_even, clk_odd
+                          gate_en ──┘                                    └── word_timer ── word_clk
+
+The DRAM, the channel, the Vref source, eight DQ bit slices and one strobe path
+sit in ``byte_model``. Time is in picoseconds at a precision of 1 fs, so edge
+times are not rounded to the picosecond.
+
+Ports and settings
+------------------
+
+.. list-table:: byte_model ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk``
+     - input
+     - 1
+     - controller clock, 1 GHz, on which the DRAM takes its read command
+   * - ``dram_read``, ``dram_bursts``
+     - input
+     - 1, 3
+     - read command, high for one cycle, and its bursts code b (b+1 bursts)
+   * - ``odt_en``
+     - input
+     - 1
+     - termination on every pin; the model carries data only with it high
+   * - ``rx_en``
+     - input
+     - 1
+     - receiver bias; the receivers hold their outputs low without it
+   * - ``gate_en``, ``bursts``
+     - input
+     - 1, 3
+     - gate request and the burst count of the gate; ``gate_en`` reaches the gate 15 ps after it changes
+   * - ``vref_code``
+     - input
+     - 8
+     - Vref = code x 2.5 mV
+   * - ``strobe_therm``, ``deskew_therm``
+     - input
+     - 127, 8 x 127
+     - delay codes as thermometers, DQ bit k in ``deskew_therm[127k+126:127k]``
+   * - ``trim_even_therm``, ``trim_odd_therm``
+     - input
+     - 32, 32
+     - 5-bit trims as thermometers, bit 31 low
+   * - ``word``
+     - output
+     - 64
+     - word of DQ bit k in ``word[8k+7:8k]``, bit j the j-th bit of the word in time
+   * - ``word_clk``
+     - output
+     - 1
+     - load pulse, the logic takes ``word`` on its falling edge
+   * - ``open``
+     - output
+     - 1
+     - high while the gate is open
+
+``byte_model.undecided`` counts the samples that fell into a sampler's
+aperture over the whole byte. The parameter ``LATENCY_PS`` fixes the DRAM
+latency for a testbench; at 0 the plusarg below sets it.
+
+.. list-table:: Plusargs
+   :header-rows: 1
+
+   * - Plusarg
+     - Default
+     - Effect
+   * - ``+params=PATH``
+     - none, required
+     - parameter file of the corner
+   * - ``+latency_ps=L``
+     - 12000
+     - first rising DQS edge L after the clk edge that takes the read
+   * - ``+seed=N``
+     - 1
+     - seed of every random stream
+   * - ``+noise_mv=X``
+     - 0
+     - rms noise added to the input of each receiver, drawn anew every 125 ps
+   * - ``+jitter_ps=X``
+     - 0
+     - rms jitter added to every edge of ``clk_even`` and ``clk_odd``
+   * - ``+offset_sigma_mv=X``
+     - 0
+     - each DQ receiver draws an offset of ``dq_rx_offset_mean_mv`` plus X times a unit Gaussian
+   * - ``+zero_offset_bit=K``
+     - none
+     - DQ bit K keeps a zero offset, as the transistor lane's victim has
+   * - ``+no_strobe``
+     - off
+     - the DRAM drives DQ but never DQS, so the strobe stays released
+   * - ``+stuck_bit=K``
+     - none
+     - the DRAM never toggles DQ bit K
+
+A missing or unreadable parameter file, a record that is missing, repeated or
+unknown, a count that does not match, a value that is not a number, and a file
+that does not end in ``end 0`` stop the simulation with ``$fatal`` and a message
+that names the file and the record. A delay code that is not a thermometer code
+stops it too, when the line first uses it, and so does a plusarg above that is
+given a value that is not a number.
+
+DRAM and channel
+----------------
+
+``dram`` takes a read command on a rising ``clk`` edge and starts the read L
+later. It drives DQS low for 8 UI of static preamble, toggles it 8(b+1) times
+edge-aligned with DQ, holds it low for 1 UI of postamble, and then releases
+it. Every read restarts each DQ bit k at its own PRBS7 phase and launches it
+with its own skew:
+
+.. list-table:: DQ bits of the byte
+   :header-rows: 1
+
+   * - DQ bit
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - PRBS7 phase
+     - 13
+     - 27
+     - 42
+     - 62
+     - 86
+     - 99
+     - 111
+     - 118
+   * - skew against DQS (ps)
+     - -20
+     - +10
+     - -30
+     - +30
+     - 0
+     - -10
+     - +20
+     - -30
+
+Each driver is an open-circuit source of vddq x data behind 40 ohm, and a
+released driver counts as 0 V. ``channel`` adds to each pad its idle level and
+every step of the sources convolved with a measured step response:
+
+.. code-block:: text
+
+   v_dq(k, t) = v_idle + sum over steps of bit k      dV s_self(t - t_s)
+                       + sum over steps of bit k - 1  dV s_agg1(t - t_s)
+                       + sum over steps of bit k + 1  dV s_agg2(t - t_s)
+   v_t - v_c  = v_t,idle - v_c,idle + sum dV_diff s_diff(t - t_s),   dV_diff = dV_t - dV_c
+   (v_t + v_c)/2 = (v_t,idle + v_c,idle)/2 + sum dV_cm s_cm(t - t_s), dV_cm = (dV_t + dV_c)/2
+
+The neighbours are taken around the byte, so bit 7 is agg1 of bit 0 and bit 0 is
+agg2 of bit 7. A response is sampled at 1 ps, interpolated linearly for a step
+time between samples, and held at its last sample. The pad shows the
+undershoot, the crosstalk and the displaced first strobe pulse after the static
+preamble because they are in the responses, which include the termination, the
+pad capacitance and the receiver inputs.
+
+When a source moves, the channel writes the response ahead into ring buffers:
+at 1 ps while it carries the edge and its reflections, and every 16 ps after
+that, where the samples interpolate it. The change-over sits, for each
+response, where the 16 ps interpolation stays within 20 uV/V. The pads are then
+published in blocks of up to 64 samples, because no step reaches a pad before
+the channel's delay (about 425 ps), and the channel stops while no response is
+moving. A change of Vref asks for 1 ns of samples so that the receivers follow
+it, and the receivers take it from the next block, at most 64 ps later.
+
+Receivers
+---------
+
+``dq_rx`` and ``dqs_rx`` time their output edges from the pad samples through
+the same equation:
+
+.. code-block:: text
+
+   dq_rx:   x = v(pad) - Vref - offset + noise
+   dqs_rx:  x = v(pad_t) - v(pad_c) - builtin(cm) + noise,   cm = (v(pad_t) + v(pad_c)) / 2
+
+   n identical sections, each over one 1 ps sample with its input u linear between samples:
+   y1 = a y0 + b u0 + c u1,   a = exp(-1 / tau),   c = 1 - tau (1 - a),   b = 1 - a - c
+
+   output rises at (rising zero crossing of the last section) + rise(cm)
+   output falls at (falling zero crossing of the last section) + fall(cm)
+
+A zero crossing is interpolated linearly between samples, and cm at that time
+is interpolated in the parameter file's grid and held at its ends. The built-in
+offset of ``dqs_rx`` is taken at the common mode of every sample, so an idle
+strobe reads low as it does on the transistors. Vref is ideal (see the last
+section).
+
+Timing blocks
+-------------
+
+Every block below passes its input's edges with a fixed delay for each edge
+direction. A pulse narrower than the difference between the rise and fall
+delays is swallowed whole (``edge_queue``).
+
+``dqs_gate`` opens when ``gate_en`` rises, once the request has reached its
+enable latch (``gate_open_ps``) while the strobe is low, or at the next falling
+edge if the strobe is high then. It clears its count on every rising
+``gate_en``. While open it passes each strobe edge (``gate_rise_ps``,
+``gate_fall_ps``), counts the falling ones, and closes itself after falling edge
+8(b+1), which passes whole. A low ``gate_en`` closes it at once with the strobe
+low, or after the next falling edge.
+
+``delay_line`` takes the delay of its code for each edge from the table of that
+line. ``clk_buf`` starts ``clk_even`` on the rising and ``clk_odd`` on the falling
+edge of the strobe line, each through the delay of its trim code, and adds the
+jitter. ``dq_split`` gives the zero crossing of d - db.
+
+``sampler`` takes the level of d at the instant ``t_clk + sampler_offset_ps``.
+A crossing of d within half the aperture of that instant makes the bit
+undecided; it is then a seeded random bit and is counted. q follows at
+``t_clk + sampler_clk_q_ps``. ``demux`` writes each bit into slot k modulo 4 by
+the k-th rising clock edge since ``open`` rose, through a latch that is
+transparent while the clock is high, and moves the four slots to its outputs
+``demux_q_ps`` after ``load`` rises. ``word_timer`` counts ``clk_odd`` edges from
+the rising edge of ``open`` and fires ``load`` and ``word_clk`` ``load_delay_ps``
+after every fourth one, ``load_width_ps`` wide.
+
+Modules and their parameters
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Records of the parameter file
+     - What the transistor run measures
+   * - ``dram``
+     - ``corner_vddq``
+     - none, the DRAM is a bench model
+   * - ``channel``
+     - ``dq_self_step``, ``dq_agg1_step``, ``dq_agg2_step``, ``dq_idle_v``, ``dqs_diff_step``, ``dqs_cm_step``, ``dqs_idle_v``
+     - step responses at the pads of the channel with term, dq_rx, dqs_rx and rx_bias on the pads
+   * - ``term``
+     - ``odt_ohm``, ``pad_ff``
+     - termination and pad capacitance, held for the record (they are inside the responses)
+   * - ``rx_bias``
+     - ``bias_ua``
+     - supply current, for the record
+   * - ``dq_rx``
+     - ``dq_rx_poles``, ``dq_rx_tau_ps``, ``dq_rx_cm_v``, ``dq_rx_rise_ps``, ``dq_rx_fall_ps``, ``dq_rx_offset_mean_mv``, ``dq_rx_offset_sigma_mv``
+     - output edges against overdrive, input slope and common mode, fitted to the filter; offsets of fixed mismatch seeds
+   * - ``dqs_rx``
+     - ``dqs_rx_poles``, ``dqs_rx_tau_ps``, ``dqs_rx_cm_v``, ``dqs_rx_builtin_mv``, ``dqs_rx_rise_ps``, ``dqs_rx_fall_ps``
+     - the same fit, and the built-in offset over the common mode
+   * - ``dqs_gate``
+     - ``gate_rise_ps``, ``gate_fall_ps``, ``gate_open_ps``, ``open_rise_ps``, ``open_fall_ps``
+     - pass delays of the open gate and the opening and closing times
+   * - ``delay_line``
+     - ``strobe_line_rise_ps``, ``strobe_line_fall_ps``, ``deskew_line_rise_ps``, ``deskew_line_fall_ps``
+     - delay at every code on both edges, from its driver to its load
+   * - ``clk_buf``
+     - ``clk_even_ps``, ``clk_odd_ps``
+     - strobe line output to each clock at every trim code
+   * - ``dq_split``
+     - ``split_rise_ps``, ``split_fall_ps``
+     - deskew line output to the crossing of d - db
+   * - ``sampler``
+     - ``sampler_offset_ps``, ``sampler_aperture_ps``, ``sampler_clk_q_ps``
+     - centre and width of the undecided window, clock to q
+   * - ``word_timer``, ``demux``
+     - ``load_delay_ps``, ``load_width_ps``, ``demux_q_ps``
+     - load after the fourth ``clk_odd`` edge, its width, word after ``load``
+
+The file also holds ``dq_rx_noise_mv`` and the fit residuals, which the model
+bench reports and passes on as plusargs.
+
+Lane testbench
+--------------
+
+``bench/model_lane_tb.sv`` drives the model as the transistor lane bench drives
+the transistor lane: a read of eight seamless bursts at 2.5 ns and a read of one
+burst 21 ns later, ``gate_en`` on the 1 ns grid with the given lead, one deskew
+code for all eight bits, no noise, jitter or offset. Time 0 is the transistor
+lane's time 0. It compares the 144 bits of DQ bit 3 with those sent, bit 0 of a
+read against bit 0 of its first word, and prints ``errors = N``, ``bits = N`` and
+``undecided = N``.
+
+.. list-table:: Plusargs of the lane testbench
+   :header-rows: 1
+
+   * - Plusarg
+     - Use
+   * - ``+vref_code``, ``+strobe_code``, ``+deskew_code``, ``+trim_even``, ``+trim_odd``, ``+gate_lead``
+     - codes, all required
+   * - ``+trace=PATH``
+     - eye dump: ``d TIME_PS RISE`` for each edge of bit 3's d, ``clk_even TIME_PS`` and ``clk_odd TIME_PS`` for each rising edge, ``word TIME_PS B0 .. B7`` for each of bit 3's words
+   * - ``+stages=PATH``
+     - crossings of every stage ahead of the sampler: ``pad`` (bit 3's pad against Vref), ``rx``, ``line``, ``dqs_pad``, ``dqs_rx``, ``dqs_g``, ``strobe``, ``open``, ``word_clk``
+   * - ``+waves=PATH``
+     - bit 3's pad, Vref and both DQS pads at every picosecond
+
+The model bench builds and runs it for the lane bench. To run it by hand, for
+example at the lane's hand-swept tt codes, build it with the packages first and
+``model/model.vlt`` before them::
+
+    verilator --binary --timing --no-sched-zero-delay -j 1 -MAKEFLAGS OPT_FAST=-O2 \
+        --top-module model_lane_tb -Mdir build/model_lane -o model_lane_tb \
+        model/model.vlt model/model_params.sv model/model_random.sv model/receiver_filter.sv \
+        model/edge_queue.sv model/term.sv model/rx_bias.sv model/channel.sv model/dram.sv \
+        model/dq_rx.sv model/dqs_rx.sv model/dqs_gate.sv model/delay_line.sv model/dq_split.sv \
+        model/clk_buf.sv model/sampler.sv model/demux.sv model/word_timer.sv model/byte_model.sv \
+        bench/model_lane_tb.sv
+    build/model_lane/model_lane_tb +params=tests/cases/typical.params +vref_code=48 +strobe_code=45 \
+        +deskew_code=0 +trim_even=13 +trim_odd=28 +gate_lead=1 +trace=build/model_lane/trace.txt
+
+Every wait in the model is guarded to be positive, so the model is built with
+``--no-sched-zero-delay``. The build takes about 40 s.
+
+Agreement with the transistors
+------------------------------
+
+The table compares the model's lane testbench with the transistor lane
+(bench ``lane``, schematic, pre-layout) at the same codes, 144 bits each, with
+no noise, jitter or offset in the model. The model used the parameter files
+that ``python3 -m dasher.blocks --corner CORNER`` wrote at each corner
+(``tests/cases/typical.params`` at tt). The codes were the lane's
+hand-swept codes (vref, strobe, deskew, trims: 48, 45, 0, 13, 28 at tt; 50, 34,
+0, 17, 30 at ss; 44, 56, 0, 5, 28 at ff; gate lead 1). Both sides read every bit
+right.
+
+.. list-table:: Model against transistors
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - eye at the pad against Vref, transistors / model (UI)
+     - 0.785 / 0.805
+     - 0.790 / 0.806
+     - 0.778 / 0.801
+   * - eye at the dq_rx output (UI)
+     - 0.749 / 0.771
+     - 0.748 / 0.730
+     - 0.753 / 0.775
+   * - eye at the sampler input (UI)
+     - 0.734 / 0.768
+     - 0.732 / 0.740
+     - 0.738 / 0.777
+   * - model eye error at the sampler input (limit 20 % at tt)
+     - 4.6 %
+     - 1.1 %
+     - 5.3 %
+   * - mean of model minus transistor data crossings at the sampler input, rising / falling (ps)
+     - -1.1 / +0.1
+     - -1.4 / +0.5
+     - -1.0 / -0.2
+   * - mean of model minus transistor clock edges, clk_even / clk_odd (ps)
+     - -0.3 / +1.3
+     - +0.3 / +2.6
+     - +0.2 / +1.0
+   * - worst setup and hold, transistors / model (ps)
+     - 37.1, 37.6 / 39.8, 38.1
+     - 37.0, 36.2 / 39.4, 36.8
+     - 40.0, 38.1 / 43.7, 38.9
+
+The first strobe edges after the static preamble agree within 1.5 ps at the
+receiver output at every corner, so training on the model places bit 0 where
+the transistors put it. The first ``clk_odd`` edge of a read at ss is the
+exception: the transistors' comes 11.6 ps earlier than the model's, while the
+later ones agree within 2.7 ps (see below).
+
+Simulation cost
+---------------
+
+The channel's work grows with the number of source steps and the receivers'
+with the number of 1 ps samples, so the cost follows the reads and not the
+idle time between them. The logic bench at tt (``python3 -m dasher.logic_bench``,
+model, no noise) simulated 62 us, the whole training of 61,014 controller cycles
+and its PRBS, late-gate, spacing and burst cases, in 22.4 s of CPU on a machine
+shared with other jobs. Its Verilator build of the logic and the model took
+45 s.
+
+What the model leaves out
+-------------------------
+
+* The history of the transistor blocks: a delay line, a trim or a receiver has
+  one delay for each code, edge and common mode. On the transistors the delay
+  of the strobe path depends on the width of the pulse before an edge, so the
+  narrow first strobe pulse after the preamble brings the first ``clk_odd`` edge
+  of a read 11.6 ps early at ss and 1 ps at tt (bench ``lane``, schematic). A
+  short schematic run of the strobe line and ``clk_buf`` at ss, which is not kept
+  as a deck, gave about 0.19 ps per ps of pulse width from the line input to
+  ``clk_odd``. The pattern-dependent delay of the deskew line's loaded stages is
+  left out in the same way.
+* The release of the strobe: a released driver is taken as 0 V behind 40 ohm,
+  so the release ringing differs from the transistors'. The gate has closed by
+  then.
+* An unterminated pin, which carries no data in the model.
+* Vref's source resistance and decoupling, and the receivers' kickback. On the
+  transistor lane the kickback of eight receivers moves Vref by 4.3 to 6.3 mV
+  peak to peak and closes the pad eye by about 2 ps, which is most of the
+  model's optimism in the table above. Against the ideal Vref level the
+  transistors' pad eye is 100.3, 100.5 and 99.3 ps at tt, ss and ff, and the
+  model's 100.6, 100.7 and 100.1 ps.
+* Offset and noise of ``dqs_rx`` beyond its built-in offset, and any variation
+  of the strobe path between bits, since one ``clk_buf`` serves the byte.
+* The start-up of the bias: the receivers follow ``rx_en`` at once.
+* Any rate from the model is an estimate, which holds only for the noise,
+  jitter and offsets that its run assumes.
