@@ -219,10 +219,16 @@ module lane_tb;
                 searching <= 1'b0;
             end else if (lane.gate_busy)
                 $fdisplay(trace, "gate %0d %0d %0d", lane.gate_sweep_delay, result_words, result_complete);
-            else if (lane.centre_busy)
+            // Trace the flags that centring scores: the Vref scan leaves bits 0 and 1 out
+            else if (lane.centre_busy && lane.centring.final_sweep)
                 for (int k = 0; k < 8; k++)
                     $fdisplay(trace, "%0d %0d %0d %0d %0d", vref_code, $countones(strobe_therm), k,
                               result_complete && !result_even_error[k], result_complete && !result_odd_error[k]);
+            else if (lane.centre_busy)
+                for (int k = 0; k < 8; k++)
+                    $fdisplay(trace, "%0d %0d %0d %0d %0d", vref_code, $countones(strobe_therm), k,
+                              result_complete && !lane.result_even_steady[k],
+                              result_complete && !lane.result_odd_steady[k]);
         end
     end
 
@@ -306,22 +312,30 @@ module lane_tb;
         longint errors, bits, strays;
         bit in_time;
         result_t late, normal;
+        result_t empty;
         results.delete();
+
+        // a read that loses a word, then one that loses both
         apb_write(GATE, {21'd0, 3'd0, 2'd0, 6'(trained_gate + 2)});
         request_read(3'd0);
         wait_results(1, READ_BOUND, in_time);
+        apb_write(GATE, {21'd0, 3'd0, 2'd0, 6'(trained_gate + 3)});
+        request_read(3'd0);
+        wait_results(2, READ_BOUND, in_time);
         apb_write(GATE, {21'd0, 3'd0, 2'd0, 6'(trained_gate)});
         clear_counters();
         request_read(3'd0);
-        wait_results(2, READ_BOUND, in_time);
+        wait_results(3, READ_BOUND, in_time);
         read_counters(errors, bits, strays);
         if (in_time) begin
             late = results[0];
-            normal = results[1];
+            empty = results[1];
+            normal = results[2];
         end
-        verdict("late_gate", in_time && !late.complete && normal.complete && normal.even_error == 0
-                && normal.odd_error == 0 && errors == 0 && strays == 0 && bits == 8 * 16, start,
-                $sformatf("late read %0d words, next read %0d words and %0d errors", late.words, normal.words, errors));
+        verdict("late_gate", in_time && !late.complete && empty.words == 0 && normal.complete
+                && normal.even_error == 0 && normal.odd_error == 0 && errors == 0 && strays == 0 && bits == 8 * 16,
+                start, $sformatf("late reads %0d and %0d words, next read %0d words and %0d errors", late.words,
+                empty.words, normal.words, errors));
     endtask
 
     // Request three reads back to back: 8 bursts, 1 burst, 4 bursts

@@ -25,14 +25,18 @@ module read_fifo (
 
     // Write side
 
-    // Toggle once per opening of the gate. The toggle settles at least four
-    // strobe cycles before the first word_clk of the read, so the write side
-    // samples it without a synchroniser.
+    // Raise the mark on every opening of the gate, and lower it with the next
+    // word. Each opening sets open_toggle against the last word's copy, so
+    // a read that delivers no word still leaves the mark raised, where a plain
+    // toggle would flip back and leave the next read without one. The mark
+    // settles at least four strobe cycles before the first word_clk of the read,
+    // and the read spacing keeps the last word_clk of a read a cycle clear of
+    // the next opening, so neither side needs a synchroniser.
     always_ff @(posedge open or negedge rst_n)
         if (!rst_n)
             open_toggle <= 1'b0;
         else
-            open_toggle <= !open_toggle;
+            open_toggle <= !seen_toggle;
 
     always_ff @(negedge word_clk or negedge rst_n)
         if (!rst_n) begin
