@@ -12,6 +12,8 @@ from pathlib import Path
 from . import plots, verilate
 from .corners import ROOT
 
+SWEEP_DESKEW = 24       # deskew code of every bit while read_centre sweeps
+
 PARAMETERS = ROOT / "tests" / "cases" / "typical.params"
 LANE_BENCH = ROOT / "bench" / "lane_tb.sv"
 RESET_BENCH = ROOT / "bench" / "reset_tb.sv"
@@ -248,21 +250,25 @@ def plot_training(trace, figures, path, title, bit=LANE_BIT):
         raise BenchError(f"{trace} holds no {'centring' if not centring else 'gate sweep'} reads")
 
     # Mark 2 where both samplers pass, 1 where one does
+    # The Vref scan steps the DQS code by two, so each of its reads fills two
+    # codes; the final sweep at the chosen Vref steps by one and is drawn last.
     vrefs = sorted({row[0] for row in centring})
     passes = np.full((len(vrefs), 128), np.nan)
-    for vref, strobe, line, even, odd in centring:
+    scan = len(centring) - 128 * 8
+    for index, (vref, strobe, line, even, odd) in enumerate(centring):
         if line == bit:
-            passes[vrefs.index(vref), strobe] = even + odd
+            width = 2 if index < scan else 1
+            passes[vrefs.index(vref), strobe:strobe + width] = even + odd
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.6), dpi=90, gridspec_kw={"width_ratios": [3, 1.4]})
     step = vrefs[1] - vrefs[0] if len(vrefs) > 1 else 1
     left.imshow(passes, origin="lower", aspect="auto", cmap="Greens", vmin=0, vmax=2, interpolation="nearest",
                 extent=(-0.5, 127.5, vrefs[0] - step / 2, vrefs[-1] + step / 2))
     deskew = [int(value) for value in figures["deskew_codes"].split()]
-    centre = int(figures["strobe_code"]) - deskew[bit]
+    centre = int(figures["strobe_code"]) + SWEEP_DESKEW - deskew[bit]
     left.plot([centre], [int(figures["vref_code"])], marker="x", color="red", markersize=9, linestyle="none",
               label=f"trained: Vref {figures['vref_code']}, bit centre at DQS code {centre}")
-    left.set_xlabel("DQS code (trims 16, deskew 0)")
+    left.set_xlabel(f"DQS code of the sweep (trims 16, deskew {SWEEP_DESKEW})")
     left.set_ylabel("Vref code (2.5 mV)")
     left.set_title(f"bit {bit}: dark where both samplers pass, light where one does", fontsize=8)
     left.legend(fontsize=7, loc="upper left")

@@ -195,7 +195,7 @@ fields of the eight DQ bits sit one to a byte, bit 0 in the lowest byte.
    * - 0x2c
      - ``VREF_SWEEP``
      - 7:0, 15:8, 19:16
-     - 32, 64, 2
+     - 36, 60, 1
      - first and last Vref code and the step of the centring sweep (a step of 0 counts as 1)
    * - 0x30
      - ``PRBS_CONTROL``
@@ -262,10 +262,13 @@ Words
 -----
 
 ``read_fifo`` writes each word on the falling edge of ``word_clk`` with a
-first-word mark. A toggle flips on every rising edge of ``open``, and a write
-whose toggle differs from that of the previous write carries the mark. The
-toggle settles at least four strobe cycles before the first ``word_clk`` of a
-read, so the write side takes it without a synchroniser. A word dropped on a
+first-word mark. Every rising edge of ``open`` sets a flag register to the
+inverse of the write side's copy of it, and a write whose copy differs from the
+flag carries the mark and takes the flag's value. A read that delivers no word
+therefore leaves the mark raised for the next read, which a plain toggle would
+not. The flag settles at least four strobe cycles before the first
+``word_clk`` of a read, and the read spacing keeps the last ``word_clk`` of a
+read a cycle clear of the next opening, so neither side needs a synchroniser. A word dropped on a
 full FIFO passes the mark on to the next word and sets the overflow flag.
 
 ``word_8to16`` pairs the words of each DQ bit, the earlier word in the low
@@ -282,7 +285,9 @@ read starts every DQ bit at its seed, so bit 0 of a read is compared with bit 0
 of its first word. A missing word counts as 8 errors of every DQ bit, and a
 word past the end of a read as 8 more. Every finished read gives one result:
 its count of 8-bit words, whether it was complete (exactly 2(b+1) words, the
-first with a mark), and an even and an odd error flag for each DQ bit.
+first with a mark), an even and an odd error flag for each DQ bit, and the same
+two flags with bits 0 and 1 of the read left out, which the Vref scan of read
+centring uses.
 
 Training
 --------
@@ -303,28 +308,44 @@ after the first burst edge, and the gate delay is set two steps below it. A
 sweep without that edge flags that the gate was not found.
 
 Read centring then sweeps Vref over ``VREF_SWEEP`` and, at each Vref, the DQS
-code from 0 to 127 with two-burst reads, the trims at 16 and every deskew
-code at 0. Vref settles for 32 cycles after each change. For the even and the
-odd sampler of every DQ bit it records the longest run of codes with a
-complete read and no error in that sampler's bits. Because bits are compared at
-a fixed alignment, such a run is exactly the window in which the first strobe
-edge samples bit 0. The score of a Vref is its narrowest window, and the Vref
-in the middle of the first run of neighbouring Vref codes that share the best
-score is taken. The DQS code is swept again there, and the codes follow from
-the windows:
+code from 0 to 126 in steps of two, with reads of eight bursts, the trims at 16
+and every deskew code at 24. Vref settles for 32 cycles after each change. For
+the even and the odd sampler of every DQ bit it records the longest run of
+codes with a complete read and no error in that sampler's bits, leaving bits 0
+and 1 of each read out. The score of a Vref is the sum of its sixteen windows,
+and the Vref in the middle of the first run of neighbouring Vref codes that
+share the best score is taken. The DQS code is then swept again there in steps
+of one, with every bit counted. Because bits are compared at a fixed alignment,
+a window of that sweep is exactly the range in which the first strobe edge
+samples bit 0. The codes follow from the windows:
 
 - Each bit's even and odd window centres are found. The mean of the odd centre
   less the even centre over the bits, halved, is added to the odd trim and taken
   from the even trim, both starting at 16, so both samplers of a bit meet at the
   mean of the two centres.
-- That mean is the bit's centre. The DQS code is the centre of the latest bit,
-  and at least 16.
-- Each deskew code is the DQS code less the bit's centre, so the latest bit
-  gets the lowest code (0, or more where the DQS code was raised to 16).
+- That mean is the bit's centre. The DQS code is the centre of the latest bit
+  less the 24 codes of the sweep's deskew, and at least 16.
+- Each deskew code is the DQS code plus 24 less the bit's centre, so the latest
+  bit gets the lowest code (0, or more where the DQS code was raised to 16).
+
+The sweep's choices each answer a case met on the model. At deskew 0 the
+windows of the earliest bits, 60 ps ahead of the latest, ran below DQS code 0
+and were cut off there, and the Vref that cut them least won. Reads of two
+bursts carry only the first 32 bits of each phase, which lack the long runs
+that show the data's duty distortion, so the windows hardly moved with Vref.
+The first strobe edges after the static preamble are displaced (the first rise
+arrives late), so windows that count bits 0 and 1 widen as Vref falls: bit 0
+is a one after the low preamble, and a low threshold lengthens it. A Vref
+chosen that way suits only reads that start with a one, so the scan leaves
+bits 0 and 1 out, and the final sweep counts them to place the DQS code. The
+narrowest window is the worst bit's, and it moved less with Vref than the sum
+of the windows, which peaks where the data's rising and falling crossings
+meet.
 
 Centring flags that no window exists when any sampler had no passing code, and
-that a code is out of range when the DQS code would exceed 111 or a deskew code
-127. On a flag no code is written.
+that a code is out of range when a window of the final sweep runs into code 0 or
+127 (its centre is then unknown), when a trim would leave 0 to 31, or when the
+DQS code would exceed 111 or a deskew code 127. On a flag no code is written.
 
 PRBS runs
 ---------
@@ -365,7 +386,7 @@ so the logic bench runs the testbench three times.
      - 64 + 32 a read
    * - ``late_gate``
      - normal
-     - a one-burst read at the first gate delay past the trained run (trained + 2), where the gate opens after the first strobe edge, is incomplete, and the next read at the trained delay is complete and free of errors
+     - one-burst reads at the first gate delay past the trained run (trained + 2), which delivers one word, and at trained + 3, which delivers none, are incomplete, and the next read at the trained delay is complete and free of errors
      - 200 a read
    * - ``spacing``
      - normal
@@ -425,26 +446,26 @@ bench's latency is 12 cycles.
    * - gate delay, gate lead
      - 11, 1 cycle
    * - Vref code
-     - 40 (100 mV)
+     - 46 (115 mV)
    * - strobe code
-     - 52
+     - 49
    * - deskew codes of bits 0 to 7
-     - 23 10 28 0 15 20 3 27
+     - 24 10 30 0 13 20 5 31
    * - even and odd trims
-     - 10, 22
+     - 8, 24
    * - training reads, cycles
-     - 2,319 (1 search, 14 gate steps, 18 sweeps of 128 codes), 61,014
+     - 1,743 (1 search, 14 gate steps, 25 Vref scans of 64 codes, a final sweep of 128 codes), 67,482
    * - PRBS7 check on the trained codes
      - 0 errors in 8,192 bits of the byte (eight reads of eight bursts)
    * - every case, reset test
      - 7 of 7 pass, 0 unknown output bits
 
 Bit 3, whose skew at the DRAM is +30 ps, is the latest bit and gets deskew code
-0, and bits 2 and 7 at -30 ps get 28 and 27, about 60 ps at 1.9 ps a code. The
-odd trim lies 12 codes above the even trim, which removes the short high phase
-of the received strobe. The narrowest window of the sweep was 35 codes at Vref
-40, against 32, 29 and 31 codes at Vref 42, 44 and 46. No two neighbouring Vref
-codes scored the same, so the plateau was a single code.
+0, and bits 2 and 7 at -30 ps get 30 and 31, about 60 ps at 1.9 ps a code. The
+odd trim lies 16 codes above the even trim, which removes the short high phase
+of the received strobe. The sum of the sixteen windows peaked at Vref 46 (the
+model's own best threshold at the pad is about 120 mV). With the measured noise,
+jitter and offsets, the model bench trains Vref 47 at tt (:doc:`lane_codes`).
 
 .. figure:: plots/training_tt.png
 

@@ -80,6 +80,7 @@ module dasher_lane (
     logic [5:0]   gate_sweep_delay, gate_found_delay;
     logic         centre_busy, centre_request, centre_found, centre_no_window, centre_code_range;
     logic [6:0]   centre_sweep_deskew;
+    logic [7:0]   result_even_steady, result_odd_steady;
     logic [7:0]   centre_vref, centre_found_vref;
     logic [6:0]   centre_strobe, centre_found_strobe;
     logic [55:0]  centre_found_deskew;
@@ -230,6 +231,8 @@ module dasher_lane (
         .done_complete   (result_complete),
         .done_even_error (result_even_error),
         .done_odd_error  (result_odd_error),
+        .done_even_steady (result_even_steady),
+        .done_odd_steady  (result_odd_steady),
         .errors,
         .bits,
         .strays
@@ -274,6 +277,8 @@ module dasher_lane (
         .done_complete   (result_complete),
         .done_even_error (result_even_error),
         .done_odd_error  (result_odd_error),
+        .done_even_steady (result_even_steady),
+        .done_odd_steady  (result_odd_steady),
         .busy            (centre_busy),
         .vref            (centre_vref),
         .strobe          (centre_strobe),

@@ -132,9 +132,9 @@ module dasher_regs (
             gate_first   <= 6'd0;
             gate_last    <= 6'd31;
             gate_timeout <= 16'd1000;
-            vref_first   <= 8'd32;
-            vref_last    <= 8'd64;
-            vref_step    <= 4'd2;
+            vref_first   <= 8'd36;
+            vref_last    <= 8'd60;
+            vref_step    <= 4'd1;
             seeds        <= SEED_RESET;
             run_count    <= 16'd8;
         end else begin

@@ -28,6 +28,8 @@ module prbs_check (
     output logic         done_complete,
     output logic [7:0]   done_even_error,
     output logic [7:0]   done_odd_error,
+    output logic [7:0]   done_even_steady,
+    output logic [7:0]   done_odd_steady,
 
     // Totals
     output logic [255:0] errors,
@@ -47,6 +49,7 @@ module prbs_check (
     logic [5:0] current_expected;
     logic [5:0] current_words;
     logic [7:0] current_even, current_odd;
+    logic [7:0] current_even_steady, current_odd_steady;
 
     // Next state
     logic [3:0] start_next, close_next;
@@ -54,16 +57,19 @@ module prbs_check (
     logic [3:0] current_seq_next;
     logic [5:0] current_expected_next, current_words_next;
     logic [7:0] current_even_next, current_odd_next;
+    logic [7:0] current_even_steady_next, current_odd_steady_next;
 
     // Finished read
     logic       finish;
     logic [3:0] finish_seq;
     logic [5:0] finish_expected, finish_words, missing;
     logic [7:0] finish_even, finish_odd;
+    logic [7:0] finish_even_steady, finish_odd_steady;
 
     // Counter increments
     logic [7:0] word_errors [8];
     logic [7:0] word_even, word_odd;
+    logic [7:0] word_even_steady, word_odd_steady;
     logic [5:0] word_extra;
     logic [8:0] add_errors [8];
     logic [8:0] add_bits;
@@ -90,6 +96,8 @@ module prbs_check (
         word_extra = '0;
         word_even  = '0;
         word_odd   = '0;
+        word_even_steady = '0;
+        word_odd_steady  = '0;
         for (int k = 0; k < 8; k++)
             word_errors[k] = '0;
         for (int h = 0; h < 2; h++)
@@ -100,6 +108,10 @@ module prbs_check (
                         word_errors[k] = word_errors[k] + 8'($countones(mismatch));
                         word_even[k] = word_even[k] | (|(mismatch & 8'h55));
                         word_odd[k]  = word_odd[k]  | (|(mismatch & 8'haa));
+
+                        // Leave bits 0 and 1 of a read out of the steady flags
+                        word_even_steady[k] = word_even_steady[k] | (|(mismatch & (in_first && h == 0 ? 8'h54 : 8'h55)));
+                        word_odd_steady[k]  = word_odd_steady[k]  | (|(mismatch & (in_first && h == 0 ? 8'ha8 : 8'haa)));
                     end
                 else begin
                     word_extra = word_extra + 6'd1;
@@ -107,6 +119,8 @@ module prbs_check (
                         word_errors[k] = word_errors[k] + 8'd8;
                     word_even = '1;
                     word_odd  = '1;
+                    word_even_steady = '1;
+                    word_odd_steady  = '1;
                 end
             end
     end
@@ -123,12 +137,16 @@ module prbs_check (
         current_words_next    = current_words;
         current_even_next     = current_even;
         current_odd_next      = current_odd;
+        current_even_steady_next = current_even_steady;
+        current_odd_steady_next  = current_odd_steady;
         finish          = 1'b0;
         finish_seq      = current_seq;
         finish_expected = current_expected;
         finish_words    = current_words;
         finish_even     = current_even;
         finish_odd      = current_odd;
+        finish_even_steady = current_even_steady;
+        finish_odd_steady  = current_odd_steady;
         add_bits   = '0;
         add_strays = '0;
         for (int k = 0; k < 8; k++)
@@ -140,6 +158,8 @@ module prbs_check (
                 current_words_next = current_words + 6'($countones(in_halves));
                 current_even_next  = current_even | word_even;
                 current_odd_next   = current_odd | word_odd;
+                current_even_steady_next = current_even_steady | word_even_steady;
+                current_odd_steady_next  = current_odd_steady | word_odd_steady;
                 add_bits = add_bits + {word_extra, 3'd0};
                 for (int k = 0; k < 8; k++)
                     add_errors[k] = add_errors[k] + 9'(word_errors[k]);
@@ -153,6 +173,8 @@ module prbs_check (
             finish_words = current_words_next;
             finish_even  = current_even_next;
             finish_odd   = current_odd_next;
+            finish_even_steady = current_even_steady_next;
+            finish_odd_steady  = current_odd_steady_next;
             current_next = 1'b0;
         end
 
@@ -163,6 +185,8 @@ module prbs_check (
                 finish_words = current_words_next;
                 finish_even  = current_even_next;
                 finish_odd   = current_odd_next;
+                finish_even_steady = current_even_steady_next;
+                finish_odd_steady  = current_odd_steady_next;
                 current_next = 1'b0;
             end else if (start_next == close_seq) begin
                 finish          = 1'b1;
@@ -171,6 +195,8 @@ module prbs_check (
                 finish_words    = '0;
                 finish_even     = '0;
                 finish_odd      = '0;
+                finish_even_steady = '0;
+                finish_odd_steady  = '0;
                 start_next      = start_next + 4'd1;
             end
             close_next = close_seq + 4'd1;
@@ -183,6 +209,8 @@ module prbs_check (
                 finish_words = current_words_next;
                 finish_even  = current_even_next;
                 finish_odd   = current_odd_next;
+                finish_even_steady = current_even_steady_next;
+                finish_odd_steady  = current_odd_steady_next;
             end
             if (start_next != issue_seq) begin
                 current_next          = 1'b1;
@@ -191,6 +219,8 @@ module prbs_check (
                 current_words_next    = 6'($countones(in_halves));
                 current_even_next     = word_even;
                 current_odd_next      = word_odd;
+                current_even_steady_next = word_even_steady;
+                current_odd_steady_next  = word_odd_steady;
                 add_bits = add_bits + {word_extra, 3'd0};
                 for (int k = 0; k < 8; k++)
                     add_errors[k] = add_errors[k] + 9'(word_errors[k]);
@@ -210,6 +240,8 @@ module prbs_check (
             if (missing != 0) begin
                 finish_even = '1;
                 finish_odd  = '1;
+                finish_even_steady = '1;
+                finish_odd_steady  = '1;
             end
         end
     end
@@ -225,6 +257,8 @@ module prbs_check (
             current_words    <= '0;
             current_even     <= '0;
             current_odd      <= '0;
+            current_even_steady <= '0;
+            current_odd_steady  <= '0;
             for (int i = 0; i < 16; i++)
                 read_bursts[i] <= '0;
         end else begin
@@ -236,6 +270,8 @@ module prbs_check (
             current_words    <= current_words_next;
             current_even     <= current_even_next;
             current_odd      <= current_odd_next;
+            current_even_steady <= current_even_steady_next;
+            current_odd_steady  <= current_odd_steady_next;
             if (issue) begin
                 read_bursts[issue_seq] <= issue_bursts;
                 issue_seq <= issue_seq + 4'd1;
@@ -251,6 +287,8 @@ module prbs_check (
             done_complete   <= 1'b0;
             done_even_error <= '0;
             done_odd_error  <= '0;
+            done_even_steady <= '0;
+            done_odd_steady  <= '0;
         end else begin
             done <= finish;
             if (finish) begin
@@ -259,6 +297,8 @@ module prbs_check (
                 done_complete   <= finish_words == finish_expected;
                 done_even_error <= finish_even;
                 done_odd_error  <= finish_odd;
+                done_even_steady <= finish_even_steady;
+                done_odd_steady  <= finish_odd_steady;
             end
         end
 

@@ -19,6 +19,8 @@ module read_centre (
     input  logic        done_complete,
     input  logic [7:0]  done_even_error,
     input  logic [7:0]  done_odd_error,
+    input  logic [7:0]  done_even_steady,
+    input  logic [7:0]  done_odd_steady,
 
     // Codes during the sweep
     output logic        busy,
@@ -44,6 +46,11 @@ module read_centre (
 
     // The Vref scan steps the strobe code by two, and its windows count those
     // steps. The final sweep at the chosen Vref steps by one for the centres.
+
+    // The Vref scan leaves bits 0 and 1 of each read out of its windows. The
+    // first strobe edges after the static preamble are displaced, and a Vref
+    // chosen to offset them would suit only reads that start with a one. The
+    // final sweep takes every bit, so the DQS code keeps bits 0 and 1 inside.
 
     // Every bit sweeps behind 24 deskew codes. At deskew 0 the windows of the
     // earliest bits, 60 ps ahead of the latest, ran below strobe code 0 and were
@@ -95,6 +102,7 @@ module read_centre (
     logic [7:0]  centre [8];
     logic signed [12:0] difference_next, difference;
     logic        missing_next, missing_window;
+    logic        cut_next, cut_window, trim_range;
     logic [7:0]  latest;
     logic signed [12:0] half;
     logic [7:0]  strobe_code;
@@ -120,8 +128,8 @@ module read_centre (
         else if (done && done_seq == seq) begin
             seq_done     <= 1'b1;
             seq_complete <= done_complete;
-            seq_even     <= done_even_error;
-            seq_odd      <= done_odd_error;
+            seq_even     <= final_sweep ? done_even_error : done_even_steady;
+            seq_odd      <= final_sweep ? done_odd_error : done_odd_steady;
         end
 
     function automatic logic [7:0] larger(input logic [7:0] a, input logic [7:0] b);
@@ -140,10 +148,15 @@ module read_centre (
     // are the even samplers, 8 to 15 the odd ones.
     always_comb begin
         missing_next = 1'b0;
+        cut_next = 1'b0;
         for (int i = 0; i < 16; i++) begin
             twice_centre[i] = {1'b0, best_start[i], 1'b0} + {1'b0, best_length[i]} - 9'd1;
             if (best_length[i] == 0)
                 missing_next = 1'b1;
+
+            // A window that runs into either end of the sweep has no known centre
+            else if (best_start[i] == 0 || {1'b0, best_start[i]} + best_length[i] == 8'd128)
+                cut_next = 1'b1;
         end
         difference_next = '0;
         for (int k = 0; k < 8; k++) begin
@@ -209,6 +222,8 @@ module read_centre (
             scored          <= '0;
             difference      <= '0;
             missing_window  <= 1'b0;
+            cut_window      <= 1'b0;
+            trim_range      <= 1'b0;
             strobe_code     <= '0;
             trim_even_code  <= '0;
             trim_odd_code   <= '0;
@@ -328,6 +343,7 @@ module read_centre (
                         centre[k] <= centre_next[k];
                     difference     <= difference_next;
                     missing_window <= missing_next;
+                    cut_window     <= cut_next;
                     state          <= LATEST;
                 end
 
@@ -336,13 +352,14 @@ module read_centre (
                     strobe_code    <= latest < STROBE_FLOOR + SWEEP_DESKEW ? STROBE_FLOOR : latest - SWEEP_DESKEW;
                     trim_odd_code  <= clamp_trim(13'sd16 + half);
                     trim_even_code <= clamp_trim(13'sd16 - half);
+                    trim_range     <= half > 13'sd15 || half < -13'sd15;
                     state          <= SET;
                 end
 
                 SET: begin
                     if (missing_window)
                         no_window <= 1'b1;
-                    else if (out_of_range)
+                    else if (out_of_range || cut_window || trim_range)
                         code_range <= 1'b1;
                     else begin
                         found           <= 1'b1;
