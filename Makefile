@@ -11,8 +11,8 @@ deps:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 
-# unit tests, then the whole sign-off
-test: unit signoff
+# unit tests and lint, then the whole sign-off
+test: unit lint signoff
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
@@ -29,11 +29,16 @@ channel: deps
 
 # byte-lane logic: Verilator lint, then a Yosys elaboration and generic synthesis
 RTL := $(wildcard rtl/*.sv)
+MODEL_PACKAGES := model/model_params.sv model/model_random.sv model/receiver_filter.sv
+MODEL := $(MODEL_PACKAGES) $(filter-out $(MODEL_PACKAGES),$(wildcard model/*.sv))
 
+# A Yosys warning fails the target as a Verilator warning does.
 lint:
 	verilator --lint-only -Wall --top-module dasher_lane $(RTL)
 	mkdir -p build/lint
 	yosys -q -l build/lint/yosys.log -p "read_slang $(RTL) --top dasher_lane; hierarchy -check -top dasher_lane; synth -top dasher_lane; stat"
+	! grep -E "^Warning:" build/lint/yosys.log
+	verilator --lint-only --timing -Wall --top-module byte_model model/model.vlt $(MODEL)
 
 # lane testbench with the model, and the reset test
 logic:

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, measure, ngspice, plots, raw, stimulus
+from . import blocks, corners, measure, model_bench, ngspice, plots, raw, stimulus
 
 ROOT = corners.ROOT
 LEAVES = ["term", "rx_bias", "dq_rx", "dqs_rx", "dqs_gate", "dl_cell", "dq_split", "clk_buf",
@@ -578,6 +578,9 @@ def report(figures):
                 "setup_ps", "hold_ps", "first_setup_ps", "first_hold_ps"):
         if key in figures:
             print(f"{key} = {figures[key]:.4f}")
+    for key in ("model_eye_ui", "model_eye_error_pct"):
+        if key in figures:
+            print(f"{key} = {figures[key]:.4f}")
     if "cpu_s" in figures:
         print(f"cpu_s = {figures['cpu_s']:.0f}")
 
@@ -608,12 +611,23 @@ def plot(path, vectors, reads, lead, vdd, title):
     plots.finish(figure, axes, path, title, "lower right", software="python3 -m dasher.lane --plot")
 
 
+def model_comparison(lane, folder, params, codes):
+    """Add the model's eye at the sampler input, same pattern and codes, and its error against the lane."""
+    trace, errors, bits = model_bench.model_lane_trace(folder, params, codes)
+    log(f"model lane at the same codes: {errors} errors in {bits} bits")
+    times = np.array([time for time, _ in trace["d"]]) * 1e-12
+    eye = model_eye(times, lane.windows)
+    lane.figures["model_eye_ui"] = eye
+    lane.figures["model_eye_error_pct"] = eye_error_pct(eye, lane.figures["eye_ui"])
+    log(f"model eye at the sampler input {eye:.3f} UI against {lane.figures['eye_ui']:.3f} UI on transistors")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run by hand (signoff sets SIGNOFF_CORNER)")
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins, by hand only")
     parser.add_argument("--folder", help="run folder when run by hand")
-    parser.add_argument("--codes", default=str(CODES))
+    parser.add_argument("--codes", help="run at the codes of this file instead of training on the model, by hand only")
     parser.add_argument("--plot", help="also write the eye at the sampler input to this PNG file")
     parser.add_argument("--raw", help="evaluate this raw file of an earlier run, by hand only")
     args = parser.parse_args(argv)
@@ -624,14 +638,17 @@ def main(argv=None):
     if unknown:
         parser.error(f"no stand-in for {', '.join(unknown)}")
     if environment:
-        if stand_ins or args.corner or args.raw:
-            parser.error("signoff runs the lane at its own corner and with transistors only")
+        if stand_ins or args.corner or args.raw or args.codes:
+            parser.error("signoff runs the lane at its own corner, with transistors only and on trained codes")
         corner, vdd = environment["name"], environment["vdd"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        values = environment
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        generator = "python3 -m dasher.lane under signoff"
     else:
         corner = args.corner or "tt"
-        vdd = corners.load()[corner]["vdd"]
+        values = corners.load()[corner]
+        vdd = values["vdd"]
         folder = Path(args.folder or ROOT / "build" / "lane" / corner).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
@@ -639,24 +656,40 @@ def main(argv=None):
         cells = folder / "cells.spice"
         cells.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n"
                                  for name in LEAVES if name not in stand_ins))
+        generator = f"python3 -m dasher.lane --corner {corner}"
+    trained = not (args.codes or args.raw or stand_ins)
 
+    # train on the model, or take codes by hand
+    params = None
     try:
-        codes = load_codes(corner, args.codes)
-    except (OSError, KeyError, ValueError) as error:
+        if trained:
+            log(f"corner {corner}, codes trained on the model")
+            params, codes, result = model_bench.measure_and_train(
+                folder / "model", header, cells, blocks.Corner.from_values(corner, values), generator, prbs_reads=1)
+            model_bench.check_training(result)
+        else:
+            codes = load_codes(corner, args.codes or CODES)
+            log(f"corner {corner}, codes from {args.codes or CODES}")
+    except (model_bench.ModelBenchError, blocks.BlockError, blocks.ParamsError, OSError, KeyError,
+            ValueError) as error:
         log(f"failed: {error}")
         return 1
-    log(f"corner {corner}, codes from {args.codes}")
     if stand_ins:
         log(f"stand-ins for {', '.join(stand_ins)}")
+
     try:
         lane = run(codes, folder, header, cells, vdd, stand_ins, args.raw)
-    except (ngspice.SimulationError, raw.RawError, measure.MeasureError) as error:
+        if params:
+            model_comparison(lane, folder / "model_lane", params, codes)
+    except (ngspice.SimulationError, raw.RawError, measure.MeasureError, model_bench.ModelBenchError) as error:
         log(f"failed: {error}")
         return 1
     if args.plot:
         plot(args.plot, lane.vectors, lane.reads, codes["gate_lead"], vdd,
              f"Lane at {corner}, transistors, {lane.figures['bits']} bits (bench lane)")
         log(f"plot written to {args.plot}")
+    log(f"the bench took {model_bench.children_cpu():.0f} s of CPU in all (block measurement, Verilator, model, "
+        "ngspice)")
     report(lane.figures)
     return 0
 

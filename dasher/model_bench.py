@@ -122,12 +122,17 @@ def train(folder, params, noise_mv=0.0, jitter_ps=0.0, offset_sigma_mv=0.0, seed
     windows, is an error, because the lane must not run on them.
     """
     codes, result = train_and_check(folder, params, noise_mv, jitter_ps, offset_sigma_mv, seed, 1, binary)
+    check_training(result)
+    return codes
+
+
+def check_training(result):
+    """Fail a training that did not end ok, or that left codes outside the architecture's windows."""
     if result["train_status"] != "ok" or not result["verdicts"].get("train"):
         raise ModelBenchError(f"training ended with status {result['train_status']}")
     misses = window_misses(result)
     if misses:
         raise ModelBenchError("trained codes outside the architecture's windows: " + "; ".join(misses))
-    return codes
 
 
 def build_model_lane(folder):
@@ -189,14 +194,17 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(folder, header, netlist, corner, generator):
-    """Measure, build, train and check; return the failure count."""
-    began = time.process_time()
-    records, spice = blocks.measure_blocks(folder / "blocks", header, netlist, corner, generator)
+def measure_and_train(folder, header, netlist, corner, generator, prbs_reads):
+    """Measure the blocks, build the lane bench and train on the model; return (params, codes, result).
+
+    The model bench and the transistor lane share this step, so the lane runs
+    on exactly the codes that the model bench reports at the corner.
+    """
+    records, _ = blocks.measure_blocks(folder / "blocks", header, netlist, corner, generator)
     params = folder / "blocks" / blocks.PARAMS_NAME
     noise = float(records["dq_rx_noise_mv"][0])
     sigma = float(records["dq_rx_offset_sigma_mv"][0])
-    progress(f"training and the PRBS7 check of {PRBS_READS} reads of eight bursts run with {noise:.3f} mV rms of "
+    progress(f"training and the PRBS7 check of {prbs_reads} reads of eight bursts run with {noise:.3f} mV rms of "
              f"receiver noise (measured), {JITTER_PS} ps rms of jitter on every sampler clock edge (assumed) and "
              f"offsets of {sigma:.2f} mV sigma (measured) on every bit but bit {LANE_BIT}, whose offset is zero; "
              f"seed {SEED}")
@@ -205,10 +213,9 @@ def run(folder, header, netlist, corner, generator):
     binary = build_lane(folder / "logic")
     progress(f"lane bench built in {children_cpu() - before:.1f} s of CPU")
     before = children_cpu()
-    codes, result = train_and_check(folder / "logic", params, noise, JITTER_PS, sigma, SEED, PRBS_READS, binary)
+    codes, result = train_and_check(folder / "logic", params, noise, JITTER_PS, sigma, SEED, prbs_reads, binary)
     progress(f"training and PRBS run took {children_cpu() - before:.1f} s of CPU")
 
-    failures = result["failures"]
     for name, passed in result["verdicts"].items():
         progress(f"case {name}: {'pass' if passed else 'FAIL'}")
     progress(f"trained gate delay {result['gate_delay']}, gate lead {result['gate_lead']}, vref code "
@@ -216,6 +223,15 @@ def run(folder, header, netlist, corner, generator):
              f"{result['trim_odd']}, status {result['train_status']}")
     progress("trained deskew codes " + " ".join(str(code) for code in result["deskew_codes"])
              + f", bit {LANE_BIT} {codes['deskew']}")
+    return params, codes, result
+
+
+def run(folder, header, netlist, corner, generator):
+    """Measure, build, train and check; return the failure count."""
+    began = time.process_time()
+    _, _, result = measure_and_train(folder, header, netlist, corner, generator, PRBS_READS)
+
+    failures = result["failures"]
     progress(f"PRBS7 check: {result['prbs_errors']} errors in {result['prbs_bits']} bits of the byte, "
              f"{result['undecided']} undecided sampler events over the run")
     for miss in window_misses(result):

@@ -257,3 +257,22 @@ def test_lane_reports_errors_when_margins_cannot_be_taken(monkeypatch, capsys):
     output = capsys.readouterr().out
     assert "margins not measured" in output
     assert "errors = 1" in output and "setup_ps" not in output
+
+
+def test_model_comparison_takes_the_trace_in_picoseconds(monkeypatch, tmp_path):
+    vectors, reads, sent = synthetic()
+    edges = lane.read_edges(vectors, reads, LEAD, VDD)
+    windows = lane.sampler_windows(edges, sent)
+    data = vectors["v(xlane.d)"] - vectors["v(xlane.db)"]
+    crossings = measure.crossings(vectors["time"], data, 0.0)
+    rising = np.interp(crossings + 1e-13, vectors["time"], data) > 0
+
+    # hand the model its edges in ps, the rising ones 20 ps late
+    def trace(folder, params, codes):
+        return {"d": [((time + 20e-12 * up) * 1e12, bool(up)) for time, up in zip(crossings, rising)]}, 0, 144
+
+    monkeypatch.setattr(lane.model_bench, "model_lane_trace", trace)
+    run = lane.LaneRun({"eye_ui": 0.9}, vectors, reads, sent, windows)
+    lane.model_comparison(run, tmp_path, tmp_path / "model.params", {})
+    assert run.figures["model_eye_ui"] == pytest.approx(1 - 20 / 125, abs=0.009)
+    assert run.figures["model_eye_error_pct"] == pytest.approx(100 * (0.9 - run.figures["model_eye_ui"]) / 0.9)
