@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "typical.params"
-BENCH = ROOT / "tests" / "cases" / "model_blocks_tb.sv"
+BENCH = ROOT / "bench" / "model_blocks_tb.sv"
 SOURCES = ["model/model.vlt", "model/model_params.sv", "model/model_random.sv", "model/receiver_filter.sv",
            "model/edge_queue.sv", "model/delay_line.sv", "model/sampler.sv", "model/dq_rx.sv", str(BENCH)]
 
