@@ -1,17 +1,21 @@
 Design review
 =============
 
-The plan of the read slice was reviewed three times by reading and arithmetic.
-The first review found the seven serious faults R1 to R7, and the plan was
-changed for each before any circuit was drawn. A second review of the plan
-added the gate cases S1 and S2. When the lane was built, its changes to the plan
-(the self-closing gate, the replica word timer, the slot-latch demultiplexers
-and the read spacing rule, see :doc:`lane`) were reviewed again in the same way
-from the specification and the changed plan, which gave C1 to C8. No finding
-below was found by simulation. The figures in the failing cases are the
-reviewers' arithmetic on the schematic figures of the block documents. The table gives the case that fails, the fix in
-the design, and the test or run that shows the case, and says whether that test
-is built. A pending test is listed in ``signoff/pending``.
+The plan of the read slice was reviewed by reading and arithmetic each time the
+architecture changed. The first review found the seven serious faults R1 to R7,
+and the plan was changed for each before any circuit was drawn. A second review
+of the plan added the gate cases S1 and S2. When the lane was built, its changes
+to the plan (the self-closing gate, the replica word timer, the slot-latch
+demultiplexers and the read spacing rule, see :doc:`lane`) were reviewed again
+in the same way from the specification and the changed plan, which gave C1 to
+C8. The first transistor lane was then read from its netlists, decks and
+waveforms, which gave L1 to L7. When the logic, the model and the repaired data
+path were built, the changed plan was reviewed once more from the
+specification and the documents alone, which gave V1 to V8. The findings of the
+reviews came from arithmetic on the figures of the documents, and the L
+findings from waveforms of the schematic lane. The table gives the case that
+fails, the fix in the design, and the test or run that shows the case, and says
+whether that test is built. A pending test is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -58,8 +62,9 @@ First review
      - serious
      - The DQ and DQS paths contain the same delay line. Bits are compared at
        a fixed alignment, bit 0 of a read against bit 0 of its first word.
-     - Built: ``measure.compare`` with its tests, and prbs_bits_tt in the lane
-       bench. Pending: read_centre in the logic and its training case.
+     - Built: ``measure.compare`` with its tests, prbs_bits in the lane
+       bench at every corner, and read_centre, which accepts only windows
+       compared at a fixed alignment (logic bench, case train).
    * - R5
      - A switched net with its own wire load makes the step window miss the
        range at ff and the step limit with doubled wire.
@@ -75,8 +80,10 @@ First review
      - serious
      - Vref is trained with the strobe. ``dq_rx`` is sized for an offset sigma
        of at most 4 mV (1.9 mV at tt).
-     - Built: ``bench/rx_offset.sp``. Pending: offset and offset_seeds under
-       the specification's figure names, eye_slow, model_training.
+     - Built: read_centre trains Vref with the strobe (model_training at
+       every corner), eye_slow on the trained codes, ``bench/rx_offset.sp``.
+       Pending: offset and offset_seeds under the specification's figure
+       names.
    * - R7
      - No built-in strobe offset gives both a safe idle and a duty error
        under 12 ps.
@@ -108,7 +115,8 @@ Second review
        counters, and its low level closes and clears the gate. The logic
        drops ``gate_en`` two cycles after the nominal end of the read.
      - Built: the late-open read followed by a normal read in
-       ``bench/dqs_gate.sp`` at tt, ss and ff. Pending: the logic bench case.
+       ``bench/dqs_gate.sp`` at tt, ss and ff, and the logic bench case
+       late_gate.
    * - S2
      - With reads close together, the gate opens into the release ringing of
        the previous read, passes a false edge and shifts the data by two bits.
@@ -116,7 +124,7 @@ Second review
      - The first strobe edges of two reads, the first b+1 bursts long, lie at
        least 2(b+1) + 5 controller cycles apart (:doc:`lane`).
      - Built: the lane bench runs its two reads at exactly that spacing at
-       tt, ss and ff. Pending: the logic that enforces the spacing.
+       tt, ss and ff, and read_issue holds it (logic bench case spacing).
 
 Review of the changed plan
 --------------------------
@@ -150,9 +158,11 @@ Review of the changed plan
        deskew line, one inverter apart, so its undecided window is the
        aperture plus 11 ps at tt and 16 ps at ss.
      - serious
-     - Drive ``d`` and ``db`` with equal delay, for example through the phase
-       splitter at the head of ``clk_buf``.
-     - Pending: sampler bench with the skewed inputs, and eye_slow.
+     - ``dq_split`` ends in a copy of the phase splitter at the head of
+       ``clk_buf``, which gives ``d`` and ``db`` within 1.1 ps at every
+       corner.
+     - Built: ``bench/dq_split.sp`` (:doc:`blocks/split`), and eye_slow on
+       the lane.
    * - C4
      - The lane bench cannot fit its CPU budget of 8 minutes a corner.
      - serious
@@ -186,4 +196,172 @@ Review of the changed plan
      - minor
      - Hang seven more ``dq_rx`` input pairs on ``vref`` in the lane, or add
        decoupling.
-     - Pending.
+     - Built: ``bench/vref_pins.sp`` hangs the input pairs of seven
+       receivers on ``vref`` in the lane, in two groups that follow the
+       aggressor pads (:doc:`lane`).
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Vref set by hand sits 5 to 7.5 mV above the pad's best threshold and
+       costs 6 to 11.5 ps of eye.
+     - serious
+     - read_centre trains Vref with the DQS code on the model, whose pad
+       waveform carries the undershoot and crosstalk.
+     - Built: model_training at every corner, and eye_slow, prbs and
+       prbs_bits on the trained codes. The lane bench logs the pad eye at the
+       trained Vref and at the best threshold.
+   * - L2
+     - The deskew line makes up the strobe path's insertion at codes 67 to
+       87, and its loaded stage nodes close 8.6 to 22 ps at ss.
+     - serious
+     - ``dq_split`` copies the insertion beyond the line, and training gives
+       the latest bit the lowest deskew code.
+     - Built: ``bench/dq_split.sp``, the stage eyes in the lane bench's log,
+       eye_slow, and the model bench's check of the trained codes against
+       the windows (latest bit at most 16, every bit at most 60, DQS code 16
+       to 111).
+   * - L3
+     - The first strobe edges after the static preamble are displaced, and
+       no read tests them, because both reads start in a run of zeros.
+     - serious
+     - Every read starts each DQ bit at a PRBS7 phase that begins 1, 0. The
+       model's strobe runs through idle, preamble, bursts, postamble and
+       release.
+     - Built: prbs and prbs_bits at every corner on the new phases,
+       model_eye, and the first-edge margins in the lane bench's log.
+   * - L4
+     - The slow-corner sampling budget does not add up.
+     - serious
+     - Budget rebuilt from the measured closures.
+     - Built: eye_slow, and the stage eyes in the lane bench's log.
+   * - L5
+     - The lane bench cannot fit 8 CPU minutes.
+     - serious
+     - A leaner back end.
+     - Pending (lane.cpu): the lane logs 850 to 875 s of ngspice CPU a
+       corner.
+   * - L6
+     - A late gate in training delivers one word short, and the 8:16 stage
+       pairs halves of two bursts for every later read.
+     - serious
+     - read_fifo marks the first word of every read, and word_8to16 and
+       prbs_check realign on the mark.
+     - Built: logic bench case late_gate.
+   * - L7
+     - A shorter deskew line would leave the strobe line's extra cells out
+       of the match.
+     - serious
+     - One delay_line of 16 cells serves both, and ``dq_split`` copies only
+       the insertion beyond it.
+     - Built: the trained codes printed by the model bench at every corner.
+       Pending: the same at wirescale 2.
+   * - L8
+     - One Vref step costs up to 3.8 ps at tt, not 3.5.
+     - minor
+     - The budget says 3.8.
+     - Budget only.
+   * - L9
+     - One dl_cell gives a trim of only 13.6 ps at ff.
+     - minor
+     - ``clk_buf`` keeps four cells a trim.
+     - Built: ``bench/clk_buf.sp``.
+   * - L10
+     - The release ringing at ff exceeds the built-in offset.
+     - minor
+     - The idle bench holds the gate open from 3 ns after the release.
+     - Pending: idle_strobe.
+   * - L11
+     - The codes for the transistor lane must come from a model with the
+       victim's offset at zero.
+     - minor
+     - Training runs with bit 3's offset at zero and the others' at the
+       measured sigma.
+     - Built: model bench and lane bench.
+   * - L12
+     - Odd deskew codes give rise and fall delays that differ by up to a step.
+     - minor
+     - None in the line. The per-edge margins show it.
+     - Built: the lane bench's setup and hold log.
+
+Review of the trained lane
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Read centring trained Vref 40 at tt, 15 mV below the sampler's best
+       threshold, because the narrowest window belongs to the first even edge,
+       which arrives late and widens as Vref falls.
+     - serious
+     - Vref is scored by the sum of the sixteen windows on reads of eight
+       bursts, with every deskew code at 24 (:doc:`logic`). Training now picks
+       Vref 46 at tt and 48 at ss.
+     - Built: model_training, eye_slow and model_eye on the trained codes.
+   * - V2
+     - At ss with doubled wire loads the strobe path swallows the first
+       strobe pulse after the preamble (76 ps wide at the gate), and the
+       model, which has one delay a code and edge, passes it.
+     - serious
+     - A row for the narrowest pulse that the strobe path passes at ss with
+       doubled wire, a strobe path that restores the pulse width, and the
+       pulse-width dependence in the model.
+     - Pending (lane.wire_first_pulse): the lane at ss with wirescale 2
+       compares 81 of 128 bits wrong.
+   * - V3
+     - A read that delivers no word flips the first-word toggle with no
+       write, and the next read's words then carry no mark, so a healthy read
+       after a gate two steps late is lost.
+     - serious
+     - Each opening of the gate sets the mark against the last word's copy,
+       so it stays raised over reads without words.
+     - Built: logic bench case late_gate, which now reads one and then zero
+       words before the normal read. The old toggle fails it with 128 errors.
+   * - V4
+     - The CPU budgets of the plan are not met: the transistor lane takes
+       850 to 875 s a corner against 480 s.
+     - serious
+     - A leaner back end.
+     - Pending (lane.cpu).
+   * - V5
+     - A window cut off at either end of the sweep gives a wrong centre, and
+       the code range flag could never fire. The trims were clamped silently.
+     - minor
+     - read_centre flags a code range failure for a window that touches code
+       0 or 127 in the final sweep, and for a trim outside 0 to 31.
+     - Built in read_centre. No bench case drives a window off the end.
+   * - V6
+     - The recorded training run was made before the sweep was changed.
+     - minor
+     - The run was made again with the sweep as built (:doc:`logic`).
+     - Built: logic bench, case train.
+   * - V7
+     - The model's Vref is ideal, while every receiver kicks it on the same
+       first edges.
+     - minor
+     - None. The kickback costs the transistor pad eye about 2 ps
+       (:doc:`model`).
+     - model_eye at tt.
+   * - V8
+     - Fixed read phases repeat the same byte pattern on every read, so long
+       model runs cover at most 127 values of a pattern of eight or more bits.
+     - minor
+     - None yet. Long model runs could change the phases from read to read.
+     - Pending with the reach estimate (row.reach).

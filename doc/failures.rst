@@ -153,11 +153,150 @@ Channel bench declared a cell it does not simulate
    channel rows measure the bench model alone with ideal 40 ohm ports, so the
    bench now names no cell.
 
+Data path
+---------
+
+These failures were met while ``dq_split`` and the Vref load were added. The
+figures come from ``bench/dq_split.sp`` and from lane runs at the
+development codes of ``bench/lane_codes.toml`` (schematic).
+
+First dq_split too fast
+   The first ``dq_split`` ran 16 to 26 ps ahead of the strobe path's insertion,
+   because its copies of the clock buffers ran at a fanout of one, where the
+   real buffers run near three and the last drives 30 fF of wire and the pins
+   of eight bits. A small replica wire instead tracked badly over the passive
+   spread. The split now holds a copy of the buffers scaled to an eighth of
+   their load, with an eighth of the clock load (:doc:`blocks/split`).
+
+d and db apart
+   With the head of ``clk_buf`` copied as it is, ``db`` (through the
+   transmission gate) crossed 4 to 7 ps ahead of ``d``. A gate of 1 N and 2 P
+   fins brings them within 1.1 ps at every corner.
+
+Split stage unequal on its two edges
+   A 3/3 split stage made the rising edge 1.4 to 1.6 ps later than the falling
+   edge. A 5N/4P stage leaves 0.4 to 0.7 ps.
+
+Strobe code at the bottom of its range
+   With the trim copy at code 16, the strobe code that centres bit 0 at
+   deskew 0 came out at 30 at ss, the bottom of the range training must hit.
+   Four more unit loads in the trim copy raise it by four codes at every
+   corner (45, 34 and 56 at tt, ss and ff).
+
+Receivers kicked Vref at start-up
+   Eight receivers starting from 0 V with ``uic`` moved Vref by 2.5 mV at the
+   first strobe edge, because 2 kohm and 1 pF settle in 2 ns. The lane now
+   starts from an operating point of the receivers, Vref and the Vref load.
+
+Block bench timed the previous cycle at ss
+   The insertion of ``dq_split`` at ss is about one strobe period, so the
+   first crossing after an input edge belonged to the cycle before. The bench
+   times the last cycle, which no later edge follows.
+
+Lane evaluation stopped on a lost strobe edge
+   A lane at ss with doubled wire lost the first strobe pulse, and the margin
+   measurement raised an error before the errors were printed. The margins are
+   now left out with a log line, and the errors and eyes are still reported.
+
+Logic
+-----
+
+These failures were met on the logic bench (``python3 -m dasher.logic_bench``,
+model, ``tests/cases/typical.params``) and the lint (``make lint``).
+
+Vref trained 15 to 20 mV low
+   Read centring first swept with every deskew code at 0 on reads of two
+   bursts and scored a Vref by its narrowest window. It trained Vref 40 at tt,
+   where the model's and the transistors' best threshold is near 48. Three
+   causes were found in turn on the training trace. The windows of the
+   earliest bits, 60 ps ahead of the latest, ran below DQS code 0 and were
+   cut off there, so the sweep now runs with every deskew code at 24. Reads of
+   two bursts carry only the first 32 bits of each phase, so the windows
+   hardly moved with Vref, and the sweep now reads eight bursts. Bit 0 is a one
+   after the low preamble and the first strobe rise arrives late, so windows
+   that count bit 0 widen as Vref falls, and the Vref scan now leaves bits 0
+   and 1 out and scores the sum of the sixteen windows. Training then picks
+   46 at tt and 49 to 50 at ss.
+
+First-word mark lost after a read without words
+   The first-word mark was a toggle clocked by ``open``. A read whose gate
+   opened two steps late delivered no word, so the toggle flipped with no
+   write, and the next read flipped it back and carried no mark. That read was
+   lost (128 errors in the extended late_gate case). Each opening now sets the
+   mark against the last word's copy.
+
+Lint and synthesis
+   Verilator found a latch on a compare variable of ``prbs_check`` that was not
+   assigned on every path, Yosys warned of a missing asynchronous load value
+   for variables declared in a reset loop of ``read_centre``, and Icarus
+   rejected an enumeration set from a conditional and an unpacked array
+   assignment. Each was rewritten. The logic bench caught the Icarus failure
+   as a missing reset count while every Verilator case passed.
+
+Model
+-----
+
+These failures were met while the real-number model was built and checked
+against a direct convolution and the transistor lane.
+
+Verilator build of the parameter reader
+   The first build took more than five minutes and 217 MB of C++, because
+   Verilator copied the package's reader functions into every call. The reader
+   is a class with static members, and the build takes about 40 s.
+
+Waits rounded to zero
+   Waits shorter than half a femtosecond rounded to ``#0`` at the 1 fs
+   precision, and the closed loop stopped at start-up. Every wait below that is
+   now skipped and its edge delivered at once.
+
+Static locals in processes
+   Variables with initialisers inside ``always`` blocks were static, set once
+   at time zero, so a captured time stayed 0. They are automatic.
+
+Channel tail too coarse
+   The first channel model wrote its response tails every 16 ps from 1 ns on,
+   and missed the reflections at 1.28 and 2.1 ns by up to 150 uV. Each
+   response now keeps 1 ps samples up to the age past which the coarse tail
+   stays within 20 uV per volt.
+
+Model too slow for training
+   Ticking the channel and nine receivers every picosecond cost 27 ms a read,
+   about 74 s for a training. The pads are now published in blocks of 64 ps,
+   which the channel's 425 ps of delay allows, and a read costs under 10 ms.
+
+Block measurement
+-----------------
+
+These failures were met in ``python3 -m dasher.blocks`` (schematic).
+
+Offset sweep slowed by its neighbours
+   Sweeping 31 mismatch copies side by side cost 15 s, because every flip of
+   one copy made ngspice step gmin for the whole matrix. One receiver is swept
+   once a seed, in 5 s.
+
+One driver for two chains
+   The delay-line head deck drove two chains from one driver copy, which made
+   the first cell 0.3 to 0.4 ps slow against the whole line. Each chain has its
+   own driver.
+
+dqs_rx deck stopped at ff
+   The copy at 0 V of common mode stopped with a time step too small at ff. Its
+   output drove a single inverter. The receiver load has a second stage now, and
+   the 0 V copy is gone, because the strobe never crosses there.
+
+dqs_rx fitted on isolated edges alone
+   Fitted on the deck's isolated edges alone, the receiver filter put the
+   channel's strobe 4 to 5 ps late. The channel read's edges now enter the fit
+   with the deck's total weight, and the strobe is within 1.3 ps.
+
+Sampler window at the full bracket
+   A bisection fault in the sampler search left the undecided window at the
+   whole search bracket. It is bisected from both sides now.
+
 Missed limits
 -------------
 
-Each attempt at a limit that the lane still misses is listed here with its
-result.
+Each attempt at a limit that the lane missed is listed here with its result.
 
 Eye width at the slow corner (at least 0.5 UI at ss)
    Attempt 1: the ss codes carried over from tt (strobe 40, deskew 106). The
@@ -165,8 +304,10 @@ Eye width at the slow corner (at least 0.5 UI at ss)
    so read 1 had 62 of its 64 transitions at the sampler input, one bit in
    error and an eye of 0 UI. Attempt 2: both codes 40 lower (strobe 0,
    deskew 73) with swept trims. Every bit is right and the eye is 0.471 UI.
-   The next attempt is the sampler input skew of design review C3, which
-   takes one inverter delay of the deskew line out of the window.
+   Attempt 3: ``dq_split`` takes over the strobe path's insertion from the
+   deskew line, drives ``d`` and ``db`` with equal delay, and Vref is trained
+   with the strobe on the model. On the trained codes the eye is 0.730 UI at
+   ss (bench ``lane``, schematic, 144 bits), and the limit is met.
 
 Lane bench CPU time (8 CPU minutes a corner)
    Attempt 1: default tolerances with a 5 ps maximum step. The lane stopped
@@ -174,3 +315,8 @@ Lane bench CPU time (8 CPU minutes a corner)
    ``trtol=1`` and a 2 ps maximum step run every corner in 991 to 1008 s. The
    lane holds about 1500 BSIM-CMG instances, 870 of them in the gate, the word
    timer and the demultiplexers, so a leaner back end is the next attempt.
+   With ``dq_split`` (98 instances) and the Vref load added, the lane
+   subcircuit holds 1868 instances by a count of its netlists, and the lane
+   takes 773 to 838 s of ngspice CPU a corner (bench ``lane``),
+   and the bench takes 972 to 1040 s in all with block measurement and
+   training. This is not an attempt of its own, and the limit stays unmet.

@@ -70,7 +70,7 @@ logic holds ``gate_en`` high from at most two cycles before the first strobe
 edge of a read to two cycles after the nominal end of its last burst. The first
 strobe edges of two reads, the first of them b+1 bursts long, must therefore
 lie at least 2(b+1) + 5 controller cycles apart. The lane testbench runs two
-reads at exactly this spacing, with the lead of its code file.
+reads at exactly this spacing, with the gate lead that training found.
 
 Read phases
 -----------
@@ -130,13 +130,81 @@ Results
 
 Every figure below is from schematic (transistor-level, pre-layout) simulation
 of the whole lane in ngspice with the ASAP7 models, 144 bits a corner (a read of
-eight seamless bursts and a one-burst read), at the hand-swept codes of
-``bench/lane_codes.toml`` (``python3 -m dasher.lane --corner CORNER``). The
-eyes are folded on the 125 ps grid over each read: the pad against ``v(vref)``
-and against a fixed threshold, ``dq_rx_out`` and ``d`` at half the supply, and
-``d - db`` at zero between the first and last sampling edges of a read. The
-margins are the worst over all 144 sampling edges, and over the first two of
-each read.
+eight seamless bursts and a one-burst read). The eyes are folded on the 125 ps
+grid over each read: the pad against ``v(vref)`` and against a fixed threshold,
+``dq_rx_out`` and ``d`` at half the supply, and ``d - db`` at zero between the
+first and last sampling edges of a read. The margins are the worst over all 144
+sampling edges, and over the first two of each read. The model eye is that of
+the real-number model's lane testbench at the same codes and pattern, folded
+over the same windows.
+
+The first table comes from bench ``lane`` (``signoff sim signoff/dasher.toml
+lane --corner CORNER``), which trains the codes on the model at the corner
+(:doc:`lane_codes`) and then runs the transistor lane on them.
+
+.. list-table:: Lane runs at the trained codes (bench lane)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bits in error
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
+   * - Vref code, mean Vref over the reads (mV)
+     - 47, 117.9
+     - 49, 122.9
+     - 43, 107.9
+   * - pad eye at that Vref (UI)
+     - 0.788
+     - 0.782
+     - 0.771
+   * - pad eye at the best threshold (UI), and that threshold (mV)
+     - 0.803, 119.5
+     - 0.804, 125.5
+     - 0.798, 111.0
+   * - eye at the ``dq_rx`` output (UI)
+     - 0.751
+     - 0.721
+     - 0.741
+   * - eye at the sampler input (UI)
+     - 0.758
+     - 0.730
+     - 0.753
+   * - model eye at the sampler input (UI), and its error
+     - 0.753, 0.66 %
+     - 0.709, 2.87 %
+     - 0.754, 0.10 %
+   * - worst setup and hold, all edges (ps)
+     - 36.9, 40.8
+     - 37.9, 37.9
+     - 40.9, 39.5
+   * - worst setup and hold, first two edges of each read (ps)
+     - 50.3, 40.8
+     - 47.5, 37.9
+     - 53.4, 39.5
+   * - energy, one DQ bit with its DQS path (pJ/bit)
+     - 0.257
+     - 0.204
+     - 0.349
+   * - ngspice CPU time of the lane (s)
+     - 773
+     - 811
+     - 838
+   * - CPU time of the whole bench (s)
+     - 972
+     - 1027
+     - 1040
+
+The eye at the sampler input at ss is 0.730 UI against the specification's
+0.5 UI and the plan's target of 0.62 UI. The runs shared the machine with
+other jobs, so their CPU times are those of a loaded machine.
+
+The second table comes from runs by hand at the development codes of
+``bench/lane_codes.toml`` (``python3 -m dasher.lane --corner CORNER --codes
+bench/lane_codes.toml``), with Vref at the pad's best threshold.
 
 .. list-table:: Lane runs at the codes of bench/lane_codes.toml
    :header-rows: 1
@@ -186,8 +254,7 @@ each read.
      - 851
      - 873
 
-The eye at the sampler input at ss is 0.732 UI against the specification's
-0.5 UI. Between the pad and the sampler input the eye closes by 6.4 ps at tt,
+Between the pad and the sampler input the eye closes by 6.4 ps at tt,
 7.2 ps at ss and 5.0 ps at ff, of which ``dq_rx`` takes 4.5, 5.3 and 3.1 ps. The
 deskew line at code 0 and ``dq_split`` take the rest, mostly as a difference
 between rising and falling delay that adds to that of ``dq_rx`` while Vref sits
@@ -197,8 +264,6 @@ the machine, so their CPU times are those of runs side by side.
 What was not run
 ----------------
 
-* The codes are hand-swept development codes. The lane has not yet run at
-  codes that training found on the model, and it prints no model eye error.
 * The lane at ss with doubled wire loads (wirescale 2) was run once at the ss
   codes and compared 81 of 128 bits wrong. The strobe reaches the gate with a
   first high phase of 76 ps after the static preamble (107 ps later in the

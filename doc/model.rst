@@ -289,6 +289,92 @@ Modules and their parameters
 The file also holds ``dq_rx_noise_mv`` and the fit residuals, which the model
 bench reports and passes on as plusargs.
 
+Measuring the parameters
+------------------------
+
+``python3 -m dasher.blocks --corner CORNER --folder DIR`` writes ``DIR/model.params``
+from 23 short ngspice decks of the transistor blocks at the corner, two at a
+time. The model and lane benches call the same code inside ``signoff``, which
+hands them its own corner header and netlist, so every parameter comes from the
+very netlist that the lane simulates. No bench keeps a file for another, and
+every run measures again from the sources. The decks work as follows.
+
+* The channel's step responses come from one ``.ac`` run of the channel with
+  40 ohm Thevenin sources into the lane's pads (``term`` with ODT on, ``dq_rx``
+  with Vref behind 2 kohm and 1 pF, ``dqs_rx`` with its pull-ups, ``rx_bias``),
+  linearised with DQ at half of vddq and DQS in its preamble, and an inverse FFT
+  of each response times the spectrum of the 25 ps edge. The idle levels come
+  from an operating point with every source at 0. A transient of a one-burst
+  read through ``bench/dram.sp`` then checks the superposition.
+* The receivers are driven by ideal ramps of 10 to 100 mV of overdrive, with
+  25, 100 and 200 ps edges, at each common mode of the grid. The filter of the
+  model is run in Python on the very input waveforms, and the number of poles,
+  the time constant and the fixed delays are fitted to the output edges by
+  least squares. The edges of the channel's own read enter the ``dqs_rx`` fit
+  with the same total weight as the deck's, because a linear filter cannot
+  follow isolated 10 mV edges and the channel's strobe at once.
+* The offset of ``dq_rx`` comes from 30 seeds of ``delvtrand``, 10 mV over the
+  square root of each device's fins, each a DC sweep of the input. Its noise is
+  the output noise of a ``.noise`` run from 1 MHz to 100 GHz over the gain at
+  1 MHz. The built-in offset of ``dqs_rx`` is swept over the common modes that
+  the strobe sees.
+* A delay line is composed cell by cell. Chains of eight ``dl_cell`` in every
+  load state give each cell's delay for its own loads and those of the cell
+  before it (the cell after it moves the delay by less than 0.01 ps). Copies of
+  the gate's pass stage and of the ``dq_rx`` output stage drive the heads, and
+  the real ``clk_buf`` and ``dq_split`` load the tails. Whole lines at a few
+  codes check the composition.
+* The trims of ``clk_buf`` are composed from five measured pairs of codes in the
+  same way. The gate, ``dq_split``, the sampler and the back end each have a
+  deck of their own, with the lane's loads.
+
+.. list-table:: Parameters measured at each corner (``python3 -m dasher.blocks``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - superposition error while driven, DQ pad / DQS differential (mV)
+     - 1.65 / 2.98
+     - 1.55 / 3.04
+     - 1.66 / 2.79
+   * - ``dq_rx`` filter, fit residual over all edges (ps rms)
+     - 1 pole of 16.0 ps, 2.35
+     - 1 pole of 19.9 ps, 2.89
+     - 1 pole of 13.2 ps, 2.08
+   * - ``dqs_rx`` filter, fit residual over all edges (ps rms)
+     - 1 pole of 22.1 ps, 4.18
+     - 1 pole of 23.4 ps, 4.16
+     - 1 pole of 18.1 ps, 4.44
+   * - ``dq_rx`` offset over 30 seeds, mean and sigma (mV)
+     - -0.08, 2.81
+     - -0.35, 3.06
+     - 0.07, 2.72
+   * - ``dq_rx`` input noise (mV rms)
+     - 0.474
+     - 0.722
+     - 0.418
+   * - ``dqs_rx`` built-in offset at 0.125 V common mode (mV)
+     - 29.5
+     - 30.3
+     - 30.8
+   * - largest error of the composed lines against whole lines (ps)
+     - 0.30
+     - 0.61
+     - 0.20
+   * - sampler undecided window from the clock edge (ps)
+     - -3.7 to 6.5
+     - -5.7 to 8.8
+     - -2.5 to 4.9
+
+The ngspice decks take 73 to 110 CPU seconds a corner, against a budget of
+180 s, and vary with the load of the machine. The superposition error grows to
+9 to 22 mV once the strobe is released, because the model takes a released
+driver as 0 V behind 40 ohm, and the gate has closed by then. The self and strobe
+responses are cut after about 10 ns, where the skin-effect tail still lies
+2.3 mV per volt below its final value.
+
 Lane testbench
 --------------
 

@@ -3,55 +3,71 @@
 Dasher-strobe is the read-data slice of an LPDDR-style DRAM interface for the
 memory controller of an inference SoC. It receives 8 Gb/s per DQ bit with a
 differential DQS strobe, and it is a pre-layout design on the ASAP7 0.7 V FinFET
-predictive PDK. This release contains the transistor read lane: the termination,
+predictive PDK. This release contains the transistor read lane (the termination,
 the complementary-pair DQ receiver, the fail-safe DQS receiver, the strobe gate,
-the switched-load delay lines, the sampler clock buffer with its trims, the
-half-rate StrongARM samplers, the 1:4 demultiplexers and the word timer, with the
-channel and DRAM bench models around them. The byte-lane logic, the real-number
-model and the IBIS and AMI views are not built yet (see `signoff/pending`).
+the switched-load delay lines, the fixed match and splitter of the DQ path, the
+sampler clock buffer with its trims, the half-rate StrongARM samplers, the 1:4
+demultiplexers and the word timer), the byte-lane logic that trains it, and the
+real-number model that the logic trains on. The channel and the DRAM are bench
+models. The IBIS and AMI views and the logic's OpenROAD flow are not built yet
+(see `signoff/pending`).
 
 ```text
- DQ pad ── term ── dq_rx ── delay_line (deskew) ──┬── sampler even ── demux ──> word bits 0, 2, 4, 6
-            Vref ──┘                               └── sampler odd ─── demux ──> word bits 1, 3, 5, 7
+ DQ pad ── term ── dq_rx ── delay_line (deskew) ── dq_split ──┬── sampler even ── demux ──> word bits 0, 2, 4, 6
+            Vref ──┘                                          └── sampler odd ─── demux ──> word bits 1, 3, 5, 7
  DQS_t/DQS_c ── term ── dqs_rx ── dqs_gate ── delay_line (strobe) ── clk_buf ──┬── clk_even, clk_odd
                                      gate_en ──┘                               └── word_timer ── load, word_clk
 ```
 
-Each block is one hand-written subcircuit in `spice/`, with the reasons for its
-sizes beside the devices. The lane is described in [doc/lane.rst](doc/lane.rst),
-the blocks in `doc/blocks/`, the channel in [doc/channel.rst](doc/channel.rst),
-and the codes of the lane bench in [doc/lane_codes.rst](doc/lane_codes.rst).
+Each analog block is one hand-written subcircuit in `spice/`, with the reasons
+for its sizes beside the devices. The logic is synthesisable SystemVerilog in
+`rtl/`, and the model is real-number SystemVerilog in `model/`. The lane is
+described in [doc/lane.rst](doc/lane.rst), the logic and its training in
+[doc/logic.rst](doc/logic.rst), the model and how its parameters are measured
+in [doc/model.rst](doc/model.rst), the blocks in `doc/blocks/`, the channel in
+[doc/channel.rst](doc/channel.rst), and the lane's codes in
+[doc/lane_codes.rst](doc/lane_codes.rst).
 
 ## Results
 
-Every figure below is from ngspice. The lane, receiver and delay line figures
-are schematic (transistor) simulations with the ASAP7 BSIM-CMG models, and the
-channel figures are those of the channel bench model alone. Nothing is
-extracted, because nothing analog is drawn on ASAP7, and no figure comes from a
-behavioural model.
+The lane figures are schematic (transistor) simulations in ngspice with the
+ASAP7 BSIM-CMG models, pre-layout, at the codes that the byte-lane logic trained
+on the model at the same corner. Each lane run simulates 144 bits (a read of
+eight seamless bursts, then a one-burst read). The model figures come from the
+real-number model in Verilator, with parameters measured on the transistor
+blocks at the corner. The channel figures are those of the channel bench model
+alone. Nothing is extracted, because nothing analog is drawn on ASAP7.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 bit errors through pads and channel, tt / ss / ff | 0 / 0 / 0 of 144 bits each | 0 of at least 128 | bench `lane`, three corners |
-| Eye width at the sampler input, ss (tt, ff) | 0.471 UI (0.517, 0.608) | at least 0.5 UI at ss, not met | bench `lane`, three corners |
-| Energy, one DQ bit with its DQS path, tt | 0.257 pJ/bit | at most 0.8 | bench `lane` at tt |
-| Lane bench CPU time, tt | 16.8 CPU minutes (1008 s) | 8 minutes, not met | bench `lane` at tt |
+| PRBS7 bit errors through pads and channel, tt / ss / ff | 0 / 0 / 0 of 144 bits each | 0 of at least 128 | bench `lane`, schematic |
+| Eye width at the sampler input, ss (tt, ff) | 0.730 UI (0.758, 0.753) | at least 0.5 UI at ss | bench `lane`, schematic |
+| Model eye against transistors at the sampler input, tt (ss, ff) | 0.66 % (2.87 %, 0.10 %) | at most 20 % at tt | bench `lane`, model and schematic |
+| Energy, one DQ bit with its DQS path, tt | 0.257 pJ/bit | at most 0.8 | bench `lane` at tt, schematic |
+| Training and PRBS7 check on the model, tt / ss / ff | 0 / 0 / 0 failures, 0 errors in 10,240 bits each | 0 failures | bench `model` |
+| Logic bench cases, failures | 7 cases, 0 failures | at least 4, 0 | bench `logic` (model, typical parameters) |
+| Unknown output bits after reset | 0 of 1411 | 0 | bench `logic` (Icarus) |
+| Transistor lane CPU time, tt / ss / ff | 773 / 811 / 838 s | 8 minutes, not met | bench `lane` |
 | Channel insertion loss at 4 GHz | 7.0025 dB | 6.9 to 7.1 | bench `channel` at tt |
 | Channel pulse response against the inverse FFT of S21 | 0.0011 % | at most 3 % | bench `channel` at tt |
-| DQ receiver delay spread, ±50 mV, 0.05 to 0.25 V | 1.94 to 5.39 ps (worst at ss) | at most 20 ps | bench `rx`, three corners |
-| DQS delay step, largest, tt / ss / ff | 2.22 / 2.75 / 2.13 ps | at most 3 ps | bench `delay_line` |
-| DQS delay monotonic range, tt / ss / ff | 237.5 / 299.6 / 216.1 ps | at least 150 ps | bench `delay_line` |
+| DQ receiver delay spread, ±50 mV, 0.05 to 0.25 V | 1.94 to 5.39 ps (worst at ss) | at most 20 ps | bench `rx`, schematic |
+| DQS delay step, largest, tt / ss / ff | 2.22 / 2.75 / 2.13 ps | at most 3 ps | bench `delay_line`, schematic |
+| DQS delay monotonic range, tt / ss / ff | 237.5 / 299.6 / 216.1 ps | at least 150 ps | bench `delay_line`, schematic |
 
-Every figure comes from `signoff run signoff/dasher.toml`. Each lane run
-simulates 144 bits (a read of eight seamless bursts, then a one-burst read) at
-the codes of `bench/lane_codes.toml`. Every row of the specification that is
-not met, and every block, bench and fault that is not built yet, is listed with
-its reason in `signoff/pending`.
+Each figure comes from the bench named beside it under `signoff run
+signoff/dasher.toml`. The PRBS7 check on the model is an estimate that holds
+only for what the model assumes: the measured receiver noise (0.42 to 0.72 mV
+rms), 1.5 ps rms of jitter on every sampler clock edge and per-bit receiver
+offsets drawn at the measured sigma (2.7 to 3.1 mV). 10,240 bits cannot show a
+rate below about 1e-4. Every row of the specification that is not met, and
+every block, bench and fault that is not built yet, is listed with its reason
+in `signoff/pending`.
 
-The eye at the sampler input at tt is in `doc/plots/eye_tt.png`, and the
-channel's loss and crosstalk in `doc/plots/channel_loss.png`. Both are written
-by the bench commands with `--plot` (`python3 -m dasher.lane --corner tt --plot
-FILE` and `python3 -m dasher.channel_bench --plot FILE`).
+The plots are `doc/plots/eye_tt.png` (the eye at the sampler input at tt),
+`doc/plots/training_tt.png` (training on the model at tt) and
+`doc/plots/channel_loss.png` (the channel's loss and crosstalk). They are
+written by `python3 -m dasher.lane --plot FILE`, `python3 -m dasher.logic_bench
+--plot FILE` and `python3 -m dasher.channel_bench --plot FILE`.
 
 ## Sign-off
 
@@ -63,25 +79,29 @@ it ends with `SIGNOFF OPEN`.
 
 ## Set-up
 
-On a fresh machine with ngspice 45, the ASAP7 PDK under `PDK_ROOT` and `signoff`,
-these two commands do all the set-up:
+On a fresh machine with ngspice 45, Verilator, Icarus Verilog, Yosys, g++, the
+ASAP7 PDK under `PDK_ROOT` and `signoff`, these two commands do all the set-up:
 
 ```sh
-make lane     # runs the typical lane through signoff (about 17 minutes)
-make test     # unit tests, then signoff run on signoff/dasher.toml
+make lane     # trains on the model and runs the typical lane through signoff (about 17 minutes)
+make test     # unit tests and lint, then signoff run on signoff/dasher.toml
 ```
 
-`make test` is the test command that CI runs. `.ci/run` installs the Python
-packages of `requirements.txt`, runs `make test` and `signoff run` on every other
-configuration in `signoff/`, and prints `signoff/pending`.
+`make test` is the test command that CI runs. `.ci/run` checks the tools,
+installs the Python packages of `requirements.txt`, runs `make test` and
+`signoff run` on every other configuration in `signoff/`, and prints
+`signoff/pending`. `make lint` runs Verilator's lint over the logic and the
+model and reads the logic into Yosys with `read_slang` and synthesises it.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the parents `delay_line` and `lane` |
-| `bench/` | ngspice testbenches, the channel, DRAM driver and clock-pin bench models, and the lane codes |
-| `dasher/` | lane and channel bench commands, raw-file reader, measurements and the code sweep |
-| `tests/` | unit tests of the measurements and the stimulus |
-| `doc/` | lane, block and channel documents, the design review, design failures and plots |
+| `rtl/` | the byte-lane logic, one module a file |
+| `model/` | the real-number model of the analog slice, the channel and the DRAM |
+| `bench/` | ngspice testbenches, the channel, DRAM driver, clock-pin and Vref-pin bench models, the Verilator and Icarus testbenches, and the development codes of the lane |
+| `dasher/` | bench commands (lane, model, logic, channel), block measurement, raw-file reader, measurements and the code sweep |
+| `tests/` | unit tests, the typical parameter file in `tests/cases/`, and the fault patches |
+| `doc/` | lane, logic, model, block and channel documents, the design review, design failures and plots |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
