@@ -1513,7 +1513,7 @@ def format_value(value):
 
 
 def write_params(path, records, comments, per_line=10):
-    """Write the records in the order of the contract, with comment lines at the top."""
+    """Write the records in the model's order, with comment lines at the top."""
     check_records(records, str(path))
     lines = [f"# {comment}" for comment in comments] + [" ".join(MAGIC)]
     for name, _ in RECORDS:
@@ -1826,7 +1826,7 @@ JOBS = [Job("channel", job_channel), Job("offset", job_offset), Job("chains", jo
 # The parameter file from the results
 
 def assemble(bench, results):
-    """The contract's records from the jobs' results, with the checks logged."""
+    """The model's records from the jobs' results, with the checks logged."""
     corner = bench.corner
     generic, heads = results["chains"], results["heads"]
     records = {"corner_vdd": [corner.vdd], "corner_vddq": [corner.vddq], "corner_temp": [corner.temp],
