@@ -28,10 +28,6 @@ module dq_rx #(
   real    noise;
   longint noise_slot;
   longint unsigned random;
-  real    last_output;
-  real    last_cm;
-  bit     level;
-  bit     started;
 
   edge_queue queue (.out(out));
 
@@ -44,7 +40,6 @@ module dq_rx #(
     random = model_random::stream(model_params::setting_int("seed", 1), 100 + BIT);
     noise = 0.0;
     noise_slot = -1;
-    started = 0;
     poles = int'(model_params::value("dq_rx_poles"));
     tau = model_params::value("dq_rx_tau_ps");
     model_params::values("dq_rx_cm_v", cm_grid);
@@ -63,36 +58,22 @@ module dq_rx #(
     for (int k = 0; k < block_length; k++) begin
       automatic longint tick = block_start + longint'(k);
       automatic real    cm = (pad[k] + vref) / 2.0;
-      real              output_level;
+      real              share, cross_cm;
 
       if (noise_rms > 0.0 && tick / UI != noise_slot) begin
         noise = noise_rms * model_random::gaussian(random);
         noise_slot = tick / UI;
       end
 
-      if (!started) begin
-        receiver_filter::setup(filter, poles, tau, pad[k] - vref - offset + noise);
-        output_level = pad[k] - vref - offset + noise;
-        level = output_level > 0.0;
-        if (level && bias_on) queue.launch(real'(tick) + delay(1'b1, cm), 1'b1);
-        started = 1;
-      end else begin
-        output_level = receiver_filter::step(filter, pad[k] - vref - offset + noise);
-        if ((output_level > 0.0) != level) begin
-          automatic real share = last_output / (last_output - output_level);
-          level = output_level > 0.0;
-          if (bias_on) queue.launch(real'(tick) - 1.0 + share + delay(level, last_cm + share * (cm - last_cm)), level);
-        end
-      end
-      last_output = output_level;
-      last_cm = cm;
+      if (receiver_filter::crossing(filter, poles, tau, pad[k] - vref - offset + noise, cm, share, cross_cm) && bias_on)
+        queue.launch(real'(tick) - 1.0 + share + delay(filter.level, cross_cm), filter.level);
     end
   end
 
   // Hold the output low without bias
   always @(bias_on) begin
     if (!bias_on) queue.force_level(1'b0);
-    else if (started && level) queue.launch($realtime + delay(1'b1, last_cm), 1'b1);
+    else if (filter.started && filter.level) queue.launch($realtime + delay(1'b1, filter.last_cm), 1'b1);
   end
 
 endmodule

@@ -34,10 +34,6 @@ module dqs_rx #(
   real    noise;
   longint noise_slot;
   longint unsigned random;
-  real    last_output;
-  real    last_cm;
-  bit     level;
-  bit     started;
 
   edge_queue queue (.out(out));
 
@@ -58,7 +54,6 @@ module dqs_rx #(
     random = model_random::stream(model_params::setting_int("seed", 1), 200);
     noise = 0.0;
     noise_slot = -1;
-    started = 0;
     poles = int'(model_params::value("dqs_rx_poles"));
     tau = model_params::value("dqs_rx_tau_ps");
     model_params::values("dqs_rx_cm_v", cm_grid);
@@ -76,7 +71,7 @@ module dqs_rx #(
       automatic longint tick = block_start + longint'(k);
       automatic real    cm = (pad_t[k] + pad_c[k]) / 2.0;
       automatic real    input_level;
-      real              output_level;
+      real              share, cross_cm;
 
       if (noise_rms > 0.0 && tick / UI != noise_slot) begin
         noise = noise_rms * model_random::gaussian(random);
@@ -84,29 +79,15 @@ module dqs_rx #(
       end
       input_level = pad_t[k] - pad_c[k] - builtin_at(cm) + noise;
 
-      if (!started) begin
-        receiver_filter::setup(filter, poles, tau, input_level);
-        output_level = input_level;
-        level = output_level > 0.0;
-        if (level && bias_on) queue.launch(real'(tick) + delay(1'b1, cm), 1'b1);
-        started = 1;
-      end else begin
-        output_level = receiver_filter::step(filter, input_level);
-        if ((output_level > 0.0) != level) begin
-          automatic real share = last_output / (last_output - output_level);
-          level = output_level > 0.0;
-          if (bias_on) queue.launch(real'(tick) - 1.0 + share + delay(level, last_cm + share * (cm - last_cm)), level);
-        end
-      end
-      last_output = output_level;
-      last_cm = cm;
+      if (receiver_filter::crossing(filter, poles, tau, input_level, cm, share, cross_cm) && bias_on)
+        queue.launch(real'(tick) - 1.0 + share + delay(filter.level, cross_cm), filter.level);
     end
   end
 
   // Hold the output low without bias
   always @(bias_on) begin
     if (!bias_on) queue.force_level(1'b0);
-    else if (started && level) queue.launch($realtime + delay(1'b1, last_cm), 1'b1);
+    else if (filter.started && filter.level) queue.launch($realtime + delay(1'b1, filter.last_cm), 1'b1);
   end
 
 endmodule

@@ -48,28 +48,27 @@ module prbs_check (
     logic [3:0] current_seq;
     logic [5:0] current_expected;
     logic [5:0] current_words;
-    logic [7:0] current_even, current_odd;
-    logic [7:0] current_even_steady, current_odd_steady;
+    // Error flags of a read, each eight bits wide: {odd steady, even steady, odd, even}
+    logic [31:0] current_flags;
 
     // Next state
     logic [3:0] start_next, close_next;
     logic       current_next;
     logic [3:0] current_seq_next;
     logic [5:0] current_expected_next, current_words_next;
-    logic [7:0] current_even_next, current_odd_next;
-    logic [7:0] current_even_steady_next, current_odd_steady_next;
+    logic [31:0] current_flags_next;
 
     // Finished read
     logic       finish;
     logic [3:0] finish_seq;
     logic [5:0] finish_expected, finish_words, missing;
-    logic [7:0] finish_even, finish_odd;
-    logic [7:0] finish_even_steady, finish_odd_steady;
+    logic [31:0] finish_flags;
 
     // Counter increments
     logic [7:0] word_errors [8];
     logic [7:0] word_even, word_odd;
     logic [7:0] word_even_steady, word_odd_steady;
+    logic [31:0] word_flags;
     logic [5:0] word_extra;
     logic [8:0] add_errors [8];
     logic [8:0] add_bits;
@@ -125,6 +124,8 @@ module prbs_check (
             end
     end
 
+    assign word_flags = {word_odd_steady, word_even_steady, word_odd, word_even};
+
     // Account for the word, then a count reached, then a close, then a new
     // read. At most one read finishes in a cycle: a read is closed in order,
     // and a read that became current after its close cannot exist.
@@ -135,18 +136,12 @@ module prbs_check (
         current_seq_next      = current_seq;
         current_expected_next = current_expected;
         current_words_next    = current_words;
-        current_even_next     = current_even;
-        current_odd_next      = current_odd;
-        current_even_steady_next = current_even_steady;
-        current_odd_steady_next  = current_odd_steady;
+        current_flags_next    = current_flags;
         finish          = 1'b0;
         finish_seq      = current_seq;
         finish_expected = current_expected;
         finish_words    = current_words;
-        finish_even     = current_even;
-        finish_odd      = current_odd;
-        finish_even_steady = current_even_steady;
-        finish_odd_steady  = current_odd_steady;
+        finish_flags    = current_flags;
         add_bits   = '0;
         add_strays = '0;
         for (int k = 0; k < 8; k++)
@@ -156,10 +151,7 @@ module prbs_check (
         if (in_valid && !in_first) begin
             if (current) begin
                 current_words_next = current_words + 6'($countones(in_halves));
-                current_even_next  = current_even | word_even;
-                current_odd_next   = current_odd | word_odd;
-                current_even_steady_next = current_even_steady | word_even_steady;
-                current_odd_steady_next  = current_odd_steady | word_odd_steady;
+                current_flags_next = current_flags | word_flags;
                 add_bits = add_bits + {word_extra, 3'd0};
                 for (int k = 0; k < 8; k++)
                     add_errors[k] = add_errors[k] + 9'(word_errors[k]);
@@ -171,10 +163,7 @@ module prbs_check (
         if (current_next && current_words_next >= current_expected_next) begin
             finish       = 1'b1;
             finish_words = current_words_next;
-            finish_even  = current_even_next;
-            finish_odd   = current_odd_next;
-            finish_even_steady = current_even_steady_next;
-            finish_odd_steady  = current_odd_steady_next;
+            finish_flags = current_flags_next;
             current_next = 1'b0;
         end
 
@@ -183,20 +172,14 @@ module prbs_check (
             if (current_next && current_seq == close_seq) begin
                 finish       = 1'b1;
                 finish_words = current_words_next;
-                finish_even  = current_even_next;
-                finish_odd   = current_odd_next;
-                finish_even_steady = current_even_steady_next;
-                finish_odd_steady  = current_odd_steady_next;
+                finish_flags = current_flags_next;
                 current_next = 1'b0;
             end else if (start_next == close_seq) begin
                 finish          = 1'b1;
                 finish_seq      = close_seq;
                 finish_expected = {2'd0, read_bursts[close_seq], 1'b0} + 6'd2;
                 finish_words    = '0;
-                finish_even     = '0;
-                finish_odd      = '0;
-                finish_even_steady = '0;
-                finish_odd_steady  = '0;
+                finish_flags    = '0;
                 start_next      = start_next + 4'd1;
             end
             close_next = close_seq + 4'd1;
@@ -207,20 +190,14 @@ module prbs_check (
             if (current_next) begin
                 finish       = 1'b1;
                 finish_words = current_words_next;
-                finish_even  = current_even_next;
-                finish_odd   = current_odd_next;
-                finish_even_steady = current_even_steady_next;
-                finish_odd_steady  = current_odd_steady_next;
+                finish_flags = current_flags_next;
             end
             if (start_next != issue_seq) begin
                 current_next          = 1'b1;
                 current_seq_next      = start_next;
                 current_expected_next = {2'd0, read_bursts[start_next], 1'b0} + 6'd2;
                 current_words_next    = 6'($countones(in_halves));
-                current_even_next     = word_even;
-                current_odd_next      = word_odd;
-                current_even_steady_next = word_even_steady;
-                current_odd_steady_next  = word_odd_steady;
+                current_flags_next    = word_flags;
                 add_bits = add_bits + {word_extra, 3'd0};
                 for (int k = 0; k < 8; k++)
                     add_errors[k] = add_errors[k] + 9'(word_errors[k]);
@@ -238,10 +215,7 @@ module prbs_check (
             for (int k = 0; k < 8; k++)
                 add_errors[k] = add_errors[k] + {missing, 3'd0};
             if (missing != 0) begin
-                finish_even = '1;
-                finish_odd  = '1;
-                finish_even_steady = '1;
-                finish_odd_steady  = '1;
+                finish_flags = '1;
             end
         end
     end
@@ -255,10 +229,7 @@ module prbs_check (
             current_seq      <= '0;
             current_expected <= '0;
             current_words    <= '0;
-            current_even     <= '0;
-            current_odd      <= '0;
-            current_even_steady <= '0;
-            current_odd_steady  <= '0;
+            current_flags    <= '0;
             for (int i = 0; i < 16; i++)
                 read_bursts[i] <= '0;
         end else begin
@@ -268,10 +239,7 @@ module prbs_check (
             current_seq      <= current_seq_next;
             current_expected <= current_expected_next;
             current_words    <= current_words_next;
-            current_even     <= current_even_next;
-            current_odd      <= current_odd_next;
-            current_even_steady <= current_even_steady_next;
-            current_odd_steady  <= current_odd_steady_next;
+            current_flags    <= current_flags_next;
             if (issue) begin
                 read_bursts[issue_seq] <= issue_bursts;
                 issue_seq <= issue_seq + 4'd1;
@@ -295,10 +263,7 @@ module prbs_check (
                 done_seq        <= finish_seq;
                 done_words      <= finish_words;
                 done_complete   <= finish_words == finish_expected;
-                done_even_error <= finish_even;
-                done_odd_error  <= finish_odd;
-                done_even_steady <= finish_even_steady;
-                done_odd_steady  <= finish_odd_steady;
+                {done_odd_steady, done_even_steady, done_odd_error, done_even_error} <= finish_flags;
             end
         end
 
