@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dasher.toml
 
-.PHONY: deps test unit signoff lane channel plots clean lint logic
+.PHONY: deps test unit signoff lane channel plots clean lint logic crossed wire
 
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
@@ -27,6 +27,10 @@ lane: deps
 channel: deps
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
+# every margin again with doubled wire loads, one run folder each in build/wire
+wire: deps
+	$(PYTHON) -m dasher.wire
+
 # byte-lane logic: Verilator lint, then a Yosys elaboration and generic synthesis
 RTL := $(wildcard rtl/*.sv)
 MODEL_PACKAGES := model/model_params.sv model/model_random.sv model/receiver_filter.sv
@@ -43,6 +47,10 @@ lint:
 # lane testbench with the model, and the reset test
 logic:
 	$(PYTHON) -m dasher.logic_bench --build-only --folder build/logic
+
+# each block's shortest bench at the crossed corners, outside CI, one folder a run under build/crossed
+crossed: deps
+	$(PYTHON) -m dasher.crossed
 
 clean:
 	rm -rf build

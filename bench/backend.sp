@@ -42,13 +42,7 @@ Nodd_driver_p clk_odd odd_mid vdd_drive vdd_drive pmos_rvt l=20n nfin=40
 Ceven_wire clk_even 0 {30f*cscale*wirescale}
 Codd_wire clk_odd 0 {30f*cscale*wirescale}
 Cload_wire load 0 {30f*cscale*wirescale}
-Xpins1 clk_even clk_odd load vdd_aux 0 clock_pins
-Xpins2 clk_even clk_odd load vdd_aux 0 clock_pins
-Xpins3 clk_even clk_odd load vdd_aux 0 clock_pins
-Xpins4 clk_even clk_odd load vdd_aux 0 clock_pins
-Xpins5 clk_even clk_odd load vdd_aux 0 clock_pins
-Xpins6 clk_even clk_odd load vdd_aux 0 clock_pins
-Xpins7 clk_even clk_odd load vdd_aux 0 clock_pins
+Xpins clk_even clk_odd load open vdd_aux 0 clock_pins bits=7
 
 * send PRBS7 (x^7 + x^6 + 1, seed all ones) from bit 33: 010110011101010011111010, then 00011100
 Vdata data_in 0 pwl(0 {vdd} 1052.5p {vdd} 1072.5p 0 1177.5p 0 1197.5p {vdd} 1302.5p {vdd} 1322.5p 0
@@ -187,11 +181,14 @@ Cword_clk word_clk 0 {5f*cscale*wirescale}
 + + (held_bit4 < vdd/2) + (held_bit5 > vdd/2) + (held_bit6 < vdd/2) + (held_bit7 > vdd/2)'
 
 * measure the register margins
-.meas tran slot_written when v(xdemux_odd.hold3)='vdd/2' cross=1 td=2875p
+* The setup margin runs from the odd bit 3 settling at its tap to the master
+* closing, and the hold margin from the master closing to the next clk_even edge,
+* which moves the even taps.
+.meas tran slot_written when v(xdemux_odd.shift_a)='vdd/2' cross=1 td=2875p
 .meas tran register_closed when v(xdemux_odd.load_buffer)='vdd/2' rise=1 td=2875p
 .meas tran setup_margin_ps param='(register_closed - slot_written) * 1e12'
 .meas tran register_loaded when v(xdemux_even.load_buffer)='vdd/2' rise=1 td=1875p
-.meas tran slot_reopened when v(xdemux_even.enable0)='vdd/2' rise=1 td=1875p
+.meas tran slot_reopened when v(clk_even)='vdd/2' rise=1 td=1875p
 .meas tran hold_margin_ps param='(slot_reopened - register_loaded) * 1e12'
 
 * measure power over the first read

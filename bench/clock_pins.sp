@@ -8,27 +8,21 @@ Neven_tail vss clk_even vss vss nmos_lvt l=20n nfin={6*bits}
 Neven_precharge vdd_aux clk_even vdd_aux vdd_aux pmos_rvt l=20n nfin={4*bits}
 
 * even demux clock pin
-Neven_clock_n vss clk_even vss vss nmos_rvt l=20n nfin={2*bits}
-Neven_clock_p vdd_aux clk_even vdd_aux vdd_aux pmos_rvt l=20n nfin={2*bits}
-Neven_select_n vss clk_even vss vss nmos_lvt l=20n nfin={8*bits}
-Neven_select_p vdd_aux clk_even vdd_aux vdd_aux pmos_lvt l=20n nfin={8*bits}
+Neven_clock_n vss clk_even vss vss nmos_rvt l=20n nfin={5*bits}
+Neven_clock_p vdd_aux clk_even vdd_aux vdd_aux pmos_rvt l=20n nfin={5*bits}
+Neven_shift_n vss clk_even vss vss nmos_lvt l=20n nfin={2*bits}
 
 * odd sampler clock pin
 Nodd_tail vss clk_odd vss vss nmos_lvt l=20n nfin={6*bits}
 Nodd_precharge vdd_aux clk_odd vdd_aux vdd_aux pmos_rvt l=20n nfin={4*bits}
 
 * odd demux clock pin
-Nodd_clock_n vss clk_odd vss vss nmos_rvt l=20n nfin={2*bits}
-Nodd_clock_p vdd_aux clk_odd vdd_aux vdd_aux pmos_rvt l=20n nfin={2*bits}
-Nodd_select_n vss clk_odd vss vss nmos_lvt l=20n nfin={8*bits}
-Nodd_select_p vdd_aux clk_odd vdd_aux vdd_aux pmos_lvt l=20n nfin={8*bits}
+Nodd_clock_n vss clk_odd vss vss nmos_rvt l=20n nfin={5*bits}
+Nodd_clock_p vdd_aux clk_odd vdd_aux vdd_aux pmos_rvt l=20n nfin={5*bits}
+Nodd_shift_n vss clk_odd vss vss nmos_lvt l=20n nfin={2*bits}
 
 * load pins of both demuxes
 Nload_n vss load vss vss nmos_rvt l=20n nfin={4*bits}
 Nload_p vdd_aux load vdd_aux vdd_aux pmos_rvt l=20n nfin={4*bits}
-
-* open pins of both demuxes
-Nopen_n vss open vss vss nmos_rvt l=20n nfin={2*bits}
-Nopen_p vdd_aux open vdd_aux vdd_aux pmos_rvt l=20n nfin={2*bits}
 
 .ends clock_pins

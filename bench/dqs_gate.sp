@@ -19,8 +19,11 @@ Vfalse1 s2 s1 PULSE(0 {-vdd} 5.095n 20p 20p 30p 1n 1)
 Vread2 s3 s2 PULSE(0 {-vdd} 7.855n 20p 20p 105p 250p 8)
 Vread3 s4 s3 PULSE(0 {-vdd} 12.72n 20p 20p 105p 250p 8)
 
-* read one burst again
-Vread4 s5 s4 PULSE(0 {-vdd} 18.09n 20p 20p 105p 250p 8)
+* read one burst again, with the first pulse cut to 76 ps
+* The first rise comes 25 ps late and the first fall 24 ps early, as the
+* slowest strobe reaches the gate after the static preamble with doubled wire.
+Vread4_first s5a s4 PULSE(0 {-vdd} 18.115n 20p 20p 56p 1n 1)
+Vread4 s5 s5a PULSE(0 {-vdd} 18.34n 20p 20p 105p 250p 7)
 Vfalse4 s6 s5 PULSE(0 {-vdd} 20.095n 20p 20p 30p 1n 1)
 
 * read eight seamless bursts
@@ -146,7 +149,7 @@ echo dqs_gate bench: measuring delays
 
 * measure strobe delay
 meas tran rise_delay trig v(dqs) val=$&half rise=1 td=3.55n targ v(dqs_g) val=$&half rise=1 td=3.55n
-meas tran fall_delay trig v(dqs) val=$&half fall=1 td=3.55n targ v(dqs_g) val=$&half fall=1 td=3.55n
+meas tran fall_delay trig v(dqs) val=$&half fall=1 td=3.55n targ v(dqs_g) val=$&half fall=1 td=3.65n
 meas tran dqs_g_rise_time trig v(dqs_g) val=$&tenth rise=1 td=3.55n targ v(dqs_g) val=$&ninth rise=1 td=3.55n
 
 * measure opening and closing
@@ -159,6 +162,24 @@ meas tran seamless_close_delay trig v(dqs_g) val=$&half fall=1 td=38.95n targ v(
 meas tran closing_lead trig v(xgate.enable) val=$&half fall=1 td=4.8n targ v(dqs) val=$&half fall=1 td=4.9n
 meas tran seamless_closing_lead trig v(xgate.enable) val=$&half fall=1 td=38.8n targ v(dqs) val=$&half fall=1 td=38.9n
 meas tran last_hold trig v(xgate.count_clock) val=$&half rise=1 td=4.7n targ v(xgate.last) val=$&half rise=1 td=4.7n
+let close_setup_ps = min(closing_lead, seamless_closing_lead) * 1e12
+echo "close_setup_ps = $&close_setup_ps"
+
+* measure the cut first pulse at dqs and at dqs_g
+meas tran first_pulse_in trig v(dqs) val=$&half rise=1 td=18n targ v(dqs) val=$&half fall=1 td=18n
+meas tran first_pulse_out trig v(dqs_g) val=$&half rise=1 td=18n targ v(dqs_g) val=$&half fall=1 td=18n
+let first_pulse_in_ps = first_pulse_in * 1e12
+let first_pulse_out_ps = first_pulse_out * 1e12
+echo "first_pulse_in_ps = $&first_pulse_in_ps"
+echo "first_pulse_out_ps = $&first_pulse_out_ps"
+
+* measure a high phase inside the first read
+meas tran high_in trig v(dqs) val=$&half rise=1 td=4.07n targ v(dqs) val=$&half fall=1 td=4.07n
+meas tran high_out trig v(dqs_g) val=$&half rise=1 td=4.07n targ v(dqs_g) val=$&half fall=1 td=4.07n
+let high_in_ps = high_in * 1e12
+let high_out_ps = high_out * 1e12
+echo "high_in_ps = $&high_in_ps"
+echo "high_out_ps = $&high_out_ps"
 
 * measure gate_en phase, late reads
 meas tran late_low_lead trig v(dqs) val=$&half fall=1 td=7.9n targ v(gate_en) val=$&half rise=1 td=7.9n

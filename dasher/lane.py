@@ -26,6 +26,12 @@ CODE_TOPS = {"vref": 255, "strobe": 127, "deskew": 127, "trim_even": 32, "trim_o
 OTHER_BITS = 7
 WORD_PIN = "0.5f"       # logic input pin on each word bit
 ENERGY_CYCLES = (8, 56)  # strobe cycles of the first read that the energy spans
+# Longest time step of the lane transient at each corner, s. At ff 2.5 ps and
+# 3 ps stalled with a time step too small at 3.8 ns, and 3 ps stalled again at
+# 4.5 ns with 2 ps steps held over the first sampling edges.
+MAX_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
+DEFAULT_STEP = 2e-12
+RELTOL = 2e-3
 
 # Receivers of the other seven bits on Vref, by the aggressor pad they follow.
 # Each group switches with the data of its pad, so its tails and drains move as
@@ -123,7 +129,7 @@ def receiver_levels(header, cells, codes, vdd, folder):
     return levels
 
 
-def deck(header, cells, codes, reads, vdd, stand_ins=(), levels=None):
+def deck(header, cells, codes, reads, vdd, stand_ins=(), levels=None, max_step=DEFAULT_STEP):
     """The lane deck and the bits the victim sends in each read."""
     lines = ["lane read through the channel", f".include {header}"]
     for name in stand_ins:
@@ -214,7 +220,9 @@ def deck(header, cells, codes, reads, vdd, stand_ins=(), levels=None):
     lines += [""] + [".ic " + " ".join(start[k:k + 6]) for k in range(0, len(start), 6)]
     # Short steps and a tight truncation tolerance carry the lane past the
     # sampler evaluations where longer steps stalled with a time step too small.
-    lines += [".option rshunt=1e11 trtol=1", f".tran 1p {stop * 1e12:.0f}p 0 2p uic", ".save " + " ".join(probes),
+    # A reltol of 2e-3 saves a tenth of the CPU time or more, and moved no eye
+    # by more than 0.0014 UI and no margin by more than 0.6 ps at tt.
+    lines += [f".option rshunt=1e11 trtol=1 reltol={RELTOL:g}", f".tran 1p {stop * 1e12:.0f}p 0 {max_step * 1e12:g}p uic", ".save " + " ".join(probes),
               ".control", "run", "write lane.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n", sent
 
@@ -525,13 +533,14 @@ class LaneRun:
     codes: dict = field(default_factory=dict)
 
 
-def run(codes, folder, header, cells, vdd, stand_ins=(), raw_path=None):
+def run(codes, folder, header, cells, vdd, stand_ins=(), raw_path=None, max_step=DEFAULT_STEP):
     """Run the transistor lane at codes in folder and return a LaneRun.
 
     codes has the keys of bench/lane_codes.toml. header and cells are the
     corner header and the leaf netlist (SIGNOFF_HEADER and SIGNOFF_NETLIST
-    under signoff). With raw_path the waveforms of an earlier run are
-    evaluated again and nothing is simulated. Raises ngspice.SimulationError,
+    under signoff), and max_step the longest time step in seconds. With
+    raw_path the waveforms of an earlier run are evaluated again and nothing
+    is simulated. Raises ngspice.SimulationError,
     raw.RawError or measure.MeasureError.
     """
     codes = check_codes(codes)
@@ -545,7 +554,7 @@ def run(codes, folder, header, cells, vdd, stand_ins=(), raw_path=None):
     else:
         levels = receiver_levels(header, cells, codes, vdd, folder)
         log(f"receivers settled, vref {levels['vref'] * 1e3:.2f} mV")
-        text, sent = deck(header, cells, codes, reads, vdd, stand_ins, levels)
+        text, sent = deck(header, cells, codes, reads, vdd, stand_ins, levels, max_step)
         log(f"{len(reads)} reads, {sum(len(own) for own in sent)} bits, codes {codes}")
         ngspice.run(text, folder, name="lane", timeout=3600)
         vectors = raw.read(folder / "lane.raw")
@@ -678,7 +687,7 @@ def main(argv=None):
         log(f"stand-ins for {', '.join(stand_ins)}")
 
     try:
-        lane = run(codes, folder, header, cells, vdd, stand_ins, args.raw)
+        lane = run(codes, folder, header, cells, vdd, stand_ins, args.raw, MAX_STEP.get(corner, DEFAULT_STEP))
         if params:
             model_comparison(lane, folder / "model_lane", params, codes)
     except (ngspice.SimulationError, raw.RawError, measure.MeasureError, model_bench.ModelBenchError) as error:

@@ -11,7 +11,8 @@ in the same way from the specification and the changed plan, which gave C1 to
 C8. The first transistor lane was then read from its netlists, decks and
 waveforms, which gave L1 to L7. When the logic, the model and the repaired data
 path were built, the changed plan was reviewed once more from the
-specification and the documents alone, which gave V1 to V8. The findings of the
+specification and the documents alone, which gave V1 to V8, and the margin
+work the same way, which gave W1 to W6. The findings of the
 reviews came from arithmetic on the figures of the documents, and the L
 findings from waveforms of the schematic lane. The table gives the case that
 fails, the fix in the design, and the test or run that shows the case, and says
@@ -45,8 +46,9 @@ First review
      - serious
      - ``dqs_gate`` counts falling edges and closes itself on the last edge
        of the programmed bursts, inside the postamble.
-     - Built: ``bench/dqs_gate.sp`` (seamless read and release, tt, ss, ff)
-       and the lane bench at tt. Pending: idle_strobe.
+     - Built: ``bench/dqs_gate.sp`` (seamless read and release, tt, ss, ff),
+       the lane bench at tt, and the released burst of bench ``idle_strobe``
+       at every corner.
    * - R3
      - A noise-free idle bench cannot see a lost fail-safe, because a gate
        latch that follows ``gate_en`` only while the strobe is low stays shut.
@@ -54,8 +56,10 @@ First review
      - Idle bench with a released burst first, seeded noise, counts at the
        receiver output and at the gated strobe, the nearest mismatch seeds,
        and a fault that removes the mirror skew.
-     - Pending: idle_strobe, idle_strobe_burst and the skew fault are not
-       built.
+     - Built: bench ``idle_strobe`` (rows idle_strobe and idle_strobe_burst)
+       at every corner on the nominal part and the two nearest of 30 seeds,
+       and the fault fail_safe_skew, which removes the skew and fails
+       idle_strobe at tt, ss and ff.
    * - R4
      - With a strobe path more than half a UI longer than the DQ path, bit 0
        is lost and a self-aligning checker does not see it.
@@ -72,8 +76,8 @@ First review
      - The unit load is a MOS gate switched through its source and drain, so
        no switched net carries wire.
      - Built: ``bench/delay_line.sp`` in signoff (dqs_step, dqs_monotonic,
-       dqs_range at every corner) and its wirescale 2 run in
-       :doc:`blocks/delay`. Pending: deskew_range under its own bench name.
+       dqs_range at every corner), bench ``deskew`` (deskew_range at every
+       corner), and ``make wire`` (:doc:`wire`).
    * - R6
      - Each millivolt of threshold error costs about 1 ps of eye, and a fixed
        Vref code is several millivolts off mid-swing at ss.
@@ -81,9 +85,9 @@ First review
      - Vref is trained with the strobe. ``dq_rx`` is sized for an offset sigma
        of at most 4 mV (1.9 mV at tt).
      - Built: read_centre trains Vref with the strobe (model_training at
-       every corner), eye_slow on the trained codes, ``bench/rx_offset.sp``.
-       Pending: offset and offset_seeds under the specification's figure
-       names.
+       every corner), eye_slow on the trained codes, and bench ``offset``
+       (offset and offset_seeds, 30 seeds through ``dq_rx``, ``dq_split`` and
+       the sampler).
    * - R7
      - No built-in strobe offset gives both a safe idle and a duty error
        under 12 ps.
@@ -91,8 +95,10 @@ First review
      - ``dqs_rx`` has a built-in offset above 6 sigma, and even and odd trims
        in ``clk_buf`` remove the duty distortion it leaves.
      - Built: ``bench/rx_fail_safe.sp``, ``bench/clk_buf.sp``, and the lane
-       at tt with unequal trims. Pending: idle_strobe on the mismatch seeds,
-       and the built-in offset above 0.25 V of common mode.
+       at tt with unequal trims, and bench ``idle_strobe`` on the two
+       mismatch seeds nearest the threshold. The built-in offset fell below
+       6 sigma above 0.45 V of common mode, so pull-downs now hold open pins at
+       a third of vdd (:doc:`blocks/receivers`).
 
 Second review
 -------------
@@ -167,21 +173,23 @@ Review of the changed plan
      - The lane bench cannot fit its CPU budget of 8 minutes a corner.
      - serious
      - A leaner back end, see ``signoff/pending``.
-     - Built: the lane bench reports its CPU time, 1008 s at tt in the recorded run. The budget
-       is not met and stands in ``signoff/pending``.
+     - Built: the lane bench reports its CPU time, 1008 s at tt in the recorded run then,
+       445 s after the leaner back end. ff (504 s) stands in ``signoff/pending``.
    * - C5
      - The gate's enable latch is the one R3 warns about, and nothing yet
        detects a lost fail-safe.
      - serious
      - As R3.
-     - Pending, as R3.
+     - Built: as R3.
    * - C6
      - The gate's close decision has 10.6 ps left at ss with doubled wire,
        and a late ``last`` leaves the gate open into the release.
      - minor
      - Measure the setup of ``last`` at the final latch, and decode it one
        state earlier if the margin is short.
-     - Pending: dqs_gate bench at ss with wirescale 2 and the new measure.
+     - Built: ``bench/dqs_gate.sp`` prints ``close_setup_ps``, 72.7 ps at ss
+       and 51.0 ps at ss with wirescale 2 on the leaner gate, whose decision
+       latch opens from the inverted strobe. No earlier decode was needed.
    * - C7
      - The thermometer bits are ideal sources in every bench, while a logic
        cell over 10 to 20 um of wire would let them dip on each edge and shrink
@@ -189,7 +197,9 @@ Review of the changed plan
      - minor
      - Drive the bit lines from a cell-sized inverter through the wire
        estimate in the delay line bench.
-     - Pending.
+     - Built: ``bench/delay_line.sp`` drives the 127 bits from INVx1-sized
+       inverters through 4 fF of wire. The largest step at ss went from 2.75
+       to 2.66 ps and the range from 299.6 to 281.5 ps (:doc:`blocks/delay`).
    * - C8
      - Vref carries the kickback of one receiver in the lane instead of eight,
        about 2 to 3 ps of eye.
@@ -249,8 +259,10 @@ Review of the first lane
      - The lane bench cannot fit 8 CPU minutes.
      - serious
      - A leaner back end.
-     - Pending (lane.cpu): the lane logs 850 to 875 s of ngspice CPU a
-       corner.
+     - Built: the lane logs its CPU time. With the leaner back end (873 to
+       462 devices) and a 3 ps step it took 445 s at tt, 359 s at ss and 504 s
+       at ff, where a 2 ps step is still needed (:doc:`lane`). ff stays in
+       ``signoff/pending`` (lane.cpu).
    * - L6
      - A late gate in training delivers one word short, and the 8:16 stage
        pairs halves of two bursts for every later read.
@@ -264,8 +276,8 @@ Review of the first lane
      - serious
      - One delay_line of 16 cells serves both, and ``dq_split`` copies only
        the insertion beyond it.
-     - Built: the trained codes printed by the model bench at every corner.
-       Pending: the same at wirescale 2.
+     - Built: the trained codes printed by the model bench at every corner,
+       and at ss with wirescale 2 in :doc:`wire`.
    * - L8
      - One Vref step costs up to 3.8 ps at tt, not 3.5.
      - minor
@@ -280,7 +292,7 @@ Review of the first lane
      - The release ringing at ff exceeds the built-in offset.
      - minor
      - The idle bench holds the gate open from 3 ns after the release.
-     - Pending: idle_strobe.
+     - Built: idle_strobe at every corner.
    * - L11
      - The codes for the transistor lane must come from a model with the
        victim's offset at zero.
@@ -323,8 +335,11 @@ Review of the trained lane
      - A row for the narrowest pulse that the strobe path passes at ss with
        doubled wire, a strobe path that restores the pulse width, and the
        pulse-width dependence in the model.
-     - Pending (lane.wire_first_pulse): the lane at ss with wirescale 2
-       compares 81 of 128 bits wrong.
+     - Partly built: the gate stretches the high phase (W1), and a replay
+       at ss with wirescale 2 brings the first pulse to the clocks about
+       120 ps wide. Pending (lane.wire_first_pulse, strobe.first_pulse): on
+       doubled wire the stretch grows to 51 ps and training on the model
+       finds no window, and the model has no pulse-width dependence.
    * - V3
      - A read that delivers no word flips the first-word toggle with no
        write, and the next read's words then carry no mark, so a healthy read
@@ -339,7 +354,7 @@ Review of the trained lane
        850 to 875 s a corner against 480 s.
      - serious
      - A leaner back end.
-     - Pending (lane.cpu).
+     - Built: 445 s at tt and 359 s at ss. Pending at ff (lane.cpu), 504 s.
    * - V5
      - A window cut off at either end of the sweep gives a wrong centre, and
        the code range flag could never fire. The trims were clamped silently.
@@ -365,3 +380,82 @@ Review of the trained lane
      - minor
      - None yet. Long model runs could change the phases from read to read.
      - Pending with the reach estimate (row.reach).
+
+Review of the margin work
+-------------------------
+
+When the offset, deskew and idle strobe benches, the doubled-wire runs, the
+pull-downs of ``dqs_rx`` and the leaner back end were added, the specification
+and the changed documents were reviewed once more by reading and arithmetic,
+with no simulation, which gave W1 to W6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Gate training from reset runs at strobe code 64 and trims 16, which
+       put ten fully loaded ``dl_cell`` on each clock path. At ss the first
+       strobe pulse after the preamble (76 ps at ``dqs_g``) leaves eight full
+       cells about 40 ps wide and dies in the trim, so every read returns a
+       word short and gate training finds no gate. The model cannot see it.
+     - serious
+     - ``dqs_gate`` stretches the high phase of ``dqs_g`` by about the
+       receiver's duty loss (21.7 ps at tt, 33.5 ps at ss), so the first
+       pulse leaves the gate 91 to 110 ps wide, and ``dq_split`` copies the
+       new rising insertion (:doc:`blocks/dqs_gate`).
+     - Built: ``first_pulse_out_ps`` and ``high_out_ps`` in
+       ``bench/dqs_gate.sp``, and the lane at tt and ss on trained codes. A
+       replay of the lane's strobe through the line and ``clk_buf`` at ss
+       brought the first pulse to both clocks about 100 ps wide at code 64
+       with trims 16 and at code 127 with trims 31 (120 ps with wirescale 2).
+       Pending (strobe.first_pulse): no bench holds the first pulse at the
+       clocks at the highest codes.
+   * - W2
+     - At the trained ss codes a ``dqs_rx`` part 2.9 sigma high in built-in
+       offset shortens the first pulse by 6 ps more, and it is lost in the
+       six or seven full cells of the clock paths.
+     - serious
+     - As W1.
+     - The replay of W1 with the first pulse cut by 6 ps reached the clocks
+       95 to 97 ps wide at ss. Pending as W1: no lane or strobe bench runs a
+       mismatch seed of ``dqs_rx``.
+   * - W3
+     - The ff lane keeps a 2 ps step and takes 504 to 510 s, over 480 s.
+     - minor
+     - None yet.
+     - Pending (lane.cpu).
+   * - W4
+     - A stopped idle run is simulated again at 1 ps over its whole 72 ns,
+       which cannot fit the bench's 300 s.
+     - minor
+     - None. The retry is only made for a run that stopped before it counted
+       an edge, and a second stop without an edge is an error.
+     - The bench's 15-minute time-out under signoff, which fails the run.
+   * - W5
+     - The deskew bench measured its eye closure at Vref 0.235 of vddq,
+       12.5 mV below the pad's best threshold at ss, so its closures and a
+       swallowed isolated bit came from the bench.
+     - minor
+     - The eye decks take Vref at the code of the pad's widest eye.
+     - Built: bench ``deskew`` logs the threshold (125.0 mV at ss) and its
+       closure against code (:doc:`blocks/delay`).
+   * - W6
+     - Two figures for the lowest built-in offset of ``dqs_rx`` disagree.
+     - minor
+     - The row of the fail-safe bench now names the five common modes it
+       covers, which leave out 0.45 V.
+     - :doc:`blocks/receivers`.
+
+The same reading found what each new bench cannot see. The offset bench
+divides the sampler's own offset by the gain of ``dq_rx`` (about 5000), so a
+sampler offset shows only in the lane's timing. The deskew range is measured
+with a 2 UI pulse. The idle strobe transient reaches 85 to 141 mV at tt in its
+open window, below the open level of a third of vdd, so the offset there is
+covered by the bench's DC search alone. The delay line bench times settled
+phases and does not see a narrow first pulse.

@@ -293,6 +293,99 @@ Sampler window at the full bracket
    A bisection fault in the sampler search left the undecided window at the
    whole search bracket. It is bisected from both sides now.
 
+Margin benches and back end
+---------------------------
+
+These failures were met while the offset, deskew and idle strobe benches, the
+doubled-wire runs and the leaner back end were built. The figures come from the
+benches named (schematic), run by hand or with ``signoff sim``.
+
+Offset search over the whole path
+   A DC sweep from the pin to the sampler did not converge. ``dq_rx`` has a
+   gain of about 5000 at its threshold and the stages behind it add more, so
+   Newton failed at each flip and gmin stepping ran for minutes. The sweep now
+   covers ``dq_rx`` alone, whose load draws no DC current, and the path is
+   solved only in short transients that start from nodesets.
+
+Offset search with wrong start states
+   At ss with resistors and capacitors at 0.8, 17 of 30 seeds failed at the
+   first bisection point, because the path behind ``dq_rx`` was started in the
+   state that ``dq_rx``'s output suggested, and the first ``dl_cell`` switches
+   above half the supply. Each point now tries the guessed state without gmin
+   stepping, then the other state, then the guess with stepping. A point that
+   none solves ends the halving, and the worst figure adds half the bracket
+   left.
+
+Offset iteration limits
+   ``itl1=500`` made each operating point spin before gmin stepping (3 to
+   100 s a seed). The offset decks keep the default limits and a 1 Gohm shunt.
+
+Deskew eye decks with the channel
+   The channel in every eye deck cost 139 s of CPU a code at ss. One channel
+   run is made and its pad waveform is played into each code, within 0.3 ps
+   of the deck with the channel at code 60.
+
+Deskew eyes at a fixed Vref
+   The eye decks first used Vref at 0.235 of vddq. At ss with 0.8 passives the
+   pad's middle fell to 97 mV against 112.5 mV of Vref, the receiver's duty
+   flipped and the bench read a closed eye with every crossing present. The
+   eye decks now take Vref at the code of the pad's widest eye.
+
+DRAM enable in the deskew deck
+   The DRAM driver's enable was tied to vddq, and the driver model takes its
+   enable as a conductance share, so it drove with about 84 ohm. The enable
+   is a 1 V source now.
+
+Idle bench time step
+   The idle deck stopped with a time step too small wherever the receiver
+   switched with steps above 5 ps, with KLU and gear too. The step is held at
+   5 ps around every switching event and 25 ps in idle. A run that stops is
+   counted up to where it stopped, so it can show a failure but never a pass,
+   and a second stop without an edge is an error.
+
+Idle bench gate check at ss
+   The check that the gate is open read ``open`` at 90 % of the supply at the
+   start of each window. At ss ``open`` rises slowly behind its 150 um wire,
+   so the first window counted one false shut gate. The gate is now taken as
+   shut only when ``open`` is below half the supply after the first 0.5 ns of
+   a window.
+
+dqs_rx built-in offset at high common mode
+   The DC threshold search of the idle bench found the built-in offset at its
+   lowest near 0.45 V (15.2 mV at tt, 14.8 mV at ss) and 2.7 sigma at 0.55 V
+   at ss, because the NMOS pair has no headroom there and the PMOS pair is
+   off. Pull-ups alone take open pins through that range to vdd. A 5 kohm
+   pull-down beside each pull-up now holds open or shorted pins at a third of
+   vdd, where the offset is at least 8.7 sigma at every corner.
+
+Gate counter with ratioed keepers
+   The first ripple counter of the leaner gate held its latches with sram
+   inverters. The counter never toggled, because sram devices are only about
+   25 % weaker than rvt and the writer is an inverter behind a transmission
+   gate. Clocked keepers replaced them (190 devices in the gate).
+
+Word timer late and racing
+   The first leaner word timer fired ``load`` 64.7 ps after the fourth edge
+   (at most 60) and its ring output fell 4 ps after the fire gate opened.
+   Two-fin lvt ring stages and a two-fin clock inverter give 51.9 ps and a
+   10 ps lead at tt.
+
+Load pulse width
+   The NAND that ends the load pulse switches near a threshold voltage, not
+   at half the supply, so the first pulse lasted about 1.3 RC (625 to 675 ps
+   at tt). The capacitor is 14 fF now, for 402 ps at tt and 258 ps at ff.
+
+Demultiplexer register clocked from the load pin
+   Clocking the register's first latch straight from ``load`` reopened it
+   before the second latch had closed at the end of the pulse, with 4 bit
+   errors at ss with doubled wire. Both latches share the load buffers again.
+
+Lane time step at ff
+   With the leaner back end, 2.5 and 3 ps maximum steps still stopped the ff
+   lane at 3.79 ns (``pad_dq``, ``xdqs_rx.s2``), and 2 ps breakpoints over the
+   first sampling edges moved the stop to 4.53 ns. The ff lane keeps 2 ps, and
+   a 4 ps step stopped the tt lane at 3.73 ns as before.
+
 Missed limits
 -------------
 
@@ -319,4 +412,10 @@ Lane bench CPU time (8 CPU minutes a corner)
    subcircuit holds 1868 instances by a count of its netlists, and the lane
    takes 773 to 838 s of ngspice CPU a corner (bench ``lane``),
    and the bench takes 972 to 1040 s in all with block measurement and
-   training. This is not an attempt of its own, and the limit stays unmet.
+   training. This is not an attempt of its own. Attempt 3: a leaner back end
+   (gate 190, word timer 92 and each demultiplexer 90 devices, 873 to 462 in
+   the lane) with a 3 ps maximum step at tt and ss, 2 ps at ff, and reltol
+   2e-3. Under ``signoff sim`` the lane took 445 s at tt, 359 s at ss and
+   504 s at ff, with 0 of 144 bits wrong and eyes of 0.730, 0.731 and
+   0.756 UI. The limit is met at tt and ss and missed at ff by the 2 ps step
+   that the ff lane still needs.

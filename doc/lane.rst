@@ -47,18 +47,19 @@ insertion beyond its line (the gate's pass stage and ``clk_buf`` at its mid
 trim, with four trim steps more) and gives ``d`` and ``db`` to both samplers
 with equal delay (see :doc:`blocks/split`).
 
-Each sampler feeds a demultiplexer on the same clock. The k-th rising clock
-edge after the gate opens writes slot k modulo 4 through a latch that is
-transparent while the clock is high, so each bit is written by the edge that
-sampled it. The word timer counts ``clk_odd`` edges and fires ``load`` about
-50 ps after each fourth one, through a replica of the sampler and a slot latch.
-The pulse is self-timed and about 300 ps wide at tt (both figures from the
-schematic run of ``bench/backend.sp``), so the last word of a read needs no
-further strobe edge. ``load`` registers both demultiplexers, and the
-same pulse leaves as ``word_clk``, whose falling edge the logic uses to take
-the word. The pointers and the word counter are reset by a pulse made from the
-rising edge of ``open``, never when the gate closes, because the last strobe
-edges of a read are still in the delay line then.
+Each sampler feeds a demultiplexer on the same clock. Each bit enters a chain
+of latches on the edge that sampled it, through a latch that is transparent
+while the clock is high, and moves two latches a cycle, so after every fourth
+edge the chain holds the last four bits. The word timer counts ``clk_odd``
+edges and fires ``load`` about 50 ps after each fourth one, through a replica of
+the sampler and the first chain latch. The pulse is self-timed and about 400 ps
+wide at tt (both figures from the schematic run of ``bench/backend.sp``), so the
+last word of a read needs no further strobe edge. ``load`` registers both
+demultiplexers, and the same pulse leaves as ``word_clk``, whose falling edge
+the logic uses to take the word. The word counter is reset by a pulse made from
+the rising edge of ``open``, never when the gate closes, because the last strobe
+edges of a read are still in the delay line then. The demultiplexers need no
+reset, because ``load`` alone sets the word boundary.
 
 Read spacing
 ------------
@@ -261,6 +262,133 @@ between rising and falling delay that adds to that of ``dq_rx`` while Vref sits
 at the pad's best threshold (see :doc:`blocks/split`). The three runs shared
 the machine, so their CPU times are those of runs side by side.
 
+CPU time
+--------
+
+ngspice evaluates every BSIM-CMG instance at every Newton iteration, and the
+lane holds its step to a few picoseconds over the whole run, so the CPU time
+goes with the number of devices. On the lane deck cut to 8 ns at tt, 202 of
+228 s went to device evaluation, and two more demultiplexers (448 devices) added
+34 % (``rusage all`` runs, old back end). The back end was therefore rebuilt
+with fewer devices (see :doc:`blocks/backend` and :doc:`blocks/dqs_gate`), and
+the lane now takes a maximum step of 3 ps at tt and ss and a reltol of 2e-3. At
+ff, steps of 2.5 and 3 ps stopped with a time step too small at 3.8 ns, near
+the first sampling edges, so ff keeps 2 ps.
+
+.. list-table:: Devices of the lane deck
+   :header-rows: 1
+
+   * - Block
+     - Old back end
+     - New back end
+   * - ``dqs_gate``
+     - 220
+     - 190
+   * - ``word_timer``
+     - 205
+     - 92
+   * - ``demux``, two in the lane
+     - 448
+     - 180
+   * - rest of the lane and the bench models
+     - 723
+     - 719
+   * - lane deck
+     - 1596
+     - 1181
+
+The table below compares runs by hand at the codes that the bench trained at
+each corner in the runs of the first table (``python3 -m dasher.lane --corner
+CORNER --codes FILE``, with those codes in FILE), with the old figures. All are
+schematic runs of 144 bits. The runs shared the machine with up to six other
+ngspice jobs, which moves the CPU time by 10 to 20 %.
+
+.. list-table:: Lane runs with the new back end at the trained codes
+   :header-rows: 1
+
+   * - Figure
+     - tt, old, 2 ps
+     - tt, new, 2 ps
+     - tt, new, 3 ps
+     - tt, new, 3 ps, reltol 2e-3
+     - ss, new, 3 ps, reltol 2e-3
+     - ff, new, 2 ps, reltol 2e-3
+   * - bits in error
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
+   * - eye at the sampler input (UI)
+     - 0.758
+     - 0.758
+     - 0.757
+     - 0.758
+     - 0.732
+     - 0.756
+   * - eye at the ``dq_rx`` output (UI)
+     - 0.751
+     - 0.751
+     - 0.753
+     - 0.752
+     - 0.723
+     - 0.741
+   * - worst setup and hold, all edges (ps)
+     - 36.9, 40.8
+     - 35.9, 41.8
+     - 35.9, 41.9
+     - 35.6, 42.4
+     - 35.8, 40.5
+     - 40.3, 40.3
+   * - worst setup and hold, first two edges of each read (ps)
+     - 50.3, 40.8
+     - 49.3, 41.8
+     - 49.1, 41.9
+     - 48.6, 42.4
+     - 46.1, 40.5
+     - 52.6, 40.3
+   * - energy (pJ/bit)
+     - 0.257
+     - 0.255
+     - 0.255
+     - 0.254
+     - 0.202
+     - 0.345
+   * - ngspice CPU time of the lane (s)
+     - 773
+     - 532
+     - 473
+     - 427
+     - 438
+     - 510
+
+The old column is the run of bench ``lane`` in the first table. Between the
+2 ps and the 3 ps run at tt the eyes move by at most 0.0025 UI (0.3 ps) and the
+margins by at most 0.22 ps. The last three columns ran with the idle
+pull-downs that ``dqs_rx`` has since gained. On that receiver the default
+reltol gave at tt 0 of 144 bits wrong, 0.757 UI, margins of 35.3 and 42.2 ps
+(49.1 and 42.2 ps on the first edges) and 0.254 pJ/bit in 518 s, so a reltol of
+2e-3 moves the eyes by at most 0.0014 UI and the margins by at most 0.52 ps.
+The lane deck uses both (``MAX_STEP`` and ``RELTOL`` in ``dasher/lane.py``). The old ss and ff runs of the first table gave eyes of
+0.730 and 0.753 UI. With the default reltol the new lane gave 0.732 UI at ss
+(3 ps, 591 s) and 0.755 UI at ff (2 ps, 591 s), both with 0 of 144 bits wrong.
+
+Bench ``lane`` at tt with the new back end, 3 ps steps and a reltol of 2e-3
+(``signoff sim signoff/dasher.toml lane --corner tt``) trained Vref one step
+lower than before (code 46, strobe 50, trims 8 and 24) and met every row: 0 of
+144 bits wrong, an eye of 0.730 UI at the sampler input, 0.254 pJ/bit and a
+model eye error of 1.28 %, with 445 s of ngspice CPU for the lane and 671 s for
+the whole bench. The lower Vref costs 0.024 UI at the pad (0.764 against
+0.788 UI) and 0.028 UI at the sampler input. A run with the default
+reltol, on the receiver without its idle pull-downs, took 485 s and gave
+0.729 UI. At ss the bench trained Vref 50, strobe 42 and trims 9 and 23 and met
+every row with 0 of 144 bits wrong, an eye of 0.731 UI at the sampler input
+against the specification's 0.5 UI, 0.202 pJ/bit and a model eye error of
+1.29 %, with 359 s of ngspice CPU for the lane. At ff (2 ps steps) it trained
+Vref 43, strobe 55 and trims 7 and 25 and met every row with 0 of 144 bits
+wrong, 0.756 UI, 0.345 pJ/bit and a model eye error of 0.24 %, in 504 s.
+
 What was not run
 ----------------
 
@@ -272,3 +400,4 @@ What was not run
   0.743 UI at the ``dq_rx`` output and 0.707 UI at ``d``.
 * The receivers of the other seven bits switch in two groups that follow the
   two aggressor pads, not with seven streams of their own.
+* The lane with the new back end was not run at ss with doubled wire loads.

@@ -448,11 +448,11 @@ bench's latency is 12 cycles.
    * - Vref code
      - 46 (115 mV)
    * - strobe code
-     - 49
+     - 44
    * - deskew codes of bits 0 to 7
-     - 24 10 30 0 13 20 5 31
+     - 24 9 31 0 14 20 6 31
    * - even and odd trims
-     - 8, 24
+     - 14, 18
    * - training reads, cycles
      - 1,743 (1 search, 14 gate steps, 25 Vref scans of 64 codes, a final sweep of 128 codes), 67,482
    * - PRBS7 check on the trained codes
@@ -461,9 +461,10 @@ bench's latency is 12 cycles.
      - 7 of 7 pass, 0 unknown output bits
 
 Bit 3, whose skew at the DRAM is +30 ps, is the latest bit and gets deskew code
-0, and bits 2 and 7 at -30 ps get 30 and 31, about 60 ps at 1.9 ps a code. The
-odd trim lies 16 codes above the even trim, which removes the short high phase
-of the received strobe. The sum of the sixteen windows peaked at Vref 46 (the
+0, and bits 2 and 7 at -30 ps get 31, about 60 ps at 1.9 ps a code. The
+odd trim lies 4 codes above the even trim. The gate's stretch restores most of
+the high phase that the receiver's built-in offset takes from the strobe, and
+the trims remove the rest. The sum of the sixteen windows peaked at Vref 46 (the
 model's own best threshold at the pad is about 120 mV). With the measured noise,
 jitter and offsets, the model bench trains Vref 47 at tt (:doc:`lane_codes`).
 

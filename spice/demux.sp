@@ -1,366 +1,174 @@
-* Four-slot demultiplexer
+* Four-bit demultiplexer
 
 .subckt demux din clk open load q0 q1 q2 q3 vdd vss
 
-* buffer the clock for the counter
-Nclock_in_n clock_b clk vss vss nmos_rvt l=20n nfin=2 $ 4 fins on the clock pin
-Nclock_in_p clock_b clk vdd vdd pmos_rvt l=20n nfin=2
-Nclock_out_n clock clock_b vss vss nmos_rvt l=20n nfin=2 $ drives eight latch clocks
-Nclock_out_p clock clock_b vdd vdd pmos_rvt l=20n nfin=2
+* invert the clock
+Nclock_b_n clock_b clk vss vss nmos_rvt l=20n nfin=2 $ seven latch clocks
+Nclock_b_p clock_b clk vdd vdd pmos_rvt l=20n nfin=2
 
-* make the reset pulse on the rising edge of open
-* Three stacked inverters stretch it to about 140 ps at tt, because a
-* pulse of a few gate delays did not flip the opaque latches.
-Nopen_in_n open_b open vss vss nmos_rvt l=20n nfin=1 $ single fins, a light load on open
-Nopen_in_p open_b open vdd vdd pmos_rvt l=20n nfin=1
-Nopen_sharp_n open_sharp open_b vss vss nmos_rvt l=20n nfin=1
-Nopen_sharp_p open_sharp open_b vdd vdd pmos_rvt l=20n nfin=1
-Nopen_late1_n1 open_late1 open_sharp open_late1_down1 vss nmos_rvt l=20n nfin=1 $ series fins set the pulse width
-Nopen_late1_n2 open_late1_down1 open_sharp open_late1_down2 vss nmos_rvt l=20n nfin=1
-Nopen_late1_n3 open_late1_down2 open_sharp vss vss nmos_rvt l=20n nfin=1
-Nopen_late1_p1 open_late1 open_sharp open_late1_up1 vdd pmos_rvt l=20n nfin=1
-Nopen_late1_p2 open_late1_up1 open_sharp open_late1_up2 vdd pmos_rvt l=20n nfin=1
-Nopen_late1_p3 open_late1_up2 open_sharp vdd vdd pmos_rvt l=20n nfin=1
-Nopen_late1_load_n vss open_late1 vss vss nmos_rvt l=20n nfin=4
-Nopen_late1_load_p vdd open_late1 vdd vdd pmos_rvt l=20n nfin=4
-Nopen_late2_n1 open_late2 open_late1 open_late2_down1 vss nmos_rvt l=20n nfin=1
-Nopen_late2_n2 open_late2_down1 open_late1 open_late2_down2 vss nmos_rvt l=20n nfin=1
-Nopen_late2_n3 open_late2_down2 open_late1 vss vss nmos_rvt l=20n nfin=1
-Nopen_late2_p1 open_late2 open_late1 open_late2_up1 vdd pmos_rvt l=20n nfin=1
-Nopen_late2_p2 open_late2_up1 open_late1 open_late2_up2 vdd pmos_rvt l=20n nfin=1
-Nopen_late2_p3 open_late2_up2 open_late1 vdd vdd pmos_rvt l=20n nfin=1
-Nopen_late2_load_n vss open_late2 vss vss nmos_rvt l=20n nfin=4
-Nopen_late2_load_p vdd open_late2 vdd vdd pmos_rvt l=20n nfin=4
-Nopen_late3_n1 open_late_b open_late2 open_late3_down1 vss nmos_rvt l=20n nfin=1
-Nopen_late3_n2 open_late3_down1 open_late2 open_late3_down2 vss nmos_rvt l=20n nfin=1
-Nopen_late3_n3 open_late3_down2 open_late2 vss vss nmos_rvt l=20n nfin=1
-Nopen_late3_p1 open_late_b open_late2 open_late3_up1 vdd pmos_rvt l=20n nfin=1
-Nopen_late3_p2 open_late3_up1 open_late2 open_late3_up2 vdd pmos_rvt l=20n nfin=1
-Nopen_late3_p3 open_late3_up2 open_late2 vdd vdd pmos_rvt l=20n nfin=1
-Nopen_late3_load_n vss open_late_b vss vss nmos_rvt l=20n nfin=4
-Nopen_late3_load_p vdd open_late_b vdd vdd pmos_rvt l=20n nfin=4
-Nreset_gate_n1 reset_b open_sharp reset_gate_stack vss nmos_rvt l=20n nfin=2 $ drives the reset fan-out
-Nreset_gate_n2 reset_gate_stack open_late_b vss vss nmos_rvt l=20n nfin=2
-Nreset_gate_p1 reset_b open_sharp vdd vdd pmos_rvt l=20n nfin=2
-Nreset_gate_p2 reset_b open_late_b vdd vdd pmos_rvt l=20n nfin=2
-Nreset_buffer_n reset reset_b vss vss nmos_rvt l=20n nfin=2
-Nreset_buffer_p reset reset_b vdd vdd pmos_rvt l=20n nfin=2
-
-* count clk edges in a two-bit Johnson counter
-* Every latch is reset, so a reset while the clock is high, as clk_odd is
-* in idle, leaves master and slave in agreement.
-Nmaster_a_pass_n master_a_x clock_b slave_b vss nmos_rvt l=20n nfin=1 $ single fins, a half period to settle
-Nmaster_a_pass_p master_a_x clock slave_b vdd pmos_rvt l=20n nfin=1
-Nmaster_a_gate_n1 master_a master_a_x vss vss nmos_rvt l=20n nfin=1
-Nmaster_a_gate_n2 master_a reset vss vss nmos_rvt l=20n nfin=1
-Nmaster_a_gate_p1 master_a_gate_stack master_a_x vdd vdd pmos_rvt l=20n nfin=1
-Nmaster_a_gate_p2 master_a reset master_a_gate_stack vdd pmos_rvt l=20n nfin=1
-Nmaster_a_keep_p1 master_a_keep_up master_a vdd vdd pmos_rvt l=20n nfin=1
-Nmaster_a_keep_p2 master_a_x clock_b master_a_keep_up vdd pmos_rvt l=20n nfin=1
-Nmaster_a_keep_n2 master_a_x clock master_a_keep_down vss nmos_rvt l=20n nfin=1
-Nmaster_a_keep_n1 master_a_keep_down master_a vss vss nmos_rvt l=20n nfin=1
-Nslave_a_pass_n slave_a_x clock master_a vss nmos_rvt l=20n nfin=1
-Nslave_a_pass_p slave_a_x clock_b master_a vdd pmos_rvt l=20n nfin=1
-Nslave_a_gate_n1 slave_a_b slave_a_x slave_a_gate_stack vss nmos_rvt l=20n nfin=1
-Nslave_a_gate_n2 slave_a_gate_stack reset_b vss vss nmos_rvt l=20n nfin=1
-Nslave_a_gate_p1 slave_a_b slave_a_x vdd vdd pmos_rvt l=20n nfin=1
-Nslave_a_gate_p2 slave_a_b reset_b vdd vdd pmos_rvt l=20n nfin=1
-Nslave_a_keep_p1 slave_a_keep_up slave_a_b vdd vdd pmos_rvt l=20n nfin=1
-Nslave_a_keep_p2 slave_a_x clock slave_a_keep_up vdd pmos_rvt l=20n nfin=1
-Nslave_a_keep_n2 slave_a_x clock_b slave_a_keep_down vss nmos_rvt l=20n nfin=1
-Nslave_a_keep_n1 slave_a_keep_down slave_a_b vss vss nmos_rvt l=20n nfin=1
-Nmaster_b_pass_n master_b_x clock_b slave_a_b vss nmos_rvt l=20n nfin=1
-Nmaster_b_pass_p master_b_x clock slave_a_b vdd pmos_rvt l=20n nfin=1
-Nmaster_b_gate_n1 master_b master_b_x vss vss nmos_rvt l=20n nfin=1
-Nmaster_b_gate_n2 master_b reset vss vss nmos_rvt l=20n nfin=1
-Nmaster_b_gate_p1 master_b_gate_stack master_b_x vdd vdd pmos_rvt l=20n nfin=1
-Nmaster_b_gate_p2 master_b reset master_b_gate_stack vdd pmos_rvt l=20n nfin=1
-Nmaster_b_keep_p1 master_b_keep_up master_b vdd vdd pmos_rvt l=20n nfin=1
-Nmaster_b_keep_p2 master_b_x clock_b master_b_keep_up vdd pmos_rvt l=20n nfin=1
-Nmaster_b_keep_n2 master_b_x clock master_b_keep_down vss nmos_rvt l=20n nfin=1
-Nmaster_b_keep_n1 master_b_keep_down master_b vss vss nmos_rvt l=20n nfin=1
-Nslave_b_pass_n slave_b_x clock master_b vss nmos_rvt l=20n nfin=1
-Nslave_b_pass_p slave_b_x clock_b master_b vdd pmos_rvt l=20n nfin=1
-Nslave_b_gate_n1 slave_b_b slave_b_x slave_b_gate_stack vss nmos_rvt l=20n nfin=1
-Nslave_b_gate_n2 slave_b_gate_stack reset_b vss vss nmos_rvt l=20n nfin=1
-Nslave_b_gate_p1 slave_b_b slave_b_x vdd vdd pmos_rvt l=20n nfin=1
-Nslave_b_gate_p2 slave_b_b reset_b vdd vdd pmos_rvt l=20n nfin=1
-Nslave_b_keep_p1 slave_b_keep_up slave_b_b vdd vdd pmos_rvt l=20n nfin=1
-Nslave_b_keep_p2 slave_b_x clock slave_b_keep_up vdd pmos_rvt l=20n nfin=1
-Nslave_b_keep_n2 slave_b_x clock_b slave_b_keep_down vss nmos_rvt l=20n nfin=1
-Nslave_b_keep_n1 slave_b_keep_down slave_b_b vss vss nmos_rvt l=20n nfin=1
-Nslave_b_out_n slave_b slave_b_b vss vss nmos_rvt l=20n nfin=1
-Nslave_b_out_p slave_b slave_b_b vdd vdd pmos_rvt l=20n nfin=1
-Nmaster_a_out_n master_a_b master_a vss vss nmos_rvt l=20n nfin=1
-Nmaster_a_out_p master_a_b master_a vdd vdd pmos_rvt l=20n nfin=1
-Nmaster_b_out_n master_b_b master_b vss vss nmos_rvt l=20n nfin=1
-Nmaster_b_out_p master_b_b master_b vdd vdd pmos_rvt l=20n nfin=1
-
-* open one slot while clk is high
-* The master latches hold still while clk is high and are one count ahead,
-* so the k-th edge after reset opens slot k mod 4.
-Nselect0_n1 enable_b0 clk select0_stack1 vss nmos_lvt l=20n nfin=2 $ lvt, the slot opens before the sampler resolves
-Nselect0_n2 select0_stack1 master_a select0_stack2 vss nmos_lvt l=20n nfin=2
-Nselect0_n3 select0_stack2 master_b_b vss vss nmos_lvt l=20n nfin=2
-Nselect0_p1 enable_b0 clk vdd vdd pmos_lvt l=20n nfin=2
-Nselect0_p2 enable_b0 master_a vdd vdd pmos_lvt l=20n nfin=2
-Nselect0_p3 enable_b0 master_b_b vdd vdd pmos_lvt l=20n nfin=2
-Nenable0_out_n enable0 enable_b0 vss vss nmos_lvt l=20n nfin=2
-Nenable0_out_p enable0 enable_b0 vdd vdd pmos_lvt l=20n nfin=2
-Nselect1_n1 enable_b1 clk select1_stack1 vss nmos_lvt l=20n nfin=2
-Nselect1_n2 select1_stack1 master_a select1_stack2 vss nmos_lvt l=20n nfin=2
-Nselect1_n3 select1_stack2 master_b vss vss nmos_lvt l=20n nfin=2
-Nselect1_p1 enable_b1 clk vdd vdd pmos_lvt l=20n nfin=2
-Nselect1_p2 enable_b1 master_a vdd vdd pmos_lvt l=20n nfin=2
-Nselect1_p3 enable_b1 master_b vdd vdd pmos_lvt l=20n nfin=2
-Nenable1_out_n enable1 enable_b1 vss vss nmos_lvt l=20n nfin=2
-Nenable1_out_p enable1 enable_b1 vdd vdd pmos_lvt l=20n nfin=2
-Nselect2_n1 enable_b2 clk select2_stack1 vss nmos_lvt l=20n nfin=2
-Nselect2_n2 select2_stack1 master_a_b select2_stack2 vss nmos_lvt l=20n nfin=2
-Nselect2_n3 select2_stack2 master_b vss vss nmos_lvt l=20n nfin=2
-Nselect2_p1 enable_b2 clk vdd vdd pmos_lvt l=20n nfin=2
-Nselect2_p2 enable_b2 master_a_b vdd vdd pmos_lvt l=20n nfin=2
-Nselect2_p3 enable_b2 master_b vdd vdd pmos_lvt l=20n nfin=2
-Nenable2_out_n enable2 enable_b2 vss vss nmos_lvt l=20n nfin=2
-Nenable2_out_p enable2 enable_b2 vdd vdd pmos_lvt l=20n nfin=2
-Nselect3_n1 enable_b3 clk select3_stack1 vss nmos_lvt l=20n nfin=2
-Nselect3_n2 select3_stack1 master_a_b select3_stack2 vss nmos_lvt l=20n nfin=2
-Nselect3_n3 select3_stack2 master_b_b vss vss nmos_lvt l=20n nfin=2
-Nselect3_p1 enable_b3 clk vdd vdd pmos_lvt l=20n nfin=2
-Nselect3_p2 enable_b3 master_a_b vdd vdd pmos_lvt l=20n nfin=2
-Nselect3_p3 enable_b3 master_b_b vdd vdd pmos_lvt l=20n nfin=2
-Nenable3_out_n enable3 enable_b3 vss vss nmos_lvt l=20n nfin=2
-Nenable3_out_p enable3 enable_b3 vdd vdd pmos_lvt l=20n nfin=2
-
-* hold each bit in its slot
-Nslot0_pass_n slot_x0 enable0 din vss nmos_lvt l=20n nfin=2 $ on the setup path to the register
-Nslot0_pass_p slot_x0 enable_b0 din vdd pmos_lvt l=20n nfin=2
-Nslot0_gate_n slot_b0 slot_x0 vss vss nmos_lvt l=20n nfin=2
-Nslot0_gate_p slot_b0 slot_x0 vdd vdd pmos_lvt l=20n nfin=2
-Nslot0_keep_p1 slot0_keep_up slot_b0 vdd vdd pmos_rvt l=20n nfin=1
-Nslot0_keep_p2 slot_x0 enable0 slot0_keep_up vdd pmos_rvt l=20n nfin=1
-Nslot0_keep_n2 slot_x0 enable_b0 slot0_keep_down vss nmos_rvt l=20n nfin=1
-Nslot0_keep_n1 slot0_keep_down slot_b0 vss vss nmos_rvt l=20n nfin=1
-Nslot1_pass_n slot_x1 enable1 din vss nmos_lvt l=20n nfin=2
-Nslot1_pass_p slot_x1 enable_b1 din vdd pmos_lvt l=20n nfin=2
-Nslot1_gate_n slot_b1 slot_x1 vss vss nmos_lvt l=20n nfin=2
-Nslot1_gate_p slot_b1 slot_x1 vdd vdd pmos_lvt l=20n nfin=2
-Nslot1_keep_p1 slot1_keep_up slot_b1 vdd vdd pmos_rvt l=20n nfin=1
-Nslot1_keep_p2 slot_x1 enable1 slot1_keep_up vdd pmos_rvt l=20n nfin=1
-Nslot1_keep_n2 slot_x1 enable_b1 slot1_keep_down vss nmos_rvt l=20n nfin=1
-Nslot1_keep_n1 slot1_keep_down slot_b1 vss vss nmos_rvt l=20n nfin=1
-Nslot2_pass_n slot_x2 enable2 din vss nmos_lvt l=20n nfin=2
-Nslot2_pass_p slot_x2 enable_b2 din vdd pmos_lvt l=20n nfin=2
-Nslot2_gate_n slot_b2 slot_x2 vss vss nmos_lvt l=20n nfin=2
-Nslot2_gate_p slot_b2 slot_x2 vdd vdd pmos_lvt l=20n nfin=2
-Nslot2_keep_p1 slot2_keep_up slot_b2 vdd vdd pmos_rvt l=20n nfin=1
-Nslot2_keep_p2 slot_x2 enable2 slot2_keep_up vdd pmos_rvt l=20n nfin=1
-Nslot2_keep_n2 slot_x2 enable_b2 slot2_keep_down vss nmos_rvt l=20n nfin=1
-Nslot2_keep_n1 slot2_keep_down slot_b2 vss vss nmos_rvt l=20n nfin=1
-Nslot3_pass_n slot_x3 enable3 din vss nmos_lvt l=20n nfin=2
-Nslot3_pass_p slot_x3 enable_b3 din vdd pmos_lvt l=20n nfin=2
-Nslot3_gate_n slot_b3 slot_x3 vss vss nmos_lvt l=20n nfin=2
-Nslot3_gate_p slot_b3 slot_x3 vdd vdd pmos_lvt l=20n nfin=2
-Nslot3_keep_p1 slot3_keep_up slot_b3 vdd vdd pmos_rvt l=20n nfin=1
-Nslot3_keep_p2 slot_x3 enable3 slot3_keep_up vdd pmos_rvt l=20n nfin=1
-Nslot3_keep_n2 slot_x3 enable_b3 slot3_keep_down vss nmos_rvt l=20n nfin=1
-Nslot3_keep_n1 slot3_keep_down slot_b3 vss vss nmos_rvt l=20n nfin=1
+* shift the bits along a chain of clocked inverters
+* Latches alternate between the high and the low phase of clk, so a bit moves
+* two latches a cycle. After every fourth rising edge the high-phase latches a,
+* c, e and g hold the last four bits inverted, whichever phase load arrives in.
+* Each latch holds for half a cycle only, so the chain needs no keepers, and it
+* needs no reset because load alone sets the word boundary.
+Nshift_a_p1 shift_a_up din vdd vdd pmos_lvt l=20n nfin=2 $ lvt, on the path that the word timer replicates
+Nshift_a_p2 shift_a clock_b shift_a_up vdd pmos_lvt l=20n nfin=2
+Nshift_a_n2 shift_a clk shift_a_down vss nmos_lvt l=20n nfin=2
+Nshift_a_n1 shift_a_down din vss vss nmos_lvt l=20n nfin=2
+Nshift_b_p1 shift_b_up shift_a vdd vdd pmos_rvt l=20n nfin=1 $ single fins, half a cycle to settle
+Nshift_b_p2 shift_b clk shift_b_up vdd pmos_rvt l=20n nfin=1
+Nshift_b_n2 shift_b clock_b shift_b_down vss nmos_rvt l=20n nfin=1
+Nshift_b_n1 shift_b_down shift_a vss vss nmos_rvt l=20n nfin=1
+Nshift_c_p1 shift_c_up shift_b vdd vdd pmos_rvt l=20n nfin=1
+Nshift_c_p2 shift_c clock_b shift_c_up vdd pmos_rvt l=20n nfin=1
+Nshift_c_n2 shift_c clk shift_c_down vss nmos_rvt l=20n nfin=1
+Nshift_c_n1 shift_c_down shift_b vss vss nmos_rvt l=20n nfin=1
+Nshift_d_p1 shift_d_up shift_c vdd vdd pmos_rvt l=20n nfin=1
+Nshift_d_p2 shift_d clk shift_d_up vdd pmos_rvt l=20n nfin=1
+Nshift_d_n2 shift_d clock_b shift_d_down vss nmos_rvt l=20n nfin=1
+Nshift_d_n1 shift_d_down shift_c vss vss nmos_rvt l=20n nfin=1
+Nshift_e_p1 shift_e_up shift_d vdd vdd pmos_rvt l=20n nfin=1
+Nshift_e_p2 shift_e clock_b shift_e_up vdd pmos_rvt l=20n nfin=1
+Nshift_e_n2 shift_e clk shift_e_down vss nmos_rvt l=20n nfin=1
+Nshift_e_n1 shift_e_down shift_d vss vss nmos_rvt l=20n nfin=1
+Nshift_f_p1 shift_f_up shift_e vdd vdd pmos_rvt l=20n nfin=1
+Nshift_f_p2 shift_f clk shift_f_up vdd pmos_rvt l=20n nfin=1
+Nshift_f_n2 shift_f clock_b shift_f_down vss nmos_rvt l=20n nfin=1
+Nshift_f_n1 shift_f_down shift_e vss vss nmos_rvt l=20n nfin=1
+Nshift_g_p1 shift_g_up shift_f vdd vdd pmos_rvt l=20n nfin=1
+Nshift_g_p2 shift_g clock_b shift_g_up vdd pmos_rvt l=20n nfin=1
+Nshift_g_n2 shift_g clk shift_g_down vss nmos_rvt l=20n nfin=1
+Nshift_g_n1 shift_g_down shift_f vss vss nmos_rvt l=20n nfin=1
 
 * buffer load
-Nload_in_n load_b load vss vss nmos_rvt l=20n nfin=2 $ 4 fins on the load pin
-Nload_in_p load_b load vdd vdd pmos_rvt l=20n nfin=2
-Nload_out_n load_buffer load_b vss vss nmos_rvt l=20n nfin=2
-Nload_out_p load_buffer load_b vdd vdd pmos_rvt l=20n nfin=2
+Nload_b_n load_b load vss vss nmos_rvt l=20n nfin=2 $ 4 fins on the load pin
+Nload_b_p load_b load vdd vdd pmos_rvt l=20n nfin=2
+Nload_buffer_n load_buffer load_b vss vss nmos_rvt l=20n nfin=2 $ twelve register clocks
+Nload_buffer_p load_buffer load_b vdd vdd pmos_rvt l=20n nfin=2
 
 * register the word on the rising edge of load
-Nhold0_pass_n hold_x0 load_b slot_b0 vss nmos_rvt l=20n nfin=2 $ master, on the setup path
-Nhold0_pass_p hold_x0 load_buffer slot_b0 vdd pmos_rvt l=20n nfin=2
-Nhold0_gate_n hold0 hold_x0 vss vss nmos_rvt l=20n nfin=2
-Nhold0_gate_p hold0 hold_x0 vdd vdd pmos_rvt l=20n nfin=2
-Nhold0_keep_p1 hold0_keep_up hold0 vdd vdd pmos_rvt l=20n nfin=1
-Nhold0_keep_p2 hold_x0 load_b hold0_keep_up vdd pmos_rvt l=20n nfin=1
-Nhold0_keep_n2 hold_x0 load_buffer hold0_keep_down vss nmos_rvt l=20n nfin=1
-Nhold0_keep_n1 hold0_keep_down hold0 vss vss nmos_rvt l=20n nfin=1
-Nout0_pass_n out_x0 load_buffer hold0 vss nmos_rvt l=20n nfin=1 $ slave, holds for a nanosecond or more
-Nout0_pass_p out_x0 load_b hold0 vdd pmos_rvt l=20n nfin=1
-Nout0_gate_n out_b0 out_x0 vss vss nmos_rvt l=20n nfin=1
-Nout0_gate_p out_b0 out_x0 vdd vdd pmos_rvt l=20n nfin=1
-Nout0_keep_p1 out0_keep_up out_b0 vdd vdd pmos_rvt l=20n nfin=1
-Nout0_keep_p2 out_x0 load_buffer out0_keep_up vdd pmos_rvt l=20n nfin=1
-Nout0_keep_n2 out_x0 load_b out0_keep_down vss nmos_rvt l=20n nfin=1
-Nout0_keep_n1 out0_keep_down out_b0 vss vss nmos_rvt l=20n nfin=1
-Nq0_driver_n q0 out_b0 vss vss nmos_rvt l=20n nfin=2 $ drives the 20 um word net
-Nq0_driver_p q0 out_b0 vdd vdd pmos_rvt l=20n nfin=2
-Nhold1_pass_n hold_x1 load_b slot_b1 vss nmos_rvt l=20n nfin=2
-Nhold1_pass_p hold_x1 load_buffer slot_b1 vdd pmos_rvt l=20n nfin=2
-Nhold1_gate_n hold1 hold_x1 vss vss nmos_rvt l=20n nfin=2
-Nhold1_gate_p hold1 hold_x1 vdd vdd pmos_rvt l=20n nfin=2
-Nhold1_keep_p1 hold1_keep_up hold1 vdd vdd pmos_rvt l=20n nfin=1
-Nhold1_keep_p2 hold_x1 load_b hold1_keep_up vdd pmos_rvt l=20n nfin=1
-Nhold1_keep_n2 hold_x1 load_buffer hold1_keep_down vss nmos_rvt l=20n nfin=1
-Nhold1_keep_n1 hold1_keep_down hold1 vss vss nmos_rvt l=20n nfin=1
-Nout1_pass_n out_x1 load_buffer hold1 vss nmos_rvt l=20n nfin=1
-Nout1_pass_p out_x1 load_b hold1 vdd pmos_rvt l=20n nfin=1
-Nout1_gate_n out_b1 out_x1 vss vss nmos_rvt l=20n nfin=1
-Nout1_gate_p out_b1 out_x1 vdd vdd pmos_rvt l=20n nfin=1
-Nout1_keep_p1 out1_keep_up out_b1 vdd vdd pmos_rvt l=20n nfin=1
-Nout1_keep_p2 out_x1 load_buffer out1_keep_up vdd pmos_rvt l=20n nfin=1
-Nout1_keep_n2 out_x1 load_b out1_keep_down vss nmos_rvt l=20n nfin=1
-Nout1_keep_n1 out1_keep_down out_b1 vss vss nmos_rvt l=20n nfin=1
-Nq1_driver_n q1 out_b1 vss vss nmos_rvt l=20n nfin=2
-Nq1_driver_p q1 out_b1 vdd vdd pmos_rvt l=20n nfin=2
-Nhold2_pass_n hold_x2 load_b slot_b2 vss nmos_rvt l=20n nfin=2
-Nhold2_pass_p hold_x2 load_buffer slot_b2 vdd pmos_rvt l=20n nfin=2
-Nhold2_gate_n hold2 hold_x2 vss vss nmos_rvt l=20n nfin=2
-Nhold2_gate_p hold2 hold_x2 vdd vdd pmos_rvt l=20n nfin=2
-Nhold2_keep_p1 hold2_keep_up hold2 vdd vdd pmos_rvt l=20n nfin=1
-Nhold2_keep_p2 hold_x2 load_b hold2_keep_up vdd pmos_rvt l=20n nfin=1
-Nhold2_keep_n2 hold_x2 load_buffer hold2_keep_down vss nmos_rvt l=20n nfin=1
-Nhold2_keep_n1 hold2_keep_down hold2 vss vss nmos_rvt l=20n nfin=1
-Nout2_pass_n out_x2 load_buffer hold2 vss nmos_rvt l=20n nfin=1
-Nout2_pass_p out_x2 load_b hold2 vdd pmos_rvt l=20n nfin=1
-Nout2_gate_n out_b2 out_x2 vss vss nmos_rvt l=20n nfin=1
-Nout2_gate_p out_b2 out_x2 vdd vdd pmos_rvt l=20n nfin=1
-Nout2_keep_p1 out2_keep_up out_b2 vdd vdd pmos_rvt l=20n nfin=1
-Nout2_keep_p2 out_x2 load_buffer out2_keep_up vdd pmos_rvt l=20n nfin=1
-Nout2_keep_n2 out_x2 load_b out2_keep_down vss nmos_rvt l=20n nfin=1
-Nout2_keep_n1 out2_keep_down out_b2 vss vss nmos_rvt l=20n nfin=1
-Nq2_driver_n q2 out_b2 vss vss nmos_rvt l=20n nfin=2
-Nq2_driver_p q2 out_b2 vdd vdd pmos_rvt l=20n nfin=2
-Nhold3_pass_n hold_x3 load_b slot_b3 vss nmos_rvt l=20n nfin=2
-Nhold3_pass_p hold_x3 load_buffer slot_b3 vdd pmos_rvt l=20n nfin=2
-Nhold3_gate_n hold3 hold_x3 vss vss nmos_rvt l=20n nfin=2
-Nhold3_gate_p hold3 hold_x3 vdd vdd pmos_rvt l=20n nfin=2
-Nhold3_keep_p1 hold3_keep_up hold3 vdd vdd pmos_rvt l=20n nfin=1
-Nhold3_keep_p2 hold_x3 load_b hold3_keep_up vdd pmos_rvt l=20n nfin=1
-Nhold3_keep_n2 hold_x3 load_buffer hold3_keep_down vss nmos_rvt l=20n nfin=1
-Nhold3_keep_n1 hold3_keep_down hold3 vss vss nmos_rvt l=20n nfin=1
-Nout3_pass_n out_x3 load_buffer hold3 vss nmos_rvt l=20n nfin=1
-Nout3_pass_p out_x3 load_b hold3 vdd pmos_rvt l=20n nfin=1
-Nout3_gate_n out_b3 out_x3 vss vss nmos_rvt l=20n nfin=1
-Nout3_gate_p out_b3 out_x3 vdd vdd pmos_rvt l=20n nfin=1
-Nout3_keep_p1 out3_keep_up out_b3 vdd vdd pmos_rvt l=20n nfin=1
-Nout3_keep_p2 out_x3 load_buffer out3_keep_up vdd pmos_rvt l=20n nfin=1
-Nout3_keep_n2 out_x3 load_b out3_keep_down vss nmos_rvt l=20n nfin=1
-Nout3_keep_n1 out3_keep_down out_b3 vss vss nmos_rvt l=20n nfin=1
-Nq3_driver_n q3 out_b3 vss vss nmos_rvt l=20n nfin=2
-Nq3_driver_p q3 out_b3 vdd vdd pmos_rvt l=20n nfin=2
+* The master is a clocked inverter that holds its bit on its own node for the
+* length of the load pulse only. The slave keeps the word until the next load.
+* Both take their clocks from the same two buffers, so the master cannot
+* reopen before the slave has closed at the end of the pulse.
+Nmaster0_p1 master0_up shift_g vdd vdd pmos_rvt l=20n nfin=1
+Nmaster0_p2 master0 load_buffer master0_up vdd pmos_rvt l=20n nfin=1
+Nmaster0_n2 master0 load_b master0_down vss nmos_rvt l=20n nfin=1
+Nmaster0_n1 master0_down shift_g vss vss nmos_rvt l=20n nfin=1
+Nslave0_p1 slave0_up master0 vdd vdd pmos_rvt l=20n nfin=1
+Nslave0_p2 slave0 load_b slave0_up vdd pmos_rvt l=20n nfin=1
+Nslave0_n2 slave0 load_buffer slave0_down vss nmos_rvt l=20n nfin=1
+Nslave0_n1 slave0_down master0 vss vss nmos_rvt l=20n nfin=1
+Nq0_n q0 slave0 vss vss nmos_rvt l=20n nfin=2 $ drives the 20 um word net
+Nq0_p q0 slave0 vdd vdd pmos_rvt l=20n nfin=2
+Nkeep0_p1 keep0_up q0 vdd vdd pmos_rvt l=20n nfin=1
+Nkeep0_p2 slave0 load_buffer keep0_up vdd pmos_rvt l=20n nfin=1
+Nkeep0_n2 slave0 load_b keep0_down vss nmos_rvt l=20n nfin=1
+Nkeep0_n1 keep0_down q0 vss vss nmos_rvt l=20n nfin=1
+
+Nmaster1_p1 master1_up shift_e vdd vdd pmos_rvt l=20n nfin=1
+Nmaster1_p2 master1 load_buffer master1_up vdd pmos_rvt l=20n nfin=1
+Nmaster1_n2 master1 load_b master1_down vss nmos_rvt l=20n nfin=1
+Nmaster1_n1 master1_down shift_e vss vss nmos_rvt l=20n nfin=1
+Nslave1_p1 slave1_up master1 vdd vdd pmos_rvt l=20n nfin=1
+Nslave1_p2 slave1 load_b slave1_up vdd pmos_rvt l=20n nfin=1
+Nslave1_n2 slave1 load_buffer slave1_down vss nmos_rvt l=20n nfin=1
+Nslave1_n1 slave1_down master1 vss vss nmos_rvt l=20n nfin=1
+Nq1_n q1 slave1 vss vss nmos_rvt l=20n nfin=2
+Nq1_p q1 slave1 vdd vdd pmos_rvt l=20n nfin=2
+Nkeep1_p1 keep1_up q1 vdd vdd pmos_rvt l=20n nfin=1
+Nkeep1_p2 slave1 load_buffer keep1_up vdd pmos_rvt l=20n nfin=1
+Nkeep1_n2 slave1 load_b keep1_down vss nmos_rvt l=20n nfin=1
+Nkeep1_n1 keep1_down q1 vss vss nmos_rvt l=20n nfin=1
+
+Nmaster2_p1 master2_up shift_c vdd vdd pmos_rvt l=20n nfin=1
+Nmaster2_p2 master2 load_buffer master2_up vdd pmos_rvt l=20n nfin=1
+Nmaster2_n2 master2 load_b master2_down vss nmos_rvt l=20n nfin=1
+Nmaster2_n1 master2_down shift_c vss vss nmos_rvt l=20n nfin=1
+Nslave2_p1 slave2_up master2 vdd vdd pmos_rvt l=20n nfin=1
+Nslave2_p2 slave2 load_b slave2_up vdd pmos_rvt l=20n nfin=1
+Nslave2_n2 slave2 load_buffer slave2_down vss nmos_rvt l=20n nfin=1
+Nslave2_n1 slave2_down master2 vss vss nmos_rvt l=20n nfin=1
+Nq2_n q2 slave2 vss vss nmos_rvt l=20n nfin=2
+Nq2_p q2 slave2 vdd vdd pmos_rvt l=20n nfin=2
+Nkeep2_p1 keep2_up q2 vdd vdd pmos_rvt l=20n nfin=1
+Nkeep2_p2 slave2 load_buffer keep2_up vdd pmos_rvt l=20n nfin=1
+Nkeep2_n2 slave2 load_b keep2_down vss nmos_rvt l=20n nfin=1
+Nkeep2_n1 keep2_down q2 vss vss nmos_rvt l=20n nfin=1
+
+Nmaster3_p1 master3_up shift_a vdd vdd pmos_rvt l=20n nfin=1
+Nmaster3_p2 master3 load_buffer master3_up vdd pmos_rvt l=20n nfin=1
+Nmaster3_n2 master3 load_b master3_down vss nmos_rvt l=20n nfin=1
+Nmaster3_n1 master3_down shift_a vss vss nmos_rvt l=20n nfin=1
+Nslave3_p1 slave3_up master3 vdd vdd pmos_rvt l=20n nfin=1
+Nslave3_p2 slave3 load_b slave3_up vdd pmos_rvt l=20n nfin=1
+Nslave3_n2 slave3 load_buffer slave3_down vss nmos_rvt l=20n nfin=1
+Nslave3_n1 slave3_down master3 vss vss nmos_rvt l=20n nfin=1
+Nq3_n q3 slave3 vss vss nmos_rvt l=20n nfin=2
+Nq3_p q3 slave3 vdd vdd pmos_rvt l=20n nfin=2
+Nkeep3_p1 keep3_up q3 vdd vdd pmos_rvt l=20n nfin=1
+Nkeep3_p2 slave3 load_buffer keep3_up vdd pmos_rvt l=20n nfin=1
+Nkeep3_n2 slave3 load_b keep3_down vss nmos_rvt l=20n nfin=1
+Nkeep3_n1 keep3_down q3 vss vss nmos_rvt l=20n nfin=1
 
 * add the local wire load
 Cclock_b clock_b vss {0.15f*wirescale*cscale}
-Cclock clock vss {0.15f*wirescale*cscale}
-Copen_b open_b vss {0.15f*wirescale*cscale}
-Copen_sharp open_sharp vss {0.15f*wirescale*cscale}
-Copen_late1 open_late1 vss {0.15f*wirescale*cscale}
-Copen_late1_down1 open_late1_down1 vss {0.15f*wirescale*cscale}
-Copen_late1_down2 open_late1_down2 vss {0.15f*wirescale*cscale}
-Copen_late1_up1 open_late1_up1 vss {0.15f*wirescale*cscale}
-Copen_late1_up2 open_late1_up2 vss {0.15f*wirescale*cscale}
-Copen_late2 open_late2 vss {0.15f*wirescale*cscale}
-Copen_late2_down1 open_late2_down1 vss {0.15f*wirescale*cscale}
-Copen_late2_down2 open_late2_down2 vss {0.15f*wirescale*cscale}
-Copen_late2_up1 open_late2_up1 vss {0.15f*wirescale*cscale}
-Copen_late2_up2 open_late2_up2 vss {0.15f*wirescale*cscale}
-Copen_late_b open_late_b vss {0.15f*wirescale*cscale}
-Copen_late3_down1 open_late3_down1 vss {0.15f*wirescale*cscale}
-Copen_late3_down2 open_late3_down2 vss {0.15f*wirescale*cscale}
-Copen_late3_up1 open_late3_up1 vss {0.15f*wirescale*cscale}
-Copen_late3_up2 open_late3_up2 vss {0.15f*wirescale*cscale}
-Creset_b reset_b vss {0.15f*wirescale*cscale}
-Creset_gate_stack reset_gate_stack vss {0.15f*wirescale*cscale}
-Creset reset vss {0.15f*wirescale*cscale}
-Cmaster_a_x master_a_x vss {0.15f*wirescale*cscale}
-Cslave_b slave_b vss {0.15f*wirescale*cscale}
-Cmaster_a master_a vss {0.15f*wirescale*cscale}
-Cmaster_a_gate_stack master_a_gate_stack vss {0.15f*wirescale*cscale}
-Cmaster_a_keep_up master_a_keep_up vss {0.15f*wirescale*cscale}
-Cmaster_a_keep_down master_a_keep_down vss {0.15f*wirescale*cscale}
-Cslave_a_x slave_a_x vss {0.15f*wirescale*cscale}
-Cslave_a_b slave_a_b vss {0.15f*wirescale*cscale}
-Cslave_a_gate_stack slave_a_gate_stack vss {0.15f*wirescale*cscale}
-Cslave_a_keep_up slave_a_keep_up vss {0.15f*wirescale*cscale}
-Cslave_a_keep_down slave_a_keep_down vss {0.15f*wirescale*cscale}
-Cmaster_b_x master_b_x vss {0.15f*wirescale*cscale}
-Cmaster_b master_b vss {0.15f*wirescale*cscale}
-Cmaster_b_gate_stack master_b_gate_stack vss {0.15f*wirescale*cscale}
-Cmaster_b_keep_up master_b_keep_up vss {0.15f*wirescale*cscale}
-Cmaster_b_keep_down master_b_keep_down vss {0.15f*wirescale*cscale}
-Cslave_b_x slave_b_x vss {0.15f*wirescale*cscale}
-Cslave_b_b slave_b_b vss {0.15f*wirescale*cscale}
-Cslave_b_gate_stack slave_b_gate_stack vss {0.15f*wirescale*cscale}
-Cslave_b_keep_up slave_b_keep_up vss {0.15f*wirescale*cscale}
-Cslave_b_keep_down slave_b_keep_down vss {0.15f*wirescale*cscale}
-Cmaster_a_b master_a_b vss {0.15f*wirescale*cscale}
-Cmaster_b_b master_b_b vss {0.15f*wirescale*cscale}
-Cenable_b0 enable_b0 vss {0.15f*wirescale*cscale}
-Cselect0_stack1 select0_stack1 vss {0.15f*wirescale*cscale}
-Cselect0_stack2 select0_stack2 vss {0.15f*wirescale*cscale}
-Cenable0 enable0 vss {0.15f*wirescale*cscale}
-Cenable_b1 enable_b1 vss {0.15f*wirescale*cscale}
-Cselect1_stack1 select1_stack1 vss {0.15f*wirescale*cscale}
-Cselect1_stack2 select1_stack2 vss {0.15f*wirescale*cscale}
-Cenable1 enable1 vss {0.15f*wirescale*cscale}
-Cenable_b2 enable_b2 vss {0.15f*wirescale*cscale}
-Cselect2_stack1 select2_stack1 vss {0.15f*wirescale*cscale}
-Cselect2_stack2 select2_stack2 vss {0.15f*wirescale*cscale}
-Cenable2 enable2 vss {0.15f*wirescale*cscale}
-Cenable_b3 enable_b3 vss {0.15f*wirescale*cscale}
-Cselect3_stack1 select3_stack1 vss {0.15f*wirescale*cscale}
-Cselect3_stack2 select3_stack2 vss {0.15f*wirescale*cscale}
-Cenable3 enable3 vss {0.15f*wirescale*cscale}
-Cslot_x0 slot_x0 vss {0.15f*wirescale*cscale}
-Cslot_b0 slot_b0 vss {0.15f*wirescale*cscale}
-Cslot0_keep_up slot0_keep_up vss {0.15f*wirescale*cscale}
-Cslot0_keep_down slot0_keep_down vss {0.15f*wirescale*cscale}
-Cslot_x1 slot_x1 vss {0.15f*wirescale*cscale}
-Cslot_b1 slot_b1 vss {0.15f*wirescale*cscale}
-Cslot1_keep_up slot1_keep_up vss {0.15f*wirescale*cscale}
-Cslot1_keep_down slot1_keep_down vss {0.15f*wirescale*cscale}
-Cslot_x2 slot_x2 vss {0.15f*wirescale*cscale}
-Cslot_b2 slot_b2 vss {0.15f*wirescale*cscale}
-Cslot2_keep_up slot2_keep_up vss {0.15f*wirescale*cscale}
-Cslot2_keep_down slot2_keep_down vss {0.15f*wirescale*cscale}
-Cslot_x3 slot_x3 vss {0.15f*wirescale*cscale}
-Cslot_b3 slot_b3 vss {0.15f*wirescale*cscale}
-Cslot3_keep_up slot3_keep_up vss {0.15f*wirescale*cscale}
-Cslot3_keep_down slot3_keep_down vss {0.15f*wirescale*cscale}
 Cload_b load_b vss {0.15f*wirescale*cscale}
 Cload_buffer load_buffer vss {0.15f*wirescale*cscale}
-Chold_x0 hold_x0 vss {0.15f*wirescale*cscale}
-Chold0 hold0 vss {0.15f*wirescale*cscale}
-Chold0_keep_up hold0_keep_up vss {0.15f*wirescale*cscale}
-Chold0_keep_down hold0_keep_down vss {0.15f*wirescale*cscale}
-Cout_x0 out_x0 vss {0.15f*wirescale*cscale}
-Cout_b0 out_b0 vss {0.15f*wirescale*cscale}
-Cout0_keep_up out0_keep_up vss {0.15f*wirescale*cscale}
-Cout0_keep_down out0_keep_down vss {0.15f*wirescale*cscale}
-Cq0 q0 vss {0.15f*wirescale*cscale}
-Chold_x1 hold_x1 vss {0.15f*wirescale*cscale}
-Chold1 hold1 vss {0.15f*wirescale*cscale}
-Chold1_keep_up hold1_keep_up vss {0.15f*wirescale*cscale}
-Chold1_keep_down hold1_keep_down vss {0.15f*wirescale*cscale}
-Cout_x1 out_x1 vss {0.15f*wirescale*cscale}
-Cout_b1 out_b1 vss {0.15f*wirescale*cscale}
-Cout1_keep_up out1_keep_up vss {0.15f*wirescale*cscale}
-Cout1_keep_down out1_keep_down vss {0.15f*wirescale*cscale}
-Cq1 q1 vss {0.15f*wirescale*cscale}
-Chold_x2 hold_x2 vss {0.15f*wirescale*cscale}
-Chold2 hold2 vss {0.15f*wirescale*cscale}
-Chold2_keep_up hold2_keep_up vss {0.15f*wirescale*cscale}
-Chold2_keep_down hold2_keep_down vss {0.15f*wirescale*cscale}
-Cout_x2 out_x2 vss {0.15f*wirescale*cscale}
-Cout_b2 out_b2 vss {0.15f*wirescale*cscale}
-Cout2_keep_up out2_keep_up vss {0.15f*wirescale*cscale}
-Cout2_keep_down out2_keep_down vss {0.15f*wirescale*cscale}
-Cq2 q2 vss {0.15f*wirescale*cscale}
-Chold_x3 hold_x3 vss {0.15f*wirescale*cscale}
-Chold3 hold3 vss {0.15f*wirescale*cscale}
-Chold3_keep_up hold3_keep_up vss {0.15f*wirescale*cscale}
-Chold3_keep_down hold3_keep_down vss {0.15f*wirescale*cscale}
-Cout_x3 out_x3 vss {0.15f*wirescale*cscale}
-Cout_b3 out_b3 vss {0.15f*wirescale*cscale}
-Cout3_keep_up out3_keep_up vss {0.15f*wirescale*cscale}
-Cout3_keep_down out3_keep_down vss {0.15f*wirescale*cscale}
-Cq3 q3 vss {0.15f*wirescale*cscale}
+Cshift_a shift_a vss {0.15f*wirescale*cscale}
+Cshift_b shift_b vss {0.15f*wirescale*cscale}
+Cshift_c shift_c vss {0.15f*wirescale*cscale}
+Cshift_d shift_d vss {0.15f*wirescale*cscale}
+Cshift_e shift_e vss {0.15f*wirescale*cscale}
+Cshift_f shift_f vss {0.15f*wirescale*cscale}
+Cshift_g shift_g vss {0.15f*wirescale*cscale}
+Cmaster0 master0 vss {0.15f*wirescale*cscale}
+Cmaster1 master1 vss {0.15f*wirescale*cscale}
+Cmaster2 master2 vss {0.15f*wirescale*cscale}
+Cmaster3 master3 vss {0.15f*wirescale*cscale}
+Cslave0 slave0 vss {0.15f*wirescale*cscale}
+Cslave1 slave1 vss {0.15f*wirescale*cscale}
+Cslave2 slave2 vss {0.15f*wirescale*cscale}
+Cslave3 slave3 vss {0.15f*wirescale*cscale}
+
+Cshift_a_up shift_a_up vss {0.15f*wirescale*cscale}
+Cshift_a_down shift_a_down vss {0.15f*wirescale*cscale}
+Cshift_b_up shift_b_up vss {0.15f*wirescale*cscale}
+Cshift_b_down shift_b_down vss {0.15f*wirescale*cscale}
+Cshift_c_up shift_c_up vss {0.15f*wirescale*cscale}
+Cshift_c_down shift_c_down vss {0.15f*wirescale*cscale}
+Cshift_d_up shift_d_up vss {0.15f*wirescale*cscale}
+Cshift_d_down shift_d_down vss {0.15f*wirescale*cscale}
+Cshift_e_up shift_e_up vss {0.15f*wirescale*cscale}
+Cshift_e_down shift_e_down vss {0.15f*wirescale*cscale}
+Cshift_f_up shift_f_up vss {0.15f*wirescale*cscale}
+Cshift_f_down shift_f_down vss {0.15f*wirescale*cscale}
+Cshift_g_up shift_g_up vss {0.15f*wirescale*cscale}
+Cshift_g_down shift_g_down vss {0.15f*wirescale*cscale}
+Cmaster0_up master0_up vss {0.15f*wirescale*cscale}
+Cmaster0_down master0_down vss {0.15f*wirescale*cscale}
+Cslave0_up slave0_up vss {0.15f*wirescale*cscale}
+Cslave0_down slave0_down vss {0.15f*wirescale*cscale}
+Ckeep0_up keep0_up vss {0.15f*wirescale*cscale}
+Ckeep0_down keep0_down vss {0.15f*wirescale*cscale}
+Cmaster1_up master1_up vss {0.15f*wirescale*cscale}
+Cmaster1_down master1_down vss {0.15f*wirescale*cscale}
+Cslave1_up slave1_up vss {0.15f*wirescale*cscale}
+Cslave1_down slave1_down vss {0.15f*wirescale*cscale}
+Ckeep1_up keep1_up vss {0.15f*wirescale*cscale}
+Ckeep1_down keep1_down vss {0.15f*wirescale*cscale}
+Cmaster2_up master2_up vss {0.15f*wirescale*cscale}
+Cmaster2_down master2_down vss {0.15f*wirescale*cscale}
+Cslave2_up slave2_up vss {0.15f*wirescale*cscale}
+Cslave2_down slave2_down vss {0.15f*wirescale*cscale}
+Ckeep2_up keep2_up vss {0.15f*wirescale*cscale}
+Ckeep2_down keep2_down vss {0.15f*wirescale*cscale}
+Cmaster3_up master3_up vss {0.15f*wirescale*cscale}
+Cmaster3_down master3_down vss {0.15f*wirescale*cscale}
+Cslave3_up slave3_up vss {0.15f*wirescale*cscale}
+Cslave3_down slave3_down vss {0.15f*wirescale*cscale}
+Ckeep3_up keep3_up vss {0.15f*wirescale*cscale}
+Ckeep3_down keep3_down vss {0.15f*wirescale*cscale}
 
 .ends demux

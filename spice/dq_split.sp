@@ -12,8 +12,10 @@ Npass_p pass_b in vdd vdd pmos_rvt l=20n nfin=2 $ the NAND of dqs_gate with pass
 Npass_off pass_b vdd vdd vdd pmos_rvt l=20n nfin=2 $ its off P, drain load only
 Npass_n pass_b in pass_stack vss nmos_rvt l=20n nfin=3 $ same stack as the NAND
 Npass_on pass_stack vdd vss vss nmos_rvt l=20n nfin=3
-Ngated_p gated pass_b vdd vdd pmos_rvt l=20n nfin=3 $ the dqs_g driver into one dl_cell input
-Ngated_n gated pass_b vss vss nmos_rvt l=20n nfin=3
+Ngated_p1 gated pass_b vdd vdd pmos_rvt l=20n nfin=3 $ the dqs_g NAND into one dl_cell input
+Ngated_p2 gated vdd vdd vdd pmos_rvt l=20n nfin=1 $ its stretch P, off
+Ngated_n1 gated vdd gated_stack vss nmos_rvt l=20n nfin=4 $ stretch input tied high, so no stretch here
+Ngated_n2 gated_stack pass_b vss vss nmos_rvt l=20n nfin=4
 
 * copy the trim at code 16, and four steps more
 * The loads are spread over the four cells, two or three on each stage node in
@@ -64,6 +66,7 @@ Nalign_d_p d db vdd vdd pmos_rvt l=20n nfin=1
 Cpass_b pass_b vss {0.15f*wirescale*cscale}
 Cpass_stack pass_stack vss {0.15f*wirescale*cscale}
 Cgated gated vss {0.15f*wirescale*cscale}
+Cgated_stack gated_stack vss {0.15f*wirescale*cscale}
 Cbuf1 buf1 vss {0.15f*wirescale*cscale}
 Cbuf2 buf2 vss {0.15f*wirescale*cscale}
 Cbuf3 buf3 vss {0.15f*wirescale*cscale}

@@ -3,10 +3,10 @@
 .subckt dqs_gate dqs gate_en bursts0 bursts1 bursts2 dqs_g open vdd vss
 
 * buffer the clear
-Nclear_p clear gate_en vdd vdd pmos_rvt l=20n nfin=4 $ 25 fins of reset inputs
-Nclear_n clear gate_en vss vss nmos_rvt l=20n nfin=4
-Nclear_b_p clear_b clear vdd vdd pmos_rvt l=20n nfin=2 $ eight NAND inputs
-Nclear_b_n clear_b clear vss vss nmos_rvt l=20n nfin=2
+Nclear_p clear gate_en vdd vdd pmos_rvt l=20n nfin=1 $ drives the clear_b buffer alone
+Nclear_n clear gate_en vss vss nmos_rvt l=20n nfin=1
+Nclear_b_p clear_b clear vdd vdd pmos_rvt l=20n nfin=4 $ six clear devices and the decision latch
+Nclear_b_n clear_b clear vss vss nmos_rvt l=20n nfin=4
 
 * invert the request
 Nrequest_b_p request_b gate_en vdd vdd pmos_rvt l=20n nfin=1 $ low threshold, opens early on a slow gate_en
@@ -33,7 +33,7 @@ Nlatch_loop_n pass dqs hold vss nmos_rvt l=20n nfin=1
 Nlatch_loop_p pass dqs_b hold vdd pmos_rvt l=20n nfin=1
 
 * drive open
-Nopen_p open hold_b vdd vdd pmos_rvt l=20n nfin=3 $ 12 fins of reset inputs, sharp edges
+Nopen_p open hold_b vdd vdd pmos_rvt l=20n nfin=3 $ the 150 um open net to the word timer
 Nopen_n open hold_b vss vss nmos_rvt l=20n nfin=3
 
 * gate the strobe
@@ -42,238 +42,167 @@ Nstrobe_p2 strobe_b pass vdd vdd pmos_rvt l=20n nfin=2
 Nstrobe_n1 strobe_b dqs strobe_stack vss nmos_rvt l=20n nfin=3
 Nstrobe_n2 strobe_stack pass vss vss nmos_rvt l=20n nfin=3
 
-* drive dqs_g
-Ndqs_g_p dqs_g strobe_b vdd vdd pmos_rvt l=20n nfin=3 $ dl_cell input of 6 fins and wire
-Ndqs_g_n dqs_g strobe_b vss vss nmos_rvt l=20n nfin=3
+* delay strobe_b for the stretch
+* dqs_rx gives up about 22 ps of every high phase to its built-in offset, and the
+* first pulse after the static preamble reaches the gate 76 ps wide at ss, which
+* loaded dl_cells wear away. Four minimum inverters delay strobe_b by about that
+* loss (22 ps at tt), so the high phase at dqs_g comes back to half the period.
+* The last two are lvt to hold the delay to 33 ps at ss, where the high phase
+* must stay near 140 ps so that the low phase does not become the narrow one.
+Nstretch1_p stretch1 strobe_b vdd vdd pmos_rvt l=20n nfin=1 $ minimum, small load on strobe_b
+Nstretch1_n stretch1 strobe_b vss vss nmos_rvt l=20n nfin=1
+Nstretch2_p stretch2 stretch1 vdd vdd pmos_rvt l=20n nfin=1
+Nstretch2_n stretch2 stretch1 vss vss nmos_rvt l=20n nfin=1
+Nstretch3_p stretch3 stretch2 vdd vdd pmos_lvt l=20n nfin=1
+Nstretch3_n stretch3 stretch2 vss vss nmos_lvt l=20n nfin=1
+Ndelayed_b_p delayed_b stretch3 vdd vdd pmos_lvt l=20n nfin=1 $ two fins here stopped the operating point of the gate bench
+Ndelayed_b_n delayed_b stretch3 vss vss nmos_lvt l=20n nfin=1
+
+* drive dqs_g, high phase stretched
+* dqs_g rises with strobe_b through its own P and falls only when delayed_b has
+* risen too, so the rising edge keeps its timing and only the falling edge moves.
+Ndqs_g_p1 dqs_g strobe_b vdd vdd pmos_rvt l=20n nfin=3 $ dl_cell input of 6 fins and wire
+Ndqs_g_p2 dqs_g delayed_b vdd vdd pmos_rvt l=20n nfin=1 $ only holds dqs_g high over the stretch
+Ndqs_g_n1 dqs_g delayed_b dqs_g_stack vss nmos_rvt l=20n nfin=4 $ late input next to the output
+Ndqs_g_n2 dqs_g_stack strobe_b vss vss nmos_rvt l=20n nfin=4
 
 * clock on falling dqs_g
-Ncount_clock_b_p count_clock_b strobe_b vdd vdd pmos_rvt l=20n nfin=2 $ eighteen transmission-gate fins
+Ncount_clock_b_p count_clock_b strobe_b vdd vdd pmos_rvt l=20n nfin=2 $ first counter stage and the decision latch
 Ncount_clock_b_n count_clock_b strobe_b vss vss nmos_rvt l=20n nfin=2
 Ncount_clock_p count_clock count_clock_b vdd vdd pmos_rvt l=20n nfin=2
 Ncount_clock_n count_clock count_clock_b vss vss nmos_rvt l=20n nfin=2
 
-* Flops take one fin, two where devices are stacked, because a state lasts 250 ps.
-* They clear while gate_en is low, and their clocked loops never fight the input.
+* count falling edges in a six-bit ripple counter
+* Each stage is a toggle flop of two latches with clocked keepers. A clear
+* holds every stage clock high, so one P device on each master, stronger than
+* its keeper, sets the count to zero.
+* Bits 0 to 2 count the cycles of a burst and bits 3 to 5 the bursts.
 
-* count cycles, stage 0
-Nring0_in_n ring3_b count_clock_b ring0_master vss nmos_rvt l=20n nfin=1
-Nring0_in_p ring3_b count_clock ring0_master vdd pmos_rvt l=20n nfin=1
-Nring0_nand_p1 ring0_master_b ring0_master vdd vdd pmos_rvt l=20n nfin=1
-Nring0_nand_p2 ring0_master_b clear_b vdd vdd pmos_rvt l=20n nfin=1
-Nring0_nand_n1 ring0_master_b ring0_master ring0_master_stack vss nmos_rvt l=20n nfin=2
-Nring0_nand_n2 ring0_master_stack clear_b vss vss nmos_rvt l=20n nfin=2
-Nring0_keep_p ring0_master_keep ring0_master_b vdd vdd pmos_rvt l=20n nfin=1
-Nring0_keep_n ring0_master_keep ring0_master_b vss vss nmos_rvt l=20n nfin=1
-Nring0_back_n ring0_master_keep count_clock ring0_master vss nmos_rvt l=20n nfin=1
-Nring0_back_p ring0_master_keep count_clock_b ring0_master vdd pmos_rvt l=20n nfin=1
-Nring0_pass_n ring0_master_b count_clock ring0_slave vss nmos_rvt l=20n nfin=1
-Nring0_pass_p ring0_master_b count_clock_b ring0_slave vdd pmos_rvt l=20n nfin=1
-Nring0_nor_p1 ring0_slave_stack clear vdd vdd pmos_rvt l=20n nfin=2
-Nring0_nor_p2 ring0 ring0_slave ring0_slave_stack vdd pmos_rvt l=20n nfin=2
-Nring0_nor_n1 ring0 ring0_slave vss vss nmos_rvt l=20n nfin=1
-Nring0_nor_n2 ring0 clear vss vss nmos_rvt l=20n nfin=1
-Nring0_hold_p ring0_slave_keep ring0 vdd vdd pmos_rvt l=20n nfin=1
-Nring0_hold_n ring0_slave_keep ring0 vss vss nmos_rvt l=20n nfin=1
-Nring0_loop_n ring0_slave_keep count_clock_b ring0_slave vss nmos_rvt l=20n nfin=1
-Nring0_loop_p ring0_slave_keep count_clock ring0_slave vdd pmos_rvt l=20n nfin=1
-Cring0_master ring0_master vss {0.15f*wirescale*cscale}
-Cring0_master_b ring0_master_b vss {0.15f*wirescale*cscale}
-Cring0_master_stack ring0_master_stack vss {0.15f*wirescale*cscale}
-Cring0_master_keep ring0_master_keep vss {0.15f*wirescale*cscale}
-Cring0_slave ring0_slave vss {0.15f*wirescale*cscale}
-Cring0_slave_stack ring0_slave_stack vss {0.15f*wirescale*cscale}
-Cring0 ring0 vss {0.15f*wirescale*cscale}
-Cring0_slave_keep ring0_slave_keep vss {0.15f*wirescale*cscale}
+* count, bit 0
+Nbit0_master_pass_n bit0 count_clock_b bit0_master vss nmos_rvt l=20n nfin=1 $ transparent while the clock is low
+Nbit0_master_pass_p bit0 count_clock bit0_master vdd pmos_rvt l=20n nfin=1
+Nbit0_master_out_n bit0_master_b bit0_master vss vss nmos_rvt l=20n nfin=1
+Nbit0_master_out_p bit0_master_b bit0_master vdd vdd pmos_rvt l=20n nfin=1
+Nbit0_master_keep_p1 bit0_master_up bit0_master_b vdd vdd pmos_rvt l=20n nfin=1 $ on while the clock is high
+Nbit0_master_keep_p2 bit0_master count_clock_b bit0_master_up vdd pmos_rvt l=20n nfin=1
+Nbit0_master_keep_n2 bit0_master count_clock bit0_master_down vss nmos_rvt l=20n nfin=1
+Nbit0_master_keep_n1 bit0_master_down bit0_master_b vss vss nmos_rvt l=20n nfin=1
+Nbit0_clear bit0_master clear_b vdd vdd pmos_rvt l=20n nfin=2 $ overrides the keeper, so the slave reads zero
+Nbit0_slave_pass_n bit0_master_b count_clock bit0_slave vss nmos_rvt l=20n nfin=1
+Nbit0_slave_pass_p bit0_master_b count_clock_b bit0_slave vdd pmos_rvt l=20n nfin=1
+Nbit0_slave_out_n bit0_b bit0_slave vss vss nmos_rvt l=20n nfin=1
+Nbit0_slave_out_p bit0_b bit0_slave vdd vdd pmos_rvt l=20n nfin=1
+Nbit0_slave_keep_p1 bit0_slave_up bit0_b vdd vdd pmos_rvt l=20n nfin=1
+Nbit0_slave_keep_p2 bit0_slave count_clock bit0_slave_up vdd pmos_rvt l=20n nfin=1
+Nbit0_slave_keep_n2 bit0_slave count_clock_b bit0_slave_down vss nmos_rvt l=20n nfin=1
+Nbit0_slave_keep_n1 bit0_slave_down bit0_b vss vss nmos_rvt l=20n nfin=1
+Nbit0_out_n bit0 bit0_b vss vss nmos_rvt l=20n nfin=1 $ feeds the master and clocks the next bit
+Nbit0_out_p bit0 bit0_b vdd vdd pmos_rvt l=20n nfin=1
 
-* count cycles, stage 1
-Nring1_in_n ring0 count_clock_b ring1_master vss nmos_rvt l=20n nfin=1
-Nring1_in_p ring0 count_clock ring1_master vdd pmos_rvt l=20n nfin=1
-Nring1_nand_p1 ring1_master_b ring1_master vdd vdd pmos_rvt l=20n nfin=1
-Nring1_nand_p2 ring1_master_b clear_b vdd vdd pmos_rvt l=20n nfin=1
-Nring1_nand_n1 ring1_master_b ring1_master ring1_master_stack vss nmos_rvt l=20n nfin=2
-Nring1_nand_n2 ring1_master_stack clear_b vss vss nmos_rvt l=20n nfin=2
-Nring1_keep_p ring1_master_keep ring1_master_b vdd vdd pmos_rvt l=20n nfin=1
-Nring1_keep_n ring1_master_keep ring1_master_b vss vss nmos_rvt l=20n nfin=1
-Nring1_back_n ring1_master_keep count_clock ring1_master vss nmos_rvt l=20n nfin=1
-Nring1_back_p ring1_master_keep count_clock_b ring1_master vdd pmos_rvt l=20n nfin=1
-Nring1_pass_n ring1_master_b count_clock ring1_slave vss nmos_rvt l=20n nfin=1
-Nring1_pass_p ring1_master_b count_clock_b ring1_slave vdd pmos_rvt l=20n nfin=1
-Nring1_nor_p1 ring1_slave_stack clear vdd vdd pmos_rvt l=20n nfin=2
-Nring1_nor_p2 ring1 ring1_slave ring1_slave_stack vdd pmos_rvt l=20n nfin=2
-Nring1_nor_n1 ring1 ring1_slave vss vss nmos_rvt l=20n nfin=1
-Nring1_nor_n2 ring1 clear vss vss nmos_rvt l=20n nfin=1
-Nring1_hold_p ring1_slave_keep ring1 vdd vdd pmos_rvt l=20n nfin=1
-Nring1_hold_n ring1_slave_keep ring1 vss vss nmos_rvt l=20n nfin=1
-Nring1_loop_n ring1_slave_keep count_clock_b ring1_slave vss nmos_rvt l=20n nfin=1
-Nring1_loop_p ring1_slave_keep count_clock ring1_slave vdd pmos_rvt l=20n nfin=1
-Cring1_master ring1_master vss {0.15f*wirescale*cscale}
-Cring1_master_b ring1_master_b vss {0.15f*wirescale*cscale}
-Cring1_master_stack ring1_master_stack vss {0.15f*wirescale*cscale}
-Cring1_master_keep ring1_master_keep vss {0.15f*wirescale*cscale}
-Cring1_slave ring1_slave vss {0.15f*wirescale*cscale}
-Cring1_slave_stack ring1_slave_stack vss {0.15f*wirescale*cscale}
-Cring1 ring1 vss {0.15f*wirescale*cscale}
-Cring1_slave_keep ring1_slave_keep vss {0.15f*wirescale*cscale}
+* count, bit 1
+Nbit1_master_pass_n bit1 bit0 bit1_master vss nmos_rvt l=20n nfin=1
+Nbit1_master_pass_p bit1 bit0_b bit1_master vdd pmos_rvt l=20n nfin=1
+Nbit1_master_out_n bit1_master_b bit1_master vss vss nmos_rvt l=20n nfin=1
+Nbit1_master_out_p bit1_master_b bit1_master vdd vdd pmos_rvt l=20n nfin=1
+Nbit1_master_keep_p1 bit1_master_up bit1_master_b vdd vdd pmos_rvt l=20n nfin=1
+Nbit1_master_keep_p2 bit1_master bit0 bit1_master_up vdd pmos_rvt l=20n nfin=1
+Nbit1_master_keep_n2 bit1_master bit0_b bit1_master_down vss nmos_rvt l=20n nfin=1
+Nbit1_master_keep_n1 bit1_master_down bit1_master_b vss vss nmos_rvt l=20n nfin=1
+Nbit1_clear bit1_master clear_b vdd vdd pmos_rvt l=20n nfin=2
+Nbit1_slave_pass_n bit1_master_b bit0_b bit1_slave vss nmos_rvt l=20n nfin=1
+Nbit1_slave_pass_p bit1_master_b bit0 bit1_slave vdd pmos_rvt l=20n nfin=1
+Nbit1_slave_out_n bit1_b bit1_slave vss vss nmos_rvt l=20n nfin=1
+Nbit1_slave_out_p bit1_b bit1_slave vdd vdd pmos_rvt l=20n nfin=1
+Nbit1_slave_keep_p1 bit1_slave_up bit1_b vdd vdd pmos_rvt l=20n nfin=1
+Nbit1_slave_keep_p2 bit1_slave bit0_b bit1_slave_up vdd pmos_rvt l=20n nfin=1
+Nbit1_slave_keep_n2 bit1_slave bit0 bit1_slave_down vss nmos_rvt l=20n nfin=1
+Nbit1_slave_keep_n1 bit1_slave_down bit1_b vss vss nmos_rvt l=20n nfin=1
+Nbit1_out_n bit1 bit1_b vss vss nmos_rvt l=20n nfin=1
+Nbit1_out_p bit1 bit1_b vdd vdd pmos_rvt l=20n nfin=1
 
-* count cycles, stage 2
-Nring2_in_n ring1 count_clock_b ring2_master vss nmos_rvt l=20n nfin=1
-Nring2_in_p ring1 count_clock ring2_master vdd pmos_rvt l=20n nfin=1
-Nring2_nand_p1 ring2_master_b ring2_master vdd vdd pmos_rvt l=20n nfin=1
-Nring2_nand_p2 ring2_master_b clear_b vdd vdd pmos_rvt l=20n nfin=1
-Nring2_nand_n1 ring2_master_b ring2_master ring2_master_stack vss nmos_rvt l=20n nfin=2
-Nring2_nand_n2 ring2_master_stack clear_b vss vss nmos_rvt l=20n nfin=2
-Nring2_keep_p ring2_master_keep ring2_master_b vdd vdd pmos_rvt l=20n nfin=1
-Nring2_keep_n ring2_master_keep ring2_master_b vss vss nmos_rvt l=20n nfin=1
-Nring2_back_n ring2_master_keep count_clock ring2_master vss nmos_rvt l=20n nfin=1
-Nring2_back_p ring2_master_keep count_clock_b ring2_master vdd pmos_rvt l=20n nfin=1
-Nring2_pass_n ring2_master_b count_clock ring2_slave vss nmos_rvt l=20n nfin=1
-Nring2_pass_p ring2_master_b count_clock_b ring2_slave vdd pmos_rvt l=20n nfin=1
-Nring2_nor_p1 ring2_slave_stack clear vdd vdd pmos_rvt l=20n nfin=2
-Nring2_nor_p2 ring2 ring2_slave ring2_slave_stack vdd pmos_rvt l=20n nfin=2
-Nring2_nor_n1 ring2 ring2_slave vss vss nmos_rvt l=20n nfin=1
-Nring2_nor_n2 ring2 clear vss vss nmos_rvt l=20n nfin=1
-Nring2_hold_p ring2_slave_keep ring2 vdd vdd pmos_rvt l=20n nfin=1
-Nring2_hold_n ring2_slave_keep ring2 vss vss nmos_rvt l=20n nfin=1
-Nring2_loop_n ring2_slave_keep count_clock_b ring2_slave vss nmos_rvt l=20n nfin=1
-Nring2_loop_p ring2_slave_keep count_clock ring2_slave vdd pmos_rvt l=20n nfin=1
-Cring2_master ring2_master vss {0.15f*wirescale*cscale}
-Cring2_master_b ring2_master_b vss {0.15f*wirescale*cscale}
-Cring2_master_stack ring2_master_stack vss {0.15f*wirescale*cscale}
-Cring2_master_keep ring2_master_keep vss {0.15f*wirescale*cscale}
-Cring2_slave ring2_slave vss {0.15f*wirescale*cscale}
-Cring2_slave_stack ring2_slave_stack vss {0.15f*wirescale*cscale}
-Cring2 ring2 vss {0.15f*wirescale*cscale}
-Cring2_slave_keep ring2_slave_keep vss {0.15f*wirescale*cscale}
+* count, bit 2
+Nbit2_master_pass_n bit2 bit1 bit2_master vss nmos_rvt l=20n nfin=1
+Nbit2_master_pass_p bit2 bit1_b bit2_master vdd pmos_rvt l=20n nfin=1
+Nbit2_master_out_n bit2_master_b bit2_master vss vss nmos_rvt l=20n nfin=1
+Nbit2_master_out_p bit2_master_b bit2_master vdd vdd pmos_rvt l=20n nfin=1
+Nbit2_master_keep_p1 bit2_master_up bit2_master_b vdd vdd pmos_rvt l=20n nfin=1
+Nbit2_master_keep_p2 bit2_master bit1 bit2_master_up vdd pmos_rvt l=20n nfin=1
+Nbit2_master_keep_n2 bit2_master bit1_b bit2_master_down vss nmos_rvt l=20n nfin=1
+Nbit2_master_keep_n1 bit2_master_down bit2_master_b vss vss nmos_rvt l=20n nfin=1
+Nbit2_clear bit2_master clear_b vdd vdd pmos_rvt l=20n nfin=2
+Nbit2_slave_pass_n bit2_master_b bit1_b bit2_slave vss nmos_rvt l=20n nfin=1
+Nbit2_slave_pass_p bit2_master_b bit1 bit2_slave vdd pmos_rvt l=20n nfin=1
+Nbit2_slave_out_n bit2_b bit2_slave vss vss nmos_rvt l=20n nfin=1
+Nbit2_slave_out_p bit2_b bit2_slave vdd vdd pmos_rvt l=20n nfin=1
+Nbit2_slave_keep_p1 bit2_slave_up bit2_b vdd vdd pmos_rvt l=20n nfin=1
+Nbit2_slave_keep_p2 bit2_slave bit1_b bit2_slave_up vdd pmos_rvt l=20n nfin=1
+Nbit2_slave_keep_n2 bit2_slave bit1 bit2_slave_down vss nmos_rvt l=20n nfin=1
+Nbit2_slave_keep_n1 bit2_slave_down bit2_b vss vss nmos_rvt l=20n nfin=1
+Nbit2_out_n bit2 bit2_b vss vss nmos_rvt l=20n nfin=1
+Nbit2_out_p bit2 bit2_b vdd vdd pmos_rvt l=20n nfin=1
 
-* count cycles, stage 3
-Nring3_in_n ring2 count_clock_b ring3_master vss nmos_rvt l=20n nfin=1
-Nring3_in_p ring2 count_clock ring3_master vdd pmos_rvt l=20n nfin=1
-Nring3_nand_p1 ring3_master_b ring3_master vdd vdd pmos_rvt l=20n nfin=1
-Nring3_nand_p2 ring3_master_b clear_b vdd vdd pmos_rvt l=20n nfin=1
-Nring3_nand_n1 ring3_master_b ring3_master ring3_master_stack vss nmos_rvt l=20n nfin=2
-Nring3_nand_n2 ring3_master_stack clear_b vss vss nmos_rvt l=20n nfin=2
-Nring3_keep_p ring3_master_keep ring3_master_b vdd vdd pmos_rvt l=20n nfin=1
-Nring3_keep_n ring3_master_keep ring3_master_b vss vss nmos_rvt l=20n nfin=1
-Nring3_back_n ring3_master_keep count_clock ring3_master vss nmos_rvt l=20n nfin=1
-Nring3_back_p ring3_master_keep count_clock_b ring3_master vdd pmos_rvt l=20n nfin=1
-Nring3_pass_n ring3_master_b count_clock ring3_slave vss nmos_rvt l=20n nfin=1
-Nring3_pass_p ring3_master_b count_clock_b ring3_slave vdd pmos_rvt l=20n nfin=1
-Nring3_nor_p1 ring3_slave_stack clear vdd vdd pmos_rvt l=20n nfin=2
-Nring3_nor_p2 ring3 ring3_slave ring3_slave_stack vdd pmos_rvt l=20n nfin=2
-Nring3_nor_n1 ring3 ring3_slave vss vss nmos_rvt l=20n nfin=1
-Nring3_nor_n2 ring3 clear vss vss nmos_rvt l=20n nfin=1
-Nring3_hold_p ring3_slave_keep ring3 vdd vdd pmos_rvt l=20n nfin=1
-Nring3_hold_n ring3_slave_keep ring3 vss vss nmos_rvt l=20n nfin=1
-Nring3_loop_n ring3_slave_keep count_clock_b ring3_slave vss nmos_rvt l=20n nfin=1
-Nring3_loop_p ring3_slave_keep count_clock ring3_slave vdd pmos_rvt l=20n nfin=1
-Cring3_master ring3_master vss {0.15f*wirescale*cscale}
-Cring3_master_b ring3_master_b vss {0.15f*wirescale*cscale}
-Cring3_master_stack ring3_master_stack vss {0.15f*wirescale*cscale}
-Cring3_master_keep ring3_master_keep vss {0.15f*wirescale*cscale}
-Cring3_slave ring3_slave vss {0.15f*wirescale*cscale}
-Cring3_slave_stack ring3_slave_stack vss {0.15f*wirescale*cscale}
-Cring3 ring3 vss {0.15f*wirescale*cscale}
-Cring3_slave_keep ring3_slave_keep vss {0.15f*wirescale*cscale}
+* count, bit 3
+Nbit3_master_pass_n bit3 bit2 bit3_master vss nmos_rvt l=20n nfin=1
+Nbit3_master_pass_p bit3 bit2_b bit3_master vdd pmos_rvt l=20n nfin=1
+Nbit3_master_out_n bit3_master_b bit3_master vss vss nmos_rvt l=20n nfin=1
+Nbit3_master_out_p bit3_master_b bit3_master vdd vdd pmos_rvt l=20n nfin=1
+Nbit3_master_keep_p1 bit3_master_up bit3_master_b vdd vdd pmos_rvt l=20n nfin=1
+Nbit3_master_keep_p2 bit3_master bit2 bit3_master_up vdd pmos_rvt l=20n nfin=1
+Nbit3_master_keep_n2 bit3_master bit2_b bit3_master_down vss nmos_rvt l=20n nfin=1
+Nbit3_master_keep_n1 bit3_master_down bit3_master_b vss vss nmos_rvt l=20n nfin=1
+Nbit3_clear bit3_master clear_b vdd vdd pmos_rvt l=20n nfin=2
+Nbit3_slave_pass_n bit3_master_b bit2_b bit3_slave vss nmos_rvt l=20n nfin=1
+Nbit3_slave_pass_p bit3_master_b bit2 bit3_slave vdd pmos_rvt l=20n nfin=1
+Nbit3_slave_out_n bit3_b bit3_slave vss vss nmos_rvt l=20n nfin=1
+Nbit3_slave_out_p bit3_b bit3_slave vdd vdd pmos_rvt l=20n nfin=1
+Nbit3_slave_keep_p1 bit3_slave_up bit3_b vdd vdd pmos_rvt l=20n nfin=1
+Nbit3_slave_keep_p2 bit3_slave bit2_b bit3_slave_up vdd pmos_rvt l=20n nfin=1
+Nbit3_slave_keep_n2 bit3_slave bit2 bit3_slave_down vss nmos_rvt l=20n nfin=1
+Nbit3_slave_keep_n1 bit3_slave_down bit3_b vss vss nmos_rvt l=20n nfin=1
+Nbit3_out_n bit3 bit3_b vss vss nmos_rvt l=20n nfin=1
+Nbit3_out_p bit3 bit3_b vdd vdd pmos_rvt l=20n nfin=1
 
-* invert the ring feedback
-Nring3_b_p ring3_b ring3 vdd vdd pmos_rvt l=20n nfin=2 $ ring input, decode and burst clock
-Nring3_b_n ring3_b ring3 vss vss nmos_rvt l=20n nfin=2
+* count, bit 4
+Nbit4_master_pass_n bit4 bit3 bit4_master vss nmos_rvt l=20n nfin=1
+Nbit4_master_pass_p bit4 bit3_b bit4_master vdd pmos_rvt l=20n nfin=1
+Nbit4_master_out_n bit4_master_b bit4_master vss vss nmos_rvt l=20n nfin=1
+Nbit4_master_out_p bit4_master_b bit4_master vdd vdd pmos_rvt l=20n nfin=1
+Nbit4_master_keep_p1 bit4_master_up bit4_master_b vdd vdd pmos_rvt l=20n nfin=1
+Nbit4_master_keep_p2 bit4_master bit3 bit4_master_up vdd pmos_rvt l=20n nfin=1
+Nbit4_master_keep_n2 bit4_master bit3_b bit4_master_down vss nmos_rvt l=20n nfin=1
+Nbit4_master_keep_n1 bit4_master_down bit4_master_b vss vss nmos_rvt l=20n nfin=1
+Nbit4_clear bit4_master clear_b vdd vdd pmos_rvt l=20n nfin=2
+Nbit4_slave_pass_n bit4_master_b bit3_b bit4_slave vss nmos_rvt l=20n nfin=1
+Nbit4_slave_pass_p bit4_master_b bit3 bit4_slave vdd pmos_rvt l=20n nfin=1
+Nbit4_slave_out_n bit4_b bit4_slave vss vss nmos_rvt l=20n nfin=1
+Nbit4_slave_out_p bit4_b bit4_slave vdd vdd pmos_rvt l=20n nfin=1
+Nbit4_slave_keep_p1 bit4_slave_up bit4_b vdd vdd pmos_rvt l=20n nfin=1
+Nbit4_slave_keep_p2 bit4_slave bit3_b bit4_slave_up vdd pmos_rvt l=20n nfin=1
+Nbit4_slave_keep_n2 bit4_slave bit3 bit4_slave_down vss nmos_rvt l=20n nfin=1
+Nbit4_slave_keep_n1 bit4_slave_down bit4_b vss vss nmos_rvt l=20n nfin=1
+Nbit4_out_n bit4 bit4_b vss vss nmos_rvt l=20n nfin=1
+Nbit4_out_p bit4 bit4_b vdd vdd pmos_rvt l=20n nfin=1
 
-* count bursts, bit 0
-Nburst0_in_n burst0_b ring3 burst0_master vss nmos_rvt l=20n nfin=1
-Nburst0_in_p burst0_b ring3_b burst0_master vdd pmos_rvt l=20n nfin=1
-Nburst0_nand_p1 burst0_master_b burst0_master vdd vdd pmos_rvt l=20n nfin=1
-Nburst0_nand_p2 burst0_master_b clear_b vdd vdd pmos_rvt l=20n nfin=1
-Nburst0_nand_n1 burst0_master_b burst0_master burst0_master_stack vss nmos_rvt l=20n nfin=2
-Nburst0_nand_n2 burst0_master_stack clear_b vss vss nmos_rvt l=20n nfin=2
-Nburst0_keep_p burst0_master_keep burst0_master_b vdd vdd pmos_rvt l=20n nfin=1
-Nburst0_keep_n burst0_master_keep burst0_master_b vss vss nmos_rvt l=20n nfin=1
-Nburst0_back_n burst0_master_keep ring3_b burst0_master vss nmos_rvt l=20n nfin=1
-Nburst0_back_p burst0_master_keep ring3 burst0_master vdd pmos_rvt l=20n nfin=1
-Nburst0_pass_n burst0_master_b ring3_b burst0_slave vss nmos_rvt l=20n nfin=1
-Nburst0_pass_p burst0_master_b ring3 burst0_slave vdd pmos_rvt l=20n nfin=1
-Nburst0_nor_p1 burst0_slave_stack clear vdd vdd pmos_rvt l=20n nfin=2
-Nburst0_nor_p2 burst0 burst0_slave burst0_slave_stack vdd pmos_rvt l=20n nfin=2
-Nburst0_nor_n1 burst0 burst0_slave vss vss nmos_rvt l=20n nfin=1
-Nburst0_nor_n2 burst0 clear vss vss nmos_rvt l=20n nfin=1
-Nburst0_hold_p burst0_slave_keep burst0 vdd vdd pmos_rvt l=20n nfin=1
-Nburst0_hold_n burst0_slave_keep burst0 vss vss nmos_rvt l=20n nfin=1
-Nburst0_loop_n burst0_slave_keep ring3 burst0_slave vss nmos_rvt l=20n nfin=1
-Nburst0_loop_p burst0_slave_keep ring3_b burst0_slave vdd pmos_rvt l=20n nfin=1
-Cburst0_master burst0_master vss {0.15f*wirescale*cscale}
-Cburst0_master_b burst0_master_b vss {0.15f*wirescale*cscale}
-Cburst0_master_stack burst0_master_stack vss {0.15f*wirescale*cscale}
-Cburst0_master_keep burst0_master_keep vss {0.15f*wirescale*cscale}
-Cburst0_slave burst0_slave vss {0.15f*wirescale*cscale}
-Cburst0_slave_stack burst0_slave_stack vss {0.15f*wirescale*cscale}
-Cburst0 burst0 vss {0.15f*wirescale*cscale}
-Cburst0_slave_keep burst0_slave_keep vss {0.15f*wirescale*cscale}
-Nburst0_b_p burst0_b burst0 vdd vdd pmos_rvt l=20n nfin=1 $ toggle input, compare and next clock
-Nburst0_b_n burst0_b burst0 vss vss nmos_rvt l=20n nfin=1
-
-* count bursts, bit 1
-Nburst1_in_n burst1_b burst0 burst1_master vss nmos_rvt l=20n nfin=1
-Nburst1_in_p burst1_b burst0_b burst1_master vdd pmos_rvt l=20n nfin=1
-Nburst1_nand_p1 burst1_master_b burst1_master vdd vdd pmos_rvt l=20n nfin=1
-Nburst1_nand_p2 burst1_master_b clear_b vdd vdd pmos_rvt l=20n nfin=1
-Nburst1_nand_n1 burst1_master_b burst1_master burst1_master_stack vss nmos_rvt l=20n nfin=2
-Nburst1_nand_n2 burst1_master_stack clear_b vss vss nmos_rvt l=20n nfin=2
-Nburst1_keep_p burst1_master_keep burst1_master_b vdd vdd pmos_rvt l=20n nfin=1
-Nburst1_keep_n burst1_master_keep burst1_master_b vss vss nmos_rvt l=20n nfin=1
-Nburst1_back_n burst1_master_keep burst0_b burst1_master vss nmos_rvt l=20n nfin=1
-Nburst1_back_p burst1_master_keep burst0 burst1_master vdd pmos_rvt l=20n nfin=1
-Nburst1_pass_n burst1_master_b burst0_b burst1_slave vss nmos_rvt l=20n nfin=1
-Nburst1_pass_p burst1_master_b burst0 burst1_slave vdd pmos_rvt l=20n nfin=1
-Nburst1_nor_p1 burst1_slave_stack clear vdd vdd pmos_rvt l=20n nfin=2
-Nburst1_nor_p2 burst1 burst1_slave burst1_slave_stack vdd pmos_rvt l=20n nfin=2
-Nburst1_nor_n1 burst1 burst1_slave vss vss nmos_rvt l=20n nfin=1
-Nburst1_nor_n2 burst1 clear vss vss nmos_rvt l=20n nfin=1
-Nburst1_hold_p burst1_slave_keep burst1 vdd vdd pmos_rvt l=20n nfin=1
-Nburst1_hold_n burst1_slave_keep burst1 vss vss nmos_rvt l=20n nfin=1
-Nburst1_loop_n burst1_slave_keep burst0 burst1_slave vss nmos_rvt l=20n nfin=1
-Nburst1_loop_p burst1_slave_keep burst0_b burst1_slave vdd pmos_rvt l=20n nfin=1
-Cburst1_master burst1_master vss {0.15f*wirescale*cscale}
-Cburst1_master_b burst1_master_b vss {0.15f*wirescale*cscale}
-Cburst1_master_stack burst1_master_stack vss {0.15f*wirescale*cscale}
-Cburst1_master_keep burst1_master_keep vss {0.15f*wirescale*cscale}
-Cburst1_slave burst1_slave vss {0.15f*wirescale*cscale}
-Cburst1_slave_stack burst1_slave_stack vss {0.15f*wirescale*cscale}
-Cburst1 burst1 vss {0.15f*wirescale*cscale}
-Cburst1_slave_keep burst1_slave_keep vss {0.15f*wirescale*cscale}
-Nburst1_b_p burst1_b burst1 vdd vdd pmos_rvt l=20n nfin=1
-Nburst1_b_n burst1_b burst1 vss vss nmos_rvt l=20n nfin=1
-
-* count bursts, bit 2
-Nburst2_in_n burst2_b burst1 burst2_master vss nmos_rvt l=20n nfin=1
-Nburst2_in_p burst2_b burst1_b burst2_master vdd pmos_rvt l=20n nfin=1
-Nburst2_nand_p1 burst2_master_b burst2_master vdd vdd pmos_rvt l=20n nfin=1
-Nburst2_nand_p2 burst2_master_b clear_b vdd vdd pmos_rvt l=20n nfin=1
-Nburst2_nand_n1 burst2_master_b burst2_master burst2_master_stack vss nmos_rvt l=20n nfin=2
-Nburst2_nand_n2 burst2_master_stack clear_b vss vss nmos_rvt l=20n nfin=2
-Nburst2_keep_p burst2_master_keep burst2_master_b vdd vdd pmos_rvt l=20n nfin=1
-Nburst2_keep_n burst2_master_keep burst2_master_b vss vss nmos_rvt l=20n nfin=1
-Nburst2_back_n burst2_master_keep burst1_b burst2_master vss nmos_rvt l=20n nfin=1
-Nburst2_back_p burst2_master_keep burst1 burst2_master vdd pmos_rvt l=20n nfin=1
-Nburst2_pass_n burst2_master_b burst1_b burst2_slave vss nmos_rvt l=20n nfin=1
-Nburst2_pass_p burst2_master_b burst1 burst2_slave vdd pmos_rvt l=20n nfin=1
-Nburst2_nor_p1 burst2_slave_stack clear vdd vdd pmos_rvt l=20n nfin=2
-Nburst2_nor_p2 burst2 burst2_slave burst2_slave_stack vdd pmos_rvt l=20n nfin=2
-Nburst2_nor_n1 burst2 burst2_slave vss vss nmos_rvt l=20n nfin=1
-Nburst2_nor_n2 burst2 clear vss vss nmos_rvt l=20n nfin=1
-Nburst2_hold_p burst2_slave_keep burst2 vdd vdd pmos_rvt l=20n nfin=1
-Nburst2_hold_n burst2_slave_keep burst2 vss vss nmos_rvt l=20n nfin=1
-Nburst2_loop_n burst2_slave_keep burst1 burst2_slave vss nmos_rvt l=20n nfin=1
-Nburst2_loop_p burst2_slave_keep burst1_b burst2_slave vdd pmos_rvt l=20n nfin=1
-Cburst2_master burst2_master vss {0.15f*wirescale*cscale}
-Cburst2_master_b burst2_master_b vss {0.15f*wirescale*cscale}
-Cburst2_master_stack burst2_master_stack vss {0.15f*wirescale*cscale}
-Cburst2_master_keep burst2_master_keep vss {0.15f*wirescale*cscale}
-Cburst2_slave burst2_slave vss {0.15f*wirescale*cscale}
-Cburst2_slave_stack burst2_slave_stack vss {0.15f*wirescale*cscale}
-Cburst2 burst2 vss {0.15f*wirescale*cscale}
-Cburst2_slave_keep burst2_slave_keep vss {0.15f*wirescale*cscale}
-Nburst2_b_p burst2_b burst2 vdd vdd pmos_rvt l=20n nfin=1
-Nburst2_b_n burst2_b burst2 vss vss nmos_rvt l=20n nfin=1
+* count, bit 5
+Nbit5_master_pass_n bit5 bit4 bit5_master vss nmos_rvt l=20n nfin=1
+Nbit5_master_pass_p bit5 bit4_b bit5_master vdd pmos_rvt l=20n nfin=1
+Nbit5_master_out_n bit5_master_b bit5_master vss vss nmos_rvt l=20n nfin=1
+Nbit5_master_out_p bit5_master_b bit5_master vdd vdd pmos_rvt l=20n nfin=1
+Nbit5_master_keep_p1 bit5_master_up bit5_master_b vdd vdd pmos_rvt l=20n nfin=1
+Nbit5_master_keep_p2 bit5_master bit4 bit5_master_up vdd pmos_rvt l=20n nfin=1
+Nbit5_master_keep_n2 bit5_master bit4_b bit5_master_down vss nmos_rvt l=20n nfin=1
+Nbit5_master_keep_n1 bit5_master_down bit5_master_b vss vss nmos_rvt l=20n nfin=1
+Nbit5_clear bit5_master clear_b vdd vdd pmos_rvt l=20n nfin=2
+Nbit5_slave_pass_n bit5_master_b bit4_b bit5_slave vss nmos_rvt l=20n nfin=1
+Nbit5_slave_pass_p bit5_master_b bit4 bit5_slave vdd pmos_rvt l=20n nfin=1
+Nbit5_slave_out_n bit5_b bit5_slave vss vss nmos_rvt l=20n nfin=1
+Nbit5_slave_out_p bit5_b bit5_slave vdd vdd pmos_rvt l=20n nfin=1
+Nbit5_slave_keep_p1 bit5_slave_up bit5_b vdd vdd pmos_rvt l=20n nfin=1
+Nbit5_slave_keep_p2 bit5_slave bit4_b bit5_slave_up vdd pmos_rvt l=20n nfin=1
+Nbit5_slave_keep_n2 bit5_slave bit4 bit5_slave_down vss nmos_rvt l=20n nfin=1
+Nbit5_slave_keep_n1 bit5_slave_down bit5_b vss vss nmos_rvt l=20n nfin=1
+Nbit5_out_n bit5 bit5_b vss vss nmos_rvt l=20n nfin=1
+Nbit5_out_p bit5 bit5_b vdd vdd pmos_rvt l=20n nfin=1
 
 * invert the code
 Ncode0_b_p code0_b bursts0 vdd vdd pmos_rvt l=20n nfin=1 $ static code, minimum
@@ -283,86 +212,146 @@ Ncode1_b_n code1_b bursts1 vss vss nmos_rvt l=20n nfin=1
 Ncode2_b_p code2_b bursts2 vdd vdd pmos_rvt l=20n nfin=1
 Ncode2_b_n code2_b bursts2 vss vss nmos_rvt l=20n nfin=1
 
-* compare count with code
-Nsame0_t_n burst0 bursts0 same0 vss nmos_rvt l=20n nfin=1 $ settles over seven strobe cycles
-Nsame0_t_p burst0 code0_b same0 vdd pmos_rvt l=20n nfin=1
-Nsame0_f_n burst0_b code0_b same0 vss nmos_rvt l=20n nfin=1
-Nsame0_f_p burst0_b bursts0 same0 vdd pmos_rvt l=20n nfin=1
-Nsame1_t_n burst1 bursts1 same1 vss nmos_rvt l=20n nfin=1
-Nsame1_t_p burst1 code1_b same1 vdd pmos_rvt l=20n nfin=1
-Nsame1_f_n burst1_b code1_b same1 vss nmos_rvt l=20n nfin=1
-Nsame1_f_p burst1_b bursts1 same1 vdd pmos_rvt l=20n nfin=1
-Nsame2_t_n burst2 bursts2 same2 vss nmos_rvt l=20n nfin=1
-Nsame2_t_p burst2 code2_b same2 vdd pmos_rvt l=20n nfin=1
-Nsame2_f_n burst2_b code2_b same2 vss nmos_rvt l=20n nfin=1
-Nsame2_f_p burst2_b bursts2 same2 vdd pmos_rvt l=20n nfin=1
-
-* detect a difference
-Ndiffer_p0 differ same0 vdd vdd pmos_rvt l=20n nfin=1 $ one NOR input, slow path
-Ndiffer_p1 differ same1 vdd vdd pmos_rvt l=20n nfin=1
-Ndiffer_p2 differ same2 vdd vdd pmos_rvt l=20n nfin=1
-Ndiffer_n0 differ same0 differ_stack0 vss nmos_rvt l=20n nfin=2
-Ndiffer_n1 differ_stack0 same1 differ_stack1 vss nmos_rvt l=20n nfin=2
-Ndiffer_n2 differ_stack1 same2 vss vss nmos_rvt l=20n nfin=2
+* compare the burst count with the code
+Nsame0_t_n bit3 bursts0 same0 vss nmos_rvt l=20n nfin=1 $ settles over seven strobe cycles
+Nsame0_t_p bit3 code0_b same0 vdd pmos_rvt l=20n nfin=1
+Nsame0_f_n bit3_b code0_b same0 vss nmos_rvt l=20n nfin=1
+Nsame0_f_p bit3_b bursts0 same0 vdd pmos_rvt l=20n nfin=1
+Nsame1_t_n bit4 bursts1 same1 vss nmos_rvt l=20n nfin=1
+Nsame1_t_p bit4 code1_b same1 vdd pmos_rvt l=20n nfin=1
+Nsame1_f_n bit4_b code1_b same1 vss nmos_rvt l=20n nfin=1
+Nsame1_f_p bit4_b bursts1 same1 vdd pmos_rvt l=20n nfin=1
+Nsame2_t_n bit5 bursts2 same2 vss nmos_rvt l=20n nfin=1
+Nsame2_t_p bit5 code2_b same2 vdd pmos_rvt l=20n nfin=1
+Nsame2_f_n bit5_b code2_b same2 vss nmos_rvt l=20n nfin=1
+Nsame2_f_p bit5_b bursts2 same2 vdd pmos_rvt l=20n nfin=1
 
 * decode the last cycle
-Nlast_p0 last_stack0 differ vdd vdd pmos_rvt l=20n nfin=2 $ three in series, a strobe cycle to settle
-Nlast_p1 last_stack1 ring2 last_stack0 vdd pmos_rvt l=20n nfin=2
-Nlast_p2 last ring3_b last_stack1 vdd pmos_rvt l=20n nfin=2
-Nlast_n0 last differ vss vss nmos_rvt l=20n nfin=1
-Nlast_n1 last ring2 vss vss nmos_rvt l=20n nfin=1
-Nlast_n2 last ring3_b vss vss nmos_rvt l=20n nfin=1
+* Bit 0 leads every change of the count, so last never glitches high.
+Nburst_end_n1 burst_end_b same0 burst_end_stack1 vss nmos_rvt l=20n nfin=1
+Nburst_end_n2 burst_end_stack1 same1 burst_end_stack2 vss nmos_rvt l=20n nfin=1
+Nburst_end_n3 burst_end_stack2 same2 vss vss nmos_rvt l=20n nfin=1
+Nburst_end_p1 burst_end_b same0 vdd vdd pmos_rvt l=20n nfin=1
+Nburst_end_p2 burst_end_b same1 vdd vdd pmos_rvt l=20n nfin=1
+Nburst_end_p3 burst_end_b same2 vdd vdd pmos_rvt l=20n nfin=1
+Ncycle_end_n1 cycle_end_b bit0 cycle_end_stack1 vss nmos_rvt l=20n nfin=2 $ bit 0 on top, it moves last
+Ncycle_end_n2 cycle_end_stack1 bit1 cycle_end_stack2 vss nmos_rvt l=20n nfin=2
+Ncycle_end_n3 cycle_end_stack2 bit2 vss vss nmos_rvt l=20n nfin=2
+Ncycle_end_p1 cycle_end_b bit0 vdd vdd pmos_rvt l=20n nfin=1
+Ncycle_end_p2 cycle_end_b bit1 vdd vdd pmos_rvt l=20n nfin=1
+Ncycle_end_p3 cycle_end_b bit2 vdd vdd pmos_rvt l=20n nfin=1
+Nlast_p1 last_stack cycle_end_b vdd vdd pmos_rvt l=20n nfin=2
+Nlast_p2 last burst_end_b last_stack vdd pmos_rvt l=20n nfin=2
+Nlast_n1 last cycle_end_b vss vss nmos_rvt l=20n nfin=1
+Nlast_n2 last burst_end_b vss vss nmos_rvt l=20n nfin=1
 
 * hold the close decision
 * This latch is transparent while dqs_g is high, and the enable latch is its second half,
-* so the gate closes one latch delay after the final falling edge. A closed gate stops
-* the counter clock, which holds closing high until gate_en goes low.
-Nfinal_in_n last count_clock_b final vss nmos_rvt l=20n nfin=1 $ minimum, half a cycle to settle
-Nfinal_in_p last count_clock final vdd pmos_rvt l=20n nfin=1
-Nfinal_b_p1 final_b final vdd vdd pmos_rvt l=20n nfin=1
-Nfinal_b_p2 final_b clear_b vdd vdd pmos_rvt l=20n nfin=1
-Nfinal_b_n1 final_b final final_stack vss nmos_rvt l=20n nfin=2
-Nfinal_b_n2 final_stack clear_b vss vss nmos_rvt l=20n nfin=2
-Nclosing_p closing final_b vdd vdd pmos_rvt l=20n nfin=1
-Nclosing_n closing final_b vss vss nmos_rvt l=20n nfin=1
+* so the gate closes one latch delay after the final falling edge. Its P device takes
+* strobe_b, two stages ahead of the counter clock, to give the decision more of the
+* high phase. A closed gate stops the counter clock, which holds closing high until
+* gate_en goes low.
+Nfinal_in_n last count_clock_b final vss nmos_rvt l=20n nfin=1
+Nfinal_in_p last strobe_b final vdd pmos_lvt l=20n nfin=2 $ lvt, passes the rising decision
+Nfinal_b_p1 final_b final vdd vdd pmos_lvt l=20n nfin=1
+Nfinal_b_p2 final_b clear_b vdd vdd pmos_lvt l=20n nfin=1
+Nfinal_b_n1 final_b final final_stack vss nmos_lvt l=20n nfin=2
+Nfinal_b_n2 final_stack clear_b vss vss nmos_lvt l=20n nfin=2
+Nclosing_p closing final_b vdd vdd pmos_lvt l=20n nfin=2
+Nclosing_n closing final_b vss vss nmos_lvt l=20n nfin=1
 Nfinal_loop_n closing count_clock final vss nmos_rvt l=20n nfin=1
 Nfinal_loop_p closing count_clock_b final vdd pmos_rvt l=20n nfin=1
 
-* load every net
+* add the local wire load
 Cclear clear vss {0.15f*wirescale*cscale}
 Cclear_b clear_b vss {0.15f*wirescale*cscale}
 Crequest_b request_b vss {0.15f*wirescale*cscale}
 Cenable_stack enable_stack vss {0.15f*wirescale*cscale}
 Cenable enable vss {0.15f*wirescale*cscale}
+Cclosing closing vss {0.15f*wirescale*cscale}
 Cdqs_b dqs_b vss {0.15f*wirescale*cscale}
 Chold hold vss {0.15f*wirescale*cscale}
 Chold_b hold_b vss {0.15f*wirescale*cscale}
 Cpass pass vss {0.15f*wirescale*cscale}
-Copen open vss {0.15f*wirescale*cscale}
 Cstrobe_b strobe_b vss {0.15f*wirescale*cscale}
 Cstrobe_stack strobe_stack vss {0.15f*wirescale*cscale}
-Cdqs_g dqs_g vss {0.15f*wirescale*cscale}
+Cstretch1 stretch1 vss {0.15f*wirescale*cscale}
+Cstretch2 stretch2 vss {0.15f*wirescale*cscale}
+Cstretch3 stretch3 vss {0.15f*wirescale*cscale}
+Cdelayed_b delayed_b vss {0.15f*wirescale*cscale}
+Cdqs_g_stack dqs_g_stack vss {0.15f*wirescale*cscale}
 Ccount_clock_b count_clock_b vss {0.15f*wirescale*cscale}
 Ccount_clock count_clock vss {0.15f*wirescale*cscale}
-Cring3_b ring3_b vss {0.15f*wirescale*cscale}
-Cburst0_b burst0_b vss {0.15f*wirescale*cscale}
-Cburst1_b burst1_b vss {0.15f*wirescale*cscale}
-Cburst2_b burst2_b vss {0.15f*wirescale*cscale}
+Cbit0 bit0 vss {0.15f*wirescale*cscale}
+Cbit0_master bit0_master vss {0.15f*wirescale*cscale}
+Cbit0_master_b bit0_master_b vss {0.15f*wirescale*cscale}
+Cbit0_master_up bit0_master_up vss {0.15f*wirescale*cscale}
+Cbit0_master_down bit0_master_down vss {0.15f*wirescale*cscale}
+Cbit0_slave bit0_slave vss {0.15f*wirescale*cscale}
+Cbit0_b bit0_b vss {0.15f*wirescale*cscale}
+Cbit0_slave_up bit0_slave_up vss {0.15f*wirescale*cscale}
+Cbit0_slave_down bit0_slave_down vss {0.15f*wirescale*cscale}
+Cbit1 bit1 vss {0.15f*wirescale*cscale}
+Cbit1_master bit1_master vss {0.15f*wirescale*cscale}
+Cbit1_master_b bit1_master_b vss {0.15f*wirescale*cscale}
+Cbit1_master_up bit1_master_up vss {0.15f*wirescale*cscale}
+Cbit1_master_down bit1_master_down vss {0.15f*wirescale*cscale}
+Cbit1_slave bit1_slave vss {0.15f*wirescale*cscale}
+Cbit1_b bit1_b vss {0.15f*wirescale*cscale}
+Cbit1_slave_up bit1_slave_up vss {0.15f*wirescale*cscale}
+Cbit1_slave_down bit1_slave_down vss {0.15f*wirescale*cscale}
+Cbit2 bit2 vss {0.15f*wirescale*cscale}
+Cbit2_master bit2_master vss {0.15f*wirescale*cscale}
+Cbit2_master_b bit2_master_b vss {0.15f*wirescale*cscale}
+Cbit2_master_up bit2_master_up vss {0.15f*wirescale*cscale}
+Cbit2_master_down bit2_master_down vss {0.15f*wirescale*cscale}
+Cbit2_slave bit2_slave vss {0.15f*wirescale*cscale}
+Cbit2_b bit2_b vss {0.15f*wirescale*cscale}
+Cbit2_slave_up bit2_slave_up vss {0.15f*wirescale*cscale}
+Cbit2_slave_down bit2_slave_down vss {0.15f*wirescale*cscale}
+Cbit3 bit3 vss {0.15f*wirescale*cscale}
+Cbit3_master bit3_master vss {0.15f*wirescale*cscale}
+Cbit3_master_b bit3_master_b vss {0.15f*wirescale*cscale}
+Cbit3_master_up bit3_master_up vss {0.15f*wirescale*cscale}
+Cbit3_master_down bit3_master_down vss {0.15f*wirescale*cscale}
+Cbit3_slave bit3_slave vss {0.15f*wirescale*cscale}
+Cbit3_b bit3_b vss {0.15f*wirescale*cscale}
+Cbit3_slave_up bit3_slave_up vss {0.15f*wirescale*cscale}
+Cbit3_slave_down bit3_slave_down vss {0.15f*wirescale*cscale}
+Cbit4 bit4 vss {0.15f*wirescale*cscale}
+Cbit4_master bit4_master vss {0.15f*wirescale*cscale}
+Cbit4_master_b bit4_master_b vss {0.15f*wirescale*cscale}
+Cbit4_master_up bit4_master_up vss {0.15f*wirescale*cscale}
+Cbit4_master_down bit4_master_down vss {0.15f*wirescale*cscale}
+Cbit4_slave bit4_slave vss {0.15f*wirescale*cscale}
+Cbit4_b bit4_b vss {0.15f*wirescale*cscale}
+Cbit4_slave_up bit4_slave_up vss {0.15f*wirescale*cscale}
+Cbit4_slave_down bit4_slave_down vss {0.15f*wirescale*cscale}
+Cbit5 bit5 vss {0.15f*wirescale*cscale}
+Cbit5_master bit5_master vss {0.15f*wirescale*cscale}
+Cbit5_master_b bit5_master_b vss {0.15f*wirescale*cscale}
+Cbit5_master_up bit5_master_up vss {0.15f*wirescale*cscale}
+Cbit5_master_down bit5_master_down vss {0.15f*wirescale*cscale}
+Cbit5_slave bit5_slave vss {0.15f*wirescale*cscale}
+Cbit5_b bit5_b vss {0.15f*wirescale*cscale}
+Cbit5_slave_up bit5_slave_up vss {0.15f*wirescale*cscale}
+Cbit5_slave_down bit5_slave_down vss {0.15f*wirescale*cscale}
 Ccode0_b code0_b vss {0.15f*wirescale*cscale}
 Ccode1_b code1_b vss {0.15f*wirescale*cscale}
 Ccode2_b code2_b vss {0.15f*wirescale*cscale}
 Csame0 same0 vss {0.15f*wirescale*cscale}
 Csame1 same1 vss {0.15f*wirescale*cscale}
 Csame2 same2 vss {0.15f*wirescale*cscale}
-Cdiffer differ vss {0.15f*wirescale*cscale}
-Cdiffer_stack0 differ_stack0 vss {0.15f*wirescale*cscale}
-Cdiffer_stack1 differ_stack1 vss {0.15f*wirescale*cscale}
-Clast_stack0 last_stack0 vss {0.15f*wirescale*cscale}
-Clast_stack1 last_stack1 vss {0.15f*wirescale*cscale}
+Cburst_end_b burst_end_b vss {0.15f*wirescale*cscale}
+Cburst_end_stack1 burst_end_stack1 vss {0.15f*wirescale*cscale}
+Cburst_end_stack2 burst_end_stack2 vss {0.15f*wirescale*cscale}
+Ccycle_end_b cycle_end_b vss {0.15f*wirescale*cscale}
+Ccycle_end_stack1 cycle_end_stack1 vss {0.15f*wirescale*cscale}
+Ccycle_end_stack2 cycle_end_stack2 vss {0.15f*wirescale*cscale}
+Clast_stack last_stack vss {0.15f*wirescale*cscale}
 Clast last vss {0.15f*wirescale*cscale}
 Cfinal final vss {0.15f*wirescale*cscale}
 Cfinal_b final_b vss {0.15f*wirescale*cscale}
 Cfinal_stack final_stack vss {0.15f*wirescale*cscale}
-Cclosing closing vss {0.15f*wirescale*cscale}
 
 .ends dqs_gate

@@ -1,9 +1,12 @@
 * DQS receiver
 .subckt dqs_rx inp inn out vbn vbp vdd vss
 
-* input pull-ups
-Rpull_p inp vdd {10k*rscale} $ loads a 40 ohm termination by 2.8 mV
+* Hold open pins at a third of vdd with a pull-down beside each pull-up. At vdd the NMOS pair has
+* no headroom, and from about 0.4 V up the built-in offset falls below 6 sigma of the mismatch.
+Rpull_p inp vdd {10k*rscale} $ with Rdown_p, loads a 40 ohm termination by 2.8 mV
 Rpull_n inn vdd {10k*rscale} $ matches Rpull_p
+Rdown_p inp vss {5k*rscale} $ 0.23 V open at tt, where the offset is 9 sigma
+Rdown_n inn vss {5k*rscale} $ matches Rdown_p
 
 * PMOS input pair
 Ntailp ptail vbp vdd vdd pmos_lvt l=20n nfin=96 $ 490 uA at tt, six times the bias diode

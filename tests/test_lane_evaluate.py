@@ -276,3 +276,15 @@ def test_model_comparison_takes_the_trace_in_picoseconds(monkeypatch, tmp_path):
     lane.model_comparison(run, tmp_path, tmp_path / "model.params", {})
     assert run.figures["model_eye_ui"] == pytest.approx(1 - 20 / 125, abs=0.009)
     assert run.figures["model_eye_error_pct"] == pytest.approx(100 * (0.9 - run.figures["model_eye_ui"]) / 0.9)
+
+
+def test_deck_takes_the_corner_step_and_reltol(tmp_path):
+    codes = {"vref": 47, "strobe": 49, "deskew": 0, "trim_even": 8, "trim_odd": 24, "gate_lead": 1}
+    text, _ = lane.deck(tmp_path / "header.spice", tmp_path / "cells.spice", codes, stimulus.plan(), 0.7,
+                        max_step=lane.MAX_STEP["ff"])
+    tran = [line for line in text.splitlines() if line.startswith(".tran")]
+    assert tran == [".tran 1p 28000p 0 2p uic"]
+    assert f"reltol={lane.RELTOL:g}" in text
+    text, _ = lane.deck(tmp_path / "header.spice", tmp_path / "cells.spice", codes, stimulus.plan(), 0.7,
+                        max_step=lane.MAX_STEP["tt"])
+    assert ".tran 1p 28000p 0 3p uic" in text.splitlines()

@@ -4,8 +4,8 @@ Samplers, demultiplexers and word timer
 Each DQ bit ends in two samplers and two demultiplexers. The even sampler
 evaluates on the rising edge of ``clk_even`` and the odd sampler on the rising
 edge of ``clk_odd``, so between them they take every bit of the 8 Gb/s stream.
-Each sampler feeds a demultiplexer on the same clock, which writes the bits in
-turn into four slot latches and moves all four into an output register when
+Each sampler feeds a demultiplexer on the same clock, which shifts the bits
+along a chain of latches and moves the last four into an output register when
 ``load`` rises. One word timer serves the byte lane. It counts ``clk_odd``
 edges and fires ``load`` and ``word_clk`` after every fourth one, so every
 nanosecond the eight bits of each DQ bit leave as one word.
@@ -84,38 +84,34 @@ about twice as wide, and the bench prints it as ``window_10pct_ps``.
 Demultiplexer
 -------------
 
-``demux`` holds a slot pointer, four slot latches and a four-bit output
-register.
+``demux`` is a chain of seven clocked inverters and a four-bit output register.
 
-The pointer is a two-bit Johnson counter made of four latches, a master and a
-slave for each bit, clocked by a buffered copy of ``clk``. The slaves move on
-the rising edge of ``clk``. The masters are transparent while ``clk`` is low and
-hold still while it is high, one count ahead of the slaves. The slot enables
-decode the masters and are gated by ``clk`` itself, so slot k is transparent
-while ``clk`` is high after the k-th rising edge since reset (counting from 0),
-modulo four. Because the masters change only after ``clk`` has fallen at the
-enable gates, no enable glitches on either edge. Each step of a Johnson counter
-moves one bit, so no slot is selected in passing.
+The chain latches alternate between the two phases of ``clk``. The first,
+``shift_a``, is transparent while ``clk`` is high and follows the sampler. The
+second is transparent while ``clk`` is low, and so on, so each bit moves two
+latches a cycle. After every fourth rising edge the four latches that are
+transparent while ``clk`` is high (``shift_a``, ``shift_c``, ``shift_e`` and
+``shift_g``) hold the last four bits, inverted, with the newest in ``shift_a``.
+This holds while ``clk`` is high after the fourth edge, which is when ``load``
+reaches the odd demultiplexer, and while ``clk`` is low after it, which is when
+``load`` reaches the even one. The same cell therefore serves both phases. Each
+latch holds for half a strobe cycle during a read, so the chain needs no keepers.
 
-The enable gates take ``clk`` straight from the pin. A slot therefore opens
-before its sampler resolves, and the data path to the register is the sampler
-and one slot latch, which is what the word timer replicates.
+The output register takes the four taps on the rising edge of ``load``. Its
+master is a clocked inverter, transparent while ``load`` is low, that holds its
+bit on its own node for the length of the ``load`` pulse. Its slave is a
+clocked inverter with a clocked keeper, so the word is static and is held until
+the next ``load``, 1 ns later within a read and at the first word of the next
+read after the last word of a read.
 
-Each slot is a transmission-gate latch. It passes ``din`` while its slot is
-selected and ``clk`` is high, and it holds the bit from the falling edge of
-``clk`` until the same slot is opened four edges later. The output register is
-a master-slave register on the rising edge of ``load``. It reads all four slots
-at once and holds its word until the next rising edge of ``load``, which is 1 ns
-later within a read and at the first word of the next read after the last word
-of a read.
+The chain needs no pointer and no reset. The word timer resets its own count on
+the rising edge of ``open`` and fires ``load`` after every fourth edge from
+there, so ``load`` alone sets the word boundary. The ``open`` pin is kept for
+the port list and is not connected inside the cell.
 
-The pointer is reset by a pulse made from the rising edge of ``open``. A level
-reset would lose the last word, because ``open`` falls when the gate closes
-while the last strobe edges are still in the delay line. Every latch of the
-counter is reset, so that a reset while ``clk`` is high, as ``clk_odd`` is in
-idle, leaves masters and slaves in agreement. The pulse lasts about 140 ps at
-tt, 190 ps at ss and 110 ps at ff. A pulse of a few gate delays did not flip the
-opaque latches, so three stacked inverters stretch it.
+The data path to the register is the sampler and ``shift_a``, built from lvt
+devices, which is what the word timer replicates. The other latches take single
+rvt fins, because each has half a cycle to settle.
 
 .. list-table:: demux ports
    :header-rows: 1
@@ -125,19 +121,19 @@ opaque latches, so three stacked inverters stretch it.
      - Function
    * - ``din``
      - input
-     - ``q`` of the sampler on the same clock, into four 2-fin transmission gates
+     - ``q`` of the sampler on the same clock, 4 fins of lvt gate
    * - ``clk``
      - input
-     - the sampler clock, 20 fins of gate (2 N and 2 P rvt, 8 N and 8 P lvt), about 0.9 fF
+     - the sampler clock, 12 fins of gate (2 N lvt, 5 N and 5 P rvt), about 0.55 fF
    * - ``open``
      - input
-     - rising edge resets the pointer to slot 0, 2 fins of rvt gate
+     - not connected inside the cell
    * - ``load``
      - input
-     - rising edge registers the four slots, 4 fins of rvt gate
+     - rising edge registers the four taps, 4 fins of rvt gate
    * - ``q0`` to ``q3``
      - output
-     - the bits written by rising edges 0 to 3 after reset (modulo 4), from 2-fin inverters
+     - the bits of rising edges 0 to 3 of the word, from 2-fin inverters
    * - ``vdd``, ``vss``
      - supply
      - 0.7 V and ground
@@ -145,50 +141,49 @@ opaque latches, so three stacked inverters stretch it.
 Word timer
 ----------
 
-``word_timer`` contains a replica sampler, a counter like the pointer of the
-demultiplexer, the logic that starts ``load`` once for every fourth
-``clk_odd`` edge, a delay that ends the pulse, and two drivers.
+``word_timer`` contains a replica sampler, a two-bit counter, the logic that
+starts ``load`` once for every fourth ``clk_odd`` edge, an RC delay that ends the
+pulse, and two drivers.
 
 The replica copies the front end of the sampler with ``d`` tied high and ``db``
-tied low, so it resolves the same way on every rising edge of ``clk_odd``. It
-is followed by the two NAND stages of the slower falling-q path of the SR latch
-and by a copy of a slot latch with its gate held open. Its output ``resolved``
-therefore rises when a bit sampled on that edge has passed its slot latch, and
-its delay follows the odd sampler over corners.
+tied low, so it resolves the same way on every rising edge of ``clk_odd``. It is
+followed by the two stages of the slower falling-q path of the SR latch, the
+second with the NAND's stacked N devices, and by an inverter that stands for
+``shift_a`` of the demultiplexer. Its output ``resolved`` therefore rises when
+a bit sampled on that edge has reached the register, and its delay follows the
+odd sampler over corners.
 
-The counter is reset by the same pulse as the demultiplexers and counts rising
-edges of ``clk_odd``. Its masters read 00 while ``clk_odd`` is high after the
-fourth edge of each word. They read 00 in idle as well, because ``clk_odd`` is
-high there and the counter returns to its idle state after every fourth edge.
-A flag, ``armed``, set on the first rising edge after reset, tells the two
-apart.
+The counter is a twisted ring of four clocked inverters and one inverter, a
+two-bit Johnson counter, clocked by ``clk_odd``. While ``clk_odd`` is high after
+the fourth edge and every fourth edge after it, ``count_b`` and ``count_d`` are
+both high. A pulse made from the rising edge of ``open`` through an RC delay
+(110 ps at tt, 163 ps at ss and 71 ps at ff) puts the ring in that state.
+The ring nodes move about 10 ps after each rising edge, ahead of ``resolved``
+(``count_b`` falls 10, 14 and 7.7 ps ahead of it at tt, ss and ff on the first
+edge after reset, the one edge where a late fall would start a false pulse).
 
-``fire_b`` falls when ``resolved``, ``clk_odd`` and ``ready`` are all high,
-where ``ready`` holds the counter state, ``armed`` and ``fresh``. ``clk_odd``
-itself is an input of that gate, so the gate closes on the falling edge before
-the counter moves on and no false pulse can start there. ``fire_b`` sets the
-latch made of ``start`` and ``hold_b``, and ``start`` drives ``load`` and
-``word_clk`` through two inverters. A read ends with ``clk_odd`` high, so
-``fire_b`` would stay low after the last word. The flag ``fresh`` is cleared as
-soon as the pulse latch has set and is set again while ``clk_odd`` is low, so
-each fourth edge gives exactly one pulse and the last word of a read needs no
-further strobe edge.
+``fire_b`` falls when ``resolved``, ``count_b``, ``count_d`` and ``armed`` are
+all high, and sets the pulse latch made of ``start`` and ``hold_b``. ``start``
+drives ``load`` and ``word_clk`` through two inverters. The state after reset
+and the state after every fourth edge are the same, and a read ends with
+``clk_odd`` high, so ``resolved`` stays high in idle. The flag ``armed`` tells
+these apart. It is cleared by reset and by ``start``, and set again in the
+first low phase of ``clk_odd`` after the pulse has ended. Each fourth edge
+therefore gives exactly one pulse, the last word of a read needs no further
+strobe edge, and no pulse starts in idle.
 
-Four inverters delay ``start_b`` to ``stop_b``, which clears the pulse latch.
-Each has a stack of three single-fin devices on one side and 20 fins of gate on
-its output. The stacks slow only the edge that starts the count, so ``stop_b``
-recovers within about 130 ps at ss, long before the next word. The heavy gate
-loads keep the share of wire on each node small. With light loads the doubled
-wire of the slow corner stretched the pulse into the next word. The first pulse
-after an idle period is the widest, because the stacked nodes start from their
-idle levels.
+The pulse ends when ``stop_b`` falls. ``stop_b`` is discharged through a
+resistor into a capacitor when ``start`` rises and is recharged through a P
+device when ``start`` falls, so it is back within a few tens of picoseconds.
+The RC carries the passive spread, which moves the width with the device
+corners: about 260 ps at ff and 560 ps at ss. Any width from 200 ps to about
+900 ps works, because ``armed`` needs one low phase of ``clk_odd`` after the
+pulse and before the eighth edge.
 
 ``load`` is driven by a 64-fin slvt inverter into the strobe distribution of
-eight bits. ``word_clk`` is the same pulse from an 8-fin inverter.
-
-``clk_even`` is only loaded. It drives the gates of devices that match what
-``clk_odd`` drives in the word timer (22 fins), so that the two strobe phases
-see the same load.
+eight bits. ``word_clk`` is the same pulse from an 8-fin inverter. ``clk_even``
+is only loaded, with 12 N and 8 P fins, as ``clk_odd`` is, so that the two
+strobe phases see the same load.
 
 .. list-table:: word_timer ports
    :header-rows: 1
@@ -198,13 +193,13 @@ see the same load.
      - Function
    * - ``clk_even``
      - input
-     - load only, 22 fins of gate matched to ``clk_odd``
+     - load only, 20 fins of gate matched to ``clk_odd``
    * - ``clk_odd``
      - input
-     - counted, 22 fins of gate (replica tail and precharge 10, buffer 4, fire gate 8)
+     - counted, 20 fins of gate (replica tail and precharge 10, clock inverter 4, ring 6)
    * - ``open``
      - input
-     - rising edge resets the counter and the pulse latch, 2 fins of rvt gate
+     - rising edge resets the counter and ``armed``, 3 fins of rvt gate behind 20 kohm
    * - ``load``
      - output
      - pulse after every fourth ``clk_odd`` edge, to the ``load`` pins of sixteen demultiplexers
@@ -219,11 +214,12 @@ Clock pins of the other bits
 ----------------------------
 
 ``bench/clock_pins.sp`` holds the ``clk_even``, ``clk_odd`` and ``load`` pins of
-one more bit: the tail and precharge devices of two samplers, the clock buffer
-and enable gates of two demultiplexers, and the ``load`` buffers of both. Each
-device is the kit device that the pin drives, with parallel devices merged and
-their other terminals on ``vdd_aux`` or ``vss``. The lane instantiates it seven
-times. The gate charge then comes from ``clk_buf`` and the word timer, while
+one more bit: the tail and precharge devices of two samplers, the clock
+inverters and shift-latch clock devices of two demultiplexers, and the ``load``
+buffers of both. Each device is the kit device that the pin drives, with
+parallel devices merged and their other terminals on ``vdd_aux`` or ``vss``.
+The lane instantiates it once with ``bits`` set to 7, which scales every fin
+count. The gate charge then comes from ``clk_buf`` and the word timer, while
 the energy of the other bits stays off the lane supply. Note that the model
 leaves out the Miller charge of the gates whose drains switch.
 
@@ -233,11 +229,13 @@ leaves out the Miller charge of the gates whose drains switch.
    * - Port
      - Function
    * - ``clk_even``
-     - 30 fins of gate, as one bit presents
+     - 22 fins of gate, as one bit presents
    * - ``clk_odd``
-     - 30 fins of gate, as one bit presents
+     - 22 fins of gate, as one bit presents
    * - ``load``
      - 8 fins of gate, the ``load`` pins of two demultiplexers
+   * - ``open``
+     - no load, kept for the port list
    * - ``vdd_aux``
      - supply for the P devices, kept apart from the lane supply
    * - ``vss``
@@ -261,13 +259,13 @@ fins, at about 0.045 fF a fin. Delays are from mid-supply to mid-supply.
      - 8 fins
      - 8 fins
    * - load on ``clk_even`` or ``clk_odd`` from one bit (sampler and demux)
-     - 30 fins
-     - 30 fins
-     - 30 fins
+     - 22 fins
+     - 22 fins
+     - 22 fins
    * - load on each clock from the word timer
-     - 22 fins
-     - 22 fins
-     - 22 fins
+     - 20 fins
+     - 20 fins
+     - 20 fins
    * - sampler clock to q, q rising and falling (ps)
      - 15.9, 21.9
      - 21.7, 29.7
@@ -277,13 +275,13 @@ fins, at about 0.045 fF a fin. Delays are from mid-supply to mid-supply.
      - 5.70
      - 3.20
    * - ``load`` after the fourth ``clk_odd`` edge (ps)
-     - 52.3
-     - 71.6
-     - 41.3
+     - 51.9
+     - 72.8
+     - 40.2
    * - word output after ``load`` (ps)
-     - 58.9
-     - 95.8
-     - 38.5
+     - 61.5
+     - 99.2
+     - 40.6
 
 Results
 -------
@@ -404,58 +402,58 @@ gap.
      - 0
      - 0
    * - ``load`` after the fourth ``clk_odd`` edge (ps)
-     - 52.3
-     - 71.6
-     - 41.3
-     - 104.1
+     - 51.9
+     - 72.8
+     - 40.2
+     - 98.9
      - 45 to 60 at tt
    * - ``load`` width, shortest and longest (ps)
-     - 297, 324
-     - 405, 449
-     - 240, 256
-     - 458, 541
+     - 402, 402
+     - 555, 574
+     - 258, 258
+     - 560, 582
      - at least 200, ends before the next load
    * - ``word_clk`` width, shortest (ps)
-     - 297
-     - 405
-     - 240
-     - 456
+     - 402
+     - 555
+     - 258
+     - 559
      -
-   * - setup margin, odd slot 3 settled to register clocked (ps)
-     - 32.6
-     - 44.5
-     - 26.0
-     - 64.6
+   * - setup margin, odd bit 3 settled at its tap to register clocked (ps)
+     - 37.4
+     - 53.7
+     - 28.6
+     - 74.1
      - above half a clock to q
-   * - hold margin, register clocked to even slot 0 reopened (ps)
-     - 69.4
-     - 50.0
-     - 80.9
-     - 21.0
-     - above 0
+   * - hold margin, register clocked to the next ``clk_even`` edge at the pins (ps)
+     - 57.4
+     - 29.4
+     - 73.2
+     - -6.8
+     - see below
    * - word output after ``load`` (ps)
-     - 58.9
-     - 95.8
-     - 38.5
-     - 163.6
+     - 61.5
+     - 99.2
+     - 40.6
+     - 167.9
      -
    * - samplers and demultiplexers of one bit (uW)
-     - 34.7
-     - 32.8
-     - 38.5
-     - 48.5
+     - 22.6
+     - 21.6
+     - 24.7
+     - 33.8
      - 500 at tt
    * - word timer, with the ``load`` distribution (uW)
-     - 36.4
-     - 35.5
-     - 40.6
-     - 53.7
+     - 33.7
+     - 33.5
+     - 36.7
+     - 50.0
      -
    * - clock edge at the pins, 20 to 80 % (ps)
-     - 21.9
-     - 35.9
-     - 14.7
-     - 60.2
+     - 21.7
+     - 35.6
+     - 14.6
+     - 59.9
      -
    * - data edge at the pins, 20 to 80 % (ps)
      - 14.6
@@ -467,15 +465,20 @@ gap.
      - 8.1
      - 13.3
      - 5.5
-     - 24.0
+     - 23.9
      -
 
 The setup margin is taken on a word in which the last odd bit is a falling
-``q``, the slower output. With doubled wire the bench clock drivers give edges
-of 60 ps at ss, about twice those of ``clk_buf``, so the ``load`` delay and the
-hold margin in that column are pessimistic. Power is the average over the 3 ns of the first read.
-The charge of the clock pins comes from the clock drivers and is not in the
-sampler and demultiplexer figure.
+``q``, the slower output. The hold margin runs to the mid-supply crossing of
+``clk_even`` at the pins, which is when the even taps start to move, one clocked
+inverter later. With doubled wire the bench clock drivers give edges of 60 ps
+at ss, about twice those of ``clk_buf``, so the register is clocked 6.8 ps after
+that crossing, and the run still reads every bit right. The old slot-latch
+demultiplexer measured 21 ps to its slot enable, which lies two gate delays
+after the same crossing, so the two designs have the same margin there. Power
+is the average over the 3 ns of the first read. The charge of the clock pins
+comes from the clock drivers and is not in the sampler and demultiplexer
+figure.
 
 Running the benches
 -------------------
@@ -486,7 +489,7 @@ Run the benches from the project root, for example::
     python3 -m dasher.sim bench/backend.sp --corner ss --at wirescale=2
 
 The sampler bench takes about 2.5 minutes of CPU a corner and the back-end bench
-4 to 7 minutes. Each prints its figures as ``name = value`` lines. The back-end
+about one minute. Each prints its figures as ``name = value`` lines. The back-end
 bench prints ``errors`` and ``bits``, and every measurement in it fails the run
 if its event is missing, so a missing word fails rather than passing
 unnoticed.
@@ -501,18 +504,18 @@ end, with or without ``rshunt``. The demultiplexer and the word timer alone
 converged in some input states and not in others. A lane that contains these
 blocks needs the same start, or ``.ic`` values for every latch.
 
-In idle ``clk_even`` is low and ``clk_odd`` is high. After reset the odd
-demultiplexer therefore has slot 3 open and follows its sampler. That is
-harmless, because slot 3 is written again on the fourth edge before the first
-``load``. The reset lasts up to 190 ps at ss, so ``open`` must rise at least that
-long before the first strobe edge reaches the samplers. The preamble alone is
-1 ns.
+In idle ``clk_even`` is low and ``clk_odd`` is high, and the chain latches hold
+whatever they last took. Their nodes may leak to any level in a long idle,
+which costs only leakage current, because the first four edges of the next read
+write every tap before the first ``load``. The reset of the word timer lasts
+163 ps at ss, so ``open`` must rise at least that long before the first strobe
+edge reaches the samplers. The preamble alone is 1 ns.
 
 ``open`` falling has no effect, so the strobe edges still in the delay line are
 counted and the last word of a read is loaded. If the gate opens in the middle
-of a burst, as it may while gate training sweeps ``gate_en``, the counters start
-at whatever edge comes first and the words are shifted. No bench here covers
-that case.
+of a burst, as it may while gate training sweeps ``gate_en``, the word counter
+starts at whatever edge comes first and the words are shifted. No bench here
+covers that case.
 
 What was not run
 ----------------

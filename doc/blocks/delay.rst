@@ -14,10 +14,18 @@ an lvt PMOS of 11 fins whose gate sits on the stage node and whose source and
 drain are tied to one thermometer bit. With the bit high the channel inverts
 while the node is below vdd less the threshold, and the whole gate capacitance
 slows the node. With the bit low only the overlap and fringe capacitance is
-left. A high bit therefore adds delay without an inverter per bit. The bit lines
-are static and carry no wire load, and the stage nodes keep their own 0.15 fF
-wire capacitors, so the step depends on the devices alone and not on the passive
-spread or the wire scale.
+left. A high bit therefore adds delay without an inverter per bit. No switched
+node carries more than its own 0.15 fF wire capacitor, so the step depends on the
+devices and hardly on the passive spread or the wire scale.
+
+The bit lines are static, but each stage node kicks its bit lines through the
+gate capacitance of its loads. In the logic every bit line is driven by a logic
+cell over about 20 um of wire, and such a line dips on every edge and takes part
+of the load's charge. ``bench/delay_line.sp`` therefore drives each bit from an
+inverter of the size of an INVx1 cell (3 fins of rvt N and P) into 4 fF of wire
+times ``wirescale*cscale``. The wire is lumped at the far end and given no
+resistance, so the inverter's own output resistance sets the dip. This shrinks
+the mean step by about 6 % against ideal sources (see Results).
 
 Even bits load ``outb`` and odd bits load ``out``. A PMOS load stays in
 inversion over more of a rising swing than of a falling one, so with equal
@@ -165,15 +173,53 @@ and 105 ps at ff, which less half a UI is about 41, 56 and 25 deskew steps. The
 delay of ``dqs_gate`` and the trim codes add to that, and what is left of the
 127 steps covers the skew between bits and the training window.
 
+Deskew range and eye closure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench ``deskew`` (``python3 -m dasher.deskew_bench``) measures the deskew path
+as the lane has it. The DRAM driver model switches the DQ pad, which carries a
+40 ohm termination and 200 fF of pad capacitance, and ``dq_rx`` with its own
+``rx_bias`` drives the line. The line feeds ``dq_split``, whose ``d`` and ``db``
+carry two samplers with their clocks held low. The code bits are tied to the
+logic supply or to ground, as in the lane.
+
+The delay is taken from the ``dq_rx`` output at half the supply to the zero
+crossing of ``d - db``, for a DQ pulse of 2 UI, on both edges. The bench runs
+codes 0, 16, 32 and so on up to 112, and 127. The range of an edge ends at the
+last code before its first falling step on that grid, so a line that is
+monotonic on the grid gives the delay at code 127 less that at code 0. The
+figure ``range_ps`` is the smaller of the rising and the falling range.
+
+At ss the bench also logs the eye closure of the line and ``dq_split`` against
+the code. One PRBS7 read of 127 bits at 8 Gb/s, with both aggressors, goes
+through the channel into the pads and ``dq_rx``, with Vref at 0.235 of vddq
+(112.5 mV at ss). The bench then looks for the pad's best threshold in the pad
+waveform of that run. It folds the pad crossings for every Vref code (2.5 mV
+steps) from 0.15 to 0.35 of vddq and takes the code of the widest pad eye, or
+the middle one where several codes give it. At ss this is 125.0 mV, with a pad
+eye of 100.4 ps against 84.5 ps at 112.5 mV. Training puts Vref there, so the
+pad waveform is played into ``dq_rx`` and the line with Vref at that level, at
+codes 0, 16, 32 and 60, because training keeps every deskew code at or below
+60. Each node's crossings are folded on the 125 ps grid: the ``dq_rx`` output,
+``d`` and ``db`` at half the supply, and ``d - db`` at zero. The closure is the eye at the ``dq_rx`` output less the smaller of the
+eyes at ``d`` and ``db``. A read that loses or gains an edge at a node counts
+as a closed eye there.
+
+Note that the pad waveform is played back rather than simulated with each code.
+The channel doubled the CPU time of every code, and at code 60 the eyes of the
+played-back read came within 0.3 ps of a deck with the channel in it.
+
 Results
 -------
 
 Every figure below comes from schematic (transistor-level, pre-layout)
-simulation in ngspice with the ASAP7 models, run by
-``python3 -m dasher.sim DECK --corner CORNER``. The delay line figures come from
+simulation in ngspice with the ASAP7 models. The delay line figures come from
 ``bench/delay_line.sp``, which sweeps the strobe line over all 128 codes and
-measures the deskew line at codes 0, 64 and 127. The steps are the worst of the
-rising and the falling edge.
+measures the deskew line at codes 0, 64 and 127, with the code bits driven from
+cells. The steps are the worst of the rising and the falling edge. The tt and
+ff columns come from ``signoff sim signoff/dasher.toml delay_line --corner
+CORNER``, the ss column from ``python3 -m dasher.sim bench/delay_line.sp
+--corner ss`` and the last column from ``make wire``.
 
 .. list-table:: Delay line, bench/delay_line.sp
    :header-rows: 1
@@ -185,142 +231,207 @@ rising and the falling edge.
      - ss, wirescale 2
      - Limit
    * - largest step (ps)
-     - 2.22
-     - 2.75
-     - 2.13
-     - 2.71
+     - 2.17
+     - 2.66
+     - 2.08
+     - 2.61
      - at most 3
    * - smallest step (ps)
-     - 0.62
-     - 0.98
-     - 0.52
-     - 0.97
+     - 0.49
+     - 0.84
+     - 0.42
+     - 0.90
      - at least 0
    * - mean step, rising and falling (ps)
-     - 1.90, 1.87
-     - 2.39, 2.36
-     - 1.73, 1.70
-     - 2.39, 2.36
+     - 1.79, 1.77
+     - 2.26, 2.22
+     - 1.62, 1.60
+     - 2.29, 2.23
      - 2.2 to 2.8 at ss
    * - monotonic range (ps)
-     - 237.5
-     - 299.6
-     - 216.1
-     - 299.1
+     - 224.3
+     - 281.5
+     - 203.3
+     - 283.7
      - at least 150
    * - deskew range (ps)
-     - 237.6
-     - 299.6
-     - 216.2
-     - 299.1
+     - 224.4
+     - 281.5
+     - 203.4
+     - 283.6
      - at least 80
    * - delay at code 0, rising and falling (ps)
-     - 367.9, 366.5
-     - 509.2, 507.6
-     - 277.0, 276.0
-     - 570.2, 568.1
+     - 363.0, 361.7
+     - 503.2, 501.6
+     - 272.7, 271.7
+     - 565.9, 563.6
      -
    * - delay at code 64, rising and falling (ps)
-     - 490.0, 487.1
-     - 662.8, 659.5
-     - 388.2, 385.4
-     - 723.9, 719.9
+     - 478.1, 475.4
+     - 648.4, 644.4
+     - 377.1, 374.5
+     - 713.2, 707.7
      -
    * - delay at code 127, rising and falling (ps)
-     - 609.0, 604.1
-     - 812.3, 807.1
-     - 496.7, 492.1
-     - 873.5, 867.2
+     - 590.1, 586.0
+     - 789.6, 783.1
+     - 478.6, 475.0
+     - 856.8, 847.3
      -
    * - deskew delay at code 0, rising and falling (ps)
-     - 371.0, 369.7
-     - 512.9, 511.5
-     - 279.8, 278.8
-     - 574.0, 572.0
+     - 366.1, 364.9
+     - 507.0, 505.5
+     - 275.5, 274.5
+     - 569.7, 567.6
      -
    * - slowest edge at the sampler inputs, 20 to 80 % (ps)
-     - 22.6
-     - 29.6
-     - 19.5
-     - 31.5
+     - 21.9
+     - 28.9
+     - 18.9
+     - 30.9
      -
    * - strobe line power at code 127 (uW)
-     - 171
-     - 141
-     - 220
-     - 151
+     - 170
+     - 139
+     - 219
+     - 149
      -
    * - deskew line power at code 127 (uW)
      - 86
-     - 71
+     - 70
      - 110
-     - 76
+     - 75
      - 300 at tt
+
+Driving the bits from cells rather than from ideal sources costs about 6 % of
+the step. The same deck with ideal sources on the bit lines gave, at ss, a
+largest step of 2.75 ps, a smallest step of 0.98 ps, mean steps of 2.39 and
+2.36 ps and a range of 299.6 ps. With wirescale 2 the wire on each bit line
+doubles as well and holds the line steadier against the kick, so the largest
+step at ss falls from 2.66 to 2.61 ps.
 
 The power assumes a strobe cycle every 250 ps and, for PRBS data, a rising and a
 falling edge every 500 ps on average.
 
-.. list-table:: Sampler clocks, bench/clk_buf.sp
+.. list-table:: Deskew path, bench deskew
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-     - ss, wirescale 2
      - Limit
-   * - even trim range, 32 steps (ps)
-     - 61.0
-     - 76.6
-     - 55.6
-     - 76.6
-     - at least 30 at ff
-   * - odd trim range, 32 steps (ps)
-     - 61.1
-     - 76.7
-     - 55.6
-     - 76.8
-     - at least 30 at ff
-   * - even-odd skew at equal codes, worst code (ps)
-     - 0.22
-     - 0.30
-     - 0.55
-     - 0.29
+   * - range on the rising edge, code 0 to 127 (ps)
+     - 242.3
+     - 305.0
+     - 220.5
      -
-   * - delay at code 0, even and odd (ps)
-     - 139.7, 139.5
-     - 194.7, 194.9
-     - 105.7, 105.2
-     - 227.3, 227.0
+   * - range on the falling edge, code 0 to 127 (ps)
+     - 240.5
+     - 303.5
+     - 218.9
      -
-   * - slowest clock edge at the load, 20 to 80 % (ps)
-     - 10.4
-     - 17.2
-     - 6.9
-     - 29.4
+   * - ``range_ps``, the smaller of the two
+     - 240.5
+     - 303.5
+     - 218.9
+     - at least 80
+   * - smallest grid step of 16 codes, rising and falling (ps)
+     - 28.5, 28.3
+     - 35.7, 35.8
+     - 25.9, 25.9
      -
-   * - worst residual over distortions of -20 to 20 ps (ps)
-     - 0.92
-     - 1.09
-     - 0.79
-     - 1.11
-     - at most 3
-   * - distortion left after trimming a 15 ps short and a 15 ps long high phase (ps)
-     - 0.94
-     - 1.07
-     - 0.30
-     - 0.79
-     - at most 3
-   * - power at trim code 16 with the clock load of eight bits (uW)
-     - 303
-     - 281
-     - 338
-     - 418
-     -
+   * - ngspice CPU (s)
+     - 70
+     - 450
+     - 42
+     - 240, 480 at ss
 
-The residual is worked out from the measured delay tables. The two trimmed
-strobes are then simulated with the chosen codes, and the distortion left at the
-clocks is measured directly.
+The columns come from ``signoff sim signoff/dasher.toml deskew --corner
+CORNER``. The ss column was run again after the bench took the pad's best
+threshold for its eye decks, and gave the same range. Every grid step rises on
+both edges at every corner. The range here runs from the ``dq_rx`` output to
+``d - db`` and includes ``dq_split``, so it differs from the deskew range of ``bench/delay_line.sp`` by the code
+dependence of the ``dq_split`` input and by the ideal code bits.
+
+.. list-table:: Eye closure of the line and dq_split at ss, one PRBS7 read of 127 bits, Vref 125.0 mV
+   :header-rows: 1
+
+   * - Deskew code
+     - ``dq_rx`` output (ps)
+     - ``d`` (ps)
+     - ``db`` (ps)
+     - ``d - db`` (ps)
+     - Closure (ps)
+   * - 0
+     - 93.5
+     - 90.6
+     - 91.6
+     - 91.0
+     - 2.9
+   * - 8
+     - 93.5
+     - 88.8
+     - 89.7
+     - 89.1
+     - 4.7
+   * - 16
+     - 93.6
+     - 88.3
+     - 89.3
+     - 88.7
+     - 5.2
+   * - 32
+     - 93.6
+     - 87.4
+     - 88.4
+     - 87.8
+     - 6.2
+   * - 48
+     - 93.5
+     - 86.4
+     - 87.4
+     - 86.8
+     - 7.1
+   * - 60
+     - 93.5
+     - 86.1
+     - 87.1
+     - 86.5
+     - 7.4
+   * - 96
+     - 93.5
+     - 82.8
+     - 83.8
+     - 83.2
+     - 10.7
+   * - 127
+     - 93.5
+     - 80.0
+     - 81.0
+     - 80.4
+     - 13.5
+
+The closure table comes from ``python3 -m dasher.deskew_bench --corner ss
+--eye-codes 0,8,16,32,48,60,96,127``, 127 bits at each code, with Vref at the
+pad's best threshold of 125.0 mV (pad eye 100.4 ps). Codes 0, 16, 32 and 60,
+which the bench logs by itself at ss, gave the same figures in the signoff run
+of the table above (``closure_ps`` 7.38). The closure grows with the code
+because every loaded stage node turns the pattern history into delay, but the
+eye stays open at every code and every node, with 80.0 ps left at ``d`` at code
+127. At code 16, the highest code that training gives the latest bit, the line
+and ``dq_split`` close 5.2 ps, 0.2 ps over the 5 ps of the sampling budget. At
+code 60, the highest deskew code, they close 7.4 ps. With doubled wire loads
+the closure is 5.2 ps at code 0, 12.8 ps at code 60 and 29.2 ps at code 127,
+and the eye stays open as well (:doc:`../wire`).
+
+Note that an earlier version of the bench played the pad waveform into
+``dq_rx`` with Vref at 112.5 mV, 12.5 mV below the pad's best threshold. There
+the isolated bit of the read left ``dq_rx`` only 74 to 75 ps wide and was lost
+in the loaded line, so the eye closed at code 127 with wirescale 1 and at codes
+60 and above with wirescale 2. Training sets Vref near the best threshold
+(125.4 mV against 125.5 mV in the lane at ss), so those closures came from the
+bench's Vref and are recorded as a bench failure.
 
 Running the benches
 -------------------
@@ -329,11 +440,19 @@ Run the benches from the project root, for example::
 
     python3 -m dasher.sim bench/delay_line.sp --corner ss
     python3 -m dasher.sim bench/clk_buf.sp --corner ff --at wirescale=2
+    signoff sim signoff/dasher.toml deskew --corner ss
 
-``bench/delay_line.sp`` runs 131 short transients in one ngspice process and
-takes 5.7 to 8.3 CPU minutes a corner (344 s at ff, 391 s at tt, 453 s at ss and
-496 s at ss with wirescale 2). ``bench/clk_buf.sp`` runs 37 and takes about 1.5
-CPU minutes. Both report each code as they go.
+``bench/delay_line.sp`` runs 131 short transients in one ngspice process. With
+the code bits driven from cells it took 505 s of CPU at tt, 567 s at ss and
+444 s at ff (``python3 -m dasher.sim``), against 251 s at ss for the same deck
+with ideal sources run beside it. ``bench/clk_buf.sp`` runs 37
+transients and takes about 1.5 CPU minutes. Both report each code as they go.
+
+The deskew bench runs two ngspice processes at once and logs its own CPU time:
+70 s at tt, 42 s at ff and 450 s at ss with the eye closure, against 240 s at tt
+and ff and 480 s at ss. By hand, ``python3 -m dasher.deskew_bench --corner ss
+--eye-codes 0,8,16,32,48,60,96,127`` logs the closure at other codes. It took
+696 s of CPU for those eight codes, and 711 s with ``--at wirescale=2``.
 
 Simulation notes
 ----------------

@@ -129,8 +129,9 @@ DQS receiver
 
 ``dqs_rx`` is ``dq_rx`` with the same devices and sizes, plus two changes:
 
-* A 10 kohm pull-up from each input to vdd. On a terminated pin it moves the level by
-  2.8 mV, and on an open pin it pulls both inputs to vdd.
+* A 10 kohm pull-up to vdd and a 5 kohm pull-down to ground on each input. Open or
+  shorted pins settle at a third of vdd (233 mV at tt), and on a terminated pin the
+  pair moves the level by 2.8 mV.
 * A deliberately skewed mirror load. The mirror input has 150 ohm of degeneration and
   the output 400 ohm, so the output sources less current than the diode carries and
   equal inputs read low.
@@ -141,14 +142,53 @@ removes less current as gm falls at high temperature, which offsets the rise of 
 I/gm of the input pair, so the built-in offset stays between 29 and 31 mV over corners. A
 fin ratio would let the offset grow with temperature together with I/gm.
 
-The built-in offset depends on the input common mode. It is 29 to 31 mV at 0.125 V,
-where the strobe operates, and falls to 16.5 mV at 0.4 V, where both pairs conduct
-weakly. An idle strobe reaches 0.4 V only when the pins are shorted and driven there.
-Open pins sit near vdd, where the NMOS pair alone conducts and the output stays low.
+The built-in offset depends on the input common mode, and so does the mismatch spread
+against which it must hold. The table gives both from the DC threshold search of the
+idle bench (schematic, nominal part and 30 mismatch seeds).
+
+.. list-table:: Built-in offset and mismatch sigma against common mode (mV)
+   :header-rows: 1
+
+   * - Common mode (V)
+     - tt offset, sigma
+     - ss offset, sigma
+     - ff offset, sigma
+   * - 0.0
+     - 64.0, 4.9
+     - 70.4, 5.7
+     - 65.8, 4.7
+   * - 0.125 (strobe)
+     - 29.4, 2.6
+     - 30.3, 2.9
+     - 30.8, 2.5
+   * - 0.25
+     - 23.7, 2.6
+     - 23.3, 2.7
+     - 25.4, 2.5
+   * - 0.35
+     - 20.2, 2.5
+     - 19.2, 2.7
+     - 22.6, 2.4
+   * - 0.45
+     - 15.2, 3.0
+     - 14.8, 3.3
+     - 17.2, 2.8
+   * - 0.55
+     - 34.2, 9.4
+     - 27.6, 10.0
+     - 27.1, 6.8
+
+Above about 0.45 V the PMOS pair is off and the NMOS pair, whose drains sit only a
+diode drop below vdd, runs out of headroom. The first stage then has little gain, so
+the mismatch of the mirrors and the second stage dominates, and the built-in offset
+falls to 2.7 sigma at 0.55 V at ss. Pull-ups alone would take open pins to vdd
+through this region. The pull-downs keep every idle state between the terminated
+level (3 mV) and a third of vdd, where the offset is at least 8.7 sigma at every corner.
+The 0.125 V row is unchanged by the pull-downs, so the duty distortion is too.
 
 The ports and loads are those of ``dq_rx``, except that ``inp`` is DQS_t, ``inn`` is
-DQS_c, both carry the 10 kohm pull-up, and ``out`` drives the 6 fins of the strobe
-gate.
+DQS_c, both carry the pull-up and pull-down, and ``out`` drives the 6 fins of the
+strobe gate.
 
 Timing for the neighbouring blocks
 ----------------------------------
@@ -260,7 +300,8 @@ receiver with an inverter of its next stage and drive the pins through 20 ohm wi
      - 30.8
      - 25 to 35
      - bench/rx_fail_safe.sp
-   * - dqs_rx built-in offset, lowest from 0.05 to 0.55 V (mV)
+   * - dqs_rx built-in offset, lowest of the five common modes 0.05, 0.125, 0.25, 0.4
+       and 0.55 V (mV); the finer grid of the idle bench above finds 14.8 to 17.2 at 0.45 V
      - 17.4
      - 16.5
      - 19.9
@@ -346,6 +387,147 @@ the threshold of each seed with a DC sweep at 0.125 V common mode and prints the
 sigma and the extremes. A sigma from 30 seeds is uncertain by about 13 %. The same
 deck with 200 seeds gave 2.4 mV for ``dq_rx`` and 2.5 mV for ``dqs_rx`` at tt.
 
+Idle strobe bench
+-----------------
+
+``python3 -m dasher.idle_bench`` checks that an idle strobe puts no edge through
+``dqs_rx`` and the strobe gate. It drives the DQS pair from the DRAM driver model
+through the channel, as the lane does, into the ``term`` blocks, ``dqs_rx`` with its
+``rx_bias``, and ``dqs_gate``. ``dqs_g`` is loaded with the input of the first delay
+cell, and ``open`` with its 150 um of wire and 12 fins of gate. One transient runs
+the whole sequence:
+
+1. A one-burst read (8 strobe cycles) with the gate in normal use (``bursts`` = 0,
+   ``gate_en`` one controller cycle ahead of the first edge), then the release. Edges
+   and mid-level samples of ``dqs_g`` are counted from the moment the gate has closed
+   itself until the first idle window.
+2. ``gate_en`` goes low for one cycle and rises again with ``bursts`` = 7, above the
+   one burst sent, so the gate stays open. Three idle windows of 20 ns follow, the
+   first starting 3.375 ns after the release. The gate needs the extra 0.375 ns
+   because ``gate_en`` moves on the 1 ns grid and ``open`` rises about 150 ps after it.
+3. A burst of 8 strobe cycles through the held-open gate, whose rising edges at
+   ``dqs_g`` give ``burst_edges``. The DRAM keeps driving after it, so no release
+   follows.
+
+.. list-table:: Pin states in the idle windows
+   :header-rows: 1
+
+   * - Window
+     - DRAM driver
+     - ODT
+     - Pins
+   * - terminated
+     - released
+     - on
+     - apart
+   * - shorted
+     - released
+     - off
+     - joined through 10 ohm
+   * - open
+     - released
+     - off
+     - apart
+
+In every window the bench counts the crossings of vdd/2 at ``dqs_rx`` output and at
+``dqs_g``, and every run of samples that lies between 10 % and 90 % of vdd. A window in
+which ``open`` lies below vdd/2 after its first 0.5 ns counts one more, because a shut
+gate can pass nothing. The sum over the release and the windows is ``idle_edges``.
+
+Each receiver input has a seeded noise source in series with its pin, Gaussian samples
+every 25 ps with linear steps between them, 2 mV rms on each pin (1.94 and 2.02 mV
+over the run), independent on the two pins. Linear steps give the noise a power
+spectrum that falls as the fourth power of sinc(f x 25 ps), 3 dB down at 13 GHz. The
+seed is fixed, so every run sees the same noise.
+
+Before the transients, the bench draws the 30 mismatch seeds of the block measurement for ``dqs_rx`` (a
+``delvtrand`` of 10 mV over the square root of the fin count), finds each seed's
+threshold at common modes from ground to the open pins' level in 50 mV steps by a DC
+loop, and repeats the transient on the two seeds with the smallest threshold.
+``idle_edges`` is the largest of the three runs and ``burst_edges`` the one furthest
+from 8.
+
+Steps longer than 5 ps stopped ngspice with a time step too small wherever a device
+switched, so the deck holds the step to 5 ps over the two reads and around every change
+of the logic inputs and pin states, and lets it grow to 25 ps in the idle windows. A
+receiver that toggles in idle can still stop a run. Such a run is counted up to where it
+stopped, and if it has already counted an edge, that count stands, because nothing later
+in the run can take it back. ``burst_edges`` is then left out, so its row fails too.
+A stopped run without an edge is simulated again with 1 ps steps, and if it stops again
+without one, the bench fails.
+
+.. list-table:: Idle bench (schematic, one nominal run and two mismatch seeds a corner)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ``idle_edges``
+     - 0
+     - 0
+     - 0
+     - at most 0
+   * - ``burst_edges``
+     - 8
+     - 8
+     - 8
+     - exactly 8
+   * - open pins' level (mV)
+     - 233.3
+     - 221.1
+     - 245.0
+     -
+   * - ``builtin_min_mv``, lowest built-in offset over the idle range
+     - 24.19
+     - 24.34
+     - 25.53
+     -
+   * - ``builtin_sigmas``, lowest built-in offset over sigma
+     - 9.25
+     - 8.73
+     - 10.06
+     - at least 6
+   * - ``nearest_margin_mv``, lowest threshold of 30 seeds
+     - 18.91
+     - 18.94
+     - 20.30
+     -
+   * - seeds run in the transient
+     - 26, 3
+     - 26, 18
+     - 26, 3
+     -
+   * - DQS_t in the open window (mV)
+     - 85 to 141
+     - 70 to 119
+     - 106 to 168
+     -
+   * - ngspice CPU (s)
+     - 186
+     - 162
+     - 190
+     - 300
+   * - ``idle_edges``, ``burst_edges`` with the mirror skew removed
+     - 4, none
+     - 3, 8
+     - 245, none
+     -
+
+Each transient simulates 72 ns. The CPU time was taken on a shared machine. The same
+bench at ss with doubled wire loads gave 0 and 8 in 162 s. The last row comes from
+``signoff sim`` on a copy of the project with ``tests/faults/fail_safe_skew.patch``
+applied. The receiver's threshold then lies 2.5 to 6 mV below zero at tt. In most runs
+it holds the strobe high after the release, so the gate never opens again and each
+window counts once. At ff the nominal part toggles with the noise in the shorted and
+open windows instead (245 counts). At tt and ff some runs stopped after they had
+counted, so ``burst_edges`` was not printed and the tt count is a lower bound.
+
+Run it by hand with::
+
+    python3 -m dasher.idle_bench --corner ss --folder build/idle/ss
+
 Simulation notes
 ----------------
 
@@ -367,7 +549,12 @@ What was not run
 * ``bench/rx_offset.sp`` varies the receiver devices only. The project's offset bench,
   which includes the sampler, was not run here.
 * The built-in offset meets 25 to 35 mV at the strobe's common mode of 0.125 V only.
-  At 0.25 V it is 23.3 to 25.4 mV, and its lowest value over 0.05 to 0.55 V is 16.5 mV
-  at ss.
+  Over the idle range from 0 V to the open pins' level it falls to 24.2 mV at tt, still
+  8.7 sigma or more at every corner. Above that range, which no idle state reaches, it is
+  below 6 sigma.
+* The idle bench's transient reaches only the lower part of the idle range, because
+  the channel's line capacitance slows the open and shorted pins (85 to 141 mV in the
+  open window at tt). The DC threshold search covers the whole range.
+* No mismatch was drawn for the pull-up and pull-down resistors, which are ideal.
 * The strobe duty figures use the channel stand-in, so the distortion the trims must
   remove should be taken again from the lane deck.

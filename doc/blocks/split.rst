@@ -26,8 +26,11 @@ Stages
      - Copies
      - Devices
    * - ``pass_b``, ``gated``
-     - the NAND of ``dqs_gate`` with ``pass`` high, and its ``dqs_g`` driver
-     - rvt NAND of 2 P and 3 N fins (stacked), its off P, a 3/3 inverter
+     - the two NANDs of ``dqs_gate`` with ``pass`` high and the stretch input
+       tied high
+     - rvt NAND of 2 P and 3 N fins (stacked) with its off P, and an rvt NAND
+       of 3 P and 4 + 4 stacked N fins with its stretch P (1 fin) off and its
+       top N on
    * - ``trim1`` to ``trim4``
      - one trim of ``clk_buf`` at code 16, and four steps more
      - four ``dl_cell``, 20 unit loads in all
@@ -69,6 +72,15 @@ because they add exactly four steps of the delay line. Without them that code
 was 30 at ss (41 at tt and 52 at ff), at the bottom of the range that training
 needs. With them it is about 34, 45 and 56.
 
+The copy takes the gate's NAND into ``dqs_g`` with the stretch input tied
+high, so the data path keeps the rising insertion of the strobe path but not
+its stretch. The strobe's falling insertion holds the stretch, which the odd
+trim takes out at training, and a copy of it would delay only the falling data
+edges. The copy leaves the first stretch inverter off ``pass_b``. With it, the
+rising insertion of the copy grew by 1.3 ps more than that of the gate at ss,
+because ``pass_b`` carries 7 fins of gate against 15 on the gate's
+``strobe_b``.
+
 The splitter is the head of ``clk_buf``, resized for two edges. ``clk_buf``
 passes only rising sampling edges through its heads, while ``d`` and ``db``
 carry both, and the transmission gate of 4/4 fins copied from ``clk_buf`` let
@@ -99,7 +111,7 @@ Ports
      - supply
      - 0.7 V and ground, also the unit loads of the trim copy
 
-The block holds 74 BSIM-CMG devices, 48 of them in the four ``dl_cell``.
+The block holds 76 BSIM-CMG devices, 48 of them in the four ``dl_cell``.
 
 Results
 -------
@@ -129,22 +141,28 @@ cycle, because at ss the insertion equals one strobe period.
      - ss, wirescale 2
      - Budget
    * - strobe insertion beyond the line (ps)
-     - 181.95 / 181.55
-     - 249.16 / 249.54
-     - 142.49 / 141.64
-     - 285.78 / 285.85
+     - 184.06 / 205.69
+     - 251.26 / 285.63
+     - 144.32 / 158.87
+     - 284.58 / 338.64
      -
    * - dq_split insertion (ps)
-     - 185.65 / 184.95
-     - 256.88 / 256.05
-     - 144.44 / 143.47
-     - 303.59 / 302.00
+     - 188.33 / 187.58
+     - 260.80 / 259.77
+     - 146.49 / 145.50
+     - 308.83 / 306.88
      -
-   * - dq_split less strobe insertion (ps)
-     - +3.70 / +3.40
-     - +7.71 / +6.51
-     - +1.95 / +1.83
-     - +17.81 / +16.15
+   * - dq_split less strobe insertion, rising (``track_rise_ps``)
+     - +4.27
+     - +9.54
+     - +2.18
+     - +24.25
+     - within 10 over the corners
+   * - dq_split less strobe insertion, falling, stretch taken off (ps)
+     - +3.6
+     - +7.6
+     - +1.6
+     - +19.0
      - within 10 over the corners
    * - ``db`` less ``d`` crossing at vdd/2 (ps)
      - -0.42 / -0.03
@@ -153,16 +171,34 @@ cycle, because at ss the insertion equals one strobe period.
      - -1.49 / -0.24
      - within 2
    * - rising less falling insertion (ps)
-     - +0.70
-     - +0.83
-     - +0.97
-     - +1.59
+     - +0.75
+     - +1.03
+     - +1.00
+     - +1.95
      -
 
+The falling strobe insertion holds the stretch of ``dqs_gate`` (21.7, 33.5 and
+15.0 ps at tt, ss and ff, and 50.8 ps at ss with wirescale 2, from
+``bench/dqs_gate.sp``), so ``track_fall_ps`` prints -18.11, -25.86, -13.38 and
+-31.76 ps. The table takes the stretch off. The stretch moves by 18.5 ps from ff
+to ss and the copy does not follow it, so training absorbs it at each corner
+with the odd trim.
+
 Of the difference between the two insertions, four trim steps (7.9, 9.9 and
-6.9 ps at tt, ss and ff) are the extra loads. With doubled wire the copy grows
-by 47 ps at ss and the strobe path by 37 ps, so the centring strobe code moves
-up by about 4 codes there, which the code range carries.
+6.9 ps at tt, ss and ff) are the extra loads. The NAND into ``dqs_g`` raised the
+rising insertion of the gate by 3.2, 4.5 and 2.5 ps at tt, ss and ff, and the
+copy follows most of it (``track_rise_ps`` was +3.70, +7.71 and +1.95 ps with
+the inverter before). With doubled wire the copy grows by 48 ps at ss and the
+rising strobe insertion by 33 ps, so the centring strobe code moves up by about
+6 codes there, which the code range carries. The rising tracking with doubled
+wire, +24.25 ps, is outside the 10 ps budget, as it was with the inverter
+(+17.81 ps). The rising strobe insertion with doubled wire came out 1.2 ps
+lower than with the inverter, although the gate's rising delay grew by 5.8 ps.
+That run was not read stage by stage.
+
+The columns come from ``python3 -m dasher.sim bench/dq_split.sp --corner
+CORNER``, with ``--at wirescale=2`` for the last, on the netlists with the
+stretch.
 
 In the lane the same figures show in the waveforms. Folding the crossings of
 each node on the 125 ps grid gives the eyes below (``python3 -m dasher.lane
@@ -204,6 +240,13 @@ below the pad's best threshold, and the trim copy at 16 loads) the difference
 at the sampler input was +2.7 ps and the eye 0.759 UI. Training sets Vref for
 the eye at the samplers, so it takes this difference out.
 
+The table above predates the stretch of ``dqs_gate`` and the NAND in the copy.
+The lanes on the current netlists (``signoff sim signoff/dasher.toml lane
+--corner CORNER``, trained codes, 144 bits, 0 errors) give eyes of 0.759 UI at
+the deskew line output, 0.757 UI at ``d`` and 0.757 UI at the sampler input at
+tt, and 0.743, 0.726 and 0.729 UI at ss. Their rising less falling crossings
+were not read.
+
 Running the bench
 -----------------
 
@@ -228,5 +271,5 @@ What was not run
 * The split's own closure of the eye was read from the lane runs only. No
   pattern was sent through the block bench.
 * The centring strobe code with doubled wire was not read from a lane run.
-  The lane at ss with wirescale 2 loses the first strobe pulse of each read in
-  the strobe path, before any data path block, so its bits compare wrong.
+  The lane at ss with wirescale 2 stopped in training on the model, which found
+  no window, so no transistor lane ran there (:doc:`../wire`).

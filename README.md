@@ -25,8 +25,10 @@ for its sizes beside the devices. The logic is synthesisable SystemVerilog in
 described in [doc/lane.rst](doc/lane.rst), the logic and its training in
 [doc/logic.rst](doc/logic.rst), the model and how its parameters are measured
 in [doc/model.rst](doc/model.rst), the blocks in `doc/blocks/`, the channel in
-[doc/channel.rst](doc/channel.rst), and the lane's codes in
-[doc/lane_codes.rst](doc/lane_codes.rst).
+[doc/channel.rst](doc/channel.rst), the lane's codes in
+[doc/lane_codes.rst](doc/lane_codes.rst), the blocks at crossed corners in
+[doc/corners.rst](doc/corners.rst) and every margin with doubled wire loads in
+[doc/wire.rst](doc/wire.rst).
 
 ## Results
 
@@ -47,12 +49,16 @@ alone. Nothing is extracted, because nothing analog is drawn on ASAP7.
 | Training and PRBS7 check on the model, tt / ss / ff | 0 / 0 / 0 failures, 0 errors in 10,240 bits each | 0 failures | bench `model` |
 | Logic bench cases, failures | 7 cases, 0 failures | at least 4, 0 | bench `logic` (model, typical parameters) |
 | Unknown output bits after reset | 0 of 1411 | 0 | bench `logic` (Icarus) |
-| Transistor lane CPU time, tt / ss / ff | 773 / 811 / 838 s | 8 minutes, not met | bench `lane` |
+| Transistor lane CPU time, tt / ss / ff | 430 / 413 / 504 s | 8 minutes, not met at ff | bench `lane` |
 | Channel insertion loss at 4 GHz | 7.0025 dB | 6.9 to 7.1 | bench `channel` at tt |
 | Channel pulse response against the inverse FFT of S21 | 0.0011 % | at most 3 % | bench `channel` at tt |
 | DQ receiver delay spread, ±50 mV, 0.05 to 0.25 V | 1.94 to 5.39 ps (worst at ss) | at most 20 ps | bench `rx`, schematic |
 | DQS delay step, largest, tt / ss / ff | 2.22 / 2.75 / 2.13 ps | at most 3 ps | bench `delay_line`, schematic |
 | DQS delay monotonic range, tt / ss / ff | 237.5 / 299.6 / 216.1 ps | at least 150 ps | bench `delay_line`, schematic |
+| DQ deskew range, tt / ss / ff | 240.5 / 303.5 / 218.9 ps | at least 80 ps | bench `deskew`, schematic |
+| Offset referred to the DQ pin, worst of 30 seeds, tt | 6.2 mV (sigma 2.8 mV) | at most 25 mV | bench `offset`, schematic |
+| Edges in 20 ns each of terminated, shorted and open idle, tt / ss / ff | 0 / 0 / 0 | 0 | bench `idle_strobe`, schematic |
+| Rising edges in the burst after the idle, tt / ss / ff | 8 / 8 / 8 | exactly 8 | bench `idle_strobe`, schematic |
 
 Each figure comes from the bench named beside it under `signoff run
 signoff/dasher.toml`. The PRBS7 check on the model is an estimate that holds
@@ -87,7 +93,13 @@ make lane     # trains on the model and runs the typical lane through signoff (a
 make test     # unit tests and lint, then signoff run on signoff/dasher.toml
 ```
 
-`make test` is the test command that CI runs. `.ci/run` checks the tools,
+`make test` is the test command that CI runs. Two longer sweeps are make
+targets outside CI, and their results are recorded in the documents:
+`make crossed` runs each block's shortest bench at the crossed corners
+(slow and cold, fast and hot at low supply, and the passives against the
+transistors, [doc/corners.rst](doc/corners.rst)), and `make wire` reruns every
+margin with doubled wire loads ([doc/wire.rst](doc/wire.rst)). Each takes about
+an hour on two cores. `.ci/run` checks the tools,
 installs the Python packages of `requirements.txt`, runs `make test` and
 `signoff run` on every other configuration in `signoff/`, and prints
 `signoff/pending`. `make lint` runs Verilator's lint over the logic and the
@@ -101,7 +113,7 @@ model and reads the logic into Yosys with `read_slang` and synthesises it.
 | `rtl/` | the byte-lane logic, one module a file |
 | `model/` | the real-number model of the analog slice, the channel and the DRAM |
 | `bench/` | ngspice testbenches, the channel, DRAM driver, clock-pin and Vref-pin bench models, the Verilator and Icarus testbenches, and the development codes of the lane |
-| `dasher/` | bench commands (lane, model, logic, channel), block measurement, raw-file reader, measurements and the code sweep |
+| `dasher/` | bench commands (lane, model, logic, channel, offset, deskew, idle strobe), block measurement, the crossed-corner and doubled-wire sweeps, raw-file reader, measurements and the code sweep |
 | `tests/` | unit tests, the typical parameter file in `tests/cases/`, and the fault patches |
 | `doc/` | lane, logic, model, block and channel documents, the design review, design failures and plots |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
