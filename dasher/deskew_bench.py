@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, measure, ngspice, raw, stimulus
+from . import blocks, corners, measure, ngspice, raw, stimulus
 
 ROOT = corners.ROOT
 LEAVES = ["rx_bias", "dq_rx", "dl_cell", "dq_split", "sampler"]
@@ -371,14 +371,10 @@ def hand_files(corner, folder, overrides):
 
 
 def overrides_of(text):
-    overrides = {}
-    for item in filter(None, text.split(",")):
-        key, _, value = item.partition("=")
-        try:
-            overrides[key.strip()] = float(value)
-        except ValueError:
-            raise DeskewError(f"'{item}' is not an override of the form name=value") from None
-    return overrides
+    try:
+        return blocks.overrides_of(text)
+    except blocks.BlockError as error:
+        raise DeskewError(str(error)) from None
 
 
 def main(argv=None):

@@ -544,29 +544,23 @@ def run_plan(folder, header, cells, plan, vdd, name, shifts=None):
     throughout, and a second stop without an edge is an error.
     """
     path = Path(folder) / f"{plan.name}.raw"
-    path.unlink(missing_ok=True)
-    try:
-        ngspice.run(deck(header, cells, plan, vdd, shifts), folder, name=plan.name)
-        return evaluate(raw.read(path), plan, vdd, name)
-    except ngspice.SimulationError as error:
-        log(f"{name}: {error}")
-    found = partial(path, plan, vdd, name)
-    if found is not None and found["idle_edges"] > 0:
-        return found
-    log(f"{name}: running again with steps of at most {RETRY_STEP * 1e12:.0f} ps")
-    plan = replace(plan, step=RETRY_STEP)
-    path.unlink(missing_ok=True)
-    try:
-        ngspice.run(deck(header, cells, plan, vdd, shifts), folder, name=plan.name)
-        return evaluate(raw.read(path), plan, vdd, name)
-    except ngspice.SimulationError as error:
-        log(f"{name}: {error}")
-    # A stopped run can show a failure but never a pass, so it must hold an edge.
-    found = partial(path, plan, vdd, name)
-    if found is None or found["idle_edges"] == 0:
-        raise measure.MeasureError(f"{name}: the run stopped twice before it counted an edge, so the idle "
-                                   "strobe is undecided")
-    return found
+    for attempt, step in enumerate((plan.step, RETRY_STEP)):
+        if attempt:
+            log(f"{name}: running again with steps of at most {step * 1e12:.0f} ps")
+            plan = replace(plan, step=step)
+        path.unlink(missing_ok=True)
+        try:
+            ngspice.run(deck(header, cells, plan, vdd, shifts), folder, name=plan.name)
+            return evaluate(raw.read(path), plan, vdd, name)
+        except ngspice.SimulationError as error:
+            log(f"{name}: {error}")
+
+        # A stopped run can show a failure but never a pass, so it must hold an edge.
+        found = partial(path, plan, vdd, name)
+        if found is not None and found["idle_edges"] > 0:
+            return found
+    raise measure.MeasureError(f"{name}: the run stopped twice before it counted an edge, so the idle "
+                               "strobe is undecided")
 
 
 def partial(path, plan, vdd, name):

@@ -174,7 +174,7 @@ Review of the changed plan
      - serious
      - A leaner back end, see ``signoff/pending``.
      - Built: the lane bench reports its CPU time, 1008 s at tt in the recorded run then,
-       445 s after the leaner back end. ff (504 s) stands in ``signoff/pending``.
+       380 s at tt in the CI run after the leaner back end. ff (488 s) stands in ``signoff/pending``.
    * - C5
      - The gate's enable latch is the one R3 warns about, and nothing yet
        detects a lost fail-safe.
@@ -260,7 +260,7 @@ Review of the first lane
      - serious
      - A leaner back end.
      - Built: the lane logs its CPU time. With the leaner back end (873 to
-       462 devices) and a 3 ps step it took 445 s at tt, 359 s at ss and 504 s
+       462 devices) and a 3 ps step it took 380 s at tt, 381 s at ss and 488 s
        at ff, where a 2 ps step is still needed (:doc:`lane`). ff stays in
        ``signoff/pending`` (lane.cpu).
    * - L6
@@ -354,7 +354,7 @@ Review of the trained lane
        850 to 875 s a corner against 480 s.
      - serious
      - A leaner back end.
-     - Built: 445 s at tt and 359 s at ss. Pending at ff (lane.cpu), 504 s.
+     - Built: 380 s at tt and 381 s at ss in the CI run. Pending at ff (lane.cpu), 488 s.
    * - V5
      - A window cut off at either end of the sweep gives a wrong centre, and
        the code range flag could never fire. The trims were clamped silently.
@@ -426,7 +426,7 @@ with no simulation, which gave W1 to W6.
        95 to 97 ps wide at ss. Pending as W1: no lane or strobe bench runs a
        mismatch seed of ``dqs_rx``.
    * - W3
-     - The ff lane keeps a 2 ps step and takes 504 to 510 s, over 480 s.
+     - The ff lane keeps a 2 ps step and takes 488 to 510 s, over 480 s.
      - minor
      - None yet.
      - Pending (lane.cpu).

@@ -380,6 +380,25 @@ Demultiplexer register clocked from the load pin
    before the second latch had closed at the end of the pulse, with 4 bit
    errors at ss with doubled wire. Both latches share the load buffers again.
 
+First strobe pulse worn away in loaded cells
+   The first strobe pulse after the static preamble reaches the gate 76 ps
+   wide at ss, and fully loaded ``dl_cell`` wear such a pulse down by 4 to
+   5 ps a cell and far more below about 70 ps. At the reset codes (strobe 64,
+   trims 16, ten full cells on each clock path) it was lost before the
+   clocks, found by reading the changed plan (design review W1). The gate now
+   stretches the high phase of ``dqs_g`` by about the receiver's duty loss
+   with a delayed copy of ``strobe_b`` (21.7 ps at tt), and ``dq_split``
+   copies the new rising insertion. Four rvt stages stretched by 38 ps at ss,
+   so the last two are lvt (33.5 ps). A two-fin last stage stopped the gate
+   bench's operating point at tt, so every stage keeps one fin.
+
+Stretch on doubled wire
+   The stretch's minimum inverters are loaded mostly by their 0.15 fF wires,
+   so with wirescale 2 the stretch grows to 51 ps at ss. Read centring on the
+   model then finds no window with both trims at 16, and the lane at ss with
+   wirescale 2 does not run. This is open (``signoff/pending``,
+   lane.wire_first_pulse).
+
 Lane time step at ff
    With the leaner back end, 2.5 and 3 ps maximum steps still stopped the ff
    lane at 3.79 ns (``pad_dq``, ``xdqs_rx.s2``), and 2 ps breakpoints over the
@@ -413,9 +432,9 @@ Lane bench CPU time (8 CPU minutes a corner)
    takes 773 to 838 s of ngspice CPU a corner (bench ``lane``),
    and the bench takes 972 to 1040 s in all with block measurement and
    training. This is not an attempt of its own. Attempt 3: a leaner back end
-   (gate 190, word timer 92 and each demultiplexer 90 devices, 873 to 462 in
-   the lane) with a 3 ps maximum step at tt and ss, 2 ps at ff, and reltol
-   2e-3. Under ``signoff sim`` the lane took 445 s at tt, 359 s at ss and
-   504 s at ff, with 0 of 144 bits wrong and eyes of 0.730, 0.731 and
-   0.756 UI. The limit is met at tt and ss and missed at ff by the 2 ps step
-   that the ff lane still needs.
+   (gate 190, 200 with its later stretch, word timer 92 and each demultiplexer
+   90 devices, 873 to 462 in the lane) with a 3 ps maximum step at tt and ss, 2
+   ps at ff, and reltol 2e-3. In the CI run, with the gate's stretch in place,
+   the lane took 380 s at tt, 381 s at ss and 488 s at ff, with 0 of 144 bits
+   wrong and eyes of 0.757, 0.729 and 0.755 UI. The limit is met at tt and ss
+   and missed at ff by the 2 ps step that the ff lane still needs.

@@ -37,6 +37,13 @@ then stays closed until ``gate_en`` has been low and high again. A low
 ``gate_en`` closes the gate and clears its counters at any time, which is how
 the logic clears a gate that a mistimed read left open.
 
+The receiver's built-in offset shortens every high phase of the strobe by about
+23 ps, and the first one after the static preamble reaches the gate only 76 ps
+wide. Fully loaded delay cells wear such a pulse down, so the gate's output
+stage stretches the high phase back by about the receiver's duty loss (21.7 ps
+at tt, 33.5 ps at ss) and leaves the rising edge where it was
+(:doc:`blocks/dqs_gate`).
+
 The strobe delay line delays the gated strobe by its 7-bit code, and
 ``clk_buf`` turns it into ``clk_even`` (rising with the strobe) and ``clk_odd``
 (rising with its falling edge), each through its own trim of four delay cells,
@@ -143,7 +150,7 @@ The first table comes from bench ``lane`` (``signoff sim signoff/dasher.toml
 lane --corner CORNER``), which trains the codes on the model at the corner
 (:doc:`lane_codes`) and then runs the transistor lane on them.
 
-.. list-table:: Lane runs at the trained codes (bench lane)
+.. list-table:: Lane runs at the trained codes (bench lane, CI run of the leaner back end with the gate's stretch)
    :header-rows: 1
 
    * - Figure
@@ -154,54 +161,60 @@ lane --corner CORNER``), which trains the codes on the model at the corner
      - 0 of 144
      - 0 of 144
      - 0 of 144
-   * - Vref code, mean Vref over the reads (mV)
-     - 47, 117.9
-     - 49, 122.9
-     - 43, 107.9
+   * - Vref, strobe and trim codes (even, odd)
+     - 47, 44, 14 and 18
+     - 50, 34, 16 and 16
+     - 43, 48, 11 and 21
+   * - mean Vref over the reads (mV)
+     - 117.9
+     - 125.4
+     - 107.9
    * - pad eye at that Vref (UI)
      - 0.788
-     - 0.782
+     - 0.791
      - 0.771
    * - pad eye at the best threshold (UI), and that threshold (mV)
      - 0.803, 119.5
-     - 0.804, 125.5
+     - 0.805, 125.5
      - 0.798, 111.0
    * - eye at the ``dq_rx`` output (UI)
-     - 0.751
-     - 0.721
-     - 0.741
+     - 0.752
+     - 0.749
+     - 0.742
    * - eye at the sampler input (UI)
-     - 0.758
-     - 0.730
-     - 0.753
+     - 0.757
+     - 0.729
+     - 0.755
    * - model eye at the sampler input (UI), and its error
-     - 0.753, 0.66 %
-     - 0.709, 2.87 %
-     - 0.754, 0.10 %
+     - 0.752, 0.60 %
+     - 0.741, 1.66 %
+     - 0.754, 0.04 %
    * - worst setup and hold, all edges (ps)
-     - 36.9, 40.8
-     - 37.9, 37.9
-     - 40.9, 39.5
+     - 38.9, 39.0
+     - 33.6, 39.0
+     - 37.9, 42.6
    * - worst setup and hold, first two edges of each read (ps)
-     - 50.3, 40.8
-     - 47.5, 37.9
-     - 53.4, 39.5
+     - 51.8, 39.0
+     - 49.7, 39.0
+     - 50.1, 42.6
    * - energy, one DQ bit with its DQS path (pJ/bit)
-     - 0.257
-     - 0.204
-     - 0.349
+     - 0.254
+     - 0.202
+     - 0.344
    * - ngspice CPU time of the lane (s)
-     - 773
-     - 811
-     - 838
+     - 380
+     - 381
+     - 488
    * - CPU time of the whole bench (s)
-     - 972
-     - 1027
-     - 1040
+     - 622
+     - 623
+     - 732
 
-The eye at the sampler input at ss is 0.730 UI against the specification's
-0.5 UI and the plan's target of 0.62 UI. The runs shared the machine with
-other jobs, so their CPU times are those of a loaded machine.
+The eye at the sampler input at ss is 0.729 UI against the specification's
+0.5 UI and the plan's target of 0.62 UI. The lane at ff keeps a 2 ps time step
+and takes 488 s, above the budget of 480 s (8 minutes). Before the leaner back
+end the same bench gave 773, 811 and 838 s for the lane and 972 to 1040 s for
+the whole bench, with eyes of 0.758, 0.730 and 0.753 UI.
 
 The second table comes from runs by hand at the development codes of
 ``bench/lane_codes.toml`` (``python3 -m dasher.lane --corner CORNER --codes
@@ -392,12 +405,13 @@ wrong, 0.756 UI, 0.345 pJ/bit and a model eye error of 0.24 %, in 504 s.
 What was not run
 ----------------
 
-* The lane at ss with doubled wire loads (wirescale 2) was run once at the ss
-  codes and compared 81 of 128 bits wrong. The strobe reaches the gate with a
-  first high phase of 76 ps after the static preamble (107 ps later in the
-  read), and with doubled wire that pulse does not reach ``clk_even``, so each
-  read loses its first strobe edge. The data path passed the read with eyes of
-  0.743 UI at the ``dq_rx`` output and 0.707 UI at ``d``.
+* The lane at ss with doubled wire loads (wirescale 2) was run at the ss codes
+  on the first back end and compared 81 of 128 bits wrong, and on the leaner
+  back end with codes trained at wirescale 2 it compared 73 of 136 bits wrong.
+  In both the first strobe pulse after the static preamble (76 ps at the gate)
+  did not reach the sampler clocks. With the gate's stretch of the high phase
+  the pulse now reaches them in a replay of the strobe path, but on doubled
+  wire the stretch grows to 51 ps, and training on the model at wirescale 2
+  found no window, so no transistor lane ran (:doc:`wire`).
 * The receivers of the other seven bits switch in two groups that follow the
   two aggressor pads, not with seven streams of their own.
-* The lane with the new back end was not run at ss with doubled wire loads.

@@ -43,19 +43,19 @@ alone. Nothing is extracted, because nothing analog is drawn on ASAP7.
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | PRBS7 bit errors through pads and channel, tt / ss / ff | 0 / 0 / 0 of 144 bits each | 0 of at least 128 | bench `lane`, schematic |
-| Eye width at the sampler input, ss (tt, ff) | 0.730 UI (0.758, 0.753) | at least 0.5 UI at ss | bench `lane`, schematic |
-| Model eye against transistors at the sampler input, tt (ss, ff) | 0.66 % (2.87 %, 0.10 %) | at most 20 % at tt | bench `lane`, model and schematic |
-| Energy, one DQ bit with its DQS path, tt | 0.257 pJ/bit | at most 0.8 | bench `lane` at tt, schematic |
+| Eye width at the sampler input, ss (tt, ff) | 0.729 UI (0.757, 0.755) | at least 0.5 UI at ss | bench `lane`, schematic |
+| Model eye against transistors at the sampler input, tt (ss, ff) | 0.60 % (1.66 %, 0.04 %) | at most 20 % at tt | bench `lane`, model and schematic |
+| Energy, one DQ bit with its DQS path, tt | 0.254 pJ/bit | at most 0.8 | bench `lane` at tt, schematic |
 | Training and PRBS7 check on the model, tt / ss / ff | 0 / 0 / 0 failures, 0 errors in 10,240 bits each | 0 failures | bench `model` |
 | Logic bench cases, failures | 7 cases, 0 failures | at least 4, 0 | bench `logic` (model, typical parameters) |
 | Unknown output bits after reset | 0 of 1411 | 0 | bench `logic` (Icarus) |
-| Transistor lane CPU time, tt / ss / ff | 430 / 413 / 504 s | 8 minutes, not met at ff | bench `lane` |
+| Transistor lane CPU time, tt / ss / ff | 380 / 381 / 488 s | 8 minutes, not met at ff | bench `lane` |
 | Channel insertion loss at 4 GHz | 7.0025 dB | 6.9 to 7.1 | bench `channel` at tt |
 | Channel pulse response against the inverse FFT of S21 | 0.0011 % | at most 3 % | bench `channel` at tt |
 | DQ receiver delay spread, ±50 mV, 0.05 to 0.25 V | 1.94 to 5.39 ps (worst at ss) | at most 20 ps | bench `rx`, schematic |
-| DQS delay step, largest, tt / ss / ff | 2.22 / 2.75 / 2.13 ps | at most 3 ps | bench `delay_line`, schematic |
-| DQS delay monotonic range, tt / ss / ff | 237.5 / 299.6 / 216.1 ps | at least 150 ps | bench `delay_line`, schematic |
-| DQ deskew range, tt / ss / ff | 240.5 / 303.5 / 218.9 ps | at least 80 ps | bench `deskew`, schematic |
+| DQS delay step, largest, tt / ss / ff | 2.17 / 2.66 / 2.08 ps | at most 3 ps | bench `delay_line`, schematic |
+| DQS delay monotonic range, tt / ss / ff | 224.3 / 281.5 / 203.3 ps | at least 150 ps | bench `delay_line`, schematic |
+| DQ deskew range, tt / ss / ff | 240.6 / 303.5 / 218.9 ps | at least 80 ps | bench `deskew`, schematic |
 | Offset referred to the DQ pin, worst of 30 seeds, tt | 6.2 mV (sigma 2.8 mV) | at most 25 mV | bench `offset`, schematic |
 | Edges in 20 ns each of terminated, shorted and open idle, tt / ss / ff | 0 / 0 / 0 | 0 | bench `idle_strobe`, schematic |
 | Rising edges in the burst after the idle, tt / ss / ff | 8 / 8 / 8 | exactly 8 | bench `idle_strobe`, schematic |
@@ -89,7 +89,7 @@ On a fresh machine with ngspice 45, Verilator, Icarus Verilog, Yosys, g++, the
 ASAP7 PDK under `PDK_ROOT` and `signoff`, these two commands do all the set-up:
 
 ```sh
-make lane     # trains on the model and runs the typical lane through signoff (about 17 minutes)
+make lane     # trains on the model and runs the typical lane through signoff (about 11 minutes)
 make test     # unit tests and lint, then signoff run on signoff/dasher.toml
 ```
 
