@@ -69,7 +69,8 @@ rate below about 1e-4. Every row of the specification that is not met, and
 every block, bench and fault that is not built yet, is listed with its reason
 in `signoff/pending`.
 
-The plots are `doc/plots/eye_tt.png` (the eye at the sampler input at tt),
+The plots are `doc/plots/eye_tt.png` (the eye at the sampler input at tt, from
+the CI run of bench `lane` in the table above),
 `doc/plots/training_tt.png` (training on the model at tt) and
 `doc/plots/channel_loss.png` (the channel's loss and crosstalk). They are
 written by `python3 -m dasher.lane --plot FILE`, `python3 -m dasher.logic_bench
