@@ -1926,7 +1926,7 @@ def measure(folder, header, netlist, corner_values, generator="dasher.blocks.mea
     return measure_blocks(folder, header, netlist, corner, generator)[0]
 
 
-def hand_setup(corner_name, folder, overrides=None):
+def hand_setup(corner_name, folder, overrides=None, cells=LEAVES):
     """Header and cell files for a run outside signoff, as the lane bench writes them."""
     values = corners.load()
     if corner_name not in values:
@@ -1936,10 +1936,10 @@ def hand_setup(corner_name, folder, overrides=None):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(corners.header(corner_name, overrides))
-    cells = folder / "cells.spice"
-    cells.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in LEAVES
-                             if (ROOT / "spice" / f"{name}.sp").exists()))
-    return header, cells, Corner.from_values(corner_name, values)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in cells
+                               if (ROOT / "spice" / f"{name}.sp").exists()))
+    return header, netlist, Corner.from_values(corner_name, values)
 
 
 def overrides_of(text):

@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -358,16 +359,11 @@ def report_eyes(pad_eye, eyes):
 
 def hand_files(corner, folder, overrides):
     """Header and cells for a run outside signoff, with the bench's own cell list."""
-    values = corners.load()
-    if corner not in values:
-        raise DeskewError(f"unknown corner {corner!r}, known: {', '.join(values)}")
-    values = dict(values[corner], **overrides)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header(corner, overrides))
-    cells = folder / "cells.spice"
-    cells.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in LEAVES))
-    return header, cells, values
+    try:
+        header, cells, values = blocks.hand_setup(corner, folder, overrides, LEAVES)
+    except blocks.BlockError as error:
+        raise DeskewError(str(error)) from None
+    return header, cells, asdict(values)
 
 
 def overrides_of(text):

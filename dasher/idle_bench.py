@@ -607,18 +607,13 @@ def main(argv=None):
         header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     else:
         corner = args.corner or "tt"
-        overrides = {}
-        for item in filter(None, args.at.split(",")):
-            key, _, value = item.partition("=")
-            overrides[key.strip()] = float(value)
-        values = corners.load()[corner]
-        vdd = overrides.get("vdd", values["vdd"])
         folder = Path(args.folder or ROOT / "build" / "idle" / corner).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(corners.header(corner, overrides))
-        cells = folder / "cells.spice"
-        cells.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in leaf_cells()))
+        try:
+            header, cells, values = blocks.hand_setup(corner, folder, blocks.overrides_of(args.at), leaf_cells())
+        except blocks.BlockError as error:
+            log(f"failed: {error}")
+            return 1
+        vdd = values.vdd
     log(f"corner {corner}, vdd {vdd:g} V, run folder {folder}")
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 

@@ -551,17 +551,8 @@ def report(thresholds, widths, failures, cpu, seeds=SEEDS):
 
 
 def hand_setup(corner_name, folder, overrides):
-    values = corners.load()
-    if corner_name not in values:
-        raise OffsetError(f"unknown corner {corner_name!r}, known: {', '.join(values)}")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header(corner_name, overrides))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "spice" / f"{name}.sp").read_text() + "\n" for name in CELLS))
-    corner = blocks.Corner.from_values(corner_name, dict(values[corner_name], **overrides))
-    return Setup(folder, header, netlist, corner)
+    header, netlist, corner = blocks.hand_setup(corner_name, folder, overrides, CELLS)
+    return Setup(Path(folder).resolve(), header, netlist, corner)
 
 
 def main(argv=None):
