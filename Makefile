@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/dasher.toml
 
-.PHONY: deps test unit signoff lane channel plots clean lint logic crossed wire
+.PHONY: deps test unit signoff lane channel plots clean lint logic crossed wire flow ami ibis
 
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
@@ -51,6 +51,18 @@ logic:
 # each block's shortest bench at the crossed corners, outside CI, one folder a run under build/crossed
 crossed: deps
 	$(PYTHON) -m dasher.crossed
+
+# AMI receive model: the view from the typical block measurement, and the library in build/ami
+ami:
+	$(PYTHON) -m dasher.ami --params tests/cases/typical.params --output views/dasher_rx.ami --build build/ami
+
+# IBIS view of the DQ and DQS pins, swept at tt, ss and ff into views/dasher_strobe.ibs
+ibis: deps
+	$(PYTHON) -m dasher.ibis
+
+# stock OpenROAD flow of the logic, timed at slow and fast, into build/flow
+flow:
+	$(PYTHON) -m dasher.flow_bench --folder build/flow
 
 clean:
 	rm -rf build

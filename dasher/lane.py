@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, corners, measure, model_bench, ngspice, plots, raw, stimulus
+from . import ami, blocks, corners, measure, model_bench, ngspice, plots, raw, stimulus
 
 ROOT = corners.ROOT
 LEAVES = ["term", "rx_bias", "dq_rx", "dqs_rx", "dqs_gate", "dl_cell", "dq_split", "clk_buf",
@@ -113,7 +113,7 @@ def receiver_levels(header, cells, codes, vdd, folder):
     kick Vref by about 2.5 mV, and behind 2 kohm and 1 pF that lasts into
     the first read.
     """
-    ngspice.run(receiver_deck(header, cells, codes, vdd), folder, name="levels", timeout=600)
+    ngspice.run(receiver_deck(header, cells, codes, vdd), folder, name="levels")
     vectors = raw.read(Path(folder) / "levels.raw")
     levels = {}
     for name, value in vectors.items():
@@ -556,7 +556,7 @@ def run(codes, folder, header, cells, vdd, stand_ins=(), raw_path=None, max_step
         log(f"receivers settled, vref {levels['vref'] * 1e3:.2f} mV")
         text, sent = deck(header, cells, codes, reads, vdd, stand_ins, levels, max_step)
         log(f"{len(reads)} reads, {sum(len(own) for own in sent)} bits, codes {codes}")
-        ngspice.run(text, folder, name="lane", timeout=3600)
+        ngspice.run(text, folder, name="lane")
         vectors = raw.read(folder / "lane.raw")
     figures = evaluate(vectors, reads, sent, codes["gate_lead"], vdd)
     if not raw_path:
@@ -587,7 +587,7 @@ def report(figures):
                 "setup_ps", "hold_ps", "first_setup_ps", "first_hold_ps"):
         if key in figures:
             print(f"{key} = {figures[key]:.4f}")
-    for key in ("model_eye_ui", "model_eye_error_pct"):
+    for key in ("model_eye_ui", "model_eye_error_pct", "ami_eye_ui", "ami_eye_error_pct"):
         if key in figures:
             print(f"{key} = {figures[key]:.4f}")
     if "cpu_s" in figures:
@@ -690,6 +690,8 @@ def main(argv=None):
         lane = run(codes, folder, header, cells, vdd, stand_ins, args.raw, MAX_STEP.get(corner, DEFAULT_STEP))
         if params:
             model_comparison(lane, folder / "model_lane", params, codes)
+            if corner == "tt":
+                ami.compare(lane, folder / "ami", params, codes)
     except (ngspice.SimulationError, raw.RawError, measure.MeasureError, model_bench.ModelBenchError) as error:
         log(f"failed: {error}")
         return 1

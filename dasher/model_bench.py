@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import blocks, corners, logic_bench, verilate
+from . import blocks, corners, logic_bench, reach, verilate
 
 ROOT = corners.ROOT
 LANE_BIT = 3                # the transistor lane's DQ bit in the byte
@@ -227,9 +227,9 @@ def measure_and_train(folder, header, netlist, corner, generator, prbs_reads):
 
 
 def run(folder, header, netlist, corner, generator):
-    """Measure, build, train and check; return the failure count."""
+    """Measure, build, train and check, then estimate the reach; return the failure count and the reach in dB."""
     began = time.process_time()
-    _, _, result = measure_and_train(folder, header, netlist, corner, generator, PRBS_READS)
+    params, codes, result = measure_and_train(folder, header, netlist, corner, generator, PRBS_READS)
 
     failures = result["failures"]
     progress(f"PRBS7 check: {result['prbs_errors']} errors in {result['prbs_bits']} bits of the byte, "
@@ -240,9 +240,19 @@ def run(folder, header, netlist, corner, generator):
     if result["prbs_bits"] < MIN_BITS:
         progress(f"the PRBS check compared {result['prbs_bits']} bits, fewer than {MIN_BITS}")
         failures += 1
+
+    # reach over the longer channels, at the trained Vref and the lane bit's deskew code
+    try:
+        estimate, _, cpu = reach.estimate(folder / "reach", header, netlist, corner, params, codes["vref"],
+                                          codes["deskew"], JITTER_PS)
+    except (reach.ReachError, verilate.VerilateError) as error:
+        raise ModelBenchError(f"the reach estimate failed: {error}") from None
+    progress(f"reach {estimate.loss_db:.2f} dB at 4 GHz ({estimate.status}), a model estimate with {JITTER_PS} ps "
+             f"rms of clock jitter and the measured receiver noise; it added {cpu:.1f} s of CPU")
+
     progress(f"CPU: {children_cpu():.1f} s in ngspice, Verilator and the model, {time.process_time() - began:.1f} s "
              f"in Python")
-    return failures
+    return failures, estimate.loss_db
 
 
 def main(argv=None):
@@ -267,11 +277,12 @@ def main(argv=None):
             header, netlist, corner = blocks.hand_setup(name, folder / "blocks", blocks.overrides_of(args.at))
             generator = f"python3 -m dasher.model_bench --corner {name}" + "".join(
                 f" --{key} {value}" for key, value in (("at", args.at), ("folder", args.folder)) if value)
-        failures = run(folder, header, netlist, corner, generator)
+        failures, reach_db = run(folder, header, netlist, corner, generator)
     except (ModelBenchError, blocks.BlockError, blocks.ParamsError, OSError) as error:
         progress(f"failed: {error}")
         return 1
     print(f"failures = {failures}")
+    print(f"reach_db = {reach_db:.4g}")
     return 0
 
 

@@ -28,10 +28,11 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="run", timeout=3600):
+def run(deck, folder, name="run"):
     """Write deck into folder, run ngspice in batch, return the log text.
 
-    Raises SimulationError on a non-zero exit, a time-out or an error line in the log.
+    Raises SimulationError on a non-zero exit or an error line in the log. The bench's own
+    limit in signoff stops a run that hangs, so no wall-clock limit is set here.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -44,9 +45,7 @@ def run(deck, folder, name="run", timeout=3600):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(init), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice timed out after {timeout} s on {deck_path}") from None
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     log = result.stdout + result.stderr

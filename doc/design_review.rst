@@ -187,8 +187,9 @@ Review of the changed plan
      - minor
      - Measure the setup of ``last`` at the final latch, and decode it one
        state earlier if the margin is short.
-     - Built: ``bench/dqs_gate.sp`` prints ``close_setup_ps``, 72.7 ps at ss
-       and 51.0 ps at ss with wirescale 2 on the leaner gate, whose decision
+     - Built: ``bench/dqs_gate.sp`` prints ``close_setup_ps``, 71.2 ps at ss
+       and 49.5 ps at ss with wirescale 2 on the leaner gate with the
+       high-phase stretch (72.7 and 51.0 ps before the stretch), whose decision
        latch opens from the inverted strobe. No earlier decode was needed.
    * - C7
      - The thermometer bits are ideal sources in every bench, while a logic
@@ -324,8 +325,9 @@ Review of the trained lane
        which arrives late and widens as Vref falls.
      - serious
      - Vref is scored by the sum of the sixteen windows on reads of eight
-       bursts, with every deskew code at 24 (:doc:`logic`). Training now picks
-       Vref 46 at tt and 48 at ss.
+       bursts, with every deskew code at 24 (:doc:`logic`). Training picked
+       Vref 46 at tt and 48 at ss then, and picks 47 at tt and 50 at ss in the
+       CI run of the margin work, 0.5 to 2.0 mV below the pad's best threshold.
      - Built: model_training, eye_slow and model_eye on the trained codes.
    * - V2
      - At ss with doubled wire loads the strobe path swallows the first
@@ -378,8 +380,12 @@ Review of the trained lane
      - Fixed read phases repeat the same byte pattern on every read, so long
        model runs cover at most 127 values of a pattern of eight or more bits.
      - minor
-     - None yet. Long model runs could change the phases from read to read.
-     - Pending with the reach estimate (row.reach).
+     - The reach estimate's testbench (``bench/reach_tb.sv``) starts every
+       read of DQ bits 2, 3 and 4 at a new PRBS7 phase, 127 reads of 128 bits
+       for each channel of the family. The training and PRBS check of the
+       model bench keep the DRAM model's fixed phases.
+     - Built: the reach step of bench ``model`` (reach_db, a model estimate).
+       Six other sets of phase steps gave 8.77 to 8.81 dB at tt.
 
 Review of the margin work
 -------------------------

@@ -405,6 +405,86 @@ Lane time step at ff
    first sampling edges moved the stop to 4.53 ns. The ff lane keeps 2 ps, and
    a 4 ps step stopped the tt lane at 3.73 ns as before.
 
+Views
+-----
+
+These failures were met while the IBIS view, the AMI model and the reach
+estimate were built.
+
+Complex pin capacitance
+   The IBIS generator first wrote a complex ``C_comp``, because ngspice writes
+   the AC frequency vector as complex and the capacitance was divided by it.
+   The generator takes the real part of the frequency, and a test holds it.
+
+IBIS sweep cost
+   The first pin sweeps took 52 s of CPU a corner at 2 mV steps. The tables
+   sit on a 25 mV grid, so 5 mV steps serve, and a corner takes 16 to 21 s.
+
+AMI status codes dropped
+   pyibis-ami 10.1.0 discards the return values of ``AMI_Init`` and
+   ``AMI_GetWave``, so a parameter that the model refused would have passed
+   unseen. ``dasher/ami.py`` wraps both calls and checks the status after
+   each, and it fails on any warning of the .ami parser, which only warns on a
+   malformed parameter.
+
+AMI delay smeared the impulse
+   A delay by linear interpolation between samples smoothed a 2 ps impulse by
+   14 % of its peak. The model now runs its filter to the last whole sample
+   and takes a part step of the same exact update, which is exact for one
+   pole.
+
+Bathtub tail spread over every crossing
+   The first reach estimate averaged the tail probability over all crossings
+   of a side, which closed the eye by less than 7.03 sigma. The worst crossing
+   of each side now carries the whole tail.
+
+Reach window cut the first bit
+   A read window copied from the lane's eye closed every eye from 18 sections
+   up, because an isolated bit 0 after the preamble falls ahead of the window.
+   Each crossing is now assigned to its bit slot. Pairing the pad and ``d``
+   crossings by count also failed where crosstalk makes the pad cross Vref
+   twice, so each slot takes the smallest slope of its pad crossings.
+
+Too few reads for the reach
+   With 4 reads a channel the eye came out 0.743 UI against 0.699 UI with 127
+   reads, because the rare patterns that close it were missing. The estimate
+   runs 127 reads.
+
+Logic implementation
+--------------------
+
+These failures were met in the first runs of the stock OpenROAD flow on the
+byte-lane logic (``python3 -m dasher.flow_bench``, :doc:`flow`).
+
+Training arithmetic in one cycle
+   ``read_centre`` summed the sixteen window centres in one cycle, a path of
+   1852 ps against the 1 GHz clock at the slow corner (setup -898 ps after
+   placement, -921 ps after the post-tree repair, which made no progress on
+   it), and the checker counted the wrong bits of a word, added them and
+   accounted the read in one cycle (-583 ps). Centring now takes one bit a
+   cycle through a pipeline of three stages, steps Vref into the plateau's
+   middle one step a cycle and registers the deskew codes before it checks
+   them. The checker counts the wrong bits a cycle later, and ``prdata`` is
+   registered in the APB setup phase. The logic bench gives the same cases,
+   codes and training trace, byte for byte.
+
+Ripple adders from the platform's adder map
+   The platform maps every adder and counter onto full and half adder cells in
+   a ripple chain, about 50 ps a bit at the slow corner, so ``run_left == 0``
+   became a 16-stage chain of half adders ahead of ``request_ready`` and the
+   32-bit error totals a 23-stage carry chain. No repair shortens such a
+   chain. The flow leaves adders to ABC with a 600 ps target, and with
+   low-Vt cells beside the regular ones the clock-tree stage found no setup
+   violation.
+
+Tie cells on every flip-flop
+   The kit's only flip-flop with a reset also has a set pin, so the 3741
+   registers with an asynchronous reset each got a tie-high cell, and the
+   detailed router spent 9 minutes on its first pass with 5535 violations,
+   mostly end-of-line and spacing faults on M2. Every register on ``clk``
+   outside the FIFO is now reset synchronously from a synchronised
+   ``reset_n``, so it maps to a flip-flop without set or reset pins.
+
 Missed limits
 -------------
 
@@ -438,3 +518,12 @@ Lane bench CPU time (8 CPU minutes a corner)
    the lane took 380 s at tt, 381 s at ss and 488 s at ff, with 0 of 144 bits
    wrong and eyes of 0.757, 0.729 and 0.755 UI. The limit is met at tt and ss
    and missed at ff by the 2 ps step that the ff lane still needs.
+
+Reach (stretch, at least 10 dB at 4 GHz)
+   Attempt 1: the model over channels of 12 to 20 ladder sections, with the
+   receiver as built (no equalisation), 1.5 ps rms of clock jitter assumed and
+   the measured receiver noise. The eye at 1e-12 falls to 0.3 UI at 8.79 dB at
+   tt (8.46 at ss, 9.01 at ff), a model estimate from bench ``model``. The
+   skin-effect tail and the far-end crosstalk grow with length, and only an
+   equaliser in the receiver, which the architecture does not have, would
+   reach 10 dB. The row is a stretch row and gates nothing.

@@ -13,9 +13,10 @@ measured sigma. No code is set by hand in the sign-off path.
 Trained codes
 -------------
 
-The table lists the codes of the lane runs of bench ``lane`` (``signoff sim
-signoff/dasher.toml lane``) at each corner. The model bench trains the same
-codes, because it runs the same training with the same seed.
+The table lists the codes that bench ``lane`` trained at each corner in the CI
+run of commit 4b5e46a (the leaner back end and the gate's high-phase stretch).
+The model bench trains the same codes, because it runs the same training with
+the same seed.
 
 .. list-table:: Codes trained on the model
    :header-rows: 1
@@ -26,33 +27,33 @@ codes, because it runs the same training with the same seed.
      - ff
    * - Vref (2.5 mV steps)
      - 47 (117.5 mV)
-     - 49 (122.5 mV)
+     - 50 (125.0 mV)
      - 43 (107.5 mV)
    * - pad's best threshold, from the same lane run
      - 119.5 mV
      - 125.5 mV
      - 111.0 mV
    * - DQS code
-     - 49
-     - 41
-     - 54
+     - 44
+     - 34
+     - 48
    * - even and odd trims
-     - 8, 24
-     - 10, 22
-     - 7, 25
+     - 14, 18
+     - 16, 16
+     - 11, 21
    * - deskew codes of bits 0 to 7 (bit 3 is the lane's)
-     - 25 9 30 0 13 19 5 31
-     - 20 7 24 0 12 17 4 25
-     - 26 11 34 0 16 22 6 35
+     - 25 8 31 0 13 19 5 32
+     - 19 5 24 0 11 16 4 25
+     - 26 10 33 0 15 21 3 33
    * - gate delay and lead (cycles)
      - 11, 1
      - 11, 1
      - 11, 1
 
 Every code lies in the ranges that the architecture sets: the latest bit (bit
-3, +30 ps at the DRAM) has deskew code 0, every deskew code is at most 35 of an
-allowed 60, and the DQS code lies between 41 and 54 of an allowed 16 to 111.
-Vref trains 2 to 3 mV below the pad's best threshold, because the receiver, the
+3, +30 ps at the DRAM) has deskew code 0, every deskew code is at most 33 of an
+allowed 60, and the DQS code lies between 34 and 48 of an allowed 16 to 111.
+Vref trains 0.5 to 3.5 mV below the pad's best threshold, because the receiver, the
 deskew line and ``dq_split`` each delay a rising edge slightly more than a
 falling one, and a lower threshold brings the rising crossings forward.
 

@@ -123,9 +123,12 @@ DQ bit k is ``word[8k+j]``, bit 0 first in time.
      - 64, 1, 1
      - words of the eight bits, their load pulse, and the gate's open state
 
-Every output comes from a flop with a reset value, and the code thermometers
-are registered after their decoders, so the delay lines never see a decoder
-glitch.
+Every output towards the analog slice and the data path comes from a flop with
+a reset value, and the code thermometers are registered after their decoders,
+so the delay lines never see a decoder glitch. On the controller side
+``request_ready`` and ``pslverr`` are decoded in the cycle from flops and
+``paddr``, and ``prdata`` is registered at the end of the APB setup phase, so a
+read returns the register as it stood then.
 
 Registers
 ---------
@@ -229,7 +232,7 @@ fields of the eight DQ bits sit one to a byte, bit 0 in the lowest byte.
      - read only: words that belonged to no read, and a sticky FIFO overflow
    * - 0x68
      - ``LAST_READ``
-     - 5:0, 6, 15:8, 23:16
+     - 5:0, 6, 14:7, 22:15
      - 0
      - read only: words, completeness, even and odd error flags of the last read
 
@@ -347,13 +350,22 @@ that a code is out of range when a window of the final sweep runs into code 0 or
 127 (its centre is then unknown), when a trim would leave 0 to 31, or when the
 DQS code would exceed 111 or a deskew code 127. On a flag no code is written.
 
+The arithmetic after the final sweep runs one step a cycle, so every path meets
+1 GHz at the slow corner (:doc:`flow`). The Vref in the middle of the plateau
+is reached by adding the step once a cycle, the centres and the sum of the odd
+to even offsets take one bit a cycle through a pipeline of three stages, and
+the deskew codes are registered before they are checked and written. This
+adds at most 138 cycles to a training of about 67,000.
+
 PRBS runs
 ---------
 
 Set the bursts code in ``GATE`` and the count in ``RUN_COUNT``, write 2 and then
 1 to ``PRBS_CONTROL``, and poll it until bit 0 is low. The reads follow each
 other at the least spacing. ``ERRORS0`` to ``ERRORS7`` then hold the errors of
-each DQ bit and ``BITS`` the bits compared for each.
+each DQ bit and ``BITS`` the bits compared for each. The checker counts the wrong bits of a word a cycle after
+the word and adds them to the totals a cycle later, so the totals settle two
+cycles after the last word of a read.
 
 Verification
 ------------

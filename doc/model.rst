@@ -509,3 +509,168 @@ What the model leaves out
 * The start-up of the bias: the receivers follow ``rx_en`` at once.
 * Any rate from the model is an estimate, which holds only for the noise,
   jitter and offsets that its run assumes.
+
+Reach
+-----
+
+The reach is the channel loss at 4 GHz up to which the DQ path keeps 0.3 UI of
+eye at the sampler input at an error rate of 1e-12. It is a model estimate, so it
+holds only for the jitter and noise given below, and no transistor run backs it.
+The model bench (``python3 -m dasher.model_bench``) prints it as ``reach_db`` at
+every corner, after the training and the PRBS check. The specification's row
+(at least 10 dB) is a stretch row, which is printed and gates nothing.
+
+Channel family
+~~~~~~~~~~~~~~
+
+The family lengthens the lossy ladder of the channel model (see
+:doc:`channel`). A member of N ``channel_section`` stands for a line N/12 times
+as long as the project's, so its ideal ``T`` lines carry N x 33.67 ps and its
+loss, crosstalk and delay grow together. The members have 12 (the project's
+channel), 14, 16, 18 and 20 sections. ``dasher/reach.py`` writes each member as
+a subcircuit built from ``channel_section`` of ``bench/channel.sp`` and then
+measures it twice:
+
+* The victim's insertion loss at 4 GHz between 40 ohm ports, in one ``.ac`` deck
+  of every member. The same deck holds the project's own channel, and the run
+  fails if the generated 12 sections differ from it by more than 0.01 dB.
+* The victim pad's step responses to its own source and to both neighbours,
+  from the block measurement's own channel deck with the longer channel in
+  place. A copy of the corner's parameter file takes these three responses and
+  the idle level, and every other record stays the corner's own. The member of
+  12 sections uses the corner's file as it is.
+
+Model run
+~~~~~~~~~
+
+``bench/reach_tb.sv`` joins the model's ``channel``, ``term``, ``rx_bias``,
+``dq_rx``, deskew ``delay_line`` and ``dq_split`` of DQ bit 3, with nine Vref
+codes side by side. It sends 127 reads of eight bursts on bit 3 and its
+neighbours, bits 2 and 4, with the DRAM's launch skews and the logic's closest
+read spacing of 21 ns. Each read starts the three bits at new PRBS7 phases, so
+over the run every phase of each neighbour against the victim occurs once. The
+DRAM of ``byte_model`` would send the same byte pattern on every read. The
+victim's first bit is always a one after the low preamble. The other DQ bits and
+the strobe stay low, because the channel couples a bit to its neighbours only
+and the strobe codes do not change the eye of the data.
+
+The deskew code is the lane bit's trained code, which moves every crossing by
+the line's delay and leaves the eye as it is but for its small difference
+between rising and falling edges. The eye is the width of the data eye, so it
+assumes that read centring puts the sampling clocks in its middle, and the
+strobe and trim codes are not retrained. The nine Vref codes start around the
+trained code, and the sweep moves until its best code lies inside it, which
+stands in for Vref training on each member. A member whose eye is closed at
+every code of the first sweep gets one sweep below and one above it before it
+counts as closed.
+
+Eye at 1e-12
+~~~~~~~~~~~~
+
+Each crossing of d is put into its bit slot on the grid through the middle of
+the crossing cluster. Every data transition of a read must hold exactly one
+crossing in its own direction. A missing, extra or reversed crossing is a lost
+pulse or a runt, and it closes the eye at that Vref code. The rise of bit 0
+after the preamble and the fall after bit 127 are left out, as in the lane's eye.
+
+Each crossing is then taken as a Gaussian about its time with
+
+.. code-block:: text
+
+   sigma = sqrt(J^2 + (n / s)^2)
+
+where J is 1.5 ps rms of jitter on the sampler clock (assumed), n is the
+receiver's input noise from the block measurement (0.474 mV rms at tt), and s is
+the pad's slope through Vref at that crossing. Where the pad crosses Vref more
+than once in a slot, the smallest slope is used. The worst crossing on each side
+of the eye carries the whole Gaussian tail, which is the dual-Dirac reading of
+the deterministic part. A single cluster therefore closes by Q(1e-12) sigma, or
+7.03 sigma, on each side. This errs on the safe side of weighting each crossing
+by its share of the run, because 16,256 bits a member cannot set the weight of
+the rarest patterns. The eye at 1e-12 is the width of the sampling phases at
+which the error rate stays at or below 1e-12. Receiver offset (the victim is the
+lane's zero-offset bit), supply noise and the sampler's aperture are not in it.
+
+The reach is interpolated linearly in loss between the last member that keeps
+0.3 UI and the first member that does not, with the members taken in order of
+loss. A family that does not bracket the answer is never extrapolated. If every
+member keeps 0.3 UI, the bench prints the largest loss of the family as a lower
+bound, and if none does, it prints 0. The log says which case it is, and it
+also says when the eye opens again at a larger loss.
+
+Results
+~~~~~~~
+
+The table comes from the reach step of the model bench at tt under
+``signoff sim signoff/dasher.toml model --corner tt`` (model, parameters
+measured in the same run, trained Vref code 47 and deskew code 0). Every member
+ran 127 reads of 128 bits, 16,256 bits and 8,128 crossings, with 1.5 ps rms of
+clock jitter and 0.474 mV rms of receiver noise. A run of the same bench by hand
+gave the same table.
+
+.. list-table:: Channel family at tt (model estimate)
+   :header-rows: 1
+
+   * - Sections
+     - Loss at 4 GHz (dB)
+     - Best Vref code
+     - Eye without the random terms (UI)
+     - Eye at 1e-12 (UI)
+   * - 12
+     - 7.00
+     - 47
+     - 0.699
+     - 0.526
+   * - 14
+     - 8.19
+     - 47
+     - 0.568
+     - 0.390
+   * - 16
+     - 9.38
+     - 46
+     - 0.402
+     - 0.213
+   * - 18
+     - 10.57
+     - 45
+     - 0.141
+     - 0
+   * - 20
+     - 11.77
+     - none
+     - closed
+     - 0
+
+The reach at tt is 8.79 dB, below the 10 dB of the stretch row, so that row is
+unmet. The same bench by hand (``python3 -m dasher.model_bench --corner ss``
+and ``--corner ff``) gave 8.46 dB at ss and 9.01 dB at ff, where the receiver
+noise is 0.722 and 0.418 mV rms. The eye falls steeply with loss because the
+skin-effect tail and the far-end crosstalk both grow with length. A
+superposition of the victim's own step response alone, without crosstalk, in a
+continuous PRBS7 stream at the best threshold, run outside the benches, gives
+103.8 ps at the pad at 12 sections and 76.0 ps at 18 sections. At 12 sections
+the eye without random terms (0.699 UI) lies below the lane testbench's
+0.768 UI, because the 127 reads meet more alignments of the neighbours than its
+two reads at one phase. The 127 reads do not meet every pair of neighbour
+phases. Six sets of phase steps, run outside the benches on a copy of the
+testbench with the same parameter files, gave a reach of 8.77 to 8.81 dB at tt,
+so the estimate does not hang on the steps chosen.
+
+.. figure:: plots/bathtub_tt.png
+
+   Bathtub of each member at its best Vref code at tt, model estimate with
+   1.5 ps rms jitter, from ``python3 -m dasher.reach`` on the parameter file and
+   the trained Vref code of the hand run of the model bench at tt, which gave
+   the table above.
+
+The reach step adds 61 to 71 s of CPU to the model bench at a corner. Under
+signoff at tt it took 16 s in ngspice for the loss and the four longer members,
+33 s for the Verilator build of the testbench, 16 s in the model runs and 5 s in
+Python. To
+run it by hand on a parameter file of your own, use::
+
+    python3 -m dasher.reach --corner tt --params FILE --vref 47 --plot bathtub.png
+
+Without ``--params`` the command first measures every block at the corner. The
+measurement code is tested by ``tests/test_reach.py``.

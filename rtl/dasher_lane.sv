@@ -95,9 +95,23 @@ module dasher_lane (
     logic [1015:0] deskew_decoded;
     logic [31:0]  trim_even_decoded, trim_odd_decoded;
 
+    // Synchronise the reset release to clk. Every register on clk but the
+    // FIFO's read side is reset synchronously from reset_n, which leaves the
+    // flip-flops without set and reset pins.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
     dasher_regs registers (
         .clk,
-        .rst_n,
+        .rst_n   (reset_n),
         .psel,
         .penable,
         .pwrite,
@@ -164,7 +178,7 @@ module dasher_lane (
 
     read_issue issuer (
         .clk,
-        .rst_n,
+        .rst_n   (reset_n),
         .gate_delay,
         .train_request,
         .train_bursts,
@@ -201,7 +215,7 @@ module dasher_lane (
 
     word_8to16 pairing (
         .clk,
-        .rst_n,
+        .rst_n   (reset_n),
         .in_valid   (fifo_valid),
         .in_word    (fifo_word),
         .in_first   (fifo_first),
@@ -213,7 +227,7 @@ module dasher_lane (
 
     prbs_check check (
         .clk,
-        .rst_n,
+        .rst_n   (reset_n),
         .in_valid        (data_valid),
         .in_word         (data),
         .in_first        (data_first),
@@ -240,7 +254,7 @@ module dasher_lane (
 
     gate_train gate_training (
         .clk,
-        .rst_n,
+        .rst_n   (reset_n),
         .start         (start_gate),
         .timeout       (gate_timeout),
         .sweep_first   (gate_first),
@@ -264,7 +278,7 @@ module dasher_lane (
 
     read_centre centring (
         .clk,
-        .rst_n,
+        .rst_n   (reset_n),
         .start           (start_centre),
         .vref_first,
         .vref_last,
@@ -312,8 +326,8 @@ module dasher_lane (
     end
 
     // Register every code bit, so the lines see no decoder glitch
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk)
+        if (!reset_n) begin
             vref_code       <= '0;
             strobe_therm    <= '0;
             deskew_therm    <= '0;

@@ -55,7 +55,7 @@ module gate_train (
     assign release_gate = state == LISTEN && (word_seen || waited == timeout);
 
     // Note when the read in hand finishes, whenever it does
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             seq_done     <= 1'b0;
             seq_complete <= 1'b0;
@@ -66,7 +66,7 @@ module gate_train (
             seq_complete <= done_complete;
         end
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             state       <= IDLE;
             waited      <= '0;

@@ -64,13 +64,15 @@ module prbs_check (
     logic [5:0] finish_expected, finish_words, missing;
     logic [31:0] finish_flags;
 
-    // Counter increments
-    logic [7:0] word_errors [8];
+    // Counter increments. Each DQ bit's wrong bits of the word are kept as a
+    // vector and counted a cycle later, off the accounting path.
+    logic [15:0] word_wrong [8];
+    logic        count_word;
+    logic [5:0]  add_missing;
     logic [7:0] word_even, word_odd;
     logic [7:0] word_even_steady, word_odd_steady;
     logic [31:0] word_flags;
     logic [5:0] word_extra;
-    logic [8:0] add_errors [8];
     logic [8:0] add_bits;
     logic [1:0] add_strays;
 
@@ -98,13 +100,13 @@ module prbs_check (
         word_even_steady = '0;
         word_odd_steady  = '0;
         for (int k = 0; k < 8; k++)
-            word_errors[k] = '0;
+            word_wrong[k] = '0;
         for (int h = 0; h < 2; h++)
             if (in_halves[h]) begin
                 if (in_first || base + 6'(h) < current_expected)
                     for (int k = 0; k < 8; k++) begin
                         mismatch = in_word[16*k + 8*h +: 8] ^ expected[k][8*h +: 8];
-                        word_errors[k] = word_errors[k] + 8'($countones(mismatch));
+                        word_wrong[k][8*h +: 8] = mismatch;
                         word_even[k] = word_even[k] | (|(mismatch & 8'h55));
                         word_odd[k]  = word_odd[k]  | (|(mismatch & 8'haa));
 
@@ -115,7 +117,7 @@ module prbs_check (
                 else begin
                     word_extra = word_extra + 6'd1;
                     for (int k = 0; k < 8; k++)
-                        word_errors[k] = word_errors[k] + 8'd8;
+                        word_wrong[k][8*h +: 8] = 8'hff;
                     word_even = '1;
                     word_odd  = '1;
                     word_even_steady = '1;
@@ -142,10 +144,10 @@ module prbs_check (
         finish_expected = current_expected;
         finish_words    = current_words;
         finish_flags    = current_flags;
-        add_bits   = '0;
-        add_strays = '0;
-        for (int k = 0; k < 8; k++)
-            add_errors[k] = '0;
+        add_bits    = '0;
+        add_strays  = '0;
+        count_word  = 1'b0;
+        add_missing = '0;
 
         // Add a continuing word
         if (in_valid && !in_first) begin
@@ -153,8 +155,7 @@ module prbs_check (
                 current_words_next = current_words + 6'($countones(in_halves));
                 current_flags_next = current_flags | word_flags;
                 add_bits = add_bits + {word_extra, 3'd0};
-                for (int k = 0; k < 8; k++)
-                    add_errors[k] = add_errors[k] + 9'(word_errors[k]);
+                count_word = 1'b1;
             end else
                 add_strays = in_halves[1] ? 2'd2 : 2'd1;
         end
@@ -199,8 +200,7 @@ module prbs_check (
                 current_words_next    = 6'($countones(in_halves));
                 current_flags_next    = word_flags;
                 add_bits = add_bits + {word_extra, 3'd0};
-                for (int k = 0; k < 8; k++)
-                    add_errors[k] = add_errors[k] + 9'(word_errors[k]);
+                count_word = 1'b1;
                 start_next = start_next + 4'd1;
             end else begin
                 current_next = 1'b0;
@@ -212,15 +212,14 @@ module prbs_check (
         missing = finish_words < finish_expected ? finish_expected - finish_words : '0;
         if (finish) begin
             add_bits = add_bits + {finish_expected, 3'd0};
-            for (int k = 0; k < 8; k++)
-                add_errors[k] = add_errors[k] + {missing, 3'd0};
+            add_missing = missing;
             if (missing != 0) begin
                 finish_flags = '1;
             end
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             issue_seq        <= '0;
             start_seq        <= '0;
@@ -247,7 +246,7 @@ module prbs_check (
         end
 
     // Report each finished read
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             done            <= 1'b0;
             done_seq        <= '0;
@@ -267,37 +266,56 @@ module prbs_check (
             end
         end
 
-    // Keep the totals a cycle behind the increments
-    logic [8:0] staged_errors [8];
-    logic [8:0] staged_bits;
-    logic [1:0] staged_strays;
+    // Keep the totals two cycles behind the increments: the wrong bits are
+    // counted in the first, and the totals added in the second
+    logic [15:0] pending_wrong [8];
+    logic [5:0]  pending_missing;
+    logic [8:0]  pending_bits;
+    logic [1:0]  pending_strays;
+    logic [8:0]  staged_errors [8];
+    logic [8:0]  staged_bits;
+    logic [1:0]  staged_strays;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
-            errors        <= '0;
-            bits          <= '0;
-            strays        <= '0;
-            staged_bits   <= '0;
-            staged_strays <= '0;
-            for (int k = 0; k < 8; k++)
+            errors          <= '0;
+            bits            <= '0;
+            strays          <= '0;
+            pending_missing <= '0;
+            pending_bits    <= '0;
+            pending_strays  <= '0;
+            staged_bits     <= '0;
+            staged_strays   <= '0;
+            for (int k = 0; k < 8; k++) begin
+                pending_wrong[k] <= '0;
                 staged_errors[k] <= '0;
+            end
         end else if (clear) begin
-            errors        <= '0;
-            bits          <= '0;
-            strays        <= '0;
-            staged_bits   <= '0;
-            staged_strays <= '0;
-            for (int k = 0; k < 8; k++)
+            errors          <= '0;
+            bits            <= '0;
+            strays          <= '0;
+            pending_missing <= '0;
+            pending_bits    <= '0;
+            pending_strays  <= '0;
+            staged_bits     <= '0;
+            staged_strays   <= '0;
+            for (int k = 0; k < 8; k++) begin
+                pending_wrong[k] <= '0;
                 staged_errors[k] <= '0;
+            end
         end else begin
             for (int k = 0; k < 8; k++) begin
-                staged_errors[k] <= add_errors[k];
+                pending_wrong[k] <= count_word ? word_wrong[k] : '0;
+                staged_errors[k] <= 9'($countones(pending_wrong[k])) + {pending_missing, 3'd0};
                 errors[32*k +: 32] <= errors[32*k +: 32] + 32'(staged_errors[k]);
             end
-            staged_bits   <= add_bits;
-            staged_strays <= add_strays;
-            bits          <= bits + 32'(staged_bits);
-            strays        <= strays + 16'(staged_strays);
+            pending_missing <= add_missing;
+            pending_bits    <= add_bits;
+            pending_strays  <= add_strays;
+            staged_bits     <= pending_bits;
+            staged_strays   <= pending_strays;
+            bits            <= bits + 32'(staged_bits);
+            strays          <= strays + 16'(staged_strays);
         end
 
     assign next_seq    = issue_seq;

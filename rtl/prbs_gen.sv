@@ -23,7 +23,7 @@ module prbs_gen (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n)
             state <= 7'h7f;
         else if (advance)

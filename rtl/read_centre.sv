@@ -65,8 +65,10 @@ module read_centre (
         SCORE,
         PLATEAU,
         CHOOSE,
+        MIDDLE,
         CENTRES,
         LATEST,
+        DESKEW,
         SET
     } state_t;
 
@@ -93,22 +95,28 @@ module read_centre (
     logic [11:0] best_score, score;
     logic [3:0]  scored;
     logic [7:0] plateau_first, plateau_count;
+    logic [6:0] middle_left;
     logic       on_plateau;
     logic [8:0] next_vref;
 
-    // Result arithmetic, one stage a state
-    logic [8:0]  twice_centre [16];
-    logic [7:0]  centre_next [8];
+    // Result arithmetic, one stage a state and one bit a cycle. CENTRES is a
+    // pipeline of three stages: the bit's windows, its centre, the latest.
+    logic [3:0]  pair;
+    logic [2:0]  taken;
+    logic [8:0]  twice_even, twice_odd;
+    logic        missing_taken, cut_taken;
+    logic [7:0]  centre_next, centre_taken;
     logic [7:0]  centre [8];
-    logic signed [12:0] difference_next, difference;
+    logic signed [12:0] difference;
     logic        missing_next, missing_window;
     logic        cut_next, cut_window, trim_range;
     logic [7:0]  latest;
     logic signed [12:0] half;
     logic [7:0]  strobe_code;
     logic [4:0]  trim_even_code, trim_odd_code;
+    logic [7:0]  deskew_next [8];
     logic [7:0]  deskew [8];
-    logic        out_of_range;
+    logic        out_of_range_next, out_of_range;
 
     assign busy         = state != IDLE;
     assign sweep_deskew = SWEEP_DESKEW[6:0];
@@ -117,7 +125,7 @@ module read_centre (
     assign next_vref = {1'b0, vref} + {5'd0, step};
 
     // Latch the result of the read in hand
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             seq_done     <= 1'b0;
             seq_complete <= 1'b0;
@@ -144,46 +152,31 @@ module read_centre (
             extended_start[i] = run_length[i] == 0 ? strobe : run_start[i];
         end
 
-    // Find each bit's centre and the mean odd-to-even offset. Windows 0 to 7
-    // are the even samplers, 8 to 15 the odd ones.
-    always_comb begin
-        missing_next = 1'b0;
-        cut_next = 1'b0;
-        for (int i = 0; i < 16; i++) begin
-            twice_centre[i] = {1'b0, best_start[i], 1'b0} + {1'b0, best_length[i]} - 9'd1;
-            if (best_length[i] == 0)
-                missing_next = 1'b1;
+    // Centre of one DQ bit, from its even window (pair) and its odd window (pair + 8)
+    function automatic logic [8:0] twice_centre(input logic [6:0] first, input logic [7:0] length);
+        return {1'b0, first, 1'b0} + {1'b0, length} - 9'd1;
+    endfunction
 
-            // A window that runs into either end of the sweep has no known centre
-            else if (best_start[i] == 0 || {1'b0, best_start[i]} + best_length[i] == 8'd128)
-                cut_next = 1'b1;
-        end
-        difference_next = '0;
-        for (int k = 0; k < 8; k++) begin
-            difference_next = difference_next + 13'(twice_centre[k+8]) - 13'(twice_centre[k]);
-            centre_next[k] = 8'((10'(twice_centre[k]) + 10'(twice_centre[k+8]) + 10'd2) >> 2);
-        end
-    end
+    // A window that runs into either end of the sweep has no known centre
+    function automatic logic cut(input logic [6:0] first, input logic [7:0] length);
+        return length != 0 && (first == 0 || {1'b0, first} + length == 8'd128);
+    endfunction
 
-    // Find the latest bit, a tree of pairwise maxima
     always_comb begin
-        logic [7:0] four [4];
-        logic [7:0] two [2];
-        for (int k = 0; k < 4; k++)
-            four[k] = larger(centre[2*k], centre[2*k+1]);
-        for (int k = 0; k < 2; k++)
-            two[k] = larger(four[2*k], four[2*k+1]);
-        latest = larger(two[0], two[1]);
-        half = (difference + 13'sd16) >>> 5;
+        missing_next = best_length[{1'b0, pair[2:0]}] == 0 || best_length[{1'b1, pair[2:0]}] == 0;
+        cut_next     = cut(best_start[{1'b0, pair[2:0]}], best_length[{1'b0, pair[2:0]}])
+                    || cut(best_start[{1'b1, pair[2:0]}], best_length[{1'b1, pair[2:0]}]);
+        centre_next  = 8'((10'(twice_even) + 10'(twice_odd) + 10'd2) >> 2);
+        half         = (difference + 13'sd16) >>> 5;
     end
 
     // Give each bit the delay that brings it to the latest one
     always_comb begin
-        out_of_range = strobe_code > STROBE_LIMIT;
+        out_of_range_next = strobe_code > STROBE_LIMIT;
         for (int k = 0; k < 8; k++) begin
-            deskew[k] = strobe_code + SWEEP_DESKEW - centre[k];
-            if (deskew[k] > 8'd127)
-                out_of_range = 1'b1;
+            deskew_next[k] = strobe_code + SWEEP_DESKEW - centre[k];
+            if (deskew_next[k] > 8'd127)
+                out_of_range_next = 1'b1;
         end
     end
 
@@ -197,7 +190,7 @@ module read_centre (
             return value[4:0];
     endfunction
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             state           <= IDLE;
             settle          <= '0;
@@ -209,6 +202,7 @@ module read_centre (
             best_score      <= '0;
             plateau_first   <= '0;
             plateau_count   <= '0;
+            middle_left     <= '0;
             on_plateau      <= 1'b0;
             found           <= 1'b0;
             found_vref      <= '0;
@@ -220,15 +214,26 @@ module read_centre (
             code_range      <= 1'b0;
             score           <= '0;
             scored          <= '0;
+            pair            <= '0;
+            taken           <= '0;
+            twice_even      <= '0;
+            twice_odd       <= '0;
+            missing_taken   <= 1'b0;
+            cut_taken       <= 1'b0;
+            centre_taken    <= '0;
             difference      <= '0;
             missing_window  <= 1'b0;
             cut_window      <= 1'b0;
+            latest          <= '0;
             trim_range      <= 1'b0;
             strobe_code     <= '0;
             trim_even_code  <= '0;
             trim_odd_code   <= '0;
-            for (int k = 0; k < 8; k++)
+            out_of_range    <= 1'b0;
+            for (int k = 0; k < 8; k++) begin
                 centre[k] <= '0;
+                deskew[k] <= '0;
+            end
             for (int i = 0; i < 16; i++) begin
                 run_length[i]  <= '0;
                 run_start[i]   <= '0;
@@ -281,8 +286,14 @@ module read_centre (
                                 end
                             end else
                                 run_length[i] <= '0;
-                        if (final_sweep && strobe == 7'd127)
-                            state <= CENTRES;
+                        if (final_sweep && strobe == 7'd127) begin
+                            pair           <= '0;
+                            difference     <= '0;
+                            missing_window <= 1'b0;
+                            cut_window     <= 1'b0;
+                            latest         <= '0;
+                            state          <= CENTRES;
+                        end
                         else if (!final_sweep && strobe >= 7'd126) begin
                             score  <= '0;
                             scored <= '0;
@@ -326,25 +337,50 @@ module read_centre (
                     end
                 end
 
-                // Sweep again in the middle of the plateau
+                // Sweep again in the middle of the plateau, stepping Vref
+                // there one step a cycle
                 CHOOSE:
                     if (best_score == 0) begin
                         no_window <= 1'b1;
                         state     <= IDLE;
                     end else begin
-                        vref        <= plateau_first + 8'(((plateau_count - 8'd1) >> 1) * step);
+                        vref        <= plateau_first;
+                        middle_left <= 7'((plateau_count - 8'd1) >> 1);
+                        state       <= MIDDLE;
+                    end
+
+                MIDDLE:
+                    if (middle_left != 0) begin
+                        vref        <= vref + 8'(step);
+                        middle_left <= middle_left - 7'd1;
+                    end else begin
                         final_sweep <= 1'b1;
                         settle      <= '0;
                         state       <= SETTLING;
                     end
 
+                // Take the centres one bit a cycle, with the running sum of
+                // odd-to-even offsets and the latest centre
                 CENTRES: begin
-                    for (int k = 0; k < 8; k++)
-                        centre[k] <= centre_next[k];
-                    difference     <= difference_next;
-                    missing_window <= missing_next;
-                    cut_window     <= cut_next;
-                    state          <= LATEST;
+                    if (pair < 4'd8) begin
+                        twice_even    <= twice_centre(best_start[{1'b0, pair[2:0]}], best_length[{1'b0, pair[2:0]}]);
+                        twice_odd     <= twice_centre(best_start[{1'b1, pair[2:0]}], best_length[{1'b1, pair[2:0]}]);
+                        missing_taken <= missing_next;
+                        cut_taken     <= cut_next;
+                        taken         <= pair[2:0];
+                    end
+                    if (pair >= 4'd1 && pair <= 4'd8) begin
+                        centre[taken]  <= centre_next;
+                        centre_taken   <= centre_next;
+                        difference     <= difference + 13'(twice_odd) - 13'(twice_even);
+                        missing_window <= missing_window || missing_taken;
+                        cut_window     <= cut_window || cut_taken;
+                    end
+                    if (pair >= 4'd2)
+                        latest <= larger(latest, centre_taken);
+                    pair <= pair + 4'd1;
+                    if (pair == 4'd9)
+                        state <= LATEST;
                 end
 
                 // Split the offset between the trims, take back the sweep's deskew, and keep the strobe code off the floor
@@ -353,7 +389,14 @@ module read_centre (
                     trim_odd_code  <= clamp_trim(13'sd16 + half);
                     trim_even_code <= clamp_trim(13'sd16 - half);
                     trim_range     <= half > 13'sd15 || half < -13'sd15;
-                    state          <= SET;
+                    state          <= DESKEW;
+                end
+
+                DESKEW: begin
+                    for (int k = 0; k < 8; k++)
+                        deskew[k] <= deskew_next[k];
+                    out_of_range <= out_of_range_next;
+                    state        <= SET;
                 end
 
                 SET: begin

@@ -63,7 +63,7 @@ module read_issue #(
 
     // Issue and space the reads. The next read may follow 2(b+1) + 5 cycles
     // after a read of b+1 bursts, so gate_en stays low for a cycle between.
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             space       <= '0;
             run_left    <= '0;
@@ -83,7 +83,7 @@ module read_issue #(
         end
 
     // Carry each read along the gate delay
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             launch <= '0;
             for (int i = 1; i <= 64; i++)
@@ -111,7 +111,7 @@ module read_issue #(
     // released for a read that searches for the strobe
     assign gate_fall = gate_en && ((holding && train_release) || (!holding && gate_left == 0));
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             bursts    <= '0;
             gate_en   <= 1'b0;

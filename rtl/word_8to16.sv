@@ -29,7 +29,7 @@ module word_8to16 #(
 
     // A first-word mark restarts the pairing, and a lone word left over at
     // the end of a read leaves as a half word once no partner can follow.
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge clk)
         if (!rst_n) begin
             pending       <= 1'b0;
             pending_word  <= '0;

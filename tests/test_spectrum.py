@@ -197,7 +197,7 @@ def fake_simulator(tmp_path, monkeypatch, bump=0.0, drop_vector=False, damage=No
     """Stand in for ngspice with a delayed pole whose transient carries a known bump."""
     delay, gain, tau = 400e-12, 0.45, 10e-12
 
-    def run(deck, folder, name="run", timeout=3600):
+    def run(deck, folder, name="run"):
         if name == "pulse":
             s21 = gain * np.exp(-2j * np.pi * FREQUENCY * delay) / (1 + 2j * np.pi * FREQUENCY * tau)
             names = ["frequency", "v(source)"] + ([] if drop_vector else ["v(ctl_dq)"])
@@ -237,7 +237,7 @@ def test_bench_fails_on_a_missing_vector(tmp_path, monkeypatch, capsys, model):
 
 
 def test_bench_fails_on_a_failed_simulation(tmp_path, monkeypatch, capsys, model):
-    def run(deck, folder, name="run", timeout=3600):
+    def run(deck, folder, name="run"):
         raise ngspice.SimulationError("ngspice reported 'timestep too small'")
 
     monkeypatch.setattr(ngspice, "run", run)

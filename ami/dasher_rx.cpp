@@ -1,0 +1,351 @@
+// DQ receive model
+
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <string>
+#include <vector>
+
+#define AMI_EXPORT extern "C" __attribute__((visibility("default")))
+
+namespace {
+
+const char *const ROOT_NAME = "dasher_rx";
+const int MAX_POLES = 3;
+const int MAX_DELAY_UI = 100;   // bounds the delay line's memory
+
+struct Settings {
+    int poles = 0;
+    double tau = 0.0;     // s
+    double delay = 0.0;   // s
+    double vref = 0.0;    // V
+};
+
+// n identical first-order sections, each updated exactly over a step T with
+// its input taken as linear over the step:
+// y1 = a y0 + b u0 + c u1, a = exp(-T / tau), c = 1 - tau / T (1 - a), b = 1 - a - c
+struct Step {
+    double hold = 0.0;
+    double from_input = 0.0;
+    double to_input = 0.0;
+
+    void setup(double tau, double step) {
+        double rise = -std::expm1(-step / tau);
+        hold = 1.0 - rise;
+        to_input = 1.0 - tau / step * rise;
+        from_input = rise - to_input;
+    }
+};
+
+// The delay is D = (whole + share) T. Output n is the filter at t(n) - D:
+// the sections run to sample j = n - whole - 1, and a partial step of
+// (1 - share) T goes on from there, with the input still linear towards
+// sample j + 1. This is exact where the sections are, so the delay never
+// smooths the response.
+class Receiver {
+public:
+    void setup(const Settings &settings, double step, double level) {
+        poles_ = settings.poles;
+        double samples = settings.delay / step;
+        whole_ = static_cast<long>(std::floor(samples));
+        reach_ = 1.0 - (samples - static_cast<double>(whole_));
+        full_.setup(settings.tau, step);
+        part_.setup(settings.tau, reach_ * step);
+        last_input_ = level;
+        for (double &value : state_) value = level;
+        ring_.assign(static_cast<size_t>(whole_ + 2), level);
+        next_ = 0;
+    }
+
+    double advance(double input) {
+        long size = static_cast<long>(ring_.size());
+        ring_[static_cast<size_t>(next_)] = input;
+        double at = ring_[static_cast<size_t>((next_ + 1) % size)];
+        double after = ring_[static_cast<size_t>((next_ + 2) % size)];
+        next_ = (next_ + 1) % size;
+
+        // Run the sections to sample j
+        double from = last_input_;
+        double to = at;
+        last_input_ = at;
+        for (int k = 0; k < poles_; ++k) {
+            double old = state_[k];
+            state_[k] = full_.hold * old + full_.from_input * from + full_.to_input * to;
+            from = old;
+            to = state_[k];
+        }
+
+        // Step part of the way to sample j + 1
+        from = at;
+        to = at + reach_ * (after - at);
+        for (int k = 0; k < poles_; ++k) {
+            double next = part_.hold * state_[k] + part_.from_input * from + part_.to_input * to;
+            from = state_[k];
+            to = next;
+        }
+        return to;
+    }
+
+private:
+    int poles_ = 0;
+    long whole_ = 0;
+    double reach_ = 1.0;
+    Step full_;
+    Step part_;
+    double last_input_ = 0.0;
+    double state_[MAX_POLES] = {};
+    std::vector<double> ring_;
+    long next_ = 0;
+};
+
+struct Model {
+    Settings settings;
+    double step = 0.0;
+    std::string message;
+    std::string parameters_out;
+    bool ready = false;
+    bool started = false;
+    Receiver receiver;
+};
+
+// Parameter string
+
+struct Node {
+    std::string name;
+    std::vector<std::string> values;
+    std::vector<Node> children;
+};
+
+class Reader {
+public:
+    explicit Reader(const char *text) : text_(text ? text : "") {}
+
+    bool parse(Node &root, std::string &error) {
+        skip_space();
+        if (!node(root, error)) return false;
+        skip_space();
+        if (position_ < text_.size()) {
+            error = "text follows the closing parenthesis of the parameter string";
+            return false;
+        }
+        return true;
+    }
+
+private:
+    std::string text_;
+    size_t position_ = 0;
+
+    void skip_space() {
+        while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_]))) ++position_;
+    }
+
+    bool atom(std::string &value, std::string &error) {
+        size_t start = position_;
+        if (text_[position_] == '"') {
+            size_t end = text_.find('"', position_ + 1);
+            if (end == std::string::npos) {
+                error = "unterminated string in the parameter string";
+                return false;
+            }
+            value = text_.substr(start + 1, end - start - 1);
+            position_ = end + 1;
+            return true;
+        }
+        while (position_ < text_.size() && !std::isspace(static_cast<unsigned char>(text_[position_])) &&
+               text_[position_] != '(' && text_[position_] != ')')
+            ++position_;
+        value = text_.substr(start, position_ - start);
+        return true;
+    }
+
+    bool node(Node &result, std::string &error) {
+        if (position_ >= text_.size() || text_[position_] != '(') {
+            error = "the parameter string does not start with an opening parenthesis";
+            return false;
+        }
+        ++position_;
+        skip_space();
+        if (position_ >= text_.size() || text_[position_] == '(' || text_[position_] == ')') {
+            error = "a branch of the parameter string has no name";
+            return false;
+        }
+        if (!atom(result.name, error)) return false;
+        while (true) {
+            skip_space();
+            if (position_ >= text_.size()) {
+                error = "the parameter string ends inside " + result.name;
+                return false;
+            }
+            if (text_[position_] == ')') {
+                ++position_;
+                return true;
+            }
+            if (text_[position_] == '(') {
+                Node child;
+                if (!node(child, error)) return false;
+                result.children.push_back(child);
+            } else {
+                std::string value;
+                if (!atom(value, error)) return false;
+                result.values.push_back(value);
+            }
+        }
+    }
+};
+
+bool number(const Node &leaf, double &value, std::string &error) {
+    if (leaf.values.size() != 1 || !leaf.children.empty()) {
+        error = "parameter " + leaf.name + " must hold exactly one value";
+        return false;
+    }
+    const char *text = leaf.values[0].c_str();
+    char *end = nullptr;
+    errno = 0;
+    value = std::strtod(text, &end);
+    if (end == text || *end != '\0' || errno == ERANGE || !std::isfinite(value)) {
+        error = "parameter " + leaf.name + " is not a finite number: " + leaf.values[0];
+        return false;
+    }
+    return true;
+}
+
+bool read_settings(const char *text, Settings &settings, std::string &error) {
+    Node root;
+    Reader reader(text);
+    if (!reader.parse(root, error)) return false;
+    if (root.name != ROOT_NAME) {
+        error = "the parameter string is for " + root.name + ", not " + ROOT_NAME;
+        return false;
+    }
+    if (!root.values.empty()) {
+        error = "the parameter string holds a bare value: " + root.values[0];
+        return false;
+    }
+
+    // Take every parameter once and refuse any other
+    const char *names[] = {"poles", "tau_ps", "delay_ps", "vref_v"};
+    double values[4] = {};
+    bool found[4] = {};
+    for (const Node &leaf : root.children) {
+        int index = -1;
+        for (int k = 0; k < 4; ++k)
+            if (leaf.name == names[k]) index = k;
+        if (index < 0) {
+            error = "unknown parameter " + leaf.name;
+            return false;
+        }
+        if (found[index]) {
+            error = "parameter " + leaf.name + " is given twice";
+            return false;
+        }
+        if (!number(leaf, values[index], error)) return false;
+        found[index] = true;
+    }
+    for (int k = 0; k < 4; ++k) {
+        if (!found[k]) {
+            error = std::string("parameter ") + names[k] + " is missing";
+            return false;
+        }
+    }
+
+    // Check ranges
+    if (values[0] != std::floor(values[0]) || values[0] < 1 || values[0] > MAX_POLES) {
+        error = "parameter poles must be 1, 2 or 3";
+        return false;
+    }
+    if (values[1] <= 0) {
+        error = "parameter tau_ps must be positive";
+        return false;
+    }
+    if (values[2] < 0) {
+        error = "parameter delay_ps must not be negative";
+        return false;
+    }
+    settings.poles = static_cast<int>(values[0]);
+    settings.tau = values[1] * 1e-12;
+    settings.delay = values[2] * 1e-12;
+    settings.vref = values[3];
+    return true;
+}
+
+std::string describe(const Model &model) {
+    char text[200];
+    std::snprintf(text, sizeof text,
+                  "%s: %d pole(s) of %.3f ps, delay %.3f ps, vref %.4f V, sample interval %.4f ps", ROOT_NAME,
+                  model.settings.poles, model.settings.tau * 1e12, model.settings.delay * 1e12,
+                  model.settings.vref, model.step * 1e12);
+    return text;
+}
+
+}  // namespace
+
+AMI_EXPORT long AMI_Init(double *impulse_matrix, long number_of_rows, long aggressors, double sample_interval,
+                         double bit_time, char *AMI_parameters_in, char **AMI_parameters_out,
+                         void **AMI_memory_handle, char **AMI_msg) {
+    static char no_handle[] = "dasher_rx: AMI_Init failed: no memory handle was passed";
+    if (!AMI_memory_handle) {
+        if (AMI_msg) *AMI_msg = no_handle;
+        return 0;
+    }
+    Model *model = new Model;
+    model->parameters_out = std::string("(") + ROOT_NAME + ")";
+    *AMI_memory_handle = model;
+    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(model->parameters_out.c_str());
+
+    // Check the call and read the parameters
+    std::string error;
+    if (!impulse_matrix || number_of_rows < 1 || aggressors < 0)
+        error = "no impulse response was passed";
+    else if (!(sample_interval > 0) || !std::isfinite(sample_interval))
+        error = "the sample interval must be positive";
+    else if (!(bit_time > 0) || !std::isfinite(bit_time))
+        error = "the bit time must be positive";
+    else if (read_settings(AMI_parameters_in, model->settings, error) &&
+             model->settings.delay > MAX_DELAY_UI * bit_time)
+        error = "parameter delay_ps must be below " + std::to_string(MAX_DELAY_UI) + " bit times";
+    if (!error.empty()) {
+        model->message = std::string(ROOT_NAME) + ": AMI_Init failed: " + error;
+        if (AMI_msg) *AMI_msg = const_cast<char *>(model->message.c_str());
+        return 0;
+    }
+    model->step = sample_interval;
+
+    // Filter every column from rest
+    for (long column = 0; column <= aggressors; ++column) {
+        double *response = impulse_matrix + column * number_of_rows;
+        Receiver receiver;
+        receiver.setup(model->settings, sample_interval, 0.0);
+        for (long k = 0; k < number_of_rows; ++k) response[k] = receiver.advance(response[k]);
+    }
+
+    model->ready = true;
+    model->message = describe(*model);
+    if (AMI_msg) *AMI_msg = const_cast<char *>(model->message.c_str());
+    return 1;
+}
+
+AMI_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_parameters_out,
+                            void *AMI_memory) {
+    Model *model = static_cast<Model *>(AMI_memory);
+    if (!model || !model->ready || !wave || wave_size < 0) return 0;
+    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(model->parameters_out.c_str());
+    if (clock_times) clock_times[0] = -1.0;
+    if (wave_size == 0) return 1;
+
+    // Start settled at the first sample, as a waveform starts at its DC level
+    if (!model->started) {
+        model->receiver.setup(model->settings, model->step, wave[0]);
+        model->started = true;
+    }
+
+    for (long k = 0; k < wave_size; ++k)
+        wave[k] = model->receiver.advance(wave[k]) - model->settings.vref;
+    return 1;
+}
+
+AMI_EXPORT long AMI_Close(void *AMI_memory) {
+    delete static_cast<Model *>(AMI_memory);
+    return 1;
+}

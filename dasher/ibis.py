@@ -1,0 +1,363 @@
+"""IBIS view of the DQ and DQS pins."""
+
+import argparse
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, corners, ngspice, raw
+
+ROOT = corners.ROOT
+CELLS = ["term", "rx_bias", "dq_rx", "dqs_rx"]
+VIEW = ROOT / "views" / "dasher_strobe.ibs"
+COMMAND = "python3 -m dasher.ibis (make ibis)"
+
+# IBIS columns: the specification puts ss in min and ff in max.
+COLUMNS = ("tt", "ss", "ff")
+
+# Pins of the byte lane and their models
+DQ_MODEL = "DQ_ODT40"
+DQS_MODEL = "DQS_ODT40"
+PINS = [(f"DQ{bit}", DQ_MODEL) for bit in range(8)] + [("DQS_t", DQS_MODEL), ("DQS_c", DQS_MODEL)]
+SUPPLY_PINS = [("VDD", "POWER"), ("VSS", "GND")]
+
+# Sweep and table grids, V
+SWEEP = (-0.9, 1.55, 0.005)
+TABLE = (-0.75, 1.5, 0.025)
+THRESHOLD_SPAN = (0.05, 0.30, 0.5e-3)
+
+# A vdd share that stays below this is leakage, which would give a noisy, non-monotonic table
+POWER_FLOOR = 1e-6          # A
+
+# Receiver thresholds
+VREF_SHARE = blocks.VREF_SHARE
+OFFSET_ALLOWANCE = 0.025    # V, the specification's untrimmed offset limit at the pin
+
+# C_comp from the pin admittance
+AC_HZ = 4e9                 # Nyquist of 8 Gb/s
+BIAS_SHARES = (0.0, 0.25, 0.5)      # of vddq, low level, mid-level and high level of the pin
+
+
+class IbisError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"ibis: {text}", file=sys.stderr, flush=True)
+
+
+# Pin circuits
+
+def pin_circuit(name, kind, pad, other, vdd, enable):
+    """Lines of one pin as it sits in the lane: its term cell and its receiver input with rx_bias.
+
+    other is the receiver's second input (Vref for DQ, the complement for DQS).
+    """
+    if kind not in ("dq", "dqs"):
+        raise IbisError(f"unknown pin kind {kind!r}")
+    receiver = "dq_rx" if kind == "dq" else "dqs_rx"
+    return [f"Xterm_{name} {pad} odt_en 0 term",
+            f"Xbias_{name} {enable} vbn_{name} vbp_{name} {vdd} 0 rx_bias",
+            f"Xrx_{name} {pad} {other} out_{name} vbn_{name} vbp_{name} {vdd} 0 {receiver}",
+            f"Cout_{name} out_{name} 0 {{0.6f*cscale}}"]
+
+
+def pin_voltages(start, stop, step):
+    count = int(round((stop - start) / step))
+    return start + step * np.arange(count + 1)
+
+
+# Running decks
+
+def run_deck(folder, name, lines):
+    """Run one deck in folder and return its log; any error line fails it."""
+    folder = Path(folder)
+    init = Path(os.environ["SPICE_USERINIT_DIR"]) if "SPICE_USERINIT_DIR" in os.environ else folder
+    if init == folder:
+        (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log_path = folder / f"{name}.log"
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init), OMP_NUM_THREADS="1")
+    try:
+        with open(log_path, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                       stdout=output, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+    except FileNotFoundError:
+        raise IbisError("ngspice is not on PATH") from None
+    log(f"deck {name}: {usage.ru_utime + usage.ru_stime:.1f} s CPU")
+    text = log_path.read_text(errors="replace")
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise IbisError(f"ngspice exited with {code} on {deck}, see {log_path}")
+    cleaned = ngspice.IGNORED.sub("", text)
+    failure = ngspice.FAILURE.search(cleaned)
+    if failure:
+        line = cleaned[cleaned.rfind("\n", 0, failure.start()) + 1:cleaned.find("\n", failure.end())]
+        raise IbisError(f"ngspice reported '{line.strip()}' on {deck}, see {log_path}")
+    return text
+
+
+def read_vectors(path, names):
+    try:
+        vectors = raw.read(path)
+    except raw.RawError as error:
+        raise IbisError(str(error)) from None
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise IbisError(f"{path} lacks {', '.join(missing)}")
+    for name in names:
+        if not np.all(np.isfinite(vectors[name])):
+            raise IbisError(f"{name} in {path} is not finite")
+    return vectors
+
+
+# Sweeps of one corner
+
+@dataclass
+class PinData:
+    gnd_clamp: np.ndarray       # A into the pin at the table voltages, ground referenced
+    power_clamp: np.ndarray     # A into the pin at the table voltages, vdd referenced
+    c_comp: float
+    c_points: list
+    vinl: float
+    vinh: float
+    threshold: float
+
+
+@dataclass
+class CornerData:
+    name: str
+    vdd: float
+    temp: float
+    vddq: float
+    pins: dict
+
+
+def sweep_deck(header, netlist, corner):
+    """DC sweeps of the pins with bias on and off, receiver thresholds and the pin admittance."""
+    vddq = corner.vddq
+    mid = 0.25 * vddq
+    vref = VREF_SHARE * vddq
+    lines = ["* IBIS sweeps of the DQ and DQS pins", f".include {header}", f".include {netlist}",
+             ".option rshunt=1e11", "Vodt odt_en 0 {vdd}", "Von bias_on 0 {vdd}", "Voff bias_off 0 0",
+             f"Vref_dc vref 0 {vref:.6f}", f"Vmid mid 0 {mid:.6f}"]
+
+    # Sweep each pin with bias on and off, each copy on its own supply
+    lines.append("Vpin pin 0 0")
+    for kind in ("dq", "dqs"):
+        other = "vref" if kind == "dq" else "mid"
+        for state in ("on", "off"):
+            name = f"{kind}_{state}"
+            lines += [f"Vsense_{name} pin pad_{name} 0", f"Vdd_{name} vdd_{name} 0 {{vdd}}"]
+            lines += pin_circuit(name, kind, f"pad_{name}", other, f"vdd_{name}", f"bias_{state}")
+
+    # Find each receiver's threshold against its second input
+    lines += ["Vthreshold thr 0 0", "Vdd_thr vdd_thr 0 {vdd}"]
+    lines += pin_circuit("dq_thr", "dq", "thr", "vref", "vdd_thr", "bias_on")
+    lines += pin_circuit("dqs_thr", "dqs", "thr", "mid", "vdd_thr", "bias_on")
+
+    # Measure the admittance at three levels of the swing
+    for kind in ("dq", "dqs"):
+        other = "vref" if kind == "dq" else "mid"
+        for index, share in enumerate(BIAS_SHARES):
+            name = f"{kind}_ac{index}"
+            lines += [f"Vac_{name} pad_{name} 0 dc {share * vddq:.6f} ac 1", f"Vdd_{name} vdd_{name} 0 {{vdd}}"]
+            lines += pin_circuit(name, kind, f"pad_{name}", other, f"vdd_{name}", "bias_on")
+
+    start, stop, step = SWEEP
+    low, high, fine = THRESHOLD_SPAN
+    lines += [".control", f"dc Vpin {start} {stop} {step}", "write sweep.raw",
+              f"dc Vthreshold {low} {high} {fine}", "write threshold.raw",
+              f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", "write admittance.raw", ".endc", ".end"]
+    return lines
+
+
+def measure_corner(folder, header, netlist, corner):
+    folder = Path(folder)
+    run_deck(folder, "sweep", sweep_deck(header, netlist, corner))
+    kinds = ("dq", "dqs")
+    currents = [f"i(vsense_{kind}_{state})" for kind in kinds for state in ("on", "off")]
+    sweep = read_vectors(folder / "sweep.raw", ["v(pin)"] + currents + [f"i(vdd_{kind}_off)" for kind in kinds])
+    threshold = read_vectors(folder / "threshold.raw", ["v(thr)", "v(out_dq_thr)", "v(out_dqs_thr)"])
+    admittance = read_vectors(folder / "admittance.raw", ["frequency"] + [f"i(vac_{k}_ac{index})" for k in kinds
+                                                                           for index in range(len(BIAS_SHARES))])
+    pins = {}
+    for kind in kinds:
+        gnd_clamp, power_clamp = split_clamps(sweep["v(pin)"], sweep[f"i(vsense_{kind}_on)"],
+                                              sweep[f"i(vdd_{kind}_off)"], corner.vdd)
+        points = [pin_capacitance(admittance[f"i(vac_{kind}_ac{index})"][0], admittance["frequency"][0])
+                  for index in range(len(BIAS_SHARES))]
+        level = crossing(threshold["v(thr)"], threshold[f"v(out_{kind}_thr)"], corner.vdd / 2, f"{kind} receiver")
+        pins[kind] = PinData(gnd_clamp, power_clamp, float(np.mean(points)), points,
+                             level - OFFSET_ALLOWANCE, level + OFFSET_ALLOWANCE, level)
+        at_mid = np.interp(0.125, table_voltages(), gnd_clamp)
+        log(f"{corner.name} {kind}: C_comp {np.mean(points) * 1e15:.1f} fF (" +
+            ", ".join(f"{c * 1e15:.1f}" for c in points) + " fF at " +
+            ", ".join(f"{share * corner.vddq * 1e3:.0f}" for share in BIAS_SHARES) + " mV), threshold "
+            f"{level * 1e3:.1f} mV, pin current {at_mid * 1e3:.3f} mA at 0.125 V")
+    return CornerData(corner.name, corner.vdd, corner.temp, corner.vddq, pins)
+
+
+# Tables
+
+def table_voltages():
+    return pin_voltages(*TABLE)
+
+
+def split_clamps(pin, total, supply_off, vdd):
+    """Ground- and vdd-referenced tables from the sweeps, currents into the pin.
+
+    total is the pin current with the bias on. The copy with its bias off draws from vdd only what
+    flows out of its pin, so its supply current, taken from its value with the pin at vdd, is the
+    power clamp. The ground clamp is the rest, so the two tables sum to the pin current. A share
+    below POWER_FLOOR at every voltage stays in the ground clamp.
+    """
+    pin, total, supply_off = (np.asarray(x, dtype=float) for x in (pin, total, supply_off))
+    if not (len(pin) == len(total) == len(supply_off)) or len(pin) < 2:
+        raise IbisError("sweep vectors are empty or of unequal length")
+    if np.any(np.diff(pin) <= 0):
+        raise IbisError("sweep voltages do not rise")
+    grid = table_voltages()
+    if pin[0] > min(grid[0], vdd - grid[-1]) + 1e-9 or pin[-1] < max(grid[-1], vdd - grid[0]) - 1e-9:
+        raise IbisError(f"sweep {pin[0]:g} to {pin[-1]:g} V does not cover the tables at vdd {vdd:g} V")
+
+    # ngspice gives a source current from its plus node through the source, and vdd supplies a negative one
+    drawn = supply_off - np.interp(vdd, pin, supply_off)
+    if np.max(np.abs(drawn)) < POWER_FLOOR:
+        drawn = np.zeros_like(drawn)
+    gnd_clamp = np.interp(grid, pin, total - drawn)
+    power_clamp = np.interp(vdd - grid, pin, drawn)
+    return gnd_clamp, power_clamp
+
+
+def pin_capacitance(current, frequency):
+    """Capacitance of the pin from the source current of a 1 V AC drive."""
+    frequency = complex(frequency).real
+    if not frequency > 0:
+        raise IbisError(f"AC frequency {frequency!r} is not positive")
+    admittance = -complex(current)
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    if not capacitance > 0:
+        raise IbisError(f"pin capacitance {capacitance:g} F is not positive")
+    return capacitance
+
+
+def crossing(x, y, level, name):
+    """First x where y crosses level, linear between samples."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    above = y > level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if len(changes) == 0:
+        raise IbisError(f"{name} output never crosses {level:g} V")
+    k = changes[0]
+    return float(x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+# Writing the file
+
+def current_text(value):
+    return f"{value:.5e}"
+
+
+def table_lines(keyword, grid, columns):
+    lines = [f"[{keyword}]", "| voltage     I(typ)        I(min)        I(max)"]
+    for row, voltage in enumerate(grid):
+        lines.append(f"{voltage:8.3f}  " + "  ".join(current_text(column[row]) for column in columns))
+    return lines
+
+
+def model_lines(name, kind, data, note):
+    typ, slow, fast = (data[corner].pins[kind] for corner in COLUMNS)
+    capacitances = [pin.c_comp for pin in (typ, slow, fast)]
+
+    # Put the smallest C_comp under min and the largest under max, as IBIS tools expect
+    lines = [f"[Model] {name}", "Model_type Input", f"Vinl = {typ.vinl:.4f}", f"Vinh = {typ.vinh:.4f}",
+             f"C_comp {capacitances[0]:.4e} {min(capacitances):.4e} {max(capacitances):.4e}",
+             "[Model Spec]", "| subparameter typ min max",
+             f"Vinl {typ.vinl:.4f} {slow.vinl:.4f} {fast.vinl:.4f}",
+             f"Vinh {typ.vinh:.4f} {slow.vinh:.4f} {fast.vinh:.4f}",
+             "[Temperature Range] " + " ".join(f"{data[corner].temp:g}" for corner in COLUMNS),
+             "[Voltage Range] " + " ".join(f"{data[corner].vdd:.4f}" for corner in COLUMNS)]
+    grid = table_voltages()
+    lines += table_lines("GND Clamp", grid, [pin.gnd_clamp for pin in (typ, slow, fast)])
+    lines += table_lines("POWER Clamp", grid, [pin.power_clamp for pin in (typ, slow, fast)])
+    return [f"| {note}"] + lines + [""]
+
+
+def ibis_text(data):
+    """The IBIS file for corners tt, ss and ff."""
+    missing = [corner for corner in COLUMNS if corner not in data]
+    if missing:
+        raise IbisError(f"no sweeps at {', '.join(missing)}")
+    typ = data["tt"]
+    dqs = typ.pins["dqs"]
+    lines = [f"| Generated by {COMMAND}",
+             "| from ngspice sweeps of the schematic pin circuits at tt, ss and ff.",
+             "| Do not edit by hand.",
+             "[IBIS Ver] 5.0",
+             f"[File Name] {VIEW.name}",
+             "[File Rev] 1.0",
+             "[Source] ngspice DC and AC sweeps of the ASAP7 schematic cells term,",
+             "rx_bias, dq_rx and dqs_rx, pre-layout, with estimated wire loads.",
+             "typ is tt, min is ss and max is ff.",
+             "[Notes] Receive pins of the Dasher-strobe read slice with the 40 ohm",
+             "on-die termination on. The clamp tables hold the termination leg, the",
+             "strobe pull-ups and pull-downs and the receiver inputs. The controller",
+             "package is not modelled, so the package values are zero.",
+             "[Component] Dasher-strobe",
+             "[Manufacturer] Dasher-strobe",
+             "[Package]",
+             "| variable typ min max",
+             "R_pkg 0 NA NA",
+             "L_pkg 0 NA NA",
+             "C_pkg 0 NA NA",
+             "[Pin] signal_name model_name"]
+    numbers = {}
+    for number, (signal, model) in enumerate(PINS + SUPPLY_PINS, start=1):
+        numbers[signal] = number
+        lines.append(f"{number:<4} {signal:<8} {model}")
+    vdiff = dqs.vinh - 0.25 * typ.vddq
+    lines += ["[Diff Pin] inv_pin vdiff tdelay_typ tdelay_min tdelay_max",
+              f"{numbers['DQS_t']:<4} {numbers['DQS_c']:<4} {vdiff:.4f} 0 NA NA", ""]
+    lines += model_lines(DQ_MODEL, "dq", data, "DQ bit against Vref")
+    lines += model_lines(DQS_MODEL, "dqs", data, "one pin of the strobe pair, the complement at the mid-level")
+    lines.append("[End]")
+    return "\n".join(lines) + "\n"
+
+
+def generate(folder, output, corner_names=COLUMNS):
+    data = {}
+    for name in corner_names:
+        header, netlist, corner = blocks.hand_setup(name, Path(folder) / name, cells=CELLS)
+        log(f"corner {name}: vdd {corner.vdd:g} V, {corner.temp:g} C, vddq {corner.vddq:g} V, "
+            f"rscale {corner.rscale:g}, cscale {corner.cscale:g}")
+        data[name] = measure_corner(Path(folder) / name, header, netlist, corner)
+    text = ibis_text(data)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text)
+    log(f"wrote {output}")
+    return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Sweep the DQ and DQS pins at tt, ss and ff and write the IBIS file.")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "ibis"), help="run folder")
+    parser.add_argument("--output", default=str(VIEW), help="IBIS file to write")
+    args = parser.parse_args(argv)
+    try:
+        generate(args.folder, args.output)
+    except (IbisError, blocks.BlockError, OSError) as error:
+        log(f"failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

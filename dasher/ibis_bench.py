@@ -1,0 +1,291 @@
+"""IBIS pin model against the transistor pads."""
+
+import argparse
+import logging
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, corners, ibis, raw
+
+ROOT = corners.ROOT
+CELLS = ibis.CELLS
+BENCH_MODELS = ["bench/dram.sp"]
+
+# Column of each corner. A simulator pairs the slow-weak tables with the largest C_comp.
+TABLE_COLUMN = {"tt": "typ", "ss": "min", "ff": "max"}
+C_COMP_PICK = {"tt": "typ", "ss": "largest", "ff": "smallest"}
+RAIL_TOLERANCE = 1e-3       # V between the file's [Voltage Range] column and the corner's vdd
+
+# Drive patterns, one bit a UI after a settled low
+UI = 125e-12
+EDGE = 25e-12               # DRAM driver edges
+LEAD = 250e-12
+DQ_BITS = [0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 0, 0]
+DQS_BITS = [0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 0, 0]
+STEP = 1e-12
+VREF_OHM = 2000.0
+
+# Pins compared: name, transistor node, IBIS node
+PINS = [("DQ", "pad_dq", "ibis_dq"), ("DQS_t", "pad_dqs_t", "ibis_dqs_t"), ("DQS_c", "pad_dqs_c", "ibis_dqs_c")]
+MODEL_OF = {"dq": ibis.DQ_MODEL, "dqs": ibis.DQS_MODEL}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(f"ibis_bench: {text}", file=sys.stderr, flush=True)
+
+
+# Measurement
+
+def pin_error(time, transistor, time_model, model):
+    """Largest difference of the model's pin waveform from the transistors', the swing of the
+    transistor waveform, and the difference as a percentage of that swing.
+
+    The model waveform is interpolated onto the transistor time points.
+    """
+    arrays = []
+    for name, values in (("transistor time", time), ("transistor waveform", transistor),
+                         ("model time", time_model), ("model waveform", model)):
+        try:
+            array = np.asarray(values, dtype=float)
+        except (TypeError, ValueError):
+            raise BenchError(f"{name} is not numeric") from None
+        if array.ndim != 1 or len(array) < 2:
+            raise BenchError(f"{name} has fewer than two samples")
+        if not np.all(np.isfinite(array)):
+            raise BenchError(f"{name} is not finite")
+        arrays.append(array)
+    time, transistor, time_model, model = arrays
+    if len(time) != len(transistor) or len(time_model) != len(model):
+        raise BenchError("a waveform and its time points differ in length")
+    if np.any(np.diff(time) < 0) or np.any(np.diff(time_model) < 0):
+        raise BenchError("time points go backwards")
+    if time_model[0] > time[0] or time_model[-1] < time[-1]:
+        raise BenchError("the model waveform does not cover the transistor waveform")
+    swing = float(np.max(transistor) - np.min(transistor))
+    if not swing > 0:
+        raise BenchError("the transistor waveform has no swing")
+    difference = float(np.max(np.abs(np.interp(time, time_model, model) - transistor)))
+    return difference, swing, 100.0 * difference / swing
+
+
+def worst(figures):
+    """(name, value) of the largest figure; an empty or non-finite set fails."""
+    if not figures:
+        raise BenchError("no pin figures")
+    for name, value in figures.items():
+        if value is None or not np.isfinite(value):
+            raise BenchError(f"pin {name} has no figure")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
+# IBIS file
+
+@dataclass
+class PinModel:
+    gnd_v: np.ndarray
+    gnd_i: np.ndarray
+    power_v: np.ndarray
+    power_i: np.ndarray
+    c_comp: float
+    rail: float
+
+
+def load_view(path, corner_name):
+    """The DQ and DQS models of the file at the corner's column, through pyibis-ami's parser."""
+    if corner_name not in TABLE_COLUMN:
+        raise BenchError(f"no IBIS column for corner {corner_name!r}, known: {', '.join(TABLE_COLUMN)}")
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no IBIS file {path}")
+    try:
+        from pyibisami.ibis.file import IBISModel
+    except ImportError as error:
+        raise BenchError(f"pyibis-ami is not installed: {error}") from None
+    logging.getLogger("pyibisami").setLevel(logging.ERROR)
+    try:
+        view = IBISModel(str(path))
+    except Exception as error:   # the parser raises whatever its grammar meets
+        raise BenchError(f"pyibis-ami cannot parse {path}: {error}") from None
+    warnings = view.model_dict.get("warnings", [])
+    for warning in warnings:
+        log(f"parser warning: {warning}")
+    models = view.model_dict["models"]
+    pins = {}
+    for component in view.model_dict["components"].values():
+        pins.update(component.pins)
+    column = TABLE_COLUMN[corner_name]
+    loaded = {}
+    for kind, model_name in MODEL_OF.items():
+        if model_name not in models:
+            raise BenchError(f"{path} has no [Model] {model_name}")
+        users = [name for name, (model, _) in pins.items() if model == model_name]
+        if not users:
+            raise BenchError(f"no pin of {path} uses {model_name}")
+        loaded[kind] = pin_model(models[model_name], model_name, column, C_COMP_PICK[corner_name])
+    return loaded
+
+
+def pick(values, choice, name):
+    if values is None:
+        raise BenchError(f"{name} is missing")
+    values = list(values) if isinstance(values, (list, tuple)) else [values]
+    if not values or any(not isinstance(v, (int, float)) for v in values):
+        raise BenchError(f"{name} is garbled: {values!r}")
+    values = values + [values[0]] * (3 - len(values))
+    return {"typ": values[0], "min": values[1], "max": values[2],
+            "smallest": min(values), "largest": max(values)}[choice]
+
+
+def pin_model(model, name, column, c_choice):
+    curves = model.iv_data.curves if model.iv_data is not None else {}
+    missing = [kw for kw in ("gnd_clamp", "power_clamp") if kw not in curves]
+    if missing:
+        raise BenchError(f"[Model] {name} lacks {', '.join(missing)}")
+    gnd, power = curves["gnd_clamp"], curves["power_clamp"]
+    return PinModel(gnd.v, gnd.current(column), power.v, power.current(column),
+                    pick(model.ccomp, c_choice, f"C_comp of {name}"),
+                    pick(model.vrange, column, f"[Voltage Range] of {name}"))
+
+
+# Deck
+
+def table_expression(x, voltages, currents):
+    pairs = ", ".join(f"{v:.6g}, {i:.6e}" for v, i in zip(voltages, currents))
+    return f"pwl({x}, {pairs})"
+
+
+def behavioural_load(name, node, model):
+    """The IBIS pin as clamp tables summed into one current and C_comp to ground."""
+    ground = table_expression(f"v({node})", model.gnd_v, model.gnd_i)
+    power = table_expression(f"(v(ibis_rail) - v({node}))", model.power_v, model.power_i)
+    return [f"Bload_{name} {node} 0 I = {ground}", f"+ + {power}", f"Cload_{name} {node} 0 {model.c_comp:.6e}"]
+
+
+def bit_points(bits):
+    """Driver control points, 0 to 1 V, of a bit list with ramped edges."""
+    points = [(0.0, float(bits[0]))]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            start = LEAD + index * UI - EDGE / 2
+            points += [(start, float(bits[index - 1])), (start + EDGE, float(bits[index]))]
+    return points
+
+
+def source(name, node, points):
+    pairs = " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points)
+    return f"V{name} {node} 0 pwl({pairs})"
+
+
+def bench_deck(header, netlist, corner, models):
+    stop = LEAD + max(len(DQ_BITS), len(DQS_BITS)) * UI
+    lines = ["* IBIS pin model against the transistor pads", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / path}" for path in BENCH_MODELS]
+    lines += [".option rshunt=1e11", "Vsupply vdd 0 {vdd}", "Vodt odt_en 0 {vdd}", "Vdram vddq 0 {vddq}",
+              "Venable drive_en 0 1", f"Vrail ibis_rail 0 {models['dq'].rail:.6f}",
+              source("data_dq", "data_dq", bit_points(DQ_BITS)),
+              source("data_t", "data_t", bit_points(DQS_BITS)),
+              source("data_c", "data_c", bit_points([1 - bit for bit in DQS_BITS]))]
+
+    # Place the transistor pads as the lane has them
+    lines += [f"Vref_source vref_source 0 {blocks.VREF_SHARE * corner.vddq:.6f}",
+              f"Rvref vref_source vref {VREF_OHM:g}", "Cvref vref 0 {1p*cscale}"]
+    lines += ibis.pin_circuit("dq", "dq", "pad_dq", "vref", "vdd", "vdd")
+    lines += ibis.pin_circuit("dqs", "dqs", "pad_dqs_t", "pad_dqs_c", "vdd", "vdd")
+    lines += ["Xterm_dqs_c pad_dqs_c odt_en 0 term"]
+
+    # Place the IBIS loads
+    lines += behavioural_load("dq", "ibis_dq", models["dq"])
+    lines += behavioural_load("dqs_t", "ibis_dqs_t", models["dqs"])
+    lines += behavioural_load("dqs_c", "ibis_dqs_c", models["dqs"])
+
+    # Drive each pair of loads from its own copy of the DRAM driver
+    for transistor, model, data in (("pad_dq", "ibis_dq", "data_dq"), ("pad_dqs_t", "ibis_dqs_t", "data_t"),
+                                    ("pad_dqs_c", "ibis_dqs_c", "data_c")):
+        lines += [f"Xdriver_{transistor} {transistor} {data} drive_en vddq dram_driver",
+                  f"Xdriver_{model} {model} {data} drive_en vddq dram_driver"]
+
+    probes = " ".join(f"v({node})" for _, pad, model in PINS for node in (pad, model))
+    lines += [f".tran {STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {STEP * 1e12:g}p", ".control", "run",
+              f"write ibis_bench.raw {probes}", ".endc", ".end"]
+    return lines
+
+
+def compare(vectors):
+    figures = {}
+    for name, pad, model in PINS:
+        needed = ["time", f"v({pad})", f"v({model})"]
+        missing = [key for key in needed if key not in vectors]
+        if missing:
+            raise BenchError(f"the run lacks {', '.join(missing)}")
+        difference, swing, percent = pin_error(vectors["time"], vectors[f"v({pad})"],
+                                               vectors["time"], vectors[f"v({model})"])
+        log(f"{name}: largest difference {difference * 1e3:.2f} mV over a swing of {swing * 1e3:.1f} mV, "
+            f"{percent:.2f} %")
+        figures[name] = percent
+    return figures
+
+
+def run(folder, header, netlist, corner, view):
+    log(f"corner {corner.name}: vdd {corner.vdd:g} V, {corner.temp:g} C, vddq {corner.vddq:g} V, "
+        f"rscale {corner.rscale:g}, cscale {corner.cscale:g}, wirescale {corner.wirescale:g}")
+    models = load_view(view, corner.name)
+    for kind, model in models.items():
+        log(f"{MODEL_OF[kind]}: {TABLE_COLUMN[corner.name]} tables, C_comp {model.c_comp * 1e15:.1f} fF "
+            f"({C_COMP_PICK[corner.name]}), rail {model.rail:g} V")
+        if abs(model.rail - corner.vdd) > RAIL_TOLERANCE:
+            raise BenchError(f"{MODEL_OF[kind]} has a rail of {model.rail:g} V in its {TABLE_COLUMN[corner.name]} "
+                             f"column against vdd {corner.vdd:g} V at {corner.name}")
+    try:
+        ibis.run_deck(folder, "ibis_bench", bench_deck(header, netlist, corner, models))
+        vectors = raw.read(Path(folder) / "ibis_bench.raw")
+    except (ibis.IbisError, raw.RawError) as error:
+        raise BenchError(str(error)) from None
+    return compare(vectors)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Compare the IBIS pin model with the transistor pads on a 40 ohm edge.")
+    parser.add_argument("--corner", help="corner when run by hand (signoff sets SIGNOFF_CORNER)")
+    parser.add_argument("--folder", help="run folder when run by hand")
+    parser.add_argument("--ibis", default=str(ibis.VIEW), help="IBIS file to check")
+    args = parser.parse_args(argv)
+    environment = corners.from_environment()
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        if environment:
+            if args.corner or args.folder:
+                parser.error("signoff sets the corner and the folder")
+            corner = blocks.Corner.from_values(environment["name"], environment)
+            folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+            header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            name = args.corner or "tt"
+            folder = Path(args.folder or ROOT / "build" / "ibis_bench" / name).resolve()
+            header, netlist, corner = blocks.hand_setup(name, folder, cells=CELLS)
+        figures = run(folder, header, netlist, corner, args.ibis)
+        pin, value = worst(figures)
+    except (BenchError, blocks.BlockError, OSError) as error:
+        log(f"failed: {error}")
+        return 1
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = max(0.0, used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime)
+        log(f"child processes used {cpu:.1f} s of CPU")
+    log(f"worst pin {pin}")
+    print(f"pin_error_pct = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

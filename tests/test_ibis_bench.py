@@ -1,0 +1,162 @@
+"""Known-answer tests of the IBIS bench."""
+
+import numpy as np
+import pytest
+
+from dasher import ibis, ibis_bench as bench
+
+TIME = np.linspace(0.0, 2e-9, 2001)
+
+
+def edge_waveform(time=TIME, swing=0.25):
+    """A pin rising through 40 ohm into the termination: 0 to swing over 25 ps at 500 ps."""
+    return swing * np.clip((time - 500e-12) / 25e-12, 0.0, 1.0)
+
+
+def bump(time, height, centre=1.2e-9, width=20e-12):
+    return height * np.exp(-((time - centre) / width) ** 2)
+
+
+# largest difference
+
+def test_known_difference_as_a_share_of_the_swing():
+    transistor = edge_waveform()
+    difference, swing, percent = bench.pin_error(TIME, transistor, TIME, transistor + bump(TIME, 5e-3))
+    assert swing == pytest.approx(0.25)
+    assert difference == pytest.approx(5e-3, rel=1e-6)
+    assert percent == pytest.approx(2.0, rel=1e-6)
+
+
+def test_twice_the_difference_gives_twice_the_figure():
+    transistor = edge_waveform()
+    _, _, once = bench.pin_error(TIME, transistor, TIME, transistor + bump(TIME, 4e-3))
+    _, _, twice = bench.pin_error(TIME, transistor, TIME, transistor + bump(TIME, 8e-3))
+    assert twice == pytest.approx(2 * once, rel=1e-6)
+
+
+def test_a_dip_counts_as_much_as_a_bump():
+    transistor = edge_waveform()
+    _, _, above = bench.pin_error(TIME, transistor, TIME, transistor + bump(TIME, 6e-3))
+    _, _, below = bench.pin_error(TIME, transistor, TIME, transistor - bump(TIME, 6e-3))
+    assert above == pytest.approx(below, rel=1e-9)
+
+
+def test_a_late_edge_shows_its_share():
+    # a model edge 5 ps late misses the ramp by a fifth of the swing
+    transistor = edge_waveform()
+    late = edge_waveform(TIME - 5e-12)
+    _, _, percent = bench.pin_error(TIME, transistor, TIME, late)
+    assert percent == pytest.approx(20.0, rel=1e-3)
+
+
+def test_the_model_is_read_on_the_transistor_time_points():
+    transistor = edge_waveform()
+    fine = np.linspace(0.0, 2e-9, 8001)
+    _, _, percent = bench.pin_error(TIME, transistor, fine, edge_waveform(fine) + 2.5e-3)
+    assert percent == pytest.approx(1.0, rel=1e-6)
+
+
+def test_missing_or_garbled_waveforms_fail():
+    transistor = edge_waveform()
+    with pytest.raises(bench.BenchError):
+        bench.pin_error(TIME, transistor, TIME, [])
+    with pytest.raises(bench.BenchError):
+        bench.pin_error(TIME, transistor, TIME, np.full_like(TIME, np.nan))
+    with pytest.raises(bench.BenchError):
+        bench.pin_error(TIME, transistor, TIME, ["high"] * len(TIME))
+    with pytest.raises(bench.BenchError):
+        bench.pin_error(TIME, transistor, TIME[:100], transistor)
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.pin_error(TIME, transistor, TIME[:100], transistor[:100])
+    with pytest.raises(bench.BenchError, match="no swing"):
+        bench.pin_error(TIME, np.zeros_like(TIME), TIME, transistor)
+
+
+def test_a_run_without_a_pin_fails():
+    vectors = {"time": TIME}
+    for _, pad, model in bench.PINS:
+        vectors[f"v({pad})"] = edge_waveform()
+        vectors[f"v({model})"] = edge_waveform()
+    del vectors["v(ibis_dqs_c)"]
+    with pytest.raises(bench.BenchError, match="ibis_dqs_c"):
+        bench.compare(vectors)
+
+
+# worst pin
+
+def test_worst_is_the_largest_in_either_order():
+    assert bench.worst({"DQ": 0.4, "DQS_t": 1.3}) == ("DQS_t", 1.3)
+    assert bench.worst({"DQS_t": 1.3, "DQ": 0.4}) == ("DQS_t", 1.3)
+    assert bench.worst({"DQ": 2.1, "DQS_c": 0.7}) == ("DQ", 2.1)
+
+
+def test_worst_of_nothing_or_a_missing_figure_fails():
+    with pytest.raises(bench.BenchError):
+        bench.worst({})
+    with pytest.raises(bench.BenchError, match="DQ"):
+        bench.worst({"DQ": float("nan"), "DQS_t": 1.0})
+    with pytest.raises(bench.BenchError):
+        bench.worst({"DQ": None})
+
+
+# reading the view
+
+def test_a_missing_view_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no IBIS file"):
+        bench.load_view(tmp_path / "dasher_strobe.ibs", "tt")
+
+
+def test_a_garbled_view_fails(tmp_path):
+    text = ibis.VIEW.read_text()
+    path = tmp_path / "dasher_strobe.ibs"
+    path.write_text(text.replace("[Model] DQS_ODT40", "[Model] DQS_ODT40\nModel_type Sideways"))
+    with pytest.raises(bench.BenchError, match="cannot parse"):
+        bench.load_view(path, "tt")
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(bench.BenchError, match="cannot parse"):
+        bench.load_view(path, "tt")
+
+
+def test_a_view_without_a_model_fails(tmp_path):
+    text = ibis.VIEW.read_text()
+    path = tmp_path / "dasher_strobe.ibs"
+    path.write_text(text.replace(ibis.DQ_MODEL, "DQ_OPEN"))
+    with pytest.raises(bench.BenchError, match=ibis.DQ_MODEL):
+        bench.load_view(path, "tt")
+
+
+def test_an_unknown_corner_fails():
+    with pytest.raises(bench.BenchError, match="nokit"):
+        bench.load_view(ibis.VIEW, "nokit")
+
+
+def test_each_corner_takes_its_column():
+    models = {name: bench.load_view(ibis.VIEW, name) for name in ("tt", "ss", "ff")}
+    for kind in ("dq", "dqs"):
+        rails = [models[name][kind].rail for name in ("tt", "ss", "ff")]
+        assert rails == pytest.approx([0.7, 0.665, 0.735])
+        capacitances = [models[name][kind].c_comp for name in ("tt", "ss", "ff")]
+        assert capacitances[2] < capacitances[0] < capacitances[1]
+        # 125 mV lies on the ODT leg, so the ss column (48 ohm) draws least and ff (32 ohm) most
+        currents = [np.interp(0.125, models[name][kind].gnd_v, models[name][kind].gnd_i)
+                    for name in ("tt", "ss", "ff")]
+        assert currents[1] < currents[0] < currents[2]
+
+
+def test_picking_a_garbled_value_fails():
+    with pytest.raises(bench.BenchError):
+        bench.pick(None, "typ", "C_comp")
+    with pytest.raises(bench.BenchError):
+        bench.pick(["fast"], "typ", "C_comp")
+    assert bench.pick([2.0, 1.0, 3.0], "largest", "C_comp") == 3.0
+    assert bench.pick([2.0, 3.0, 1.0], "smallest", "C_comp") == 1.0
+    assert bench.pick([2.0], "max", "C_comp") == 2.0
+
+
+def test_the_load_sums_both_tables_against_the_rail():
+    model = bench.PinModel(np.array([-0.5, 0.0, 0.5]), np.array([-1e-2, 0.0, 1e-2]),
+                           np.array([-0.5, 0.0, 0.5]), np.array([1e-4, 0.0, -1e-4]), 2e-13, 0.7)
+    lines = bench.behavioural_load("dq", "ibis_dq", model)
+    assert lines[0].startswith("Bload_dq ibis_dq 0 I = pwl(v(ibis_dq), -0.5, -1.000000e-02")
+    assert "pwl((v(ibis_rail) - v(ibis_dq)), -0.5, 1.000000e-04" in lines[1]
+    assert lines[2] == "Cload_dq ibis_dq 0 2.000000e-13"
