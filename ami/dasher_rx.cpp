@@ -20,12 +20,12 @@ struct Settings {
     int poles = 0;
     double tau = 0.0;     // s
     double delay = 0.0;   // s
-    double vref = 0.0;    // V
 };
 
 // n identical first-order sections, each updated exactly over a step T with
 // its input taken as linear over the step:
 // y1 = a y0 + b u0 + c u1, a = exp(-T / tau), c = 1 - tau / T (1 - a), b = 1 - a - c
+// At tau = 0 the update gives a = b = 0 and c = 1, so a section passes its input.
 struct Step {
     double hold = 0.0;
     double from_input = 0.0;
@@ -225,12 +225,13 @@ bool read_settings(const char *text, Settings &settings, std::string &error) {
     }
 
     // Take every parameter once and refuse any other
-    const char *names[] = {"poles", "tau_ps", "delay_ps", "vref_v"};
-    double values[4] = {};
-    bool found[4] = {};
+    const int count = 3;
+    const char *names[count] = {"poles", "tau_ps", "delay_ps"};
+    double values[count] = {};
+    bool found[count] = {};
     for (const Node &leaf : root.children) {
         int index = -1;
-        for (int k = 0; k < 4; ++k)
+        for (int k = 0; k < count; ++k)
             if (leaf.name == names[k]) index = k;
         if (index < 0) {
             error = "unknown parameter " + leaf.name;
@@ -243,7 +244,7 @@ bool read_settings(const char *text, Settings &settings, std::string &error) {
         if (!number(leaf, values[index], error)) return false;
         found[index] = true;
     }
-    for (int k = 0; k < 4; ++k) {
+    for (int k = 0; k < count; ++k) {
         if (!found[k]) {
             error = std::string("parameter ") + names[k] + " is missing";
             return false;
@@ -255,8 +256,8 @@ bool read_settings(const char *text, Settings &settings, std::string &error) {
         error = "parameter poles must be 1, 2 or 3";
         return false;
     }
-    if (values[1] <= 0) {
-        error = "parameter tau_ps must be positive";
+    if (values[1] < 0) {
+        error = "parameter tau_ps must not be negative";
         return false;
     }
     if (values[2] < 0) {
@@ -266,16 +267,15 @@ bool read_settings(const char *text, Settings &settings, std::string &error) {
     settings.poles = static_cast<int>(values[0]);
     settings.tau = values[1] * 1e-12;
     settings.delay = values[2] * 1e-12;
-    settings.vref = values[3];
     return true;
 }
 
 std::string describe(const Model &model) {
     char text[200];
     std::snprintf(text, sizeof text,
-                  "%s: %d pole(s) of %.3f ps, delay %.3f ps, vref %.4f V, sample interval %.4f ps", ROOT_NAME,
+                  "%s: %d pole(s) of %.3f ps, delay %.3f ps, sample interval %.4f ps", ROOT_NAME,
                   model.settings.poles, model.settings.tau * 1e12, model.settings.delay * 1e12,
-                  model.settings.vref, model.step * 1e12);
+                  model.step * 1e12);
     return text;
 }
 
@@ -340,8 +340,8 @@ AMI_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times, c
         model->started = true;
     }
 
-    for (long k = 0; k < wave_size; ++k)
-        wave[k] = model->receiver.advance(wave[k]) - model->settings.vref;
+    // Filter only. The DC level passes unchanged and the tool slices at its own threshold.
+    for (long k = 0; k < wave_size; ++k) wave[k] = model->receiver.advance(wave[k]);
     return 1;
 }
 

@@ -22,7 +22,9 @@ COLUMNS = ("tt", "ss", "ff")
 # Pins of the byte lane and their models
 DQ_MODEL = "DQ_ODT40"
 DQS_MODEL = "DQS_ODT40"
-PINS = [(f"DQ{bit}", DQ_MODEL) for bit in range(8)] + [("DQS_t", DQS_MODEL), ("DQS_c", DQS_MODEL)]
+DQS_C_MODEL = "DQS_C_ODT40"
+PINS = [(f"DQ{bit}", DQ_MODEL) for bit in range(8)] + [("DQS_t", DQS_MODEL), ("DQS_c", DQS_C_MODEL)]
+KINDS = ("dq", "dqs", "dqs_c")
 SUPPLY_PINS = [("VDD", "POWER"), ("VSS", "GND")]
 
 # Sweep and table grids, V
@@ -34,8 +36,16 @@ THRESHOLD_SPAN = (0.05, 0.30, 0.5e-3)
 POWER_FLOOR = 1e-6          # A
 
 # Receiver thresholds
-VREF_SHARE = blocks.VREF_SHARE
 OFFSET_ALLOWANCE = 0.025    # V, the specification's untrimmed offset limit at the pin
+VREF_STEP = 2.5e-3          # V a Vref code
+
+# Take the DQ threshold at the Vref that training reaches at each corner, not at the untrained
+# 0.235 vddq, because the pad levels follow the termination (rscale) and training moves Vref by
+# up to 16 mV. Codes from the lane bench's training in CI (Lane codes, Trained codes).
+TRAINED_VREF_CODE = {"tt": 47, "ss": 50, "ff": 43}
+
+# Strobe crossing slope after the channel stand-in of the dqs_rx duty bench
+STROBE_SLOPE = 2.8e9        # V/s
 
 # C_comp from the pin admittance
 AC_HZ = 4e9                 # Nyquist of 8 Gb/s
@@ -55,14 +65,16 @@ def log(text):
 def pin_circuit(name, kind, pad, other, vdd, enable):
     """Lines of one pin as it sits in the lane: its term cell and its receiver input with rx_bias.
 
-    other is the receiver's second input (Vref for DQ, the complement for DQS).
+    other is the receiver's second input (Vref for DQ, the other strobe pin for DQS). Kind dqs_c
+    puts the pad on the inverting input of dqs_rx.
     """
-    if kind not in ("dq", "dqs"):
+    if kind not in KINDS:
         raise IbisError(f"unknown pin kind {kind!r}")
     receiver = "dq_rx" if kind == "dq" else "dqs_rx"
+    inputs = f"{other} {pad}" if kind == "dqs_c" else f"{pad} {other}"
     return [f"Xterm_{name} {pad} odt_en 0 term",
             f"Xbias_{name} {enable} vbn_{name} vbp_{name} {vdd} 0 rx_bias",
-            f"Xrx_{name} {pad} {other} out_{name} vbn_{name} vbp_{name} {vdd} 0 {receiver}",
+            f"Xrx_{name} {inputs} out_{name} vbn_{name} vbp_{name} {vdd} 0 {receiver}",
             f"Cout_{name} out_{name} 0 {{0.6f*cscale}}"]
 
 
@@ -139,18 +151,24 @@ class CornerData:
     pins: dict
 
 
+def trained_vref(corner_name):
+    if corner_name not in TRAINED_VREF_CODE:
+        raise IbisError(f"no trained Vref code for corner {corner_name!r}")
+    return TRAINED_VREF_CODE[corner_name] * VREF_STEP
+
+
 def sweep_deck(header, netlist, corner):
     """DC sweeps of the pins with bias on and off, receiver thresholds and the pin admittance."""
     vddq = corner.vddq
     mid = 0.25 * vddq
-    vref = VREF_SHARE * vddq
+    vref = trained_vref(corner.name)
     lines = ["* IBIS sweeps of the DQ and DQS pins", f".include {header}", f".include {netlist}",
              ".option rshunt=1e11", "Vodt odt_en 0 {vdd}", "Von bias_on 0 {vdd}", "Voff bias_off 0 0",
              f"Vref_dc vref 0 {vref:.6f}", f"Vmid mid 0 {mid:.6f}"]
 
     # Sweep each pin with bias on and off, each copy on its own supply
     lines.append("Vpin pin 0 0")
-    for kind in ("dq", "dqs"):
+    for kind in KINDS:
         other = "vref" if kind == "dq" else "mid"
         for state in ("on", "off"):
             name = f"{kind}_{state}"
@@ -161,9 +179,10 @@ def sweep_deck(header, netlist, corner):
     lines += ["Vthreshold thr 0 0", "Vdd_thr vdd_thr 0 {vdd}"]
     lines += pin_circuit("dq_thr", "dq", "thr", "vref", "vdd_thr", "bias_on")
     lines += pin_circuit("dqs_thr", "dqs", "thr", "mid", "vdd_thr", "bias_on")
+    lines += pin_circuit("dqs_c_thr", "dqs_c", "thr", "mid", "vdd_thr", "bias_on")
 
     # Measure the admittance at three levels of the swing
-    for kind in ("dq", "dqs"):
+    for kind in KINDS:
         other = "vref" if kind == "dq" else "mid"
         for index, share in enumerate(BIAS_SHARES):
             name = f"{kind}_ac{index}"
@@ -181,10 +200,10 @@ def sweep_deck(header, netlist, corner):
 def measure_corner(folder, header, netlist, corner):
     folder = Path(folder)
     run_deck(folder, "sweep", sweep_deck(header, netlist, corner))
-    kinds = ("dq", "dqs")
+    kinds = KINDS
     currents = [f"i(vsense_{kind}_{state})" for kind in kinds for state in ("on", "off")]
     sweep = read_vectors(folder / "sweep.raw", ["v(pin)"] + currents + [f"i(vdd_{kind}_off)" for kind in kinds])
-    threshold = read_vectors(folder / "threshold.raw", ["v(thr)", "v(out_dq_thr)", "v(out_dqs_thr)"])
+    threshold = read_vectors(folder / "threshold.raw", ["v(thr)"] + [f"v(out_{kind}_thr)" for kind in kinds])
     admittance = read_vectors(folder / "admittance.raw", ["frequency"] + [f"i(vac_{k}_ac{index})" for k in kinds
                                                                            for index in range(len(BIAS_SHARES))])
     pins = {}
@@ -290,13 +309,32 @@ def model_lines(name, kind, data, note):
     return [f"| {note}"] + lines + [""]
 
 
+def strobe_offsets(data):
+    """Differential switching points of dqs_rx, DQS_t less DQS_c, with DQS_t swept and with DQS_c swept.
+
+    The two differ by a few millivolts because the common mode moves with the swept pin.
+    """
+    offsets = {}
+    for corner in COLUMNS:
+        mid = 0.25 * data[corner].vddq
+        pins = data[corner].pins
+        offsets[corner] = (pins["dqs"].threshold - mid, mid - pins["dqs_c"].threshold)
+    return offsets
+
+
 def ibis_text(data):
     """The IBIS file for corners tt, ss and ff."""
     missing = [corner for corner in COLUMNS if corner not in data]
     if missing:
         raise IbisError(f"no sweeps at {', '.join(missing)}")
     typ = data["tt"]
-    dqs = typ.pins["dqs"]
+    offsets = strobe_offsets(data)
+    vrefs = " ".join(f"{trained_vref(corner) * 1e3:.1f}" for corner in COLUMNS)
+    switching = [" ".join(f"{offsets[corner][side] * 1e3:+.1f}" for corner in COLUMNS) for side in (0, 1)]
+    every = [value for pair in offsets.values() for value in pair]
+    shift = max(every) / STROBE_SLOPE
+    high = max(every) + OFFSET_ALLOWANCE
+    low = min(every) - OFFSET_ALLOWANCE
     lines = [f"| Generated by {COMMAND}",
              "| from ngspice sweeps of the schematic pin circuits at tt, ss and ff.",
              "| Do not edit by hand.",
@@ -310,6 +348,21 @@ def ibis_text(data):
              "on-die termination on. The clamp tables hold the termination leg, the",
              "strobe pull-ups and pull-downs and the receiver inputs. The controller",
              "package is not modelled, so the package values are zero.",
+             "DQ: Vref is trained. Vinl and Vinh of each column lie 25 mV either side",
+             "of the receiver's switching point with Vref at the trained level of",
+             f"that corner ({vrefs} mV for typ, min and max). Move them with",
+             "the Vref that your controller trains.",
+             "DQS: dqs_rx switches at DQS_t - DQS_c of",
+             f"{switching[0]} mV (typ, min, max) with DQS_c at vddq/4 and",
+             f"{switching[1]} mV with DQS_t at vddq/4, not at 0 V. vdiff is the high",
+             f"threshold only. The pair reads low below {low * 1e3:+.1f} mV, not below",
+             f"-vdiff, so an idle pair at 0 V reads low. At {STROBE_SLOPE * 1e-9:.1f} mV/ps the",
+             f"receiver rises up to {shift * 1e12:.1f} ps after the 0 V crossing and falls",
+             "as much before it, so take strobe timing at the switching point. The",
+             "single-ended thresholds of DQS_t and DQS_c hold with the other pin at",
+             "vddq/4.",
+             "C_comp: pair the min tables (ss) with the max C_comp and the max tables",
+             "(ff) with the min C_comp.",
              "[Component] Dasher-strobe",
              "[Manufacturer] Dasher-strobe",
              "[Package]",
@@ -322,11 +375,11 @@ def ibis_text(data):
     for number, (signal, model) in enumerate(PINS + SUPPLY_PINS, start=1):
         numbers[signal] = number
         lines.append(f"{number:<4} {signal:<8} {model}")
-    vdiff = dqs.vinh - 0.25 * typ.vddq
     lines += ["[Diff Pin] inv_pin vdiff tdelay_typ tdelay_min tdelay_max",
-              f"{numbers['DQS_t']:<4} {numbers['DQS_c']:<4} {vdiff:.4f} 0 NA NA", ""]
-    lines += model_lines(DQ_MODEL, "dq", data, "DQ bit against Vref")
-    lines += model_lines(DQS_MODEL, "dqs", data, "one pin of the strobe pair, the complement at the mid-level")
+              f"{numbers['DQS_t']:<4} {numbers['DQS_c']:<4} {high:.4f} 0 NA NA", ""]
+    lines += model_lines(DQ_MODEL, "dq", data, "DQ bit against the trained Vref of each corner")
+    lines += model_lines(DQS_MODEL, "dqs", data, "DQS_t on the true input, DQS_c at vddq/4")
+    lines += model_lines(DQS_C_MODEL, "dqs_c", data, "DQS_c on the inverting input, DQS_t at vddq/4")
     lines.append("[End]")
     return "\n".join(lines) + "\n"
 

@@ -20,6 +20,8 @@ BENCH_MODELS = ["bench/dram.sp"]
 TABLE_COLUMN = {"tt": "typ", "ss": "min", "ff": "max"}
 C_COMP_PICK = {"tt": "typ", "ss": "largest", "ff": "smallest"}
 RAIL_TOLERANCE = 1e-3       # V between the file's [Voltage Range] column and the corner's vdd
+THRESHOLD_TOLERANCE = 1e-3  # V between a [Model Spec] window's centre and the pad's switching point
+COLUMN_INDEX = {"typ": 0, "min": 1, "max": 2}
 
 # Drive patterns, one bit a UI after a settled low
 UI = 125e-12
@@ -32,7 +34,7 @@ VREF_OHM = 2000.0
 
 # Pins compared: name, transistor node, IBIS node
 PINS = [("DQ", "pad_dq", "ibis_dq"), ("DQS_t", "pad_dqs_t", "ibis_dqs_t"), ("DQS_c", "pad_dqs_c", "ibis_dqs_c")]
-MODEL_OF = {"dq": ibis.DQ_MODEL, "dqs": ibis.DQS_MODEL}
+MODEL_OF = {"dq": ibis.DQ_MODEL, "dqs": ibis.DQS_MODEL, "dqs_c": ibis.DQS_C_MODEL}
 
 
 class BenchError(RuntimeError):
@@ -157,6 +159,77 @@ def pin_model(model, name, column, c_choice):
                     pick(model.vrange, column, f"[Voltage Range] of {name}"))
 
 
+# Thresholds, which pyibis-ami skips, so they are read from the text
+
+def spec_thresholds(text, model_name, column):
+    """(Vinl, Vinh) of a model's [Model Spec] in one column."""
+    marker = f"[Model] {model_name}"
+    if marker not in text:
+        raise BenchError(f"no [Model] {model_name}")
+    block = text.split(marker, 1)[1].split("[Model]", 1)[0].split("[End]", 1)[0]
+    if "[Model Spec]" not in block:
+        raise BenchError(f"[Model] {model_name} has no [Model Spec]")
+    rows = {}
+    for line in block.split("[Model Spec]", 1)[1].splitlines()[1:]:
+        words = line.split("|", 1)[0].split()
+        if not words:
+            continue
+        if words[0].startswith("["):
+            break
+        if words[0] in ("Vinl", "Vinh"):
+            try:
+                rows[words[0]] = float(words[1 + COLUMN_INDEX[column]])
+            except (IndexError, ValueError):
+                raise BenchError(f"{words[0]} of {model_name} is garbled: {line.strip()!r}") from None
+    missing = [name for name in ("Vinl", "Vinh") if name not in rows]
+    if missing:
+        raise BenchError(f"[Model Spec] of {model_name} lacks {', '.join(missing)}")
+    if not rows["Vinl"] < rows["Vinh"]:
+        raise BenchError(f"[Model Spec] of {model_name} has Vinl {rows['Vinl']:g} V above Vinh {rows['Vinh']:g} V")
+    return rows["Vinl"], rows["Vinh"]
+
+
+def check_thresholds(windows, switching):
+    """Fail when a window's centre misses the pad's switching point by more than THRESHOLD_TOLERANCE."""
+    for kind, (vinl, vinh) in windows.items():
+        if kind not in switching:
+            raise BenchError(f"no switching point measured for {MODEL_OF[kind]}")
+        centre = (vinl + vinh) / 2
+        error = centre - switching[kind]
+        log(f"{MODEL_OF[kind]}: window centre {centre * 1e3:.1f} mV, pad switches at "
+            f"{switching[kind] * 1e3:.1f} mV, {error * 1e3:+.2f} mV")
+        if abs(error) > THRESHOLD_TOLERANCE:
+            raise BenchError(f"{MODEL_OF[kind]} thresholds are centred {error * 1e3:+.1f} mV from the pad's "
+                             f"switching point of {switching[kind] * 1e3:.1f} mV")
+
+
+def threshold_deck(header, netlist, corner):
+    """DC sweep of each receiver input with its other input where the lane holds it."""
+    low, high, step = ibis.THRESHOLD_SPAN
+    lines = ["* Receiver switching points of the transistor pads", f".include {header}", f".include {netlist}",
+             ".option rshunt=1e11", "Vsupply vdd 0 {vdd}", "Vodt odt_en 0 {vdd}",
+             f"Vref_dc vref 0 {ibis.trained_vref(corner.name):.6f}", f"Vmid mid 0 {0.25 * corner.vddq:.6f}",
+             "Vthreshold thr 0 0"]
+    for kind in MODEL_OF:
+        lines += ibis.pin_circuit(kind, kind, "thr", "vref" if kind == "dq" else "mid", "vdd", "vdd")
+    lines += [".control", f"dc Vthreshold {low} {high} {step}", "write ibis_threshold.raw", ".endc", ".end"]
+    return lines
+
+
+def switching_points(vectors, vdd):
+    points = {}
+    for kind in MODEL_OF:
+        needed = ["v(thr)", f"v(out_{kind})"]
+        missing = [key for key in needed if key not in vectors]
+        if missing:
+            raise BenchError(f"the threshold sweep lacks {', '.join(missing)}")
+        try:
+            points[kind] = ibis.crossing(vectors["v(thr)"], vectors[f"v(out_{kind})"], vdd / 2, MODEL_OF[kind])
+        except ibis.IbisError as error:
+            raise BenchError(str(error)) from None
+    return points
+
+
 # Deck
 
 def table_expression(x, voltages, currents):
@@ -197,7 +270,7 @@ def bench_deck(header, netlist, corner, models):
               source("data_c", "data_c", bit_points([1 - bit for bit in DQS_BITS]))]
 
     # Place the transistor pads as the lane has them
-    lines += [f"Vref_source vref_source 0 {blocks.VREF_SHARE * corner.vddq:.6f}",
+    lines += [f"Vref_source vref_source 0 {ibis.trained_vref(corner.name):.6f}",
               f"Rvref vref_source vref {VREF_OHM:g}", "Cvref vref 0 {1p*cscale}"]
     lines += ibis.pin_circuit("dq", "dq", "pad_dq", "vref", "vdd", "vdd")
     lines += ibis.pin_circuit("dqs", "dqs", "pad_dqs_t", "pad_dqs_c", "vdd", "vdd")
@@ -206,7 +279,7 @@ def bench_deck(header, netlist, corner, models):
     # Place the IBIS loads
     lines += behavioural_load("dq", "ibis_dq", models["dq"])
     lines += behavioural_load("dqs_t", "ibis_dqs_t", models["dqs"])
-    lines += behavioural_load("dqs_c", "ibis_dqs_c", models["dqs"])
+    lines += behavioural_load("dqs_c", "ibis_dqs_c", models["dqs_c"])
 
     # Drive each pair of loads from its own copy of the DRAM driver
     for transistor, model, data in (("pad_dq", "ibis_dq", "data_dq"), ("pad_dqs_t", "ibis_dqs_t", "data_t"),
@@ -245,11 +318,16 @@ def run(folder, header, netlist, corner, view):
         if abs(model.rail - corner.vdd) > RAIL_TOLERANCE:
             raise BenchError(f"{MODEL_OF[kind]} has a rail of {model.rail:g} V in its {TABLE_COLUMN[corner.name]} "
                              f"column against vdd {corner.vdd:g} V at {corner.name}")
+    text = Path(view).read_text()
+    windows = {kind: spec_thresholds(text, MODEL_OF[kind], TABLE_COLUMN[corner.name]) for kind in MODEL_OF}
     try:
+        ibis.run_deck(folder, "ibis_threshold", threshold_deck(header, netlist, corner))
+        thresholds = raw.read(Path(folder) / "ibis_threshold.raw")
         ibis.run_deck(folder, "ibis_bench", bench_deck(header, netlist, corner, models))
         vectors = raw.read(Path(folder) / "ibis_bench.raw")
     except (ibis.IbisError, raw.RawError) as error:
         raise BenchError(str(error)) from None
+    check_thresholds(windows, switching_points(thresholds, corner.vdd))
     return compare(vectors)
 
 

@@ -5,10 +5,12 @@ The AMI model ``dasher_rx`` stands for the DQ receive path from the pad to the
 sampler input. It is a linear filter with the response that the block
 measurement fits to ``dq_rx``: n identical first-order sections of time constant
 tau, the same sections as the real-number model's receiver, and a fixed delay.
-AMI_GetWave then subtracts Vref, so its output is the receiver's decision
-variable and the sampler decides at 0 V, as an AMI tool expects. The model is
-C++ in ``ami/dasher_rx.cpp``, built with g++ into a shared library that
-exports ``AMI_Init``, ``AMI_GetWave`` and ``AMI_Close``. Its parameter file is
+``AMI_Init`` applies the filter to every column of the impulse matrix and
+``AMI_GetWave`` applies the same filter to the waveform. The filter has unity
+gain at DC and the model removes no DC level, so its output sits at the level
+of its input and your tool slices it at its own threshold. The model is C++ in
+``ami/dasher_rx.cpp``, built with g++ into a shared library that exports
+``AMI_Init``, ``AMI_GetWave`` and ``AMI_Close``. Its parameter file is
 ``views/dasher_rx.ami``.
 
 .. code-block:: text
@@ -16,21 +18,24 @@ exports ``AMI_Init``, ``AMI_GetWave`` and ``AMI_Close``. Its parameter file is
    each section, over one sample T with its input u taken as linear:
    y1 = a y0 + b u0 + c u1,   a = exp(-T / tau),   c = 1 - tau / T (1 - a),   b = 1 - a - c
 
-   AMI_Init:     h_out(t) = filter(h_in)(t - delay)                  every column of the impulse matrix
-   AMI_GetWave:  v_out(t) = filter(v_pad)(t - delay) - vref_v         starts settled at the first sample
+   AMI_Init:     h_out(t) = filter(h_in)(t - delay)     every column of the impulse matrix
+   AMI_GetWave:  v_out(t) = filter(v_in)(t - delay)     starts settled at the first sample
 
 A delay that is not a whole number of samples is taken by a partial step of
 the same update, so the delay does not smooth the response. With one pole the
 filter is exact for an input that is linear between samples. With more poles
 a later section takes its curved input as linear, as in the real-number
-model. Init_Returns_Impulse and GetWave_Exists are both True. Any sample
+model. At tau = 0 a section passes its input unchanged and the model is a pure
+delay. Init_Returns_Impulse and GetWave_Exists are both True. Any sample
 interval works, and the lane bench uses 1 ps, 125 samples a UI, the grid of
 the block measurement's step responses.
 
 Parameters
 ----------
 
-Every parameter is Usage In, and ``AMI_Init`` needs all four.
+Every parameter is Usage In, and ``AMI_Init`` needs all three. They come from
+one fit and should be left as generated. The model has no threshold
+parameter.
 
 .. list-table:: Model_Specific parameters at tt (tests/cases/typical.params)
    :header-rows: 1
@@ -44,21 +49,15 @@ Every parameter is Usage In, and ``AMI_Init`` needs all four.
      - 1
      - ``dq_rx_poles``, the number of sections of the ``dq_rx`` fit
    * - ``tau_ps``
-     - Float, above 0
+     - Float, 0 or above
      - 16.0
      - ``dq_rx_tau_ps``, the time constant of the fit
    * - ``delay_ps``
      - Float, 0 to 100 bit times
-     - 13.70
-     - mean of ``dq_rx_rise_ps`` and ``dq_rx_fall_ps`` at a common mode equal to the default ``vref_v``
-   * - ``vref_v``
-     - Float, 0 to 0.6375 (Range)
-     - 0.1225
-     - the Vref code (2.5 mV steps) nearest the middle of the settled pad swing, ``dq_idle_v`` plus half of ``corner_vddq`` times the last sample of ``dq_self_step``
-
-``vref_v`` acts on ``AMI_GetWave`` only, because an impulse response carries no
-DC level. You should set it to the Vref that training found (code times
-2.5 mV). The other three come from one fit and should be left as generated.
+     - 13.68
+     - mean of ``dq_rx_rise_ps`` and ``dq_rx_fall_ps`` at a common mode of
+       mid-swing (121.3 mV), which is ``dq_idle_v`` plus half of
+       ``corner_vddq`` times the last sample of ``dq_self_step``
 
 ``AMI_Init`` returns 0 and names the fault in its message for an unknown
 parameter, a parameter that is missing or given twice, a value that is not a
@@ -66,6 +65,36 @@ finite number or lies outside the range above, a parameter string for another
 root name, and a missing impulse matrix or a sample interval or bit time that is
 not positive. ``AMI_GetWave`` returns 0 before a successful ``AMI_Init``. It
 writes no clock times (the first is -1).
+
+Slicing level
+-------------
+
+Slice the model's output where you would slice the pad, at the Vref that
+training found (code times 2.5 mV) less any DC level that your tool removed
+from the waveform. A tool that builds its waveform from the channel's impulse
+response drives a waveform with no DC level, in which 0 V stands for
+mid-swing, and slices it at 0 V. To slice at the trained Vref in such a
+tool, set its decision threshold to the trained Vref less mid-swing (-3.8 mV
+at tt). Because both entry points apply the same linear filter, the
+statistical eye from the ``AMI_Init`` response and the bit-by-bit eye from
+``AMI_GetWave`` are then taken at the same level.
+
+.. list-table:: Eye of the model at tt by slicing level, channel of bench ``lane`` (run below), 144 bits, no noise or jitter
+   :header-rows: 1
+
+   * - Level
+     - Absolute (mV)
+     - Eye (UI, model)
+   * - trained Vref, code 47
+     - 117.5
+     - 0.7434
+   * - mid-swing (a waveform with no DC level, sliced at 0 V)
+     - 121.3
+     - 0.7648
+
+The lane bench logs both eyes. It drives ``AMI_GetWave`` with the pad
+waveform less mid-swing for the second, so it also runs the model the way
+such a tool does.
 
 Building and loading
 --------------------
@@ -85,11 +114,12 @@ points as the lane bench does:
    from dasher import ami
    model = ami.open_library("build/ami/dasher_rx.so")
    view = ami.load_view()
-   filtered = ami.initialize(model, view, rows, vref)    # rows: victim first, then aggressors, V/s
+   filtered = ami.initialize(model, view, rows)    # rows: victim first, then aggressors, V/s
    output = ami.get_wave(model, pad_waveform)
 
-``open_library`` and ``initialize`` wrap ``AMIModel`` and ``AMIModelInitializer``.
-Note that pyibis-ami 10.1.0 drops the return values of ``AMI_Init`` and
+``open_library`` and ``initialize`` wrap ``AMIModel`` and ``AMIModelInitializer``,
+and ``initialize`` takes parameter overrides as a dict (``overrides``). Note
+that pyibis-ami 10.1.0 drops the return values of ``AMI_Init`` and
 ``AMI_GetWave``, so the wrappers keep them and raise ``ami.AmiError`` with the
 model's message on a failure. A library that cannot be loaded, a library
 without ``AMI_GetWave``, and a view with any parser error or warning fail in
@@ -105,12 +135,12 @@ The impulse matrix holds the victim's and both aggressors' step responses at
 the pad, differentiated on the 1 ps grid. ``AMI_GetWave`` takes the pad
 waveform of the lane's own two reads (PRBS7 from phase 62, 144 bits), built
 from the same step responses with both aggressors at their own phases and
-skews, with ``vref_v`` at the trained Vref code. The eye is folded on the 125
-ps grid from the output's zero crossings over each read's own data window,
-as the lane folds its stage eyes, and the narrower read counts. The bench
-also superposes the ``AMI_Init`` responses of every source step, takes that
-eye the same way, and fails when it differs from the ``AMI_GetWave`` eye by
-more than 0.002 UI.
+skews, at its full DC level. The eye is folded on the 125 ps grid from the
+output's crossings of the trained Vref over each read's own data window, as
+the lane folds its stage eyes, and the narrower read counts. The bench also
+superposes the ``AMI_Init`` responses of every source step, takes that eye
+the same way, and fails when it differs from the ``AMI_GetWave`` eye by more
+than 0.002 UI.
 
 .. code-block:: text
 
@@ -131,24 +161,75 @@ The limit is the specification's 20 % at tt.
      - 0.7434
      - 0.7566
      - 1.74 %
+   * - the same run's channel by hand, with the model as it is now
+     - 47
+     - 0.7434
+     - 0.7566
+     - 1.74 %
 
-The check of ``AMI_Init`` against ``AMI_GetWave`` came in after that run. On the
-same run's channel, by hand (``python3 -m dasher.ami --channel
-RUN/model/blocks/model.params --vref-code 47 --lane-eye 0.7566``, with RUN
-the bench's run folder), the two eyes were 0.7435 and 0.7434 UI. The AMI step
-costs about 2 s of CPU, 1.5 s of it in g++.
+The bench run came before the model stopped subtracting Vref inside
+``AMI_GetWave``. The filter and the slicing level were the same, so the eye
+was too. The hand run is ``python3 -m dasher.ami --channel
+RUN/model/blocks/model.params --vref-code 47 --lane-eye 0.7566 --lane-pad-eye
+0.7883``, with RUN the bench's run folder. In it the ``AMI_Init`` and
+``AMI_GetWave`` eyes were 0.7435 and 0.7434 UI, and the AMI step took about
+4 s of CPU, 1.5 s of it in g++.
 
-Without the receiver the pad eye at the same Vref is 0.791 UI in the model's
-pad waveform and 0.788 UI on the transistors, so the single 16 ps pole
-accounts for 0.047 UI of closure where ``dq_rx``, the deskew line and
-``dq_split`` together close 0.031 UI on the transistors.
+What the 20 % figure shows
+--------------------------
+
+The channel, which the model and the transistors share, sets most of the eye.
+At the trained Vref the pad eye is 0.791 UI in the model's pad waveform and
+0.788 UI on the transistors, and the whole receive path (``dq_rx``, the deskew
+line and ``dq_split``) closes only 0.032 UI of it on the transistors. The 20 %
+figure shows that the model runs through both entry points on the lane's own
+channel and threshold and lands near the transistor eye. It cannot show that
+the receiver filter is right, because no receiver at all and a pole twice as
+slow both pass. ``delay_ps`` does not enter an eye width at all.
+
+.. list-table:: The figure with the receiver filter changed, same hand run, 144 bits
+   :header-rows: 1
+
+   * - Model
+     - AMI eye (UI, model)
+     - error against 0.7566 UI
+   * - the view, one pole of 16 ps
+     - 0.7434
+     - 1.74 %
+   * - no receiver filter (tau 0)
+     - 0.7906
+     - 4.49 %
+   * - tau doubled (32 ps)
+     - 0.6411
+     - 15.26 %
+
+The lane bench logs both controls beside the figure, with the closure from the
+pad eye in the model and on the transistors. In the run above the single pole
+closes 0.047 UI against 0.032 UI on the transistors, so the model is
+pessimistic by about 0.015 UI (2 ps). No limit is set on that difference.
+``tests/test_ami.py`` holds the receiver to its fit instead. On the channel
+of ``tests/cases/typical.params`` at Vref code 47 it requires eyes of 0.7434,
+0.7906 and 0.6411 UI (within 0.002 UI) for the view, for tau 0 and for tau
+doubled. It also requires the eye without the filter to exceed the fitted one
+by more than 0.04 UI and the doubled-tau eye to fall short of it by more than
+0.08 UI.
 
 What the model leaves out
 -------------------------
 
+The model has no strobe path and returns no clock times, so a DDR flow that
+times DQ against the forwarded DQS (Rx_Use_Clock_Input) has no sampling
+instants from it. You must place the sampling point yourself, and the lane
+bench times the sampler on the transistors only. The view holds the tt fit
+alone. At ss the ``dq_rx`` delay is 32 to 38 ps against 25 to 28 ps at tt
+(``bench/rx.sp``), and a slow corner in your tool still runs the tt filter.
+The lane bench compares the model at tt only.
+
+It also leaves out the following:
+
 * The receiver's delay against common mode and edge direction. The fit gives
-  rising and falling delays 0.6 to 0.7 ps apart near 0.12 V (1.5 ps at 0.15 V), and the
-  model takes their mean at the default Vref.
+  rising and falling delays 0.6 to 0.7 ps apart near 0.12 V (1.5 ps at
+  0.15 V), and the model takes their mean at mid-swing.
 * Offset and noise. The lane's victim has no offset, and ``dq_rx`` measures
   0.47 mV rms of input noise at tt. A tool that adds noise or jitter does so on
   its own side.
@@ -156,5 +237,3 @@ What the model leaves out
   about 5.6 mV peak to peak on the transistors.
 * The deskew line, ``dq_split`` and their pattern-dependent delay, which are
   left as a fixed part of the path.
-* Other corners. The view holds the tt fit, and the lane bench compares it at
-  tt only.

@@ -465,3 +465,143 @@ with a 2 UI pulse. The idle strobe transient reaches 85 to 141 mV at tt in its
 open window, below the open level of a third of vdd, so the offset there is
 covered by the bench's DC search alone. The delay line bench times settled
 phases and does not see a narrow first pulse.
+
+Review of the views and the logic's implementation
+--------------------------------------------------
+
+When the IBIS view, the AMI model, the reach estimate and the logic's flow were
+added, and the logic was pipelined and moved to a synchronous reset for the
+flow, the specification and the changed documents were reviewed once more by
+reading and arithmetic, with no simulation, which gave X1 to X15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - The DQ thresholds of the IBIS min and max columns sat around the
+       untrained Vref, 13.3 mV below the trained Vref at ss and 16.2 mV above
+       it at ff, about 20 to 24 ps of eye.
+     - serious
+     - Each column's Vinl and Vinh sit 25 mV either side of the receiver's
+       switching point at the trained Vref of that corner (117.5, 125.0 and
+       107.5 mV), and :doc:`ibis` says that Vref is trained.
+     - Bench ``ibis`` checks every threshold window against the
+       transistor pad's switching point (within 1 mV). A copy with the old ss
+       column fails it by 13.2 mV.
+   * - X2
+     - ``[Diff Pin]`` gives a symmetric switching threshold, while ``dqs_rx``
+       switches at its built-in offset of about +28 mV, about 10 ps a strobe
+       edge, and DQS_c carried the thresholds of DQS_t.
+     - serious
+     - DQS_c has its own model on the inverting input, vdiff is the largest
+       switching point plus 25 mV, and :doc:`ibis` gives the 10.1 to 12.0 ps
+       that a board team must move each strobe edge, which the format cannot
+       carry.
+     - Bench ``ibis`` (threshold check of every pin). The edge shift
+       itself is open.
+   * - X3
+     - The 5 % pin comparison passes a ``C_comp`` 30 % off and a missing strobe
+       pull-up (0.46 % of the swing), and both sides come from the same pin
+       circuits.
+     - minor
+     - Written in :doc:`ibis` with the bench's figures for a wrong column and
+       a doubled ``C_comp``. The limit is the specification's.
+     - Bench ``ibis`` by hand (:doc:`ibis`).
+   * - X4
+     - A tool that pairs the min tables with the smallest ``C_comp`` sees
+       about 6.9 % at ss.
+     - minor
+     - The column convention and its error are written in :doc:`ibis`.
+     - :doc:`ibis`.
+   * - X5
+     - The AMI model took Vref off only in ``AMI_GetWave``, so a board flow
+       that passes a waveform with no DC level closed the eye, and its two
+       modes sliced at different levels.
+     - serious
+     - The model is one linear filter in both entry points with unity gain
+       at DC and no Vref, and the bench slices its output at the lane's
+       trained Vref as the lane's own stage eyes are sliced.
+     - ``tests/test_ami.py`` (the DC level passes through ``AMI_GetWave``
+       unchanged, and Vref is refused as a parameter).
+   * - X6
+     - The 20 % eye comparison cannot tell the AMI model from no receiver (a
+       zero time constant gave 4.5 %).
+     - serious
+     - The lane bench logs, beside the figure, the eye with no receiver
+       (0.7906 UI) and with the time constant doubled (0.6411 UI), against
+       0.7434 UI fitted, and :doc:`ami` says what the 20 % figure cannot
+       show.
+     - ``tests/test_ami.py`` holds the three eyes on the typical
+       parameter file within 0.002 UI.
+   * - X7
+     - The AMI model has no strobe path and no clock times, and only tt.
+     - minor
+     - Written in :doc:`ami`.
+     - None.
+   * - X8
+     - The reach family lengthens the strobe pair too, and its first pulse
+       after the preamble falls below the receiver's offset from about 15 to
+       17 sections, before the data eye closes.
+     - minor
+     - Written in :doc:`model` (Reach) and in the missed reach limit of
+       :doc:`failures`. The estimate still judges the data eye alone.
+     - Open. A strobe replay at 14 to 16 sections would show it.
+   * - X9
+     - The reach run covers 87 and 89 of the 127 neighbour phases, and the
+       sampled deterministic spread falls about 5.6 ps short of 1e-12, with
+       offset and aperture left out.
+     - minor
+     - Written in :doc:`model` (Reach).
+     - Open.
+   * - X10
+     - With ``prdata`` registered in the APB setup phase, a read of
+       ``PRBS_CONTROL`` straight after the start read the run as finished, a
+       read straight after a clear returned the old count, and a waiting
+       controller read could be issued ahead of a run.
+     - serious
+     - ``prdata`` is combinational again, and ``request_ready`` stays low
+       while a run start is pending.
+     - Bench ``logic`` (same cases, codes and trace). No case makes
+       back-to-back APB transfers yet.
+   * - X11
+     - With the synchronous reset the outputs are unknown until the first
+       ``clk`` edge in reset.
+     - minor
+     - :doc:`logic` asks for ``clk`` to run in reset.
+     - ``reset_unknowns`` of bench ``logic``, which samples after four edges.
+   * - X12
+     - Two whole flows (the bench and its fault) ran 40 to 45 minutes each on
+       four threads, more than the whole CI budget.
+     - serious
+     - The clock-tree and route repairs now take seconds, a lower density and cell
+       padding shortened pin access, and the bench runs on every core. A
+       whole flow still takes about 90 CPU minutes, 21 minutes of wall time
+       of it in detailed route on four threads (:doc:`flow`).
+     - Open: CI takes longer than 30 minutes with the bench and its fault.
+   * - X13
+     - Hold at the fast corner came out within a few picoseconds of zero, so
+       dropping the fast corner from the repair might change nothing.
+     - serious
+     - The inputs' hold is now timed with no delay after the clock
+       (X14). The patched copy then printed hold slack -1.6 ps at fast and is
+       caught, by a small margin (:doc:`flow`).
+     - Fault ``flow_fast_corner``.
+   * - X14
+     - The inputs' minimum delay equalled the 200 ps budget, so no input hold
+       check could fail.
+     - minor
+     - The inputs on ``clk`` are timed for hold with no delay after the
+       clock (:doc:`flow`).
+     - Bench ``flow``.
+   * - X15
+     - The kit's Liberty stops at 100 C and has no cold slow corner, against
+       the IP's ss corner at 105 C.
+     - minor
+     - Written in :doc:`flow`. The slow Liberty's 0.63 V lies below the IP's
+       0.665 V.
+     - None.

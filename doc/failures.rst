@@ -464,9 +464,20 @@ Training arithmetic in one cycle
    accounted the read in one cycle (-583 ps). Centring now takes one bit a
    cycle through a pipeline of three stages, steps Vref into the plateau's
    middle one step a cycle and registers the deskew codes before it checks
-   them. The checker counts the wrong bits a cycle later, and ``prdata`` is
-   registered in the APB setup phase. The logic bench gives the same cases,
-   codes and training trace, byte for byte.
+   them. The checker counts the wrong bits a cycle later. The logic bench
+   gives the same cases, codes and training trace, byte for byte.
+
+Registered read data read a run as finished
+   ``prdata`` was first registered in the APB setup phase to shorten the read
+   path. A read of ``PRBS_CONTROL`` straight after the write that starts a run
+   then returned the state before ``run_left`` loaded, so the run read as
+   finished, and a read of ``ERRORS0`` straight after a clear returned the old
+   count (found by reading the changed plan, design review X10). The logic
+   bench missed both, because its APB tasks leave an idle cycle between
+   transfers. ``prdata`` is combinational again, which meets timing once the
+   adders are no longer ripple chains, and ``request_ready`` stays low while a
+   run start is pending, so a waiting controller read cannot slip in ahead
+   of the run.
 
 Ripple adders from the platform's adder map
    The platform maps every adder and counter onto full and half adder cells in
@@ -524,6 +535,11 @@ Reach (stretch, at least 10 dB at 4 GHz)
    receiver as built (no equalisation), 1.5 ps rms of clock jitter assumed and
    the measured receiver noise. The eye at 1e-12 falls to 0.3 UI at 8.79 dB at
    tt (8.46 at ss, 9.01 at ff), a model estimate from bench ``model``. The
-   skin-effect tail and the far-end crosstalk grow with length, and only an
-   equaliser in the receiver, which the architecture does not have, would
-   reach 10 dB. The row is a stretch row and gates nothing.
+   skin-effect tail and the far-end crosstalk grow with length, and the
+   receiver has no equaliser. The estimate lengthens only the DQ lines. A
+   reading of the strobe's responses scaled to the longer channels puts the
+   first strobe pulse after the preamble at 40 ps above the receiver's built-in
+   offset at 15 sections (about 8.8 dB) and below it at 17, so an equaliser on
+   DQ alone would not reach 10 dB either. That reading is arithmetic on the
+   measured responses, not a simulation, and the estimate does not print it.
+   The row is a stretch row and gates nothing.

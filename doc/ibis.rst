@@ -29,11 +29,16 @@ Pins and models
      - ``DQ_ODT40``
      - ``term`` (200 fF, 35 ohm and the ODT switch to vss) and the ``dq_rx``
        input, with Vref on the receiver's other input
-   * - 9, 10
-     - DQS_t, DQS_c
+   * - 9
+     - DQS_t
      - ``DQS_ODT40``
-     - ``term`` and one input of ``dqs_rx`` with its 10 kohm pull-up to vdd and
-       5 kohm pull-down to vss
+     - ``term`` and the true input of ``dqs_rx`` with its 10 kohm pull-up to
+       vdd and 5 kohm pull-down to vss
+   * - 10
+     - DQS_c
+     - ``DQS_C_ODT40``
+     - ``term`` and the inverting input of ``dqs_rx`` with its own pull-up and
+       pull-down
    * - 11, 12
      - VDD, VSS
      - ``POWER``, ``GND``
@@ -80,14 +85,113 @@ points: 0 V, vddq/4 and vddq/2 (the low level, the mid-level and the high level
 of the DQ swing). Over those points it moves by about 1 fF. At tt it stays
 within 0.3 fF of 205 fF from 250 MHz to 16 GHz, so a single value is adequate.
 
-The receiver thresholds come from a DC sweep of each receiver's first input in
-0.5 mV steps, with ``dq_rx`` against Vref (0.235 vddq, the lane's untrained
-level) and ``dqs_rx`` against a complement held at vddq/4. ``Vinl`` and
-``Vinh`` lie 25 mV, the specification's untrimmed offset limit at the pin,
-below and above the measured threshold. For the strobe pins the threshold
-includes the built-in offset of ``dqs_rx``, so the window is not centred on
-the complement. ``vdiff`` of the ``[Diff Pin]`` pair is the typical ``Vinh``
-less the complement's level.
+The receiver thresholds come from a DC sweep of the pin in 0.5 mV steps, as
+described in the next section.
+
+Receiver thresholds
+-------------------
+
+Every threshold in the file follows one rule. The receiver's switching point is
+measured by a DC sweep of the pin with the receiver's other input held where the
+lane holds it at that corner, and ``Vinl`` and ``Vinh`` lie 25 mV below and
+above it. The 25 mV is the specification's untrimmed offset limit at the pin.
+
+The DQ receiver is swept against the Vref that training reaches at the corner of
+the column. Vref is trained, not fixed. The pad levels follow the termination
+(48 ohm at ss, 32 ohm at ff), so the trained Vref moves by up to 16 mV from the
+untrained 0.235 vddq. The codes below are those that the lane bench trained in
+CI (Lane codes, Trained codes), at 2.5 mV a code. The switching point lies
+within 0.4 mV of Vref because ``dq_rx`` has no built-in offset, so each column
+is centred on the threshold that the lane actually uses. The pad's best
+thresholds from the same runs (119.5, 125.5 and 111.0 mV) lie 0.5 to 3.5 mV
+above the trained Vref, well inside the window. You must use the Vref
+that your own controller trains. If it differs from the value in the table, move
+``Vinl`` and ``Vinh`` with it.
+
+.. list-table:: DQ thresholds in ``[Model Spec]``
+   :header-rows: 1
+
+   * - Column
+     - Trained Vref code
+     - Vref (mV)
+     - Switching point (mV)
+     - Vinl, Vinh (mV)
+   * - typ (tt)
+     - 47
+     - 117.5
+     - 117.7
+     - 92.7, 142.7
+   * - min (ss)
+     - 50
+     - 125.0
+     - 124.9
+     - 99.9, 149.9
+   * - max (ff)
+     - 43
+     - 107.5
+     - 107.8
+     - 82.8, 132.8
+
+IBIS 5.0 does offer a threshold that follows a reference. ``[Receiver
+Thresholds]`` with ``Threshold_sensitivity = 1`` and ``Reference_supply
+Ext_ref`` ties ``Vth`` to the voltage of ``[External Reference]`` (I/O Buffer
+Information Specification, Version 5.0, Section 6, ``[Receiver Thresholds]``).
+The file does not use it. The IBIS parser of pyibis-ami 10.1.0 skips the
+keyword, so the bench could not read it back, and its required ``Tslew_ac`` has
+no measured value in this project. The per-column ``[Model Spec]`` values are
+therefore the only thresholds, and a tool that runs a column uses them as
+written.
+
+The strobe pins have a model each. ``dqs_rx`` carries a built-in offset, so it
+switches when DQS_t is 28 to 34 mV above DQS_c, not at the crossing. The offset
+holds an idle, open pair low. ``DQS_ODT40`` is swept on the true input with
+DQS_c at vddq/4, and ``DQS_C_ODT40`` on the inverting input with DQS_t at
+vddq/4, so the DQS_t window lies above vddq/4 and the DQS_c window below it. The
+switching point depends slightly on which pin moves, because the common mode
+moves with it.
+
+.. list-table:: Strobe switching points, DQS_t less DQS_c (mV)
+   :header-rows: 1
+
+   * - Swept pin
+     - tt (typ)
+     - ss (min)
+     - ff (max)
+   * - DQS_t
+     - +28.3
+     - +29.5
+     - +29.5
+   * - DQS_c
+     - +30.8
+     - +33.5
+     - +31.8
+
+``[Diff Pin]`` has a single ``vdiff``, which a tool reads as a symmetric
+window: high above +vdiff, low below -vdiff, with timing at the 0 V crossing.
+The file sets ``vdiff`` to the largest switching point plus 25 mV (58.5 mV), so
+the high threshold is right at every corner. The format cannot express the
+rest, and the ``[Notes]`` of the file repeat it:
+
+* The pair reads low below +3.3 mV (the smallest switching point less 25 mV),
+  not below -58.5 mV. An idle pair at 0 V reads low in silicon and undefined in
+  a tool.
+* The receiver decides at the switching point, not at the 0 V crossing. At the
+  2.8 mV/ps crossing slope of the strobe after the channel (Receivers, the
+  ``dqs_rx`` duty bench), a rising edge is decided 10.1 to 12.0 ps after the
+  0 V crossing and a falling edge as much before it. The high phase at the
+  receiver is therefore 20 to 24 ps short, in line with the 23 to 24 ps that
+  the duty bench measures.
+* A tool that checks a falling edge at -58.5 mV places it about 31 ps after the
+  silicon's decision at tt ((28.3 + 58.5) mV at 2.8 mV/ps).
+* The single-ended thresholds of each strobe model hold only with the other pin
+  at vddq/4.
+
+When you budget strobe timing (tDQSQ and the DQS high and low phases), take each
+strobe edge at the switching point, or move it by the offset divided by the
+crossing slope of your own channel: add about 10 ps to each rising edge and
+subtract the same from each falling edge at 2.8 mV/ps, and 12 ps at ss. The
+clk_buf trims of the lane remove this distortion inside the slice, but they do
+not move the edges that your tool reports at the pins.
 
 Corners and columns
 -------------------
@@ -120,12 +224,20 @@ The clamp tables, ``[Voltage Range]``, ``[Temperature Range]`` and the
 thresholds in ``[Model Spec]`` follow this mapping. ``C_comp`` does not. For
 ``C_comp`` the IBIS convention puts the smallest capacitance in the min column
 and the largest in the max column, and a simulator's fast setting takes the min
-value (IBIS users' mailing list, thread "C_comp confusion"). A simulator
-therefore pairs the slow-weak tables with the largest ``C_comp``. Because
-cscale is 1.2 at ss, the largest value is measured at ss and goes in the max
-column, and the ff value goes in the min column, so a tool that follows the
-convention runs the ss tables with the ss capacitance. Writing the ss value
-under min would have paired the slow tables with the fast capacitance.
+value (IBIS users' mailing list, thread "C_comp confusion"). Because cscale is
+1.2 at ss, the largest value (245 fF) is measured at ss and goes in the max
+column, and the ff value (166 fF) goes in the min column. The intended pairing
+is the min tables (ss) with the max ``C_comp`` and the max tables (ff) with the
+min ``C_comp``, which gives each corner its own capacitance. The bench uses
+exactly this pairing, and the ``[Notes]`` of the file state it.
+
+The IBIS specification leaves the pairing to the tool, and some tools pair min
+tables with min ``C_comp``. If yours does, it puts 166 fF on the ss
+termination, and the pin waveform is then 6.85 % of the swing away from the
+transistor pad at ss (17.8 mV of 260 mV, worst on DQS_c), which exceeds the
+5 % limit. By hand, 21.8 ohm x 79 fF x 10.5 mV/ps gives about 18 mV (6.9 %),
+which agrees. Check which pairing your tool uses, and set it to the one above
+if it allows.
 
 .. list-table:: Measured values in the file
    :header-rows: 1
@@ -138,7 +250,7 @@ under min would have paired the slow tables with the fast capacitance.
      - 205.3
      - 245.0 (max column)
      - 166.0 (min column)
-   * - ``C_comp``, DQS_ODT40 (fF)
+   * - ``C_comp``, DQS_ODT40 and DQS_C_ODT40 (fF)
      - 205.4
      - 245.1 (max column)
      - 166.0 (min column)
@@ -146,14 +258,18 @@ under min would have paired the slow tables with the fast capacitance.
      - 3.134
      - 2.553
      - 3.931
-   * - DQ threshold (mV), Vref 117.5 / 111.6 / 123.4
+   * - DQ threshold (mV), trained Vref 117.5 / 125.0 / 107.5
      - 117.7
-     - 111.7
-     - 123.7
-   * - DQS threshold (mV), complement 125.0 / 118.8 / 131.3
+     - 124.9
+     - 107.8
+   * - DQS_t threshold (mV), DQS_c at 125.0 / 118.8 / 131.3
      - 153.3
      - 148.3
      - 160.7
+   * - DQS_c threshold (mV), DQS_t at 125.0 / 118.8 / 131.3
+     - 94.2
+     - 85.3
+     - 99.4
 
 Checking the file
 -----------------
@@ -162,13 +278,22 @@ The bench ``ibis`` (``python3 -m dasher.ibis_bench``) reads the committed file
 with the IBIS parser of pyibis-ami 10.1.0 and fails if it cannot parse it. It
 takes the column of its corner, checks that the column's ``[Voltage Range]``
 matches the corner's vdd, and builds each pin as a behavioural load: both clamp
-tables as one B source of two ``pwl`` terms (the power table against the rail
-of the column) and ``C_comp`` as a capacitor. Next to each load it places the
-transistor pad with the corner's header and netlist, as the lane has it (``term``
-and ``dq_rx`` with Vref behind 2 kohm and 1 pF, or ``term`` on both strobe pins
-and ``dqs_rx``). Each load is driven by its own copy of the DRAM driver model
-(40 ohm to vddq or to ground, 25 ps edges) from the same data: an 18-bit
-pattern on DQ and a toggling strobe with its complement on DQS_t and DQS_c.
+tables as one B source of two ``pwl`` terms (the power table against the rail of
+the column) and ``C_comp`` as a capacitor. Next to each load it places the
+transistor pad with the corner's header and netlist, as the lane has it
+(``term`` and ``dq_rx`` with the trained Vref behind 2 kohm and 1 pF, or
+``term`` on both strobe pins and ``dqs_rx``). Each load is driven by its own
+copy of the DRAM driver model (40 ohm to vddq or to ground, 25 ps edges) from
+the same data: an 18-bit pattern on DQ and a toggling strobe with its complement
+on DQS_t and DQS_c.
+
+Before the transient, the bench checks the thresholds. pyibis-ami skips ``[Model
+Spec]``, so the bench reads ``Vinl`` and ``Vinh`` of each model's column from
+the text of the file. It then sweeps the receiver input of each transistor pad
+in 0.5 mV steps, with ``dq_rx`` against the corner's trained Vref and ``dqs_rx``
+against the other strobe pin at vddq/4, and fails if the centre of a window lies
+more than 1 mV from the pad's switching point. With the untrained Vref in the
+min column the check fails at ss by 13.2 mV.
 
 The figure ``pin_error_pct`` is the largest difference between the two pin
 waveforms as a percentage of the transistor waveform's swing, worst over DQ,
@@ -197,16 +322,81 @@ at every corner.
      - 0.105
      - 261.8
    * - ff
-     - 0.05
+     - 0.04
      - 0.13
      - 0.12
      - 0.126
      - 232.7
 
 These come from ``signoff sim signoff/dasher.toml ibis --corner CORNER`` on the
-file in ``views/`` (2.5 ns of transient a corner, about 3.5 s of ngspice CPU).
-The bench resolves the errors that matter: on the same ss deck, the typ column
-in place of the min column gave 10.3 % and twice the ``C_comp`` gave 17.7 %.
+file in ``views/`` (a threshold sweep and 2.5 ns of transient a corner, 3 to 5 s
+of ngspice CPU). The bench's three threshold windows lay within 0.05 mV of the
+pads' switching points at every corner.
+
+What the comparison tests
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 5 % comparison is a check of the termination and of gross errors in
+``C_comp``, and little else. Behind the 40 ohm DRAM driver the pin sees about
+20 ohm (the driver in parallel with the termination) in front of ``C_comp``, so
+the time constant is about 4 ps against 25 ps edges. An error in ``C_comp``
+shows only as R x dC x slope, with a slope of about 10 mV/ps, so 5 % of a 250 mV
+swing (12.5 mV) lets about 60 fF through, roughly 30 % of ``C_comp``. The
+following hand runs of the bench were made on the committed file, each with
+one change to the model loaded by the bench (schematic pads against the IBIS
+loads, 2.5 ns of transient each):
+
+.. list-table:: Hand runs with a changed model
+   :header-rows: 1
+
+   * - Change
+     - Corner
+     - pin_error_pct (%)
+     - Caught
+   * - none (the table above)
+     - tt, ss, ff
+     - 0.108, 0.105, 0.126
+     - not applicable
+   * - typ column in place of min, rail check set aside
+     - ss
+     - 10.25
+     - yes
+   * - typ column in place of min
+     - ss
+     - the bench stops on the ``[Voltage Range]`` check
+     - yes
+   * - twice ``C_comp``
+     - ss
+     - 17.73
+     - yes
+   * - smallest ``C_comp`` with the min tables
+     - ss
+     - 6.85
+     - yes
+   * - ``C_comp`` x 0.7
+     - tt
+     - 4.97
+     - no
+   * - ``[POWER Clamp]`` with its sign reversed
+     - tt
+     - 1.19
+     - no
+
+The comparison does not test the following:
+
+* ``C_comp`` to better than about 30 %. A 30 % error moves the return loss of
+  the pin at 4 GHz noticeably while the bench still passes.
+* The strobe pull-ups. They carry about 57 uA at the mid-level, which moves the
+  pin by about 1 mV, so a missing or reversed ``[POWER Clamp]`` passes.
+* The split between ``[GND Clamp]`` and ``[POWER Clamp]``. The bench sums both
+  tables at the rail the generator used, so only the sum is compared.
+* The tables outside 0 to about 0.26 V. No overshoot case drives the pin beyond
+  the DRAM's own levels, so 11 of the 91 rows are exercised.
+* An error in the pin circuit itself. The transistor side is built by the same
+  function of the generator that built the sweep circuits, so a pin circuit that
+  differs from the lane's pad is not seen.
+* ``vdiff`` of ``[Diff Pin]``, and any threshold away from the operating
+  points of the threshold check below.
 
 To run the bench by hand, for example on a file you have just generated::
 
@@ -216,10 +406,12 @@ Regenerating the file
 ---------------------
 
 Run ``make ibis`` after any change to ``term``, ``rx_bias``, ``dq_rx`` or
-``dqs_rx``. It sweeps the three corners one after the other (about 20 s of
-ngspice CPU each), keeps the decks and raw files in ``build/ibis/CORNER``, and
-rewrites ``views/dasher_strobe.ibs``. Commit the new file with the change and
-run the ``ibis`` bench at every corner.
+``dqs_rx``, and after any change of the trained Vref codes, which the generator
+holds in ``TRAINED_VREF_CODE`` and does not read from a run. It sweeps the three
+corners one after the other (about 35 s of ngspice CPU each), keeps the decks
+and raw files in ``build/ibis/CORNER``, and rewrites
+``views/dasher_strobe.ibs``. Commit the new file with the change and run the
+``ibis`` bench at every corner.
 
 What is not modelled
 --------------------
@@ -233,6 +425,7 @@ What is not modelled
   input pair, and the kickback of the receiver on its bias. Both are inside the
   0.13 % that the bench measures.
 * The dependence of the pin capacitance on voltage, about 1 fF over the swing.
-* Random offset beyond the 25 mV allowance in ``Vinl`` and ``Vinh``, and the
-  trained Vref. The DQ thresholds are placed around the untrained Vref of
-  0.235 vddq, so you should move them with the Vref that training sets.
+* Random offset beyond the 25 mV allowance in ``Vinl`` and ``Vinh``.
+* A Vref other than the trained level of the table in Receiver thresholds.
+* The offset threshold of the strobe pair, which ``[Diff Pin]`` cannot carry
+  (see Receiver thresholds for the correction you must add).

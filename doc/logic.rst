@@ -126,9 +126,14 @@ DQ bit k is ``word[8k+j]``, bit 0 first in time.
 Every output towards the analog slice and the data path comes from a flop with
 a reset value, and the code thermometers are registered after their decoders,
 so the delay lines never see a decoder glitch. On the controller side
-``request_ready`` and ``pslverr`` are decoded in the cycle from flops and
-``paddr``, and ``prdata`` is registered at the end of the APB setup phase, so a
-read returns the register as it stood then.
+``request_ready``, ``prdata`` and ``pslverr`` are decoded in the cycle from
+flops and ``paddr``.
+
+The registers on ``clk`` are reset synchronously from ``rst_n`` through a
+two-stage synchroniser, and only the FIFO keeps an asynchronous reset, because
+``word_clk`` and ``open`` stop in reset. Keep ``clk`` running while ``rst_n``
+is low: the outputs are defined from the first ``clk`` edge in reset, and the
+logic leaves reset two edges after ``rst_n`` rises.
 
 Registers
 ---------

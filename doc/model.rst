@@ -547,8 +547,10 @@ Model run
 ``dq_rx``, deskew ``delay_line`` and ``dq_split`` of DQ bit 3, with nine Vref
 codes side by side. It sends 127 reads of eight bursts on bit 3 and its
 neighbours, bits 2 and 4, with the DRAM's launch skews and the logic's closest
-read spacing of 21 ns. Each read starts the three bits at new PRBS7 phases, so
-over the run every phase of each neighbour against the victim occurs once. The
+read spacing of 21 ns. Each read starts the three bits at new PRBS7 phases.
+Because the victim's phase steps on until its first bit is a one, the run
+covers 87 and 89 of the 127 phases of each neighbour against the victim, not
+all of them. The
 DRAM of ``byte_model`` would send the same byte pattern on every read. The
 victim's first bit is always a one after the low preamble. The other DQ bits and
 the strobe stay low, because the channel couples a bit to its neighbours only
@@ -590,6 +592,14 @@ by its share of the run, because 16,256 bits a member cannot set the weight of
 the rarest patterns. The eye at 1e-12 is the width of the sampling phases at
 which the error rate stays at or below 1e-12. Receiver offset (the victim is the
 lane's zero-offset bit), supply noise and the sampler's aperture are not in it.
+Nor is the strobe: the family lengthens the DQS pair too, but the estimate
+keeps the strobe of the project's channel. Arithmetic on the measured strobe
+responses, scaled to the longer lines, puts the first strobe pulse after the
+preamble at 40 ps above the receiver's built-in offset at 15 sections and
+below it at 17, so on the longer members the first strobe edge of a read may
+be lost before the data eye closes. A linearised sum of the cursors also puts
+the deterministic spread at 1e-12 about 5.6 ps wider than the worst of the
+sampled crossings, about 0.3 dB of reach.
 
 The reach is interpolated linearly in loss between the last member that keeps
 0.3 UI and the first member that does not, with the members taken in order of

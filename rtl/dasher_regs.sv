@@ -101,7 +101,6 @@ module dasher_regs (
     logic        training_done, timed_out, not_found, no_window, code_range;
     logic        gate_busy_last, centre_busy_last;
     logic [22:0] last_read;
-    logic [31:0] read_value;
     logic        known;
 
     assign write  = psel && penable && pwrite;
@@ -243,43 +242,35 @@ module dasher_regs (
 
     // Read the registers back
     always_comb begin
-        read_value = '0;
+        prdata = '0;
         known  = 1'b1;
         case (paddr)
-            ENABLE:        read_value = {30'd0, rx_en, odt_en};
-            VREF:          read_value = {24'd0, vref_code};
-            STROBE:        read_value = {25'd0, strobe_code};
-            TRIM:          read_value = {19'd0, trim_odd, 3'd0, trim_even};
-            DESKEW_LOW:    read_value = bytes4(deskew_code[27:0]);
-            DESKEW_HIGH:   read_value = bytes4(deskew_code[55:28]);
-            GATE:          read_value = {21'd0, burst_count, 2'd0, gate_delay};
-            TRAIN_CONTROL: read_value = '0;
-            TRAIN_STATUS:  read_value = {26'd0, status};
-            GATE_SWEEP:    read_value = {18'd0, gate_last, 2'd0, gate_first};
-            GATE_TIMEOUT:  read_value = {16'd0, gate_timeout};
-            VREF_SWEEP:    read_value = {12'd0, vref_step, vref_last, vref_first};
-            PRBS_CONTROL:  read_value = {31'd0, run_busy};
-            RUN_COUNT:     read_value = {16'd0, run_count};
-            SEED_LOW:      read_value = bytes4(seeds[27:0]);
-            SEED_HIGH:     read_value = bytes4(seeds[55:28]);
-            BITS:          read_value = bits;
-            STRAYS:        read_value = {15'd0, overflow, strays};
-            LAST_READ:     read_value = {9'd0, last_read};
+            ENABLE:        prdata = {30'd0, rx_en, odt_en};
+            VREF:          prdata = {24'd0, vref_code};
+            STROBE:        prdata = {25'd0, strobe_code};
+            TRIM:          prdata = {19'd0, trim_odd, 3'd0, trim_even};
+            DESKEW_LOW:    prdata = bytes4(deskew_code[27:0]);
+            DESKEW_HIGH:   prdata = bytes4(deskew_code[55:28]);
+            GATE:          prdata = {21'd0, burst_count, 2'd0, gate_delay};
+            TRAIN_CONTROL: prdata = '0;
+            TRAIN_STATUS:  prdata = {26'd0, status};
+            GATE_SWEEP:    prdata = {18'd0, gate_last, 2'd0, gate_first};
+            GATE_TIMEOUT:  prdata = {16'd0, gate_timeout};
+            VREF_SWEEP:    prdata = {12'd0, vref_step, vref_last, vref_first};
+            PRBS_CONTROL:  prdata = {31'd0, run_busy};
+            RUN_COUNT:     prdata = {16'd0, run_count};
+            SEED_LOW:      prdata = bytes4(seeds[27:0]);
+            SEED_HIGH:     prdata = bytes4(seeds[55:28]);
+            BITS:          prdata = bits;
+            STRAYS:        prdata = {15'd0, overflow, strays};
+            LAST_READ:     prdata = {9'd0, last_read};
             default:
                 if (paddr >= ERRORS && paddr < BITS && paddr[1:0] == 0)
-                    read_value = errors[32*paddr[4:2] +: 32];
+                    prdata = errors[32*paddr[4:2] +: 32];
                 else
                     known = 1'b0;
         endcase
     end
-
-    // Register the read data in the setup phase, so the access phase sees it
-    // from a flip-flop and not through the whole read multiplexer
-    always_ff @(posedge clk)
-        if (!rst_n)
-            prdata <= '0;
-        else if (psel && !penable && !pwrite)
-            prdata <= read_value;
 
     assign pslverr = psel && penable && !known;
 

@@ -56,7 +56,9 @@ module read_issue #(
     assign allowed     = space == 0 && !hold_arm && !holding;
     assign train_grant = allowed && train_request;
     assign run_issue   = allowed && !train_request && run_left != 0;
-    assign ctrl_ready  = allowed && !train_request && run_left == 0;
+    // A run written in the cycle before run_left loads must not let a
+    // controller read in ahead of it
+    assign ctrl_ready  = allowed && !train_request && run_left == 0 && !run_start;
     assign issue       = train_grant || run_issue || (ctrl_ready && ctrl_valid);
     assign issue_bursts = train_grant ? train_bursts : run_issue ? run_bursts : ctrl_bursts;
     assign run_busy    = run_left != 0;

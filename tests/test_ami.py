@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from dasher import ami, blocks, lane, measure, stimulus
+from dasher import ami, lane, measure, stimulus
 
 DT = ami.SAMPLE
 UI = stimulus.UI
@@ -56,7 +56,7 @@ def impulse(size=2000, at=100):
 
 def run_init(library, view, rows, **overrides):
     model = ami.open_library(library)
-    return ami.initialize(model, view, rows, 0.12, overrides=overrides)
+    return ami.initialize(model, view, rows, overrides=overrides)
 
 
 # Known answers
@@ -79,6 +79,16 @@ def test_impulse_matches_the_poles(library, view, poles, tau, tolerance):
     late = t >= 5 * DT
     assert np.max(np.abs(out[late] - ideal[late])) < 0.01 * np.max(ideal)
     assert out.sum() * DT == pytest.approx(1.0, rel=1e-4)
+
+
+def test_zero_time_constant_leaves_the_delay(library, view):
+    generator = np.random.default_rng(3)
+    row = np.concatenate([np.zeros(20), generator.uniform(-1, 1, 500)])
+    passed = run_init(library, view, row, poles=2, tau_ps=0.0, delay_ps=0.0)[0]
+    assert np.max(np.abs(passed - row)) < 1e-12
+    delayed = run_init(library, view, row, poles=1, tau_ps=0.0, delay_ps=2.25)[0]
+    shifted = np.interp(np.arange(row.size) - 2.25, np.arange(row.size), row)
+    assert np.max(np.abs(delayed - shifted)) < 1e-12
 
 
 def test_impulse_catches_a_doubled_time_constant(library, view):
@@ -106,25 +116,42 @@ def test_every_aggressor_row_is_filtered(library, view):
         assert np.max(np.abs(filtered - scale * exact)) < 1e-6 * np.max(exact)
 
 
-def test_getwave_step_less_vref(library, view):
+def getwave(library, view, wave, **overrides):
     model = ami.open_library(library)
-    ami.initialize(model, view, impulse()[0], 0.12, overrides={"poles": 2, "tau_ps": 8.0, "delay_ps": 0.0})
+    ami.initialize(model, view, impulse()[0], overrides=overrides)
+    output, _, _ = model.getWave(np.asarray(wave, dtype=float), bits_per_call=3)
+    assert model._amiGetWave.results and all(result == 1 for result in model._amiGetWave.results)
+    return output
+
+
+def test_getwave_step_keeps_the_dc_level(library, view):
     size, at = 3000, 200
-    wave = np.zeros(size)
-    wave[at:] = 0.25
-    output, _, _ = model.getWave(wave, bits_per_call=3)
+    wave = np.full(size, 0.11)
+    wave[at:] = 0.36
+    output = getwave(library, view, wave, poles=2, tau_ps=8.0, delay_ps=0.0)
+
     # the step is a ramp over one sample ending at sample `at`
     t = (np.arange(size) - at) * DT
-    exact = 0.25 * (ramp_integral(t + DT, 8e-12, 2) - ramp_integral(t, 8e-12, 2)) / DT - 0.12
+    exact = 0.11 + 0.25 * (ramp_integral(t + DT, 8e-12, 2) - ramp_integral(t, 8e-12, 2)) / DT
     assert np.max(np.abs(output - exact)) < 2e-3 * 0.25
-    assert np.max(np.abs(output + 0.12 - 0.25 * step_response(t, 16e-12, 2))) > 0.1 * 0.25
-    assert output[0] == pytest.approx(-0.12, abs=1e-12)
+    assert np.max(np.abs(output - 0.11 - 0.25 * step_response(t, 16e-12, 2))) > 0.1 * 0.25
+    assert output[0] == pytest.approx(0.11, abs=1e-12)
+    assert output[-1] == pytest.approx(0.36, abs=1e-9)
+
+
+def test_getwave_is_linear_in_the_dc_level(library, view):
+    generator = np.random.default_rng(11)
+    wave = 0.12 + generator.uniform(-0.12, 0.12, 4000)
+    settings = {"poles": 1, "tau_ps": 16.0, "delay_ps": 13.7}
+    with_dc = getwave(library, view, wave, **settings)
+    without = getwave(library, view, wave - 0.1213, **settings)
+    assert np.max(np.abs(with_dc - 0.1213 - without)) < 1e-12
 
 
 def test_getwave_agrees_with_init(library, view):
     row, _ = impulse(size=4000, at=0)
     model = ami.open_library(library)
-    response = ami.initialize(model, view, row, 0.0, overrides={"poles": 1, "tau_ps": 16.0, "delay_ps": 3.0})[0]
+    response = ami.initialize(model, view, row, overrides={"poles": 1, "tau_ps": 16.0, "delay_ps": 3.0})[0]
     generator = np.random.default_rng(7)
     wave = np.concatenate([np.zeros(50), generator.uniform(-0.1, 0.3, 3000)])
     output = ami.get_wave(model, wave)
@@ -134,13 +161,14 @@ def test_getwave_agrees_with_init(library, view):
 
 # Refusals
 
-def test_unknown_parameter_fails(library, view):
-    with pytest.raises(ami.AmiError, match="AMI_Init failed: .*unknown parameter gain"):
-        run_init(library, view, impulse()[0], gain=2.0)
+@pytest.mark.parametrize("name", ["gain", "vref_v"])
+def test_unknown_parameter_fails(library, view, name):
+    with pytest.raises(ami.AmiError, match=f"AMI_Init failed: .*unknown parameter {name}"):
+        run_init(library, view, impulse()[0], **{name: 0.1})
 
 
 @pytest.mark.parametrize("overrides,message", [({"poles": 4}, "poles must be 1, 2 or 3"),
-                                                ({"tau_ps": -1.0}, "tau_ps must be positive"),
+                                                ({"tau_ps": -1.0}, "tau_ps must not be negative"),
                                                 ({"delay_ps": "fast"}, "delay_ps is not a finite number")])
 def test_bad_value_fails(library, view, overrides, message):
     with pytest.raises(ami.AmiError, match=message):
@@ -210,10 +238,13 @@ def test_view_holds_the_fit(view):
     values = view.input_ami_params
     assert values["poles"] == int(records["dq_rx_poles"][0])
     assert values["tau_ps"] == pytest.approx(records["dq_rx_tau_ps"][0], abs=1e-4)
-    rise = np.interp(values["vref_v"], records["dq_rx_cm_v"], records["dq_rx_rise_ps"])
-    fall = np.interp(values["vref_v"], records["dq_rx_cm_v"], records["dq_rx_fall_ps"])
+    middle = records["dq_idle_v"][0] + records["corner_vddq"][0] * records["dq_self_step"][-1] / 2
+    assert ami.mid_level(records) == pytest.approx(middle)
+    rise = np.interp(middle, records["dq_rx_cm_v"], records["dq_rx_rise_ps"])
+    fall = np.interp(middle, records["dq_rx_cm_v"], records["dq_rx_fall_ps"])
     assert values["delay_ps"] == pytest.approx((rise + fall) / 2, abs=1e-4)
     assert view.info_ami_params["GetWave_Exists"].pvalue is True
+    assert set(values) == {"root_name", "poles", "tau_ps", "delay_ps"}
 
 
 # Channel and eye
@@ -265,12 +296,17 @@ def pwl_wave(t, reads, sent, rise_late):
     return wave - 0.1
 
 
-@pytest.mark.parametrize("late,eye", [((10e-12, 20e-12), 0.84), ((20e-12, 10e-12), 0.84), ((0.0, 0.0), 1.0)])
-def test_eye_of_a_known_signal(late, eye):
+# A level of +50 mV moves rising crossings 12.5 ps later and falling ones
+# 12.5 ps earlier on these 4 V/ns edges.
+@pytest.mark.parametrize("late,level,eye", [((10e-12, 20e-12), 0.0, 0.84), ((20e-12, 10e-12), 0.0, 0.84),
+                                            ((0.0, 0.0), 0.0, 1.0), ((10e-12, 20e-12), 0.05, 0.64),
+                                            ((10e-12, 20e-12), -0.05, 0.88)])
+def test_eye_of_a_known_signal(late, level, eye):
     reads = stimulus.plan()
     _, _, sent = stimulus.dq_changes(reads, "dq")
     t = np.arange(0, reads[-1].release + 2e-9, DT)
-    assert ami.eye_width(t, pwl_wave(t, reads, sent, late), reads, sent, 1) == pytest.approx(eye, abs=1e-6)
+    wave = pwl_wave(t, reads, sent, late) + 0.1175
+    assert ami.eye_width(t, wave, 0.1175 + level, reads, sent, 1) == pytest.approx(eye, abs=1e-6)
 
 
 def test_eye_of_a_missing_read_fails():
@@ -279,22 +315,38 @@ def test_eye_of_a_missing_read_fails():
     t = np.arange(0, reads[-1].release + 2e-9, DT)
     wave = pwl_wave(t, reads, sent, (0.0, 0.0))
     wave[t > reads[1].preamble] = -0.1
-    with pytest.raises(measure.MeasureError, match="no crossing"):
-        ami.eye_width(t, wave, reads, sent, 1)
+    with pytest.raises(ami.AmiError, match="no crossing"):
+        ami.eye_width(t, wave, 0.0, reads, sent, 1)
 
 
-def test_typical_eye_lies_between_pad_and_closure(library, view):
+# Eyes of the typical channel at Vref code 47 (117.5 mV), 144 bits. Both
+# controls come within 20 % of the transistor lane's 0.7566 UI, so the
+# receiver is checked here against its own absence and a doubled pole.
+@pytest.mark.parametrize("overrides,expected", [({}, 0.7434), ({"tau_ps": 0.0}, 0.7906),
+                                                ({"tau_ps": 32.0}, 0.6411)])
+def test_typical_eye_tells_the_receiver_apart(library, view, overrides, expected):
     records = ami.read_records(ami.TYPICAL)
     reads = stimulus.plan()
     _, _, sent = stimulus.dq_changes(reads, "dq")
-    vref = 47 * ami.VREF_STEP
-    t, pad = ami.pad_waveform(records, reads)
-    pad_eye = ami.eye_width(t, pad - vref, reads, sent, 1)
-    eye, init_eye = ami.evaluate(library, view, records, reads, sent, vref, 1)
+    vref = 0.1175
+    print(f"\nAMI eye of the typical channel with {overrides or 'the view'}", end="")
+    eye, init_eye = ami.evaluate(library, view, records, reads, sent, vref, 1, overrides)
+    print(f": {eye:.4f} UI")
+    assert eye == pytest.approx(expected, abs=0.002)
     assert init_eye == pytest.approx(eye, abs=1e-3)
-    assert 0.6 < eye < pad_eye < 0.85
-    slow = blocks.lowpass(pad - vref, [2 * records["dq_rx_tau_ps"][0]], 1)[0]
-    assert ami.eye_width(t, slow, reads, sent, 1) < eye - 0.02
+    assert 100 * abs(eye - 0.7566) / 0.7566 < 20
+
+
+def test_controls_bracket_the_fitted_eye(library, view):
+    records = ami.read_records(ami.TYPICAL)
+    reads = stimulus.plan()
+    _, _, sent = stimulus.dq_changes(reads, "dq")
+    eye, _ = ami.evaluate(library, view, records, reads, sent, 0.1175, 1)
+    pad_eye, slow_eye = ami.controls(library, view, records, reads, sent, 0.1175, 1)
+    t, pad = ami.pad_waveform(records, reads)
+    assert pad_eye == pytest.approx(ami.eye_width(t, pad, 0.1175, reads, sent, 1), abs=1e-9)
+    assert pad_eye > eye + 0.04
+    assert slow_eye < eye - 0.08
 
 
 def test_missing_compiler_fails(monkeypatch, tmp_path):
@@ -306,12 +358,12 @@ def test_missing_compiler_fails(monkeypatch, tmp_path):
 def test_missing_parameter_and_wrong_root_fail(library, view):
     from pyibisami.ami.model import AMIModelInitializer
 
-    for parameters, message in (({"root_name": "dasher_rx", "poles": 1, "tau_ps": 16.0, "delay_ps": 1.0},
-                                 "parameter vref_v is missing"),
-                                ({"root_name": "other_rx", "poles": 1, "tau_ps": 16.0, "delay_ps": 1.0,
-                                  "vref_v": 0.1}, "for other_rx, not dasher_rx"),
-                                ({"root_name": "dasher_rx", "poles": 1, "tau_ps": 16.0, "delay_ps": 20000.0,
-                                  "vref_v": 0.1}, "delay_ps must be below 100 bit times")):
+    for parameters, message in (({"root_name": "dasher_rx", "poles": 1, "tau_ps": 16.0},
+                                 "parameter delay_ps is missing"),
+                                ({"root_name": "other_rx", "poles": 1, "tau_ps": 16.0, "delay_ps": 1.0},
+                                 "for other_rx, not dasher_rx"),
+                                ({"root_name": "dasher_rx", "poles": 1, "tau_ps": 16.0, "delay_ps": 20000.0},
+                                 "delay_ps must be below 100 bit times")):
         model = ami.open_library(library)
         row = impulse()[0]
         setup = AMIModelInitializer(parameters, info_params=view.info_ami_params,
@@ -337,3 +389,8 @@ def test_compare_adds_the_figures(tmp_path):
     eye = ami.compare(run, tmp_path, ami.TYPICAL, {"vref": 47, "gate_lead": 1})
     assert run.figures["ami_eye_ui"] == eye
     assert run.figures["ami_eye_error_pct"] == pytest.approx(100 * abs(eye - 0.8) / 0.8)
+    assert run.figures["ami_pad_eye_ui"] > eye > run.figures["ami_doubled_tau_eye_ui"]
+
+    # a DC-free waveform sliced at 0 is sliced at mid-swing, 3.8 mV above code 47
+    assert run.figures["ami_mid_swing_eye_ui"] == pytest.approx(0.7648, abs=0.002)
+    assert run.figures["ami_mid_swing_eye_ui"] > eye + 0.01

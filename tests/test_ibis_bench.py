@@ -132,7 +132,7 @@ def test_an_unknown_corner_fails():
 
 def test_each_corner_takes_its_column():
     models = {name: bench.load_view(ibis.VIEW, name) for name in ("tt", "ss", "ff")}
-    for kind in ("dq", "dqs"):
+    for kind in ("dq", "dqs", "dqs_c"):
         rails = [models[name][kind].rail for name in ("tt", "ss", "ff")]
         assert rails == pytest.approx([0.7, 0.665, 0.735])
         capacitances = [models[name][kind].c_comp for name in ("tt", "ss", "ff")]
@@ -160,3 +160,77 @@ def test_the_load_sums_both_tables_against_the_rail():
     assert lines[0].startswith("Bload_dq ibis_dq 0 I = pwl(v(ibis_dq), -0.5, -1.000000e-02")
     assert "pwl((v(ibis_rail) - v(ibis_dq)), -0.5, 1.000000e-04" in lines[1]
     assert lines[2] == "Cload_dq ibis_dq 0 2.000000e-13"
+
+
+# thresholds
+
+SPEC = """[Model] DQ_ODT40
+Model_type Input
+Vinl = 0.0927
+Vinh = 0.1427
+[Model Spec]
+| subparameter typ min max
+Vinl 0.0927 0.0999 0.0828
+Vinh 0.1427 0.1499 0.1328
+[Temperature Range] 25 105 0
+[Model] DQS_ODT40
+[Model Spec]
+| subparameter typ min max
+Vinl 0.1283 0.1233 0.1357
+Vinh 0.1783 0.1733 0.1857
+[End]
+"""
+
+
+def test_each_column_of_the_model_spec_is_read():
+    assert bench.spec_thresholds(SPEC, ibis.DQ_MODEL, "typ") == pytest.approx((0.0927, 0.1427))
+    assert bench.spec_thresholds(SPEC, ibis.DQ_MODEL, "min") == pytest.approx((0.0999, 0.1499))
+    assert bench.spec_thresholds(SPEC, ibis.DQ_MODEL, "max") == pytest.approx((0.0828, 0.1328))
+    assert bench.spec_thresholds(SPEC, ibis.DQS_MODEL, "min") == pytest.approx((0.1233, 0.1733))
+
+
+def test_a_missing_or_garbled_model_spec_fails():
+    with pytest.raises(bench.BenchError, match="no \\[Model\\]"):
+        bench.spec_thresholds(SPEC, ibis.DQS_C_MODEL, "typ")
+    with pytest.raises(bench.BenchError, match="lacks Vinh"):
+        bench.spec_thresholds(SPEC.replace("Vinh 0.1427", "Vin 0.1427"), ibis.DQ_MODEL, "typ")
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.spec_thresholds(SPEC.replace("Vinl 0.0927 0.0999 0.0828", "Vinl 0.0927"), ibis.DQ_MODEL, "max")
+    with pytest.raises(bench.BenchError, match="above Vinh"):
+        bench.spec_thresholds(SPEC.replace("Vinh 0.1427 0.1499", "Vinh 0.1427 0.0900"), ibis.DQ_MODEL, "min")
+    with pytest.raises(bench.BenchError, match="no \\[Model Spec\\]"):
+        bench.spec_thresholds(SPEC.replace("[Model Spec]", "[Spec]", 1), ibis.DQ_MODEL, "typ")
+
+
+def test_a_window_on_the_switching_point_passes():
+    bench.check_thresholds({"dq": (0.0999, 0.1499)}, {"dq": 0.1249})
+
+
+def test_a_window_off_by_more_than_a_millivolt_fails_either_way():
+    # the untrained Vref put the ss window 13 mV low; 1.5 mV either way must fail too
+    with pytest.raises(bench.BenchError, match="-13.2 mV"):
+        bench.check_thresholds({"dq": (0.0867, 0.1367)}, {"dq": 0.1249})
+    with pytest.raises(bench.BenchError, match="\\+1.5 mV"):
+        bench.check_thresholds({"dq": (0.0999, 0.1499)}, {"dq": 0.1234})
+    with pytest.raises(bench.BenchError, match="-1.5 mV"):
+        bench.check_thresholds({"dq": (0.0999, 0.1499)}, {"dq": 0.1264})
+
+
+def test_a_window_without_a_switching_point_fails():
+    with pytest.raises(bench.BenchError, match=ibis.DQS_C_MODEL):
+        bench.check_thresholds({"dqs_c": (0.07, 0.12)}, {"dq": 0.1249})
+
+
+def test_switching_points_of_known_receivers():
+    level = np.arange(0.05, 0.30, 0.5e-3)
+    vectors = {"v(thr)": level,
+               "v(out_dq)": 0.35 * (1 + np.tanh((level - 0.1249) / 2e-3)),
+               "v(out_dqs)": 0.35 * (1 + np.tanh((level - 0.1483) / 2e-3)),
+               "v(out_dqs_c)": 0.35 * (1 - np.tanh((level - 0.0853) / 2e-3))}
+    points = bench.switching_points(vectors, 0.7)
+    assert points["dq"] == pytest.approx(0.1249, abs=5e-5)
+    assert points["dqs"] == pytest.approx(0.1483, abs=5e-5)
+    assert points["dqs_c"] == pytest.approx(0.0853, abs=5e-5)
+    del vectors["v(out_dqs_c)"]
+    with pytest.raises(bench.BenchError, match="out_dqs_c"):
+        bench.switching_points(vectors, 0.7)

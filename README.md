@@ -8,9 +8,12 @@ the complementary-pair DQ receiver, the fail-safe DQS receiver, the strobe gate,
 the switched-load delay lines, the fixed match and splitter of the DQ path, the
 sampler clock buffer with its trims, the half-rate StrongARM samplers, the 1:4
 demultiplexers and the word timer), the byte-lane logic that trains it, and the
-real-number model that the logic trains on. The channel and the DRAM are bench
-models. The IBIS and AMI views and the logic's OpenROAD flow are not built yet
-(see `signoff/pending`).
+real-number model that the logic trains on, an IBIS view of the DQ and DQS pins
+(`views/dasher_strobe.ibs`), an IBIS-AMI receive model (`ami/`,
+`views/dasher_rx.ami`) and the logic's implementation through the kit's stock
+OpenROAD flow (`flow/`). The channel and the DRAM are bench models. The
+datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the
+specification with the run that made it.
 
 ```text
  DQ pad ── term ── dq_rx ── delay_line (deskew) ── dq_split ──┬── sampler even ── demux ──> word bits 0, 2, 4, 6
@@ -27,8 +30,10 @@ described in [doc/lane.rst](doc/lane.rst), the logic and its training in
 in [doc/model.rst](doc/model.rst), the blocks in `doc/blocks/`, the channel in
 [doc/channel.rst](doc/channel.rst), the lane's codes in
 [doc/lane_codes.rst](doc/lane_codes.rst), the blocks at crossed corners in
-[doc/corners.rst](doc/corners.rst) and every margin with doubled wire loads in
-[doc/wire.rst](doc/wire.rst).
+[doc/corners.rst](doc/corners.rst), every margin with doubled wire loads in
+[doc/wire.rst](doc/wire.rst), the IBIS view in [doc/ibis.rst](doc/ibis.rst),
+the AMI model in [doc/ami.rst](doc/ami.rst) and the logic's flow in
+[doc/flow.rst](doc/flow.rst).
 
 ## Results
 
@@ -59,9 +64,16 @@ alone. Nothing is extracted, because nothing analog is drawn on ASAP7.
 | Offset referred to the DQ pin, worst of 30 seeds, tt | 6.2 mV (sigma 2.8 mV) | at most 25 mV | bench `offset`, schematic |
 | Edges in 20 ns each of terminated, shorted and open idle, tt / ss / ff | 0 / 0 / 0 | 0 | bench `idle_strobe`, schematic |
 | Rising edges in the burst after the idle, tt / ss / ff | 8 / 8 / 8 | exactly 8 | bench `idle_strobe`, schematic |
+| IBIS pin waveform against the transistor pad, tt / ss / ff | 0.108 / 0.105 / 0.126 % of the swing | at most 5 % | bench `ibis` by hand, IBIS model and schematic |
+| AMI eye against transistors at the sampler input, tt | 1.74 % (0.743 against 0.757 UI) | at most 20 % at tt | AMI step of bench `lane` by hand, AMI model and schematic |
+| Reach at 1e-12 with 0.3 UI of eye, tt / ss / ff | 8.79 / 8.46 / 9.01 dB | at least 10 dB (stretch) | bench `model`, model estimate |
+| Routed logic: worst setup and hold slack at slow and fast, route violations | setup 0.0128 ns (slow), hold 0.0123 ns (fast), 0 violations; fault `flow_fast_corner` caught (hold -1.6 ps) | at least 0 ns, 0 | bench `flow` by hand, routed logic |
 
 Each figure comes from the bench named beside it under `signoff run
-signoff/dasher.toml`. The PRBS7 check on the model is an estimate that holds
+signoff/dasher.toml` in CI, except the rows marked by hand, which come from
+`signoff sim` or the bench's own command on the present design (the IBIS, AMI,
+reach and flow documents name each run), and which CI holds on every landing.
+The reach and the model's PRBS check are model estimates. The PRBS7 check on the model is an estimate that holds
 only for what the model assumes: the measured receiver noise (0.42 to 0.72 mV
 rms), 1.5 ps rms of jitter on every sampler clock edge and per-bit receiver
 offsets drawn at the measured sigma (2.7 to 3.1 mV). 10,240 bits cannot show a
@@ -86,15 +98,23 @@ it ends with `SIGNOFF OPEN`.
 
 ## Set-up
 
-On a fresh machine with ngspice 45, Verilator, Icarus Verilog, Yosys, g++, the
-ASAP7 PDK under `PDK_ROOT` and `signoff`, these two commands do all the set-up:
+On a fresh machine with ngspice 45, Verilator, Icarus Verilog, Yosys, g++,
+OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the ASAP7 PDK under
+`PDK_ROOT` and `signoff`, these two commands do all the set-up (the Python
+packages, pyibis-ami among them, come from `requirements.txt`):
 
 ```sh
 make lane     # trains on the model and runs the typical lane through signoff (about 11 minutes)
 make test     # unit tests and lint, then signoff run on signoff/dasher.toml
 ```
 
-`make test` is the test command that CI runs. Two longer sweeps are make
+`make test` is the test command that CI runs. It takes about an hour on 8
+cores, by the run times of its benches by hand: the logic's flow and the
+fault's run of it take about 30 minutes each, one after the other, and the
+transistor lanes run beside the first. `make ibis` regenerates the IBIS
+view from ngspice sweeps at the three corners, `make ami` regenerates the AMI
+parameter file and builds the model with g++ under `build/ami`, and `make flow`
+runs the OpenROAD flow of the logic by hand into `build/flow`. Two longer sweeps are make
 targets outside CI, and their results are recorded in the documents:
 `make crossed` runs each block's shortest bench at the crossed corners
 (slow and cold, fast and hot at low supply, and the passives against the
@@ -114,7 +134,10 @@ model and reads the logic into Yosys with `read_slang` and synthesises it.
 | `rtl/` | the byte-lane logic, one module a file |
 | `model/` | the real-number model of the analog slice, the channel and the DRAM |
 | `bench/` | ngspice testbenches, the channel, DRAM driver, clock-pin and Vref-pin bench models, the Verilator and Icarus testbenches, and the development codes of the lane |
-| `dasher/` | bench commands (lane, model, logic, channel, offset, deskew, idle strobe), block measurement, the crossed-corner and doubled-wire sweeps, raw-file reader, measurements and the code sweep |
+| `dasher/` | bench commands (lane, model, logic, channel, offset, deskew, idle strobe, ibis, flow), block measurement, the IBIS generator, the AMI build and eye, the reach estimate, the crossed-corner and doubled-wire sweeps, raw-file reader, measurements and the code sweep |
+| `ami/` | the C++ source of the IBIS-AMI receive model |
+| `views/` | the generated IBIS file and AMI parameter file |
+| `flow/` | the OpenROAD flow settings, constraints and timing script of the logic |
 | `tests/` | unit tests, the typical parameter file in `tests/cases/`, and the fault patches |
 | `doc/` | lane, logic, model, block and channel documents, the design review, design failures and plots |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
