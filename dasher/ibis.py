@@ -1,8 +1,6 @@
 """IBIS view of the DQ and DQS pins."""
 
 import argparse
-import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -87,24 +85,13 @@ def pin_voltages(start, stop, step):
 
 def run_deck(folder, name, lines):
     """Run one deck in folder and return its log; any error line fails it."""
-    folder = Path(folder)
-    init = Path(os.environ["SPICE_USERINIT_DIR"]) if "SPICE_USERINIT_DIR" in os.environ else folder
-    if init == folder:
-        (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log_path = folder / f"{name}.log"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init), OMP_NUM_THREADS="1")
+    deck = Path(folder) / f"{name}.sp"
+    log_path = Path(folder) / f"{name}.log"
     try:
-        with open(log_path, "w") as output:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                       stdout=output, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-    except FileNotFoundError:
-        raise IbisError("ngspice is not on PATH") from None
-    log(f"deck {name}: {usage.ru_utime + usage.ru_stime:.1f} s CPU")
-    text = log_path.read_text(errors="replace")
-    code = os.waitstatus_to_exitcode(status)
+        text, code, cpu = ngspice.run_counted(folder, name, lines)
+    except ngspice.SimulationError as error:
+        raise IbisError(str(error)) from None
+    log(f"deck {name}: {cpu:.1f} s CPU")
     if code != 0:
         raise IbisError(f"ngspice exited with {code} on {deck}, see {log_path}")
     cleaned = ngspice.IGNORED.sub("", text)

@@ -76,3 +76,29 @@ def measures(log):
 
 def read_raw(path):
     return raw.read(path)
+
+
+def run_counted(folder, name, lines):
+    """Write lines as a deck in folder and run ngspice in batch on it.
+
+    Returns the log text, the exit code and the CPU seconds of that ngspice
+    process alone, so that benches running decks side by side can count each.
+    The caller judges the exit code and the log.
+    """
+    folder = Path(folder)
+    init = Path(os.environ["SPICE_USERINIT_DIR"]) if "SPICE_USERINIT_DIR" in os.environ else folder
+    if init == folder and not (folder / ".spiceinit").exists():
+        (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log_path = folder / f"{name}.log"
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init), OMP_NUM_THREADS="1")
+    try:
+        with open(log_path, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                       stdout=output, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    text = log_path.read_text(errors="replace")
+    return text, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime

@@ -4,7 +4,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -118,26 +117,14 @@ def run_deck(folder, name, lines, ledger=None):
 
     The CPU seconds are also added to ledger, a list, before any failure is raised.
     """
-    folder = Path(folder)
-    init = Path(os.environ["SPICE_USERINIT_DIR"]) if "SPICE_USERINIT_DIR" in os.environ else folder
-    if init == folder and not (folder / ".spiceinit").exists():
-        (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log_path = folder / f"{name}.log"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init), OMP_NUM_THREADS="1")
+    deck = Path(folder) / f"{name}.sp"
+    log_path = Path(folder) / f"{name}.log"
     try:
-        with open(log_path, "w") as output:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                       stdout=output, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-    except FileNotFoundError:
-        raise OffsetError("ngspice is not on PATH") from None
-    cpu = usage.ru_utime + usage.ru_stime
+        text, code, cpu = ngspice.run_counted(folder, name, lines)
+    except ngspice.SimulationError as error:
+        raise OffsetError(str(error)) from None
     if ledger is not None:
         ledger.append(cpu)
-    text = log_path.read_text(errors="replace")
-    code = os.waitstatus_to_exitcode(status)
     if UNSOLVED.search(text):
         raise Unsolved(f"ngspice found no operating point on {deck}, see {log_path}")
     if code != 0:
