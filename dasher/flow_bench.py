@@ -16,9 +16,10 @@ FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 SDC = FLOW / "constraint.sdc"
 TIMING = FLOW / "timing.tcl"
-# Four threads, as in the runs that doc/flow.rst records, so that CI repeats
-# their placement and routing. The fault's hold slack is only 1.6 ps.
-THREADS = 4
+# Every core of the CI machine. Runs on four and eight threads gave
+# byte-identical databases through global route (doc/flow.rst), and only
+# detailed route and global placement use more than one thread.
+THREADS = 8
 
 # Kit Liberty lists for the routed timing, one corner a session
 CORNERS = (("slow", "WC_NLDM_LIB_FILES"), ("fast", "BC_NLDM_LIB_FILES"))

@@ -9,16 +9,19 @@ DQ bit as an 8-bit word at 1 GHz and, after the logic, as a 16-bit word at
 The analog slice is a set of hand-written SPICE subcircuits, and the byte-lane
 logic that trains and checks it is synthesisable SystemVerilog.
 
-The slice does not depend on precise strobe gating from the controller. The
+The slice does not depend on precise strobe gating from the controller. Each
 DQS receiver is the complementary-pair DQ receiver with pull-up and pull-down
 resistors on both inputs and a deliberately skewed mirror load, so an open,
-shorted or terminated idle strobe reads as a constant low. The strobe gate can
-therefore open anywhere in idle or preamble, in the 1 ns steps of the
-controller clock, and it closes itself on the last falling edge of the
-programmed bursts, inside the postamble and before the DRAM releases the
-strobe. The receivers follow the complementary-pair receiver and the built-in
-fail-safe of "Design of a High-Speed LVDS Receiver" (sections 2 and 3), and
-their delay stays flat as the input common mode moves.
+shorted or terminated idle strobe reads as a constant low. Two such receivers
+with swapped inputs set and clear a latch in the strobe gate, so the rebuilt
+strobe rises and falls a fixed delay after the pads' zero crossings and loses
+no duty to the receivers' built-in offset. The strobe gate can therefore open
+anywhere in idle or preamble, in the 1 ns steps of the controller clock, and
+it closes itself on the last falling edge of the programmed bursts, inside the
+postamble and before the DRAM releases the strobe. The receivers follow the
+complementary-pair receiver and the built-in fail-safe of "Design of a
+High-Speed LVDS Receiver" (sections 2 and 3), and their delay stays flat as the
+input common mode moves.
 
 The strobe and every DQ bit pass through the same delay line. Its unit loads
 are MOS gates switched through their source and drain, so no switched net
@@ -37,16 +40,20 @@ Block diagram
    analog slice, one DQ bit of eight and the byte's strobe path
    DQ ── term ── dq_rx ── delay_line (deskew) ── dq_split ──┬── sampler even ── demux ──┐
           vref ──┘                                          └── sampler odd ─── demux ──┴──> word (8 bits)
-   DQS_t, DQS_c ── term ── dqs_rx ── dqs_gate ── delay_line (strobe) ── clk_buf ──┬──> clk_even, clk_odd
-                   gate_en, bursts ──┘      └──> open                             └── word_timer ──> load, word_clk
+   DQS_t, DQS_c ── term ──┬── dqs_rx (rise) ──┬── dqs_gate (latch) ── delay_line (strobe, inverted) ── clk_buf ──┬──> clk_even, clk_odd
+                          └── dqs_rx (fall) ──┘      │         └──> open                                         └── word_timer ──> load, word_clk
+                                  gate_en, bursts ───┘
 
    byte-lane logic, on clk (1 GHz)
    word, word_clk, open ──> read_fifo ── word_8to16 ── prbs_check ──> data, read results, error counts
    APB, controller requests ──> dasher_regs, read_issue, gate_train, read_centre ──> gate_en, bursts, vref_code, code thermometers
 
 Each DQ bit has its own ``term``, ``dq_rx``, deskew line, ``dq_split``, two
-samplers and two demultiplexers. One ``dqs_rx``, gate, strobe line, ``clk_buf``
-and ``word_timer`` serve the byte. Vref is not generated in the slice. You
+samplers and two demultiplexers. One pair of ``dqs_rx``, one gate, strobe
+line, ``clk_buf`` and ``word_timer`` serve the byte. The gate drives the strobe
+line with the strobe inverted, because loaded delay cells wear a narrow high
+pulse down faster than a narrow low one, and ``clk_buf`` turns it back for the
+samplers. Vref is not generated in the slice. You
 supply it from ``vref_code`` in 2.5 mV steps, and the benches model it as a
 source behind 2 kohm that the slice decouples with 1 pF.
 
@@ -130,7 +137,7 @@ is high when its code exceeds i.
    * - ``dqs_t``, ``dqs_c``
      - input
      - 1 each
-     - strobe pads, each with the same ``term`` and a 10 kohm pull-up and 5 kohm pull-down in ``dqs_rx``
+     - strobe pads, each with the same ``term``, and together through the two ``dqs_rx`` a 10 kohm pull-up and 5 kohm pull-down
    * - ``vref``
      - input
      - 1
@@ -480,7 +487,8 @@ CORNER``, except the pad threshold, which comes from the CI run of bench
 
 The ODT resistance follows the resistor spread of the corners, and the
 termination's power is outside the energy row. The receivers draw 0.60 mW
-(``dq_rx`` with PRBS7 at 8 Gb/s), 0.70 mW (``dqs_rx`` with a 4 GHz strobe) and
+(``dq_rx`` with PRBS7 at 8 Gb/s), 1.33 mW (both ``dqs_rx`` of the strobe pair
+with a 4 GHz strobe, pull-ups included) and
 0.12 mW (``rx_bias``) at tt (``bench/rx_power.sp``, schematic). With ``rx_en``
 low the bias draws under 0.01 uW.
 
@@ -781,7 +789,7 @@ Plots
    Pass map of DQ bit 3 over Vref and the DQS code during read centring, and
    the gate sweep, from the model with ``tests/cases/typical.params`` and no
    noise, jitter or offsets (``python3 -m dasher.logic_bench --plot
-   doc/plots/training_tt.png``), which trained Vref 46.
+   doc/plots/training_tt.png``), which trained Vref 47.
 
 .. figure:: plots/channel_loss.png
 

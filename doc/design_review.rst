@@ -12,8 +12,12 @@ C8. The first transistor lane was then read from its netlists, decks and
 waveforms, which gave L1 to L7. When the logic, the model and the repaired data
 path were built, the changed plan was reviewed once more from the
 specification and the documents alone, which gave V1 to V8, and the margin
-work the same way, which gave W1 to W6. The findings of the
-reviews came from arithmetic on the figures of the documents, and the L
+work the same way, which gave W1 to W6, and the views and the logic's flow,
+which gave X1 to X15. The trained lane and its views were then read from their
+waveforms and loaded from outside the project, which gave T1 to T8, and the
+strobe pair and read centring that answer T1 were reviewed from the changed
+plan, which gave D1 to D6. The findings of the
+reviews came from arithmetic on the figures of the documents, and the L and T
 findings from waveforms of the schematic lane. The table gives the case that
 fails, the fix in the design, and the test or run that shows the case, and says
 whether that test is built. A pending test is listed in ``signoff/pending``.
@@ -337,11 +341,12 @@ Review of the trained lane
      - A row for the narrowest pulse that the strobe path passes at ss with
        doubled wire, a strobe path that restores the pulse width, and the
        pulse-width dependence in the model.
-     - Partly built: the gate stretches the high phase (W1), and a replay
-       at ss with wirescale 2 brings the first pulse to the clocks about
-       120 ps wide. Pending (lane.wire_first_pulse, strobe.first_pulse): on
-       doubled wire the stretch grows to 51 ps and training on the model
-       finds no window, and the model has no pulse-width dependence.
+     - Built (T1 below): the stretch is gone, and the strobe is rebuilt by
+       a pair of receivers and a latch, which loses no duty to the
+       receivers' offset. Bench ``first_pulse`` holds the first pulse at
+       both clocks, and every read row named _wire is held at ss with
+       wirescale 2. The model still has no pulse-width dependence, which
+       the first_pulse goals stand in for.
    * - V3
      - A read that delivers no word flips the first-word toggle with no
        write, and the next read's words then carry no mark, so a healthy read
@@ -605,3 +610,168 @@ reading and arithmetic, with no simulation, which gave X1 to X15.
      - Written in :doc:`flow`. The slow Liberty's 0.63 V lies below the IP's
        0.665 V.
      - None.
+
+Review of the trained lane and its views
+----------------------------------------
+
+The trained lane, its IBIS file and its AMI model were read at tt, ss and ff
+from the CI run of the views work (netlists, lane logs and the waveforms at
+the receiver outputs, the gated strobe and the sampler clocks), and the two
+views were loaded from outside the project. That reading gave T1 to T8. T1,
+T2 and T7 are answered by the strobe pair, the fifth fault and the flow work
+below. T3 to T6 and T8 are not built yet, and each is listed here as open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - ``dqs_rx`` gave up about 25 ps of every high phase to its built-in
+       offset and 47 ps of the first one after the preamble, and the gate's
+       stretch, made of minimum inverters loaded mostly by their wires, grew
+       from 33.5 to 51 ps at ss with doubled wire, where training on the
+       model found no window and the lane did not run.
+     - serious
+     - Two ``dqs_rx`` with swapped inputs set and clear a latch in
+       ``dqs_gate``, so the strobe loses no duty to the offset. The stretch
+       is gone. The gate drives the strobe line inverted, because loaded cells
+       wear a narrow high pulse down faster than a low one. The latch's clear
+       lags its set by about 5 ps on purpose, and the trims take that duty
+       error out. ``dq_split`` copies the new insertion (:doc:`blocks/dqs_gate`).
+     - Built: every read row named _wire (lane, model, delay line, deskew,
+       receiver and idle strobe at ss with wirescale 2), and bench
+       ``first_pulse`` with the goals ``spec.first_pulse`` and
+       ``spec.first_pulse_wire`` (at least 75 ps). Narrowest first pulse
+       96.7 / 89.6 / 97.7 ps at tt / ss / ff and 85.6 ps at ss with wirescale
+       2, schematic, ``signoff sim signoff/dasher.toml first_pulse``.
+   * - T2
+     - No circuit fault moved a model row: ``rx_bias_reference`` is absorbed
+       by Vref training and fails only ``rx_delay_spread``, and
+       ``fail_safe_skew`` fails only ``idle_strobe``.
+     - serious
+     - Fault ``dl_cell_unit_fins`` (``tests/faults/dl_cell_unit_fins.patch``)
+       draws the unit loads of ``dl_cell`` with one fin in place of eleven, a
+       dropped digit. The block measurement carries the shrunken step into the
+       model, and read centring finds no window.
+     - Built: the fault's entry fails ``model_training``. On a patched copy
+       the model bench gives 2 failures (``no_window``) at tt, ss and ff.
+   * - T3
+     - The IBIS file does not reach the AMI model, and the AMI model can end
+       its caller (a second ``AMI_Close``, an absurd sample interval, a NaN
+       in the impulse).
+     - serious
+     - Not built.
+     - Open.
+   * - T4
+     - The DQ thresholds hold only at the project's own trained Vref.
+     - moderate
+     - Not built.
+     - Open.
+   * - T5
+     - Vref carries 4.5 to 6.7 mV of ripple from the receivers' kick, and at
+       ff the trained Vref lies 3.2 mV below the pad's best threshold.
+     - moderate
+     - Not built.
+     - Open.
+   * - T6
+     - The demultiplexer's dynamic shift chain has no measurement after the
+       strobe stops.
+     - moderate
+     - Not built.
+     - Open.
+   * - T7
+     - CI runs two whole flows of the logic, the bench ``flow`` and the fault
+       ``flow_fast_corner``, one after the other, and took about an hour and
+       more against its 30-minute aim.
+     - moderate
+     - Thermometers decoded from registered codes (4,242 to 2,629
+       flip-flops), global routing capacity moved off M2, the bench stopped
+       at the final report with no GDS, and the flow on eight threads. No
+       flow setting that a row reads was eased.
+     - Open: CI's wall time in the closing note and in ``signoff/pending``
+       (``ci.time``). The attempts are in :doc:`failures` (Logic flow run
+       time).
+   * - T8
+     - The sampler's aperture exceeds its budget line, the AMI model holds
+       only the tt fit, and the IBIS file has no package or ODT selector.
+     - minor
+     - The aperture is listed in ``signoff/pending`` (``sampler.aperture``).
+       The rest is not built.
+     - Open.
+
+Review of the strobe pair, read centring and the fifth fault
+-------------------------------------------------------------
+
+When the strobe was rebuilt from a pair of receivers and a latch, read
+centring was given two final sweeps, the thermometers were decoded from
+registered codes and the fifth fault was chosen, the specification and the
+changed plan were reviewed once more by reading and arithmetic, with no
+simulation, which gave D1 to D6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The model had one receiver and no latch, so it timed the strobe's fall
+       about 25 ps earlier than the transistors, and trims trained on it would
+       put every odd sample about 25 ps late.
+     - serious
+     - The model has both receivers with their own offsets and delays, the
+       latch, and the strobe line and ``clk_buf`` inverted as the circuit
+       has them, with parameters from the block measurement at each corner
+       (:doc:`model`).
+     - Built: ``model_eye`` at tt (1.75 %), and the model's clock edges
+       against the transistor lane's at tt, within 1.4 ps on average and
+       2.5 ps at worst over 72 edges of each clock (:doc:`lane`).
+   * - D2
+     - A ring after the release at ff could set the latch and leave the
+       strobe high, so the gate would never open in a held-open idle window.
+     - moderate
+     - None in the circuit: the release's ring peaks at +13.4 mV at ff,
+       where ``rx_rise`` stays low (:doc:`blocks/receivers`). A clear on a
+       low ``gate_en`` was not added, because it would race the enable
+       latch.
+     - Built: bench ``idle_strobe`` requires ``open`` high through every
+       held-open window, at tt, ss and ff and at ss with wirescale 2.
+   * - D3
+     - ``first_pulse`` ran the two seeds nearest the threshold, not the pair
+       that narrows the first pulse most, and had no numeric bound.
+     - moderate
+     - The bench runs the pair of seeds with the largest and the smallest
+       built-in offset on ``rx_rise`` and ``rx_fall``, besides the nominal
+       part, and the goals hold the width to at least 75 ps.
+     - Built: bench ``first_pulse`` and its two goals.
+   * - D4
+     - Read centring took the trims from the centres of windows that the
+       sweep cut at code 0 or 127, which left up to 14 ps of duty error.
+     - moderate
+     - ``read_centre`` sweeps twice more with the trims applied and flags a
+       window that touches either end only on the last sweep.
+     - Built: the duty cases of bench ``logic`` (``duty_train``,
+       ``duty_trims``, ``duty_prbs`` and ``duty_beyond``, from
+       ``tests/cases/duty_trim.params`` and ``duty_beyond.params``).
+   * - D5
+     - The flow change had no time target, and by arithmetic CI needs at
+       least 46 minutes on 8 cores with two whole flows in it.
+     - moderate
+     - As T7.
+     - Open, as T7.
+   * - D6
+     - The plan gave the trim step as about 1 ps a code at ss, where one
+       ``dl_cell`` gives about 1.7 ps a code at ff and more at ss.
+     - minor
+     - ``read_centre`` works in codes and never converts through a step. The
+       measured step is 1.9 ps a code at tt and 2.4 ps at ss (even trim
+       range 61.1 and 76.7 ps over codes 0 to 32, schematic,
+       ``bench/clk_buf.sp``, :doc:`blocks/delay`), and the logic's range is
+       0 to 31.
+     - Built: the duty cases of bench ``logic``.

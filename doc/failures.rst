@@ -770,6 +770,24 @@ Fault run not caught on the decoded thermometers (``build/flow-r5-fault``)
    ``flow-r6-fault``, the fault on a copy of the present sources, printed
    ``hold_slack_ns = -0.0130``, so the fault is caught by 13 ps.
 
+Attempt 5, a fault copy that stops after global route (``build/grt-clean``)
+   The fault ``flow_fast_corner`` needs only the hold slack at the fast
+   corner, so a copy that stops after global route would save detailed route
+   and the final report. The clean block's global-routed database
+   (``5_1_grt.odb``) of the present sources, timed in OpenROAD at the fast
+   Liberty with the same constraints and derate, gave a hold slack of
+   -4.6 ps with the parasitics of the global router's guides
+   (``estimate_parasitics -global_routing``) and +10.4 ps with placement
+   parasitics. At the slow Liberty it gave setup 51.1 ps and hold 27.4 ps
+   with the guides, and setup 13.1 ps and hold 44.5 ps with placement
+   parasitics. By the guides' parasitics the clean block fails hold at
+   fast, so a row read at this stage would fail the clean design. By
+   placement parasitics it holds 10.4 ps, against 13.3 ps routed and
+   extracted in ``flow-r2``. The fault's copy was not timed at this stage,
+   and the row reads the extracted parasitics of the routed block, which a
+   copy that stops after global route does not have.
+   The fault's copy still runs the whole flow.
+
 Thirty minutes
    CI cannot meet its 30-minute aim while it runs two whole flows of this
    block. The detailed router's first two passes took 21 to 25 minutes on four

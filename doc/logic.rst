@@ -470,8 +470,10 @@ times.
      - 400,000
 
 ``tests/cases/duty_trim.params`` and ``tests/cases/duty_beyond.params`` are
-``tests/cases/typical.params`` with every value of ``clk_odd_ps`` moved 45 ps
-later and 70 ps earlier. ``python3 -m dasher.duty_params`` writes them, and a
+``tests/cases/typical.params`` with every value of ``clk_even_ps`` moved 45 ps
+later and 70 ps earlier. That record is the table of ``clk_buf``'s even half,
+which the lane wires to ``clk_odd`` since the strobe runs inverted through the
+line, so it is the odd sampler clock's table. ``python3 -m dasher.duty_params`` writes them, and a
 unit test fails when they no longer follow the typical file, so run it again
 after the typical file changes.
 
@@ -517,13 +519,13 @@ bench's latency is 12 cycles.
    * - gate delay, gate lead
      - 11, 1 cycle
    * - Vref code
-     - 46 (115 mV)
+     - 47 (117.5 mV)
    * - strobe code
-     - 44
+     - 46
    * - deskew codes of bits 0 to 7
-     - 24 9 30 0 14 21 5 31
+     - 24 10 31 0 15 20 5 32
    * - even and odd trims
-     - 14, 18
+     - 15, 17
    * - training reads, cycles
      - 1,871 (1 search, 14 gate steps, 25 Vref scans of 64 codes, two final sweeps of 128 codes), 72,366
    * - PRBS7 check on the trained codes
@@ -532,12 +534,13 @@ bench's latency is 12 cycles.
      - 11 of 11 pass, 0 unknown output bits
 
 Bit 3, whose skew at the DRAM is +30 ps, is the latest bit and gets deskew code
-0, and bits 2 and 7 at -30 ps get 30 and 31, about 60 ps at 1.9 ps a code. The
-odd trim lies 4 codes above the even trim. The gate's stretch restores most of
-the high phase that the receiver's built-in offset takes from the strobe, and
-the trims remove the rest. The sum of the sixteen windows peaked at Vref 46 (the
-model's own best threshold at the pad is about 120 mV). With the measured noise,
-jitter and offsets, the model bench trains Vref 47 at tt (:doc:`lane_codes`).
+0, and bits 2 and 7 at -30 ps get 31 and 32, about 60 ps at 1.9 ps a code. The
+odd trim lies 2 codes above the even trim. The strobe pair and the gate's latch
+keep the strobe's duty, apart from the few picoseconds by which the latch's
+clear lags its set, and the trims remove those. The sum of the sixteen windows
+peaked at Vref 47 (the model's own best threshold at the pad is about
+120 mV). With the measured noise, jitter and offsets, the model bench trains
+Vref 47 at tt as well (:doc:`lane_codes`).
 
 .. figure:: plots/training_tt.png
 
@@ -546,8 +549,8 @@ jitter and offsets, the model bench trains Vref 47 at tt (:doc:`lane_codes`).
    run above.
 
 With ``tests/cases/duty_trim.params`` (odd clock 45 ps late) the same run
-trains the trims to 25 and 7, strobe code 31 and deskew codes 23 8 30 0 15 18
-3 31, with no error in 8,192 bits. With ``tests/cases/duty_beyond.params``
+trains the trims to 26 and 6, Vref 47, strobe code 33 and deskew codes 24 9 30
+0 14 19 4 31, with no error in 8,192 bits. With ``tests/cases/duty_beyond.params``
 (odd clock 70 ps early) centring flags a code out of range after 17,766
 cycles. The model bench (``signoff sim signoff/dasher.toml model``, with the
 measured noise, jitter and offsets) trains with no failure at tt, at tt with

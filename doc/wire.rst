@@ -8,19 +8,40 @@ lines and word outputs 20 um), each times ``wirescale*cscale``. Running a
 margin again with ``wirescale`` at 2 doubles every one of these loads and shows
 how far the margin moves before any layout exists.
 
-``make wire`` runs ``python3 -m dasher.wire``, which reruns each margin with
-``--at wirescale=2`` in this order:
+Rows that hold doubled wire
+---------------------------
 
-1. the DQS delay line at ss (bench ``delay_line``),
-2. the deskew path at tt, ss and ff (bench ``deskew``),
+The specification's rows named _wire hold the read lane at ss with wirescale
+2 in every sign-off run: ``prbs_wire``, ``prbs_bits_wire`` and
+``eye_slow_wire`` (bench ``lane``), ``model_training_wire`` (bench
+``model``), ``dqs_step_wire``, ``dqs_monotonic_wire`` and ``dqs_range_wire``
+(bench ``delay_line``), ``deskew_range_wire`` (bench ``deskew``),
+``rx_delay_spread_wire`` (bench ``rx``), and ``idle_strobe_wire`` and
+``idle_strobe_burst_wire`` (bench ``idle_strobe``). The project's own row
+``first_pulse_wire`` holds the first strobe pulse after the preamble at the
+clocks, with its goal of at least 75 ps. The datasheet (:doc:`datasheet`,
+Results) gives each of these figures beside its wirescale 1 figure, from the
+run that made it. This document keeps what the rows do not hold.
+
+What make wire adds
+-------------------
+
+``make wire`` runs ``python3 -m dasher.wire``, which reruns with ``--at
+wirescale=2``:
+
+1. the DQS delay line at ss (bench ``delay_line``, as its rows),
+2. the deskew path at tt, ss and ff with its eye closure (bench ``deskew``
+   with the closure switched on),
 3. the gate's close decision at ss (``bench/dqs_gate.sp``),
 4. the idle strobe at tt, ss and ff (bench ``idle_strobe``),
-5. the lane at ss (bench ``lane``).
+5. the lane at ss (bench ``lane``, as its rows).
 
-Each step has a run folder in ``build/wire/NAME``, and its output is kept
-beside it in ``build/wire/NAME.out`` and ``NAME.err``. The script prints every
-figure as ``STEP.NAME = VALUE`` and writes the same list for the steps it ran
-to ``build/wire/summary.txt``. It runs every step even after a failure and exits
+The deskew range and the idle strobe at tt and ff, the eye closure and the
+gate's close decision are not held by any row. Each step has a run folder in
+``build/wire/NAME``, and its output is kept beside it in
+``build/wire/NAME.out`` and ``NAME.err``. The script prints every figure as
+``STEP.NAME = VALUE`` and writes the same list for the steps it ran to
+``build/wire/summary.txt``. It runs every step even after a failure and exits
 non-zero if any step failed or printed no figure. Run a single step with, for
 example::
 
@@ -33,107 +54,53 @@ Results
 -------
 
 Every figure comes from schematic (transistor-level, pre-layout) simulation in
-ngspice with the ASAP7 models. The wirescale 2 column comes from ``make wire``
-(folders under ``build/wire``), except for three rows that were run again on
-the current netlists and benches with the same commands and ``--at
-wirescale=2``: the eye closure, the gate's close decision and the lane. The
-wirescale 1 runs are listed after the table.
+ngspice with the ASAP7 models.
 
-.. list-table:: Margins at wirescale 1 and 2
+.. list-table:: Margins that no row holds, at wirescale 1 and 2
    :header-rows: 1
 
    * - Margin
-     - Limit
      - Corner
      - Wirescale 1
      - Wirescale 2
-   * - largest DQS delay step (ps)
-     - at most 3 (the architecture's 3.0 with wirescale 2)
-     - ss
-     - 2.66
-     - 2.61
-   * - smallest DQS delay step (ps)
-     - at least 0
-     - ss
-     - 0.84
-     - 0.90
-   * - monotonic DQS delay range (ps)
-     - at least 150
-     - ss
-     - 281.5
-     - 283.7
+     - Netlists
    * - DQ deskew range (ps)
-     - at least 80
-     - tt
-     - 240.5
-     - 241.0
-   * - DQ deskew range (ps)
-     - at least 80
-     - ss
-     - 303.5
-     - 304.0
-   * - DQ deskew range (ps)
-     - at least 80
-     - ff
-     - 218.9
-     - 219.1
+     - tt, ff
+     - 240.5, 218.9
+     - 241.0, 219.1
+     - ``make wire`` before the strobe pair (one ``dqs_rx`` and the
+       gate's stretch, the ``dq_split`` of that gate)
    * - worst eye closure of the line and ``dq_split``, codes 0 to 60 (ps)
-     - none
      - ss
      - 7.4 at code 60
      - 12.8 at code 60
-   * - setup of the gate's close decision (ps)
-     - none
+     - the same
+   * - setup of the gate's close decision (``close_setup_ps``)
      - ss
-     - 71.2
-     - 49.5
-   * - idle strobe, edges in idle (``idle_edges``)
-     - 0
-     - tt, ss, ff
-     - 0, 0, 0
-     - 0, 0, 0
-   * - idle strobe, rising edges in the burst (``burst_edges``)
-     - 8
-     - tt, ss, ff
-     - 8, 8, 8
-     - 8, 8, 8
-   * - lane, bits in error
-     - 0
-     - ss
-     - 0 of 144
-     - not measured, training found no window (see Failures)
+     - 76.2
+     - 52.9
+     - the strobe pair and latch (:doc:`blocks/dqs_gate`)
+   * - idle strobe, edges in idle and rising edges in the burst
+     - tt, ff
+     - 0 and 8, 0 and 8
+     - 0 and 8, 0 and 8
+     - ``make wire`` with the gate before its stretch; not run again with
+       wirescale 2 at tt and ff on the strobe pair
 
 The wirescale 1 runs are:
 
-* DQS delay line: ``python3 -m dasher.sim bench/delay_line.sp --corner ss``,
-  with the code bits driven from cells (:doc:`blocks/delay`).
 * Deskew range: ``signoff sim signoff/dasher.toml deskew --corner CORNER``.
 * Eye closure: ``python3 -m dasher.deskew_bench --corner ss --eye-codes
   0,8,16,32,48,60,96,127``.
 * Gate close decision: ``python3 -m dasher.sim bench/dqs_gate.sp --corner ss``.
 * Idle strobe: ``signoff sim signoff/dasher.toml idle_strobe --corner CORNER``.
-* Lane: ``signoff sim signoff/dasher.toml lane --corner ss``, with trained
-  codes vref 50, strobe 34 and trims 16 and 16, and 0.729 UI at the sampler
-  input.
 
-The gate and lane runs at both wirescales used ``dqs_gate`` with its stretched
-high phase (:doc:`blocks/dqs_gate`) and the leaner back end. The idle runs
-used the leaner back end's ``dqs_gate`` before the stretch was added. The idle
-strobe at ss with wirescale 1 was run again on the stretched gate and gave
-``idle_edges`` 0 and ``burst_edges`` 8. The eye closure runs at both wirescales
-used the current ``dq_split`` and the deskew bench with Vref at the pad's best
-threshold.
-
-The delay line hardly moves, as intended. Its unit loads are MOS gates on
-stage nodes that carry only their own 0.15 fF, and no switched net carries a
-long wire. The step at ss even falls slightly with wirescale 2, because the
-20 um of wire on each code bit line doubles as well and holds the line steadier
-against the kick of its load. The deskew range moves by less than 1 ps at every
-corner, since it is measured with a pulse of 2 UI. The idle strobe bench gives
-the same built-in offsets and counts at both wirescales (smallest built-in
-offset 24.3 mV at ss, 8.7 sigma), because its margin is a DC one. The eye
-closure of the deskew line and the gate's stretch are the figures that move
-with the wire load.
+The deskew range moves by less than 1 ps at every corner, since it is measured
+with a 2 UI pulse. The idle strobe's margin is a DC one, and its counts do not
+move. The eye closure of the deskew line and the gate's close decision are
+the figures that move with the wire load. The eye closure and the deskew
+range at tt and ff with wirescale 2 were not run again after the strobe pair
+changed ``dq_split``.
 
 .. list-table:: Eye closure of the line and dq_split at ss, 127 bits a code, Vref 125.0 mV
    :header-rows: 1
@@ -193,7 +160,7 @@ eye at the ``dq_rx`` output is 93.5 ps with wirescale 1 and 92.9 ps with
 wirescale 2. The eye stays open at every code. Doubling the wire loads adds
 2.3 ps of closure at code 0, 5.4 ps at code 60 and 15.7 ps at code 127, and
 with codes kept at or below 60 the eye at the samplers is at least 80.6 ps. The
-deskew range of the same runs is 303.5 and 304.0 ps, as in the table above.
+deskew range of the same runs is 303.5 and 304.0 ps.
 
 Failures
 --------
@@ -205,7 +172,7 @@ Deskew eye closed at a Vref below the best threshold
    74 to 75 ps wide and was lost in the loaded line, so the eye closed at code
    127 with wirescale 1 and at codes 60 and above with wirescale 2. This was a
    failure of the bench's Vref. At the best threshold, where training puts
-   Vref, the eye stays open at every code at both wirescales (table above).
+   Vref, the eye stays open at every code at both wirescales (Results).
 
 Idle strobe counted a gate still opening
    A first run with wirescale 2, on the idle bench and ``dqs_rx`` as they
@@ -318,17 +285,20 @@ First strobe pulse lost in the lane
    stretch puts the odd clock about 30 ps behind the even one at the equal
    trims with which read centring works, so no common window is found. Before
    the stretch the same lane trained and then failed on the transistors. The
-   failure stays open in this form. It needs a stretch that grows less with
-   wire load (50.8 ps with wirescale 2 against 33.5 ps with wirescale 1 at ss)
-   or read centring that starts from trims that take the stretch out.
+   stretch grew with wire load (50.8 ps with wirescale 2 against 33.5 ps with
+   wirescale 1 at ss). It is gone: two receivers with swapped inputs and a
+   latch now rebuild the strobe with no duty loss, and read centring takes
+   the remaining duty error out with the trims (:doc:`blocks/dqs_gate`,
+   :doc:`failures`, Strobe path at doubled wire).
 
 What was not run
 ----------------
 
-* The lane with wirescale 2 ran at ss only. On the stretched gate its training
-  found no window, so no transistor lane with doubled wire has passed.
-* The strobe path with the stretched gate and doubled wire was checked only by
-  the replay above, which is not a project bench, and no limit row gives the
-  width of the first pulse at the clocks.
-* The idle strobe with wirescale 2 was not run again on the stretched gate.
-* The eye closure of the deskew line was measured at ss only.
+* The lane with wirescale 2 runs at ss only, as its rows ask. On the strobe
+  pair it reads every bit at ss with wirescale 2 (the datasheet gives the
+  run), and the stretched gate that failed there is gone.
+* The idle strobe with wirescale 2 was not run again at tt and ff on the
+  strobe pair, and the deskew range at tt and ff with wirescale 2 not on the
+  ``dq_split`` that copies the pair's insertion.
+* The eye closure of the deskew line was measured at ss only, and not again
+  after ``dq_split`` changed.

@@ -4,7 +4,8 @@ Dasher-strobe is the read-data slice of an LPDDR-style DRAM interface for the
 memory controller of an inference SoC. It receives 8 Gb/s per DQ bit with a
 differential DQS strobe, and it is a pre-layout design on the ASAP7 0.7 V FinFET
 predictive PDK. This release contains the transistor read lane (the termination,
-the complementary-pair DQ receiver, the fail-safe DQS receiver, the strobe gate,
+the complementary-pair DQ receiver, a pair of fail-safe DQS receivers with
+swapped inputs, the strobe gate that rebuilds the strobe in a latch,
 the switched-load delay lines, the fixed match and splitter of the DQ path, the
 sampler clock buffer with its trims, the half-rate StrongARM samplers, the 1:4
 demultiplexers and the word timer), the byte-lane logic that trains it, and the
@@ -13,13 +14,15 @@ real-number model that the logic trains on, an IBIS view of the DQ and DQS pins
 `views/dasher_rx.ami`) and the logic's implementation through the kit's stock
 OpenROAD flow (`flow/`). The channel and the DRAM are bench models. The
 datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the
-specification with the run that made it.
+specification with the run that made it. The write path (serializer, final
+multiplexer and ZQ-calibrated segmented driver) is not built yet, and each of
+its rows, cells, benches and its fault is listed in `signoff/pending`.
 
 ```text
  DQ pad ── term ── dq_rx ── delay_line (deskew) ── dq_split ──┬── sampler even ── demux ──> word bits 0, 2, 4, 6
             Vref ──┘                                          └── sampler odd ─── demux ──> word bits 1, 3, 5, 7
- DQS_t/DQS_c ── term ── dqs_rx ── dqs_gate ── delay_line (strobe) ── clk_buf ──┬── clk_even, clk_odd
-                                     gate_en ──┘                               └── word_timer ── load, word_clk
+ DQS_t/DQS_c ── term ──┬── dqs_rx (rise) ──┬── dqs_gate (latch) ── delay_line (strobe, inverted) ── clk_buf ──┬── clk_even, clk_odd
+                       └── dqs_rx (fall) ──┘      └── gate_en                                             └── word_timer ── load, word_clk
 ```
 
 Each analog block is one hand-written subcircuit in `spice/`, with the reasons
