@@ -885,6 +885,11 @@ must fail the row named. The results are those of the CI run.
      - the mirror load of ``dqs_rx`` balanced
      - ``idle_strobe``
      - caught at tt, ss and ff
+   * - ``dl_cell_unit_fins``
+     - the unit loads of ``dl_cell`` drawn with one fin in place of eleven
+     - ``model_training``
+     - caught: the block measurement carries the small step into the model,
+       and read centring finds no window (2 failed cases at tt, ss and ff)
    * - ``gate_timeout``
      - no time-out in the gate training's strobe search
      - ``logic_bench``
@@ -1079,38 +1084,32 @@ What stays open
 ---------------
 
 The items below are listed in ``signoff/pending`` with their reasons, and the
-attempts at the lane's CPU time are recorded in :doc:`failures`.
+attempts at each missed limit are recorded in :doc:`failures`.
 
+* The write path (serializer, final multiplexer and ZQ-calibrated segmented
+  driver) is not built, so every write row (``write_prbs_tt``,
+  ``write_bits_tt``, ``write_prbs``, ``write_bits``, ``write_eye_slow``,
+  ``write_energy``, ``write_model_eye``, ``zq_pulldown``, ``zq_pullup``,
+  ``zq_seeds``, ``ibis_drive`` and the write rows named _wire), its cells,
+  benches, models, the IBIS driver model and its fault are open.
 * The stretch row ``reach`` is unmet, 8.79 dB at tt against 10 dB, because
   the receiver has no equaliser. It is printed and gates nothing.
 * CI takes longer than the 30 minutes it aims at, because the flow of the
-  logic and the fault's run each take about 90 CPU minutes, most of it in
-  detailed route.
-* The transistor lane takes 380 s of ngspice CPU at tt and 381 s at ss but
-  488 s at ff, against a budget of 8 CPU minutes a corner (CI run). The ff lane
-  keeps a 2 ps maximum step, because 2.5 and 3 ps steps stop with a time step
-  too small at 3.79 ns. Three attempts are recorded.
-* The lane at ss with doubled wire loads does not run. The gate's stretch of
-  the high phase, which carries the first strobe pulse after the preamble
-  through the line and ``clk_buf``, grows to 51 ps on doubled wire against the
-  receiver's 23 ps duty loss, and read centring on the model finds no window
-  with both trims at 16. The stretch needs a delay that doubled wire moves less.
-  At wirescale 1 the lane reads every bit right at every corner.
-* No bench holds the width of the first strobe pulse at the sampler clocks at
-  the highest strobe and trim codes, or on a ``dqs_rx`` mismatch seed. A replay
-  of the lane's strobe through the line and ``clk_buf`` at ss, outside the
-  project's benches, gave about 100 ps at both clocks (120 ps with wirescale 2).
-  The gate bench gives 110.3 ps for the first pulse at the gate's output at ss
-  (``bench/dqs_gate.sp``).
+  logic runs twice, once for its bench and once for the fault
+  ``flow_fast_corner``, and each whole flow takes about 25 to 40 minutes,
+  most of it in detailed route (``ci.time``).
+* The transistor lane takes more than its budget of 8 CPU minutes a corner
+  (``lane.cpu``).
 * The ODT leg at ``slow_low_passives`` (above). No lane runs at that crossing.
 * The sampler's undecided window is 10.2 ps at tt by the 10 % criterion of the
   block measurement (-3.7 to 6.5 ps from the clock edge), against 8 ps in the
   sampling budget. The aperture of the sampler bench, by the criterion of
   :doc:`blocks/backend`, is 4.08 ps at tt.
-* The receiver-bias fault does not fail ``model_training``. At ss the block
-  measurement stops with an error, which signoff counts as no value rather than
-  a failed row, and on a copy with a wider offset sweep Vref training absorbs
-  the offset and training passes. The fault is caught by ``rx_delay_spread``.
+* The findings T3 to T6 and T8 of the design review (:doc:`design_review`)
+  are not built: the IBIS file does not reach the AMI model, the AMI model
+  does not refuse every bad call, the DQ thresholds hold only at the trained
+  Vref, and the Vref ripple and the demultiplexer's idle current are not
+  measured.
 
 Limits of this release
 ----------------------

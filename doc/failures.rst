@@ -788,10 +788,30 @@ Attempt 5, a fault copy that stops after global route (``build/grt-clean``)
    copy that stops after global route does not have.
    The fault's copy still runs the whole flow.
 
+Attempt 6, eight threads (``build/flow-t8`` and ``build/flow-t8-fault``)
+   The bench ran the flow on all eight cores, which shortens detailed route
+   and global placement only. The clean run and the fault's run repeated the
+   figures of the runs on four threads: the clean databases were
+   byte-identical to the four-thread run ``grt-clean`` through global route,
+   and the fault's copy printed the hold slack (-0.0130 ns) and setup slack
+   (0.0273 ns) of ``flow-r6-fault`` to the last digit. The detailed router's
+   first two passes took 6 min 26 s and 6 min 3 s on eight threads while four
+   transistor benches and then the fault's run shared the machine, against
+   10 min 8 s and 11 min 15 s on four in ``flow-r2``, and the fault's run,
+   with the stages before detailed route on a machine of its own, took
+   1,747 s of wall time. Detailed route peaked at 10.0 GB. The bench keeps
+   eight threads, but each whole flow still takes 25 to 40 minutes, and CI
+   runs two.
+
 Thirty minutes
    CI cannot meet its 30-minute aim while it runs two whole flows of this
    block. The detailed router's first two passes took 21 to 25 minutes on four
    threads whatever the global routing, padding or port buffers, and a whole
    flow took 39 to 43 minutes on this machine (runs ``flow-r2`` and
    ``flow-r5-fault``), against 37 minutes in the CI run before these
-   attempts. The other stages took 12.6 to 13.5 minutes together.
+   attempts. The other stages took 12.6 to 13.5 minutes together on a loaded
+   machine and 6.9 minutes on one of their own (``flow-t8-fault``). CI at the
+   previous landing, with the strobe pair and the _wire rows and the flow on
+   four threads, took 7,132 s. The bench now starts first in its phase, on
+   eight threads, and the fault's run starts first among the faults. The
+   measured time of CI is in ``signoff/pending`` (``ci.time``).

@@ -132,12 +132,11 @@ last iteration in its log, because a clean route leaves the report empty.
 Results
 -------
 
-The figures below come from run ``flow-r2``, one run of the bench by hand on
-the present RTL and settings (``python3 -m dasher.flow_bench --folder
-build/flow-r2 --threads 4``), with the inputs' hold timed from the mean clock
-arrival (see below), on a machine that other work kept at a load average of 5
-to 9. Every figure is from the routed layout with the
-extracted parasitics.
+The figures below come from run ``flow-t8``, one run of the bench by hand on
+the present RTL, constraints and settings (``python3 -m dasher.flow_bench
+--folder build/flow-t8 --threads 8``), on a machine that four transistor
+benches and then the fault's run below shared with it (load average 7 to 10).
+Every figure is from the routed layout with the extracted parasitics.
 
 .. list-table:: Routed block
    :header-rows: 1
@@ -148,14 +147,14 @@ extracted parasitics.
      - Printed
      - Limit
    * - setup slack (ns)
-     - 0.0158
-     - 0.1295
-     - ``setup_slack_ns = 0.0158``
+     - 0.0312
+     - 0.1293
+     - ``setup_slack_ns = 0.0312``
      - at least 0, met
    * - hold slack (ns)
-     - 0.0443
-     - 0.0133
-     - ``hold_slack_ns = 0.0133``
+     - 0.0445
+     - 0.0126
+     - ``hold_slack_ns = 0.0126``
      - at least 0, met
    * - route violations
      - 0
@@ -168,74 +167,90 @@ asynchronous reset, in the FIFO and the reset synchroniser) and 520 FIFO
 latches, 2,954 um2 at the slow corner, placed in a core of 9,797 um2. The
 thermometers towards the slice are decoded from their registered codes, so
 73 flip-flops hold the codes where 1,207 held the thermometer bits
-(:doc:`logic`). The worst hold path at the fast corner runs between the two
-stages of a FIFO pointer synchroniser. The repair after the clock tree found
-32 endpoints short of the hold margin and inserted 23 hold buffers. The detailed router left 3,744, 236, 54, 1, 1 and then 0
+(:doc:`logic`). The repair after the clock tree found 110 endpoints short of
+the hold margin and inserted 64 hold buffers, where run ``flow-r2``, whose
+constraints timed the inputs' hold from the mean clock arrival, found 32 and
+inserted 23. The detailed router left 3,825, 229, 66, 3, 3 and then 0
 violations over its passes.
 
-Run ``flow-r2`` timed the inputs' hold from the mean clock arrival, the
-budget that the constraints gave before the fault run below. Timed again with
-the present constraints (``--reports-only``), its routed block holds
--0.0022 ns at the fast corner and 0.0354 ns at slow, with the same setup
-slack, so a run on the present constraints must repair about 12 ps more of
-hold at the fast corner than ``flow-r2`` did.
+Run ``flow-r2``, the complete run before the inputs' hold budget moved to the
+earliest clock arrival, gave setup 0.0158 ns at slow and hold 0.0133 ns at
+fast on four threads. Timed again with the present constraints
+(``--reports-only``), its routed block held -0.0022 ns at the fast corner,
+which the repair of run ``flow-t8`` took out.
 
 Run time
 --------
 
 Detailed route takes most of the flow's time, and its first two passes take
-most of that. Run ``flow-r2`` took 2,355 s of wall time and 6,807 s of CPU on
-four threads, and the bench prints these stage times at the end of each run.
+most of that. The bench prints these stage times at the end of each run.
+Run ``flow-t8`` took 2,319 s of wall time and 7,024 s of CPU on eight
+threads, on the shared machine above. Run ``flow-r2`` took 2,355 s of wall
+time and 6,807 s of CPU on four threads, with other work keeping the load
+average at 5 to 9.
 
-.. list-table:: Stages of run ``flow-r2``
+.. list-table:: Stages of runs ``flow-r2`` (four threads) and ``flow-t8`` (eight threads)
    :header-rows: 1
 
    * - Stage
-     - Wall time
+     - ``flow-r2``
+     - ``flow-t8``
    * - synthesis
      - 1 min 57 s
+     - 3 min 29 s
    * - floorplan, tap cells and power grid
      - 1 min 12 s
+     - 1 min 42 s
    * - placement, pins and resizing
      - 3 min 52 s
+     - 7 min 57 s
    * - clock tree and the repair after it
      - 47 s
+     - 1 min 4 s
    * - global route with pin access and repair
      - 1 min 31 s
+     - 1 min 47 s
    * - detailed route (six passes)
      - 26 min 40 s
+     - 19 min 22 s
    * - fill cells
      - 20 s
+     - 28 s
    * - final report with extraction
      - 2 min 26 s
+     - 3 min 10 s
 
-The detailed router's passes took 10 min 8 s, 11 min 15 s, 2 min 14 s, 30 s,
-6 s and 1 min 1 s. Each of the first two visits the whole die, and the
-second is short only when the first leaves few violations. The first pass
-leaves 3,700 to 4,300 violations, most of them end-of-line keep-outs between
-signal wires on M2, whatever the global router's capacity, the padding or the
-port buffers. Its cost follows the number of cells and pins that it must
-reach. The bench stops at the final report, which writes the extracted
-parasitics that its timing reads, and streams no GDS. The attempts at a
-shorter flow, each with its figures, are listed in :doc:`failures` (Logic
-flow run time).
+In ``flow-t8`` the stages before detailed route ran beside four transistor
+lanes and a model bench, and took 16.7 minutes where the fault's run below,
+which started after those benches ended, took 6.9. The detailed router's
+passes took 6 min 26 s, 6 min 3 s, 58 s, 1 min 36 s, 22 s and 2 min 26 s
+on eight threads, against 10 min 8 s, 11 min 15 s, 2 min 14 s, 30 s, 6 s and
+1 min 1 s on four in ``flow-r2``. Each of the first two passes visits the
+whole die, and the second is short only when the first leaves few
+violations. The first pass leaves 3,700 to 4,300 violations, most of them
+end-of-line keep-outs between signal wires on M2, whatever the global
+router's capacity, the padding or the port buffers. Its cost follows the
+number of cells and pins that it must reach. The bench stops at the final
+report, which writes the extracted parasitics that its timing reads, and
+streams no GDS. The attempts at a shorter flow, each with its figures, are
+listed in :doc:`failures` (Logic flow run time).
 
-The bench runs the flow on four threads. Detailed route used 3.7 CPU seconds
-a second in run ``flow-r2``, while the other stages used about 1.5, because
-synthesis, the floorplan, pin placement, resizing, the fill cells and the
-final report run on one thread. More threads would shorten only detailed
-route and global placement, and detailed route already peaks at 8.9 GB on
-four threads. At four threads the runs repeat: runs ``flow-r2`` and
-``flow-r5-fault``, in different folders, gave byte-identical databases from
-synthesis through the first global placement and the pin placement, up to the
-stage where the fault's missing corner first enters, and the timing-driven
-global placement was byte-identical in ``flow-r2`` and ``flow-r7`` and in
-``flow-r5-fault`` and ``flow-r6-fault``. No run at another thread
-count was made, so whether placement and routing repeat at 2 or 8 threads is
-not known, and the bench keeps four. CI runs the bench
-and the fault's run one after the other, so with two whole flows of about 40
-minutes each on this machine CI takes longer than the 30 minutes that it aims
-at.
+The bench runs the flow on eight threads, every core of the CI machine.
+Synthesis, the floorplan, pin placement, resizing, the fill cells and the
+final report run on one thread, so more threads shorten only detailed route
+and global placement. Detailed route peaked at 10.0 GB on eight threads,
+against 8.9 GB on four. The runs repeat across thread counts up to global
+route: run ``flow-t8`` on eight threads and run ``grt-clean``, the same
+sources on four threads stopped after global route, gave byte-identical
+databases from synthesis through global route (``1_synth.odb`` to
+``5_1_grt.odb``). Earlier runs on four threads in different folders also
+repeated, from synthesis through the first global placement and the pin
+placement, up to the stage where the fault's missing corner first enters
+(``flow-r2`` and ``flow-r5-fault``), and in the timing-driven global
+placement (``flow-r2`` and ``flow-r7``, ``flow-r5-fault`` and
+``flow-r6-fault``). CI runs the bench and the fault's run one after the
+other, so with two whole flows CI takes longer than the 30 minutes that it
+aims at.
 
 Running by hand
 ---------------
@@ -249,7 +264,7 @@ or into a folder of your own with::
     python3 -m dasher.flow_bench --folder build/flow-mine
 
 Each run deletes the folder's ``flow`` subfolder first and starts from the
-sources. ``--threads`` sets the flow's ``NUM_CORES`` (4 by default), and
+sources. ``--threads`` sets the flow's ``NUM_CORES`` (8 by default), and
 ``--reports-only`` times a finished run again without running the flow.
 The bench sets ``TMPDIR=/tmp`` and a ``TERM`` for the flow, because Yosys's
 ABC stalls under a long temporary path or a dumb terminal. The bench streams
@@ -289,7 +304,18 @@ slack 0.0273 ns at slow and 0.1288 ns at fast and no route violation, so
 ``hold_slack`` fails and the fault is caught by 13 ps. Its worst hold path
 runs from ``pwdata[0]`` to ``registers.start_gate``. The repair after the
 clock tree, which saw only the slow corner, inserted 4 hold buffers, where
-the repair at both corners in run ``flow-r2`` inserted 23.
+the repair at both corners in run ``flow-r2`` inserted 23 and in run
+``flow-t8`` 64.
+
+Run ``flow-t8-fault``, the bench on a patched copy of the same sources on
+eight threads (``--threads 8``, 1,747 s of wall time and 7,945 s of CPU, its
+first two router passes beside the detailed route of run ``flow-t8``),
+printed the same figures to the last digit: ``hold_slack_ns = -0.0130`` at
+fast (slow 0.0133 ns), setup 0.0273 ns at slow and 0.1288 ns at fast, and no
+route violation. Its stages took 104 s (synthesis), 30 s, 208 s, 25 s, 45 s,
+1,230 s (detailed route, passes of 8 min 50 s, 7 min 36 s, 1 min 24 s and
+51 s), 14 s and 136 s.
+
 Failures met
 ------------
 
