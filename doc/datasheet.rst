@@ -72,10 +72,10 @@ strobe is low. The gate counts the falling edges of the gated strobe and closes
 itself on falling edge 8(b+1), where b is the ``bursts`` code. A low ``gate_en``
 closes and clears the gate at any time.
 
-The strobe line delays the gated strobe by the DQS code, and ``clk_buf`` turns it
-into ``clk_even`` and ``clk_odd``, each through its own trim, which removes the
-strobe's duty distortion. The rising edge of the delayed strobe samples even
-bits and the falling edge samples odd bits. Each bit is written into its
+The strobe line delays the gated strobe, which it carries inverted, by the DQS
+code, and ``clk_buf`` turns it into ``clk_even`` and ``clk_odd``, each through
+its own trim, which removes the strobe's remaining duty distortion. A rising
+edge of DQS samples even bits and a falling edge samples odd bits. Each bit is written into its
 demultiplexer by the edge that sampled it. After every fourth ``clk_odd`` edge
 the word timer fires a self-timed ``load`` pulse, which moves the 8 bits of each
 DQ bit into the output register and leaves as ``word_clk``. The last word of a
@@ -496,15 +496,12 @@ Results
 -------
 
 The table holds every row of the specification with its limit as signoff
-judges it. Each figure comes from the bench named in the Run column. CI means
-``signoff run signoff/dasher.toml`` in the CI run whose figures the project's
-overview (Dasher-strobe, section Results) gives. By hand means the bench's own
-command at the corner, as the block document cited below the table gives it.
-The rows ``ami_eye``, ``reach``, ``setup_slack``, ``hold_slack``,
-``route_violations`` and ``ibis_pin`` come from runs of their benches by hand
-with ``signoff sim`` on the present design, named in :doc:`ibis`,
-:doc:`ami`, :doc:`model` (Reach) and :doc:`flow`, and CI holds each of them
-on every landing.
+judges it. Every figure comes from the bench named in the Run column under
+``signoff run signoff/dasher.toml`` in the CI run of commit ``f0285d6`` on a
+fresh clone with an empty home folder, which ended with every read row met and
+every fault caught. The column "ss, wirescale 2" holds the rows named _wire,
+which run their bench at ss with every estimated wire load doubled in place
+of layout.
 
 Schematic figures are transistor-level, pre-layout ngspice runs with the ASAP7
 BSIM-CMG models. Nothing is extracted, because nothing analog is drawn on
@@ -518,13 +515,14 @@ corner for which no figure is given.
 
 .. list-table:: Specification rows
    :header-rows: 1
-   :widths: 14 16 10 10 10 14 12 14
+   :widths: 14 14 9 9 9 9 12 12 12
 
    * - Row
      - Limit
      - tt
      - ss
      - ff
+     - ss, wirescale 2
      - Run
      - Kind
      - Status
@@ -533,7 +531,8 @@ corner for which no figure is given.
      - 0 of 144
      - —
      - —
-     - ``lane``, CI
+     - —
+     - ``lane``
      - schematic
      - met
    * - ``prbs_bits_tt``
@@ -541,63 +540,71 @@ corner for which no figure is given.
      - 144
      - —
      - —
-     - ``lane``, CI
+     - —
+     - ``lane``
      - schematic
      - met
-   * - ``prbs``
+   * - ``prbs``, ``prbs_wire``
      - 0 bits in error
      - 0 of 144
      - 0 of 144
      - 0 of 144
-     - ``lane``, CI
+     - 0 of 144
+     - ``lane``
      - schematic
      - met
-   * - ``prbs_bits``
+   * - ``prbs_bits``, ``prbs_bits_wire``
      - at least 128 bits
      - 144
      - 144
      - 144
-     - ``lane``, CI
+     - 144
+     - ``lane``
      - schematic
      - met
-   * - ``eye_slow``
+   * - ``eye_slow``, ``eye_slow_wire``
      - at least 0.5 UI at ss
-     - (0.757)
-     - 0.729
-     - (0.755)
-     - ``lane``, CI
+     - (0.752)
+     - 0.710
+     - (0.729)
+     - 0.720
+     - ``lane``
      - schematic
      - met
    * - ``energy``
      - at most 0.8 pJ/bit at tt, termination excluded
-     - 0.254
-     - (0.202)
-     - (0.344)
-     - ``lane``, CI
+     - 0.329
+     - (0.259)
+     - (0.452)
+     - (0.284)
+     - ``lane``
      - schematic
      - met
    * - ``model_eye``
      - at most 20 % at tt
-     - 0.60 %
-     - (1.66 %)
-     - (0.04 %)
-     - ``lane``, CI
+     - 1.75 %
+     - (4.86 %)
+     - (6.04 %)
+     - (0.60 %)
+     - ``lane``
      - model against schematic
      - met
    * - ``ami_eye``
      - at most 20 % at tt
-     - 1.74 %
+     - 1.14 %
      - —
      - —
-     - ``lane`` at tt, AMI step by hand on its channel
+     - —
+     - ``lane`` at tt, AMI step
      - AMI model against schematic
      - met
-   * - ``rx_delay_spread``
+   * - ``rx_delay_spread``, ``rx_delay_spread_wire``
      - at most 20 ps
-     - 2.8
+     - 2.76
      - 5.39
      - 1.94
-     - ``rx``, CI at ss and ff, by hand at tt
+     - 6.05
+     - ``rx``
      - schematic
      - met
    * - ``offset``
@@ -605,7 +612,8 @@ corner for which no figure is given.
      - 6.2 (sigma 2.8)
      - —
      - —
-     - ``offset``, CI
+     - —
+     - ``offset``
      - schematic
      - met
    * - ``offset_seeds``
@@ -613,111 +621,134 @@ corner for which no figure is given.
      - 30
      - —
      - —
-     - ``offset``, CI
+     - —
+     - ``offset``
      - schematic
      - met
-   * - ``dqs_step``
+   * - ``dqs_step``, ``dqs_step_wire``
      - at most 3 ps
-     - 2.17
+     - 2.18
      - 2.66
      - 2.08
-     - ``delay_line``, CI
+     - 2.61
+     - ``delay_line``
      - schematic
      - met
-   * - ``dqs_monotonic``
+   * - ``dqs_monotonic``, ``dqs_monotonic_wire``
      - smallest step at least 0 ps
      - 0.49
      - 0.84
      - 0.42
-     - ``delay_line``, by hand
+     - 0.90
+     - ``delay_line``
      - schematic
      - met
-   * - ``dqs_range``
+   * - ``dqs_range``, ``dqs_range_wire``
      - at least 150 ps
      - 224.3
      - 281.5
-     - 203.3
-     - ``delay_line``, CI
+     - 203.4
+     - 283.6
+     - ``delay_line``
      - schematic
      - met
-   * - ``deskew_range``
+   * - ``deskew_range``, ``deskew_range_wire``
      - at least 80 ps
-     - 240.6
-     - 303.5
-     - 218.9
-     - ``deskew``, CI
+     - 239.8
+     - 302.6
+     - 218.2
+     - 303.0
+     - ``deskew``
      - schematic
      - met
-   * - ``idle_strobe``
+   * - ``idle_strobe``, ``idle_strobe_wire``
      - 0 edges
      - 0
      - 0
      - 0
-     - ``idle_strobe``, CI
+     - 0
+     - ``idle_strobe``
      - schematic
      - met
-   * - ``idle_strobe_burst``
+   * - ``idle_strobe_burst``, ``idle_strobe_burst_wire``
      - exactly 8 edges
      - 8
      - 8
      - 8
-     - ``idle_strobe``, CI
+     - 8
+     - ``idle_strobe``
      - schematic
      - met
-   * - ``model_training``
+   * - ``model_training``, ``model_training_wire``
      - 0 failed cases
      - 0
      - 0
      - 0
-     - ``model``, CI
+     - 0
+     - ``model``
      - model
      - met
    * - ``reach`` (stretch)
      - at least 10 dB
      - 8.79 dB
      - 8.46 dB
-     - 9.01 dB
-     - ``model``, by hand
+     - 9.03 dB
+     - (8.39 dB)
+     - ``model``
      - model estimate
      - open (stretch)
+   * - ``first_pulse``, ``first_pulse_wire`` (the project's stretch rows, held by goals)
+     - at least 75 ps
+     - 96.7
+     - 89.6
+     - 97.7
+     - 85.6
+     - ``first_pulse``
+     - schematic
+     - met
    * - ``logic_bench``
      - 0 failed cases
      - 0
      - —
      - —
-     - ``logic``, CI
+     - —
+     - ``logic``
      - logic on the model
      - met
    * - ``logic_cases``
      - at least 4 cases
-     - 7
+     - 11
      - —
      - —
-     - ``logic``, CI
+     - —
+     - ``logic``
      - logic on the model
      - met
    * - ``reset_unknowns``
      - 0 bits
-     - 0 of 1411
+     - 0
      - —
      - —
-     - ``logic``, CI
+     - —
+     - ``logic``
      - logic in Icarus
      - met
    * - ``setup_slack``
      - at least 0 ns
-     - 0.0128 ns
+     - 0.0312 ns
      - —
      - —
-     - ``flow``, by hand
+     - —
+     - ``flow``
      - routed logic
      - met
    * - ``hold_slack``
      - at least 0 ns
-     - 0.0123 ns
+     - 0.0126 ns
      - —
      - —
-     - ``flow``, by hand
+     - —
+     - ``flow``
      - routed logic
      - met
    * - ``route_violations``
@@ -725,15 +756,17 @@ corner for which no figure is given.
      - 0
      - —
      - —
-     - ``flow``, by hand
+     - —
+     - ``flow``
      - routed logic
      - met
    * - ``ibis_pin``
      - at most 5 % of the swing
-     - 0.108 %
-     - 0.105 %
-     - 0.126 %
-     - ``ibis``, by hand
+     - 0.204 %
+     - 0.203 %
+     - 0.235 %
+     - —
+     - ``ibis``
      - IBIS model against schematic
      - met
    * - ``channel_loss``
@@ -741,7 +774,8 @@ corner for which no figure is given.
      - 7.0025
      - —
      - —
-     - ``channel``, CI
+     - —
+     - ``channel``
      - bench model
      - met
    * - ``channel_pulse``
@@ -749,9 +783,20 @@ corner for which no figure is given.
      - 0.0011 %
      - —
      - —
-     - ``channel``, CI
+     - —
+     - ``channel``
      - bench model
      - met
+   * - ``write_prbs_tt``, ``write_bits_tt``, ``write_prbs``, ``write_bits``, ``write_eye_slow``, ``write_energy``, ``write_model_eye``, ``zq_pulldown``, ``zq_pullup``, ``zq_seeds``, ``ibis_drive``, ``write_prbs_wire``, ``write_bits_wire``, ``write_eye_wire``
+     - the write slice's rows
+     - —
+     - —
+     - —
+     - —
+     - none
+     - —
+     - open: the write slice is not built
+
 
 The rows of the logic and the flow are judged once, in the tt column, because
 their benches hold their own cases and corners. ``setup_slack`` and
@@ -759,11 +804,15 @@ their benches hold their own cases and corners. ``setup_slack`` and
 logic with a 5 % derate. ``reach`` is a stretch row, which is printed and gates
 nothing.
 
-The runs by hand are those of the block documents. The ``dq_rx`` delay spread
-at tt is from ``bench/rx.sp`` (:doc:`blocks/receivers`, Results). The smallest
-delay step is from ``signoff sim signoff/dasher.toml delay_line`` at tt and ff
-and ``python3 -m dasher.sim bench/delay_line.sp`` at ss (:doc:`blocks/delay`,
-Results).
+``first_pulse`` and ``first_pulse_wire`` are rows of the project's own
+configuration, not of the specification. Bench ``first_pulse`` sends one read
+through the pads, both ``dqs_rx``, the gate, the strobe line at code 127 and
+``clk_buf`` with both trims at 31, and prints the narrowest first pulse after
+the preamble at ``clk_even`` and ``clk_odd`` over the nominal receivers, the
+two seeds nearest the threshold and the pair of seeds that narrows the pulse
+most. Each row records the narrowest figure over its corners, and its goal
+holds it to at least 75 ps, because a fully loaded cell at ss with doubled
+wire eats a 75 ps pulse within five cells (:doc:`blocks/dqs_gate`).
 
 For ``model_training`` the bench trains the gate, Vref, the strobe code, the
 trims and the deskew codes on the model and checks 10,240 bits of PRBS7 at each
@@ -781,8 +830,9 @@ Plots
 .. figure:: plots/eye_tt.png
 
    Eye at the sampler input (``d - db``) at tt, folded on each ``clk_even``
-   edge, 144 bits, schematic, from the CI run of bench ``lane`` at the trained
-   codes.
+   edge, 144 bits, schematic, from the waveforms of bench ``lane`` at tt in
+   the CI run named above, at the trained codes, drawn by ``python3 -m
+   dasher.lane --raw FILE --plot doc/plots/eye_tt.png``.
 
 .. figure:: plots/training_tt.png
 
@@ -848,8 +898,9 @@ at tt on the channel of the lane and takes its eye at the threshold that
 training set. It prints ``ami_eye_ui`` and
 ``ami_eye_error_pct``, the difference from the transistor eye at the sampler
 input as a share of that eye (row ``ami_eye``). The AMI eye at tt is 0.743 UI
-against 0.757 UI on the transistors (144 bits, no noise or jitter in the
-model), from the AMI step by hand on the channel of a lane run at tt.
+against 0.752 UI on the transistors (144 bits, no noise or jitter in the
+model), from the AMI step of bench ``lane`` at tt in the CI run named in
+Results.
 :doc:`ami` gives the parameters and what the model leaves out.
 
 Logic implementation
@@ -868,7 +919,8 @@ Faults
 ------
 
 Each fault is a patch that signoff applies to a copy of the project, and each
-must fail the row named. The results are those of the CI run.
+must fail the row named. The results are those of the CI run named in
+Results, in which every fault was caught.
 
 .. list-table:: Faults
    :header-rows: 1
@@ -880,95 +932,94 @@ must fail the row named. The results are those of the CI run.
    * - ``rx_bias_reference``
      - the bias reference resistor of the receivers ten times too large
      - ``rx_delay_spread``
-     - caught
+     - caught at ss (31.2 ps against at most 20; 11.1 ps at the mildest corner)
    * - ``fail_safe_skew``
      - the mirror load of ``dqs_rx`` balanced
      - ``idle_strobe``
-     - caught at tt, ss and ff
+     - caught at tt, ss and ff (4 to 354 idle edges)
    * - ``dl_cell_unit_fins``
      - the unit loads of ``dl_cell`` drawn with one fin in place of eleven
      - ``model_training``
-     - caught: the block measurement carries the small step into the model,
-       and read centring finds no window (2 failed cases at tt, ss and ff)
+     - caught at tt, ss and ff (2 failed cases each): the block measurement
+       carries the small step into the model, and read centring finds no
+       window
    * - ``gate_timeout``
      - no time-out in the gate training's strobe search
      - ``logic_bench``
-     - caught
+     - caught (1 failed case)
    * - ``flow_fast_corner``
      - the fast corner dropped from the flow's repair
      - ``hold_slack``
-     - caught (hold slack -1.6 ps at fast, by hand)
+     - caught (hold slack -0.0130 ns at fast)
 
 Doubled wire loads
 ------------------
 
-No layout exists, so every margin was run again with ``wirescale`` at 2, which
-doubles every estimated wire load. The wirescale 2 column comes from ``make
-wire`` (``python3 -m dasher.wire``), and the eye closure, the gate's close
-decision and the lane were run again on the current netlists with ``--at
-wirescale=2``. All figures are schematic. :doc:`wire` lists the wirescale 1
-runs.
+No layout exists, so the rows named _wire run their benches at ss with
+``wirescale`` at 2, which doubles every estimated wire load, and their
+figures stand beside the wirescale 1 figures in the column "ss, wirescale 2"
+of the table in Results. Every read row named _wire is met in the CI run
+named there.
 
-.. list-table:: Margins at wirescale 1 and 2
+.. list-table:: Margins at ss, wirescale 1 and 2 (CI run, schematic unless noted)
    :header-rows: 1
 
    * - Margin
      - Limit
-     - Corner
      - Wirescale 1
      - Wirescale 2
-   * - largest DQS delay step (ps)
-     - at most 3
-     - ss
-     - 2.66
-     - 2.61
-   * - smallest DQS delay step (ps)
-     - at least 0
-     - ss
-     - 0.84
-     - 0.90
+   * - bits in error of 144
+     - 0
+     - 0
+     - 0
+   * - eye at the sampler input (UI)
+     - at least 0.5
+     - 0.710
+     - 0.720
+   * - model eye against transistors
+     - at most 20 % at tt
+     - 4.86 %
+     - 0.60 %
+   * - failed training cases on the model
+     - 0
+     - 0
+     - 0
+   * - largest and smallest DQS delay step (ps)
+     - at most 3, at least 0
+     - 2.66, 0.84
+     - 2.61, 0.90
    * - monotonic DQS delay range (ps)
      - at least 150
-     - ss
      - 281.5
-     - 283.7
+     - 283.6
    * - DQ deskew range (ps)
      - at least 80
-     - tt, ss, ff
-     - 240.5, 303.5, 218.9
-     - 241.0, 304.0, 219.1
-   * - worst eye closure of the deskew line and ``dq_split``, codes 0 to 60 (ps)
+     - 302.6
+     - 303.0
+   * - ``dq_rx`` delay spread (ps)
+     - at most 20
+     - 5.39
+     - 6.05
+   * - idle strobe, edges in idle and rising edges in the burst
+     - 0, exactly 8
+     - 0, 8
+     - 0, 8
+   * - narrowest first strobe pulse at the clocks (ps)
+     - at least 75 (goal)
+     - 89.6
+     - 85.6
+   * - setup of the gate's close decision (ps, ``bench/dqs_gate.sp`` by hand)
      - none
-     - ss
-     - 7.4 at code 60
-     - 12.8 at code 60
-   * - setup of the gate's close decision (ps)
-     - none
-     - ss
-     - 71.2
-     - 49.5
-   * - idle strobe, edges in idle
-     - 0
-     - tt, ss, ff
-     - 0, 0, 0
-     - 0, 0, 0
-   * - idle strobe, rising edges in the burst
-     - 8
-     - tt, ss, ff
-     - 8, 8, 8
-     - 8, 8, 8
-   * - lane, bits in error
-     - 0
-     - ss
-     - 0 of 144
-     - not measured, training found no window
+     - 76.2
+     - 52.9
 
-The delay line hardly moves, because its switched nets carry no long wire. The
-deskew range moves by less than 1 ps and the idle strobe not at all. The eye
-closure of the deskew line and the gate's stretch of the strobe's high phase
-are the figures that move with the wire load. On doubled wire the stretch
-grows until read centring on the model finds no common window at ss, and no
-transistor lane with doubled wire has run (see What stays open).
+The delay line hardly moves, because its switched nets carry no long wire.
+The deskew range and the idle strobe do not move by more than 0.5 ps or a
+count. The receiver spread grows by 0.7 ps, and the first strobe pulse loses
+4 ps. The strobe pair and the gate's latch keep the strobe's duty, so the
+lane at ss with doubled wire trains on the model and reads every bit. The
+eye closure of the deskew line, the gate's close decision and the margins at
+tt and ff with doubled wire, which no row holds, are in :doc:`wire`.
 
 Crossed corners
 ---------------
@@ -1094,10 +1145,11 @@ attempts at each missed limit are recorded in :doc:`failures`.
   benches, models, the IBIS driver model and its fault are open.
 * The stretch row ``reach`` is unmet, 8.79 dB at tt against 10 dB, because
   the receiver has no equaliser. It is printed and gates nothing.
-* CI takes longer than the 30 minutes it aims at, because the flow of the
-  logic runs twice, once for its bench and once for the fault
-  ``flow_fast_corner``, and each whole flow takes about 25 to 40 minutes,
-  most of it in detailed route (``ci.time``).
+* CI takes longer than the 30 minutes it aims at: 4,904 s (81.7 minutes) on
+  8 cores in the CI run named in Results. The flow of the logic runs twice,
+  once for its bench and once for the fault ``flow_fast_corner``, one phase
+  after the other, and each whole flow took 26 to 35 minutes there, most of
+  it in detailed route (``ci.time``).
 * The transistor lane takes more than its budget of 8 CPU minutes a corner
   (``lane.cpu``).
 * The ODT leg at ``slow_low_passives`` (above). No lane runs at that crossing.

@@ -647,7 +647,9 @@ below. T3 to T6 and T8 are not built yet, and each is listed here as open.
        ``first_pulse`` with the goals ``spec.first_pulse`` and
        ``spec.first_pulse_wire`` (at least 75 ps). Narrowest first pulse
        96.7 / 89.6 / 97.7 ps at tt / ss / ff and 85.6 ps at ss with wirescale
-       2, schematic, ``signoff sim signoff/dasher.toml first_pulse``.
+       2, schematic, ``signoff sim signoff/dasher.toml first_pulse``, and the
+       same in the CI run of commit ``f0285d6``, which met every read row
+       named _wire.
    * - T2
      - No circuit fault moved a model row: ``rx_bias_reference`` is absorbed
        by Vref training and fails only ``rx_delay_spread``, and
@@ -657,8 +659,9 @@ below. T3 to T6 and T8 are not built yet, and each is listed here as open.
        draws the unit loads of ``dl_cell`` with one fin in place of eleven, a
        dropped digit. The block measurement carries the shrunken step into the
        model, and read centring finds no window.
-     - Built: the fault's entry fails ``model_training``. On a patched copy
-       the model bench gives 2 failures (``no_window``) at tt, ss and ff.
+     - Built: the fault's entry fails ``model_training``, and in the CI run
+       of commit ``f0285d6`` it was caught with 2 failed cases at tt, ss and
+       ff.
    * - T3
      - The IBIS file does not reach the AMI model, and the AMI model can end
        its caller (a second ``AMI_Close``, an absurd sample interval, a NaN
@@ -690,11 +693,13 @@ below. T3 to T6 and T8 are not built yet, and each is listed here as open.
      - moderate
      - Thermometers decoded from registered codes (4,242 to 2,629
        flip-flops), global routing capacity moved off M2, the bench stopped
-       at the final report with no GDS, and the flow on eight threads. No
-       flow setting that a row reads was eased.
-     - Open: CI's wall time in the closing note and in ``signoff/pending``
-       (``ci.time``). The attempts are in :doc:`failures` (Logic flow run
-       time).
+       at the final report with no GDS, and the flow on eight threads, which
+       repeats the four-thread figures. A fault copy that stops after global
+       route cannot tell the fault from the clean block. No flow setting that
+       a row reads was eased.
+     - Open: CI took 4,904 s on a fresh clone of commit ``f0285d6`` with
+       the flow on eight threads (``ci.time`` in ``signoff/pending``). The
+       attempts are in :doc:`failures` (Logic flow run time).
    * - T8
      - The sampler's aperture exceeds its budget line, the AMI model holds
        only the tt fit, and the IBIS file has no package or ODT selector.

@@ -812,6 +812,14 @@ Thirty minutes
    attempts. The other stages took 12.6 to 13.5 minutes together on a loaded
    machine and 6.9 minutes on one of their own (``flow-t8-fault``). CI at the
    previous landing, with the strobe pair and the _wire rows and the flow on
-   four threads, took 7,132 s. The bench now starts first in its phase, on
-   eight threads, and the fault's run starts first among the faults. The
-   measured time of CI is in ``signoff/pending`` (``ci.time``).
+   four threads, took 7,132 s. With the flow on eight threads, CI on a fresh
+   clone of commit ``f0285d6`` took 4,904 s (81.7 minutes): 2.5 minutes of
+   unit tests and lint, 3,037 s for the specification rows and 1,715 s for
+   the faults. Signoff starts the benches in the order of the specification's
+   rows, whatever the order of the benches in the configuration, and the
+   flow's rows follow those of the transistor benches, so the bench ``flow``
+   started 15.2 minutes into its phase and ran 35.4 minutes beside the
+   transistor benches, to the phase's end. The fault's run of the flow
+   started with the other four faults and took the whole fault phase. The
+   other benches ended within 39 minutes of the phase's start. The measured
+   time of CI is in ``signoff/pending`` (``ci.time``).

@@ -220,6 +220,12 @@ average at 5 to 9.
      - 2 min 26 s
      - 3 min 10 s
 
+In the CI run of commit ``f0285d6`` on a fresh clone the bench printed the
+figures of ``flow-t8`` (setup 0.0312 ns, hold 0.0126 ns, no violation) in
+2,077 s of wall time and 8,021 s of CPU, beside the transistor benches, and
+the fault's copy printed ``hold_slack_ns = -0.0130`` in 1,569 s and 6,593 s
+of CPU, with detailed route taking 1,053 s and 1,017 s.
+
 In ``flow-t8`` the stages before detailed route ran beside four transistor
 lanes and a model bench, and took 16.7 minutes where the fault's run below,
 which started after those benches ended, took 6.9. The detailed router's

@@ -255,7 +255,11 @@ against 0.805 UI at the best threshold, and the model eye comes out 4.4 ps wider
 than the transistors'. At ff it trained Vref 45, 1.8 mV above the best
 threshold, against 43 with one receiver. The model's eye is compared with the
 transistors' at tt only by the specification, and its error is 4.86 % at ss and
-6.04 % at ff. The lane at ff keeps its 2 ps time step.
+6.04 % at ff. The lane at ff keeps its 2 ps time step. The CI run of commit
+``f0285d6`` on a fresh clone (``signoff run signoff/dasher.toml -j 8``) printed
+the same errors, eyes, margins, model and AMI figures and energies at all four
+columns, with ngspice CPU times of 686, 693, 870 and 644 s on a machine that
+the other benches and the logic's flow shared.
 Every row of the lane that these runs print is met, the rows with doubled wire
 among them (``prbs_wire``, ``prbs_bits_wire``, ``eye_slow_wire``). The model's
 training at ss with doubled wire, which found no window with the gate's

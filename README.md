@@ -46,33 +46,42 @@ on the model at the same corner. Each lane run simulates 144 bits (a read of
 eight seamless bursts, then a one-burst read). The model figures come from the
 real-number model in Verilator, with parameters measured on the transistor
 blocks at the corner. The channel figures are those of the channel bench model
-alone. Nothing is extracted, because nothing analog is drawn on ASAP7.
+alone. Nothing is extracted, because nothing analog is drawn on ASAP7, so
+the figures with doubled wire (every estimated wire load times 2 at ss, the
+rows named _wire) stand in for layout.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 bit errors through pads and channel, tt / ss / ff | 0 / 0 / 0 of 144 bits each | 0 of at least 128 | bench `lane`, schematic |
-| Eye width at the sampler input, ss (tt, ff) | 0.729 UI (0.757, 0.755) | at least 0.5 UI at ss | bench `lane`, schematic |
-| Model eye against transistors at the sampler input, tt (ss, ff) | 0.60 % (1.66 %, 0.04 %) | at most 20 % at tt | bench `lane`, model and schematic |
-| Energy, one DQ bit with its DQS path, tt | 0.254 pJ/bit | at most 0.8 | bench `lane` at tt, schematic |
-| Training and PRBS7 check on the model, tt / ss / ff | 0 / 0 / 0 failures, 0 errors in 10,240 bits each | 0 failures | bench `model` |
-| Logic bench cases, failures | 7 cases, 0 failures | at least 4, 0 | bench `logic` (model, typical parameters) |
-| Unknown output bits after reset | 0 of 1411 | 0 | bench `logic` (Icarus) |
-| Transistor lane CPU time, tt / ss / ff | 380 / 381 / 488 s | 8 minutes, not met at ff | bench `lane` |
+| PRBS7 bit errors through pads and channel, tt / ss / ff / ss with doubled wire | 0 / 0 / 0 / 0 of 144 bits each | 0 of at least 128 | bench `lane`, schematic |
+| Eye width at the sampler input, ss (tt, ff) | 0.710 UI (0.752, 0.729); 0.720 UI at ss with doubled wire | at least 0.5 UI at ss, and at ss with doubled wire | bench `lane`, schematic |
+| Model eye against transistors at the sampler input, tt (ss, ff, ss with doubled wire) | 1.75 % (4.86 %, 6.04 %, 0.60 %) | at most 20 % at tt | bench `lane`, model and schematic |
+| Energy, one DQ bit with its DQS path, tt | 0.329 pJ/bit | at most 0.8 | bench `lane` at tt, schematic |
+| Training and PRBS7 check on the model, tt / ss / ff / ss with doubled wire | 0 / 0 / 0 / 0 failures, 0 errors in 10,240 bits each | 0 failures | bench `model` |
+| First strobe pulse after the preamble at the clocks, narrowest, tt / ss / ff / ss with doubled wire | 96.7 / 89.6 / 97.7 / 85.6 ps | at least 75 ps (the project's goal) | bench `first_pulse`, schematic |
+| Logic bench cases, failures | 11 cases, 0 failures | at least 4, 0 | bench `logic` (model, typical parameters) |
+| Unknown output bits after reset | 0 | 0 | bench `logic` (Icarus) |
+| Transistor lane CPU time, tt / ss / ff / ss with doubled wire | 686 / 693 / 870 / 644 s, on the shared CI machine | 8 minutes, not met | bench `lane` |
 | Channel insertion loss at 4 GHz | 7.0025 dB | 6.9 to 7.1 | bench `channel` at tt |
 | Channel pulse response against the inverse FFT of S21 | 0.0011 % | at most 3 % | bench `channel` at tt |
-| DQ receiver delay spread, ±50 mV, 0.05 to 0.25 V | 1.94 to 5.39 ps (worst at ss) | at most 20 ps | bench `rx`, schematic |
-| DQS delay step, largest, tt / ss / ff | 2.17 / 2.66 / 2.08 ps | at most 3 ps | bench `delay_line`, schematic |
-| DQS delay monotonic range, tt / ss / ff | 224.3 / 281.5 / 203.3 ps | at least 150 ps | bench `delay_line`, schematic |
-| DQ deskew range, tt / ss / ff | 240.6 / 303.5 / 218.9 ps | at least 80 ps | bench `deskew`, schematic |
+| DQ receiver delay spread, ±50 mV, 0.05 to 0.25 V, tt / ss / ff / ss with doubled wire | 2.76 / 5.39 / 1.94 / 6.05 ps | at most 20 ps | bench `rx`, schematic |
+| DQS delay step, largest, tt / ss / ff / ss with doubled wire | 2.18 / 2.66 / 2.08 / 2.61 ps | at most 3 ps | bench `delay_line`, schematic |
+| DQS delay step, smallest, tt / ss / ff / ss with doubled wire | 0.49 / 0.84 / 0.42 / 0.90 ps | at least 0 | bench `delay_line`, schematic |
+| DQS delay monotonic range, tt / ss / ff / ss with doubled wire | 224.3 / 281.5 / 203.4 / 283.6 ps | at least 150 ps | bench `delay_line`, schematic |
+| DQ deskew range, tt / ss / ff / ss with doubled wire | 239.8 / 302.6 / 218.2 / 303.0 ps | at least 80 ps | bench `deskew`, schematic |
 | Offset referred to the DQ pin, worst of 30 seeds, tt | 6.2 mV (sigma 2.8 mV) | at most 25 mV | bench `offset`, schematic |
-| Edges in 20 ns each of terminated, shorted and open idle, tt / ss / ff | 0 / 0 / 0 | 0 | bench `idle_strobe`, schematic |
-| Rising edges in the burst after the idle, tt / ss / ff | 8 / 8 / 8 | exactly 8 | bench `idle_strobe`, schematic |
-| IBIS pin waveform against the transistor pad, tt / ss / ff | 0.108 / 0.105 / 0.126 % of the swing | at most 5 % | bench `ibis` by hand, IBIS model and schematic |
-| AMI eye against transistors at the sampler input, tt | 1.74 % (0.743 against 0.757 UI) | at most 20 % at tt | AMI step of bench `lane` by hand, AMI model and schematic |
-| Reach at 1e-12 with 0.3 UI of eye, tt / ss / ff | 8.79 / 8.46 / 9.01 dB | at least 10 dB (stretch) | bench `model`, model estimate |
-| Routed logic: worst setup and hold slack at slow and fast, route violations | setup 0.0128 ns (slow), hold 0.0123 ns (fast), 0 violations; fault `flow_fast_corner` caught (hold -1.6 ps) | at least 0 ns, 0 | bench `flow` by hand, routed logic |
+| Edges in 20 ns each of terminated, shorted and open idle, tt / ss / ff / ss with doubled wire | 0 / 0 / 0 / 0 | 0 | bench `idle_strobe`, schematic |
+| Rising edges in the burst after the idle, tt / ss / ff / ss with doubled wire | 8 / 8 / 8 / 8 | exactly 8 | bench `idle_strobe`, schematic |
+| IBIS pin waveform against the transistor pad, tt / ss / ff | 0.204 / 0.203 / 0.235 % of the swing | at most 5 % | bench `ibis`, IBIS model and schematic |
+| AMI eye against transistors at the sampler input, tt | 1.14 % (0.743 against 0.752 UI) | at most 20 % at tt | AMI step of bench `lane`, AMI model and schematic |
+| Reach at 1e-12 with 0.3 UI of eye, tt / ss / ff / ss with doubled wire | 8.79 / 8.46 / 9.03 / 8.39 dB | at least 10 dB (stretch) | bench `model`, model estimate |
+| Routed logic: worst setup and hold slack at slow and fast, route violations | setup 0.0312 ns (slow), hold 0.0126 ns (fast), 0 violations | at least 0 ns, 0 | bench `flow`, routed logic |
 
-Each figure comes from the bench named beside it under `signoff run
+Every figure comes from the bench named beside it under `signoff run
+signoff/dasher.toml` in the CI run of this release on a fresh clone (the
+datasheet names it). The five faults (`rx_bias_reference`,
+`dl_cell_unit_fins`, `gate_timeout`, `fail_safe_skew` and
+`flow_fast_corner`) are each caught by the row that they must fail. The
+reach and the model's PRBS check are model estimates.  under `signoff run
 signoff/dasher.toml` in CI, except the rows marked by hand, which come from
 `signoff sim` or the bench's own command on the present design (the IBIS, AMI,
 reach and flow documents name each run), and which CI holds on every landing.
@@ -84,8 +93,9 @@ rate below about 1e-4. Every row of the specification that is not met, and
 every block, bench and fault that is not built yet, is listed with its reason
 in `signoff/pending`.
 
-The plots are `doc/plots/eye_tt.png` (the eye at the sampler input at tt, from
-the CI run of bench `lane` in the table above),
+The plots are `doc/plots/eye_tt.png` (the eye at the sampler input at tt,
+drawn from the waveforms of bench `lane` in the CI run of the table above with
+`--raw`),
 `doc/plots/training_tt.png` (training on the model at tt) and
 `doc/plots/channel_loss.png` (the channel's loss and crosstalk). They are
 written by `python3 -m dasher.lane --plot FILE`, `python3 -m dasher.logic_bench
@@ -111,10 +121,13 @@ make lane     # trains on the model and runs the typical lane through signoff (a
 make test     # unit tests and lint, then signoff run on signoff/dasher.toml
 ```
 
-`make test` is the test command that CI runs. It takes about an hour on 8
-cores, by the run times of its benches by hand: the logic's flow and the
-fault's run of it take about 30 minutes each, one after the other, and the
-transistor lanes run beside the first. `make ibis` regenerates the IBIS
+`make test` is the test command that CI runs. On a fresh clone with 8 cores
+`.ci/run` took 82 minutes (4,904 s): 2.5 minutes of unit tests and lint, 51
+minutes for the specification rows, in which the logic's flow ran 35 minutes
+on eight threads beside the transistor benches, and 29 minutes for the five
+faults, in which the fault's run of the flow took 26 minutes. That is longer
+than the 30 minutes CI aims at, and the item is open in `signoff/pending`
+(`ci.time`). `make ibis` regenerates the IBIS
 view from ngspice sweeps at the three corners, `make ami` regenerates the AMI
 parameter file and builds the model with g++ under `build/ami`, and `make flow`
 runs the OpenROAD flow of the logic by hand into `build/flow`. Two longer sweeps are make
