@@ -392,17 +392,22 @@ module lane_tb;
         verdict("no_strobe", in_time && value[TIMEOUT], start, in_time ? status_word(value) : "cycle bound reached");
     endtask
 
-    // Expect a flagged failure when one DQ bit never toggles. Three Vref codes
-    // are enough to show it, and keep the case short.
-    task automatic stuck_bit_case();
-        logic [31:0] value;
-        bit in_time;
-        longint start = cycle;
-        apb_write(VREF_SWEEP, {12'd0, 4'd4, 8'd48, 8'd40});
+    // Train over three Vref codes from low in steps of 4, which is enough to
+    // show a flagged failure and keeps the case short
+    task automatic short_training(input logic [7:0] low, output logic [31:0] value, output bit in_time);
+        apb_write(VREF_SWEEP, {12'd0, 4'd4, low + 8'd8, low});
         apb_write(ENABLE, 32'h3);
         apb_write(TRAIN_CONTROL, 32'h3);
         wait_training(TRAIN_BOUND, value, in_time);
         $display("train_status = %s", in_time ? status_word(value) : "bound");
+    endtask
+
+    // Expect a flagged failure when one DQ bit never toggles
+    task automatic stuck_bit_case();
+        logic [31:0] value;
+        bit in_time;
+        longint start = cycle;
+        short_training(8'd40, value, in_time);
         verdict("stuck_bit", in_time && value[NO_WINDOW], start, in_time ? status_word(value) : "cycle bound reached");
     endtask
 
@@ -414,17 +419,12 @@ module lane_tb;
     endtask
 
     // Expect the trims to be flagged out of range when the model's odd clock
-    // lies further behind the even one than they can take. Three Vref codes
-    // keep the case short.
+    // lies further from the even one than they can take
     task automatic duty_beyond_case();
         logic [31:0] value;
         bit in_time;
         longint start = cycle;
-        apb_write(VREF_SWEEP, {12'd0, 4'd4, 8'd52, 8'd44});
-        apb_write(ENABLE, 32'h3);
-        apb_write(TRAIN_CONTROL, 32'h3);
-        wait_training(TRAIN_BOUND, value, in_time);
-        $display("train_status = %s", in_time ? status_word(value) : "bound");
+        short_training(8'd44, value, in_time);
         verdict("duty_beyond", in_time && value[CODE_RANGE] && !value[NO_WINDOW], start,
                 in_time ? status_word(value) : "cycle bound reached");
     endtask

@@ -1978,6 +1978,33 @@ def hand_setup(corner_name, folder, overrides=None, cells=LEAVES):
     return header, netlist, Corner.from_values(corner_name, values)
 
 
+def command_arguments(parser):
+    """The corner, run folder and overrides that a command bench takes by hand."""
+    parser.add_argument("--corner", help="corner when run by hand (signoff sets SIGNOFF_CORNER)")
+    parser.add_argument("--folder", help="run folder when run by hand")
+    parser.add_argument("--at", default="", help="overrides such as wirescale=2, by hand only")
+
+
+def command_setup(parser, args, bench, cells=LEAVES):
+    """Run folder, header, cell file and corner of a command bench.
+
+    Under signoff they are signoff's, and a corner or override from the command
+    line is an error. By hand the files are written into the folder given, or
+    build/BENCH/CORNER. Raises BlockError for an unknown corner or a garbled
+    override.
+    """
+    environment = corners.from_environment()
+    if environment:
+        if args.corner or args.at:
+            parser.error("signoff runs the bench at its own corner")
+        return (Path(os.environ["SIGNOFF_DIR"]).resolve(), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), Corner.from_values(environment["name"], environment))
+    name = args.corner or "tt"
+    folder = Path(args.folder or ROOT / "build" / bench / name).resolve()
+    header, netlist, corner = hand_setup(name, folder, overrides_of(args.at), cells)
+    return folder, header, netlist, corner
+
+
 def overrides_of(text):
     """Corner overrides such as 'wirescale=2,vdd=0.7' as a dict."""
     overrides = {}

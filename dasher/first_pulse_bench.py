@@ -1,10 +1,8 @@
 """First strobe pulse bench."""
 
 import argparse
-import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -188,29 +186,17 @@ def run_one(folder, header, cells, vdd, name, shifts=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="First strobe pulse bench")
-    parser.add_argument("--corner", help="corner when run by hand (signoff sets SIGNOFF_CORNER)")
-    parser.add_argument("--folder", help="run folder when run by hand")
-    parser.add_argument("--at", default="", help="overrides such as wirescale=2, by hand only")
+    blocks.command_arguments(parser)
     args = parser.parse_args(argv)
 
     # set up the corner
-    environment = corners.from_environment()
-    if environment:
-        if args.corner or args.at:
-            parser.error("signoff runs the bench at its own corner")
-        corner, vdd, wirescale = environment["name"], environment["vdd"], environment["wirescale"]
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        corner = args.corner or "tt"
-        folder = Path(args.folder or ROOT / "build" / "first_pulse" / corner).resolve()
-        try:
-            header, cells, values = blocks.hand_setup(corner, folder, blocks.overrides_of(args.at),
-                                                      idle_bench.leaf_cells(CELLS))
-        except blocks.BlockError as error:
-            log(f"failed: {error}")
-            return 1
-        vdd, wirescale = values.vdd, values.wirescale
+    try:
+        folder, header, cells, values = blocks.command_setup(parser, args, "first_pulse",
+                                                             idle_bench.leaf_cells(CELLS))
+    except blocks.BlockError as error:
+        log(f"failed: {error}")
+        return 1
+    corner, vdd, wirescale = values.name, values.vdd, values.wirescale
     log(f"corner {corner}, vdd {vdd:g} V, wirescale {wirescale:g}, strobe code {STROBE_CODE}, trims {TRIM_CODE} "
         f"and {TRIM_CODE}, run folder {folder}")
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -226,12 +212,9 @@ def main(argv=None):
         runs.append((f"seed {late} on rise and {early} on fall", {"xrx_rise": blocks.mismatch(devices, late),
                                                                     "xrx_fall": blocks.mismatch(devices, early)}))
 
-        with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = [(name, pool.submit(run_one, folder / name.replace(" ", ""), header, cells, vdd, name, shifts))
-                    for name, shifts in runs]
-            results = {name: job.result() for name, job in jobs}
-    except (ngspice.SimulationError, raw.RawError, measure.MeasureError, blocks.BlockError, OSError,
-            ValueError) as error:
+        results = idle_bench.run_all(runs, lambda name, shifts: run_one(folder / name.replace(" ", ""), header,
+                                                                         cells, vdd, name, shifts), WORKERS)
+    except idle_bench.RUN_ERRORS as error:
         log(f"failed: {error}")
         return 1
 

@@ -1,7 +1,6 @@
 """Idle strobe bench."""
 
 import argparse
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -549,6 +548,17 @@ def seeded_runs(devices, chosen):
     return runs
 
 
+# What a failed run of the transient benches raises
+RUN_ERRORS = (ngspice.SimulationError, raw.RawError, measure.MeasureError, blocks.BlockError, OSError, ValueError)
+
+
+def run_all(runs, job, workers=WORKERS):
+    """job(name, shifts) for every (name, shifts) of runs, on workers ngspice runs at once, by name."""
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [(name, pool.submit(job, name, shifts)) for name, shifts in runs]
+        return {name: future.result() for name, future in futures}
+
+
 def leaf_cells(names=CELLS):
     """The leaf files for names and every leaf cell that they instantiate, from spice/."""
     found, queue = [], list(names)
@@ -646,28 +656,16 @@ def nearest_seeds(folder, header, cells, vdd, log=log):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Idle strobe bench")
-    parser.add_argument("--corner", help="corner when run by hand (signoff sets SIGNOFF_CORNER)")
-    parser.add_argument("--folder", help="run folder when run by hand")
-    parser.add_argument("--at", default="", help="overrides such as wirescale=2, by hand only")
+    blocks.command_arguments(parser)
     args = parser.parse_args(argv)
 
     # set up the corner
-    environment = corners.from_environment()
-    if environment:
-        if args.corner or args.at:
-            parser.error("signoff runs the bench at its own corner")
-        corner, vdd = environment["name"], environment["vdd"]
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        corner = args.corner or "tt"
-        folder = Path(args.folder or ROOT / "build" / "idle" / corner).resolve()
-        try:
-            header, cells, values = blocks.hand_setup(corner, folder, blocks.overrides_of(args.at), leaf_cells())
-        except blocks.BlockError as error:
-            log(f"failed: {error}")
-            return 1
-        vdd = values.vdd
+    try:
+        folder, header, cells, values = blocks.command_setup(parser, args, "idle", leaf_cells())
+    except blocks.BlockError as error:
+        log(f"failed: {error}")
+        return 1
+    corner, vdd = values.name, values.vdd
     log(f"corner {corner}, vdd {vdd:g} V, run folder {folder}")
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
@@ -683,12 +681,9 @@ def main(argv=None):
                                         for state, begin, end in plan.windows) +
             f", burst from {plan.burst_start * 1e9:.3f} ns")
         runs = [("nominal", None)] + seeded_runs(devices, chosen)
-        with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = [(name, pool.submit(run_plan, folder / name.replace(" ", ""), header, cells, plan, vdd,
-                                       name, shifts)) for name, shifts in runs]
-            results = {name: job.result() for name, job in jobs}
-    except (ngspice.SimulationError, raw.RawError, measure.MeasureError, blocks.BlockError, OSError,
-            ValueError) as error:
+        results = run_all(runs, lambda name, shifts: run_plan(folder / name.replace(" ", ""), header, cells,
+                                                              plan, vdd, name, shifts))
+    except RUN_ERRORS as error:
         log(f"failed: {error}")
         return 1
 

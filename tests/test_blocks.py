@@ -473,3 +473,47 @@ def test_the_command_fails_on_an_unknown_corner_or_override(tmp_path, monkeypatc
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert blocks.main(["--corner", "nokit", "--folder", str(tmp_path)]) == 1
     assert blocks.main(["--corner", "tt", "--folder", str(tmp_path), "--at", "wirescale"]) == 1
+
+
+# Set-up of a command bench
+
+def command_args(argv):
+    import argparse
+    parser = argparse.ArgumentParser()
+    blocks.command_arguments(parser)
+    return parser, parser.parse_args(argv)
+
+
+def test_command_setup_by_hand_writes_the_corner_and_its_overrides(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    parser, args = command_args(["--corner", "ss", "--folder", str(tmp_path), "--at", "wirescale=2"])
+    folder, header, netlist, corner = blocks.command_setup(parser, args, "idle", ["dqs_rx"])
+    assert folder == tmp_path.resolve()
+    assert header.exists() and ".subckt dqs_rx " in netlist.read_text().lower()
+    assert corner.name == "ss" and corner.wirescale == 2.0
+    plain = blocks.command_setup(parser, command_args(["--corner", "ss", "--folder", str(tmp_path / "p")])[1],
+                                 "idle", ["dqs_rx"])[3]
+    assert plain.wirescale == 1.0 and plain.vdd == corner.vdd
+
+
+@pytest.mark.parametrize("argv", [["--corner", "nokit"], ["--at", "wirescale"]])
+def test_command_setup_refuses_an_unknown_corner_or_a_garbled_override(tmp_path, monkeypatch, argv):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    parser, args = command_args(argv + ["--folder", str(tmp_path)])
+    with pytest.raises(blocks.BlockError):
+        blocks.command_setup(parser, args, "idle", ["dqs_rx"])
+
+
+def test_command_setup_takes_signoffs_corner_and_refuses_one_by_hand(tmp_path, monkeypatch):
+    values = {"CORNER": "ff", "VDD": "0.735", "TEMP": "0", "VDDQ": "0.525", "RSCALE": "0.8", "CSCALE": "0.8",
+              "WIRESCALE": "2", "DIR": str(tmp_path), "HEADER": str(tmp_path / "h.spice"),
+              "NETLIST": str(tmp_path / "n.spice")}
+    for key, value in values.items():
+        monkeypatch.setenv(f"SIGNOFF_{key}", value)
+    parser, args = command_args([])
+    folder, header, netlist, corner = blocks.command_setup(parser, args, "idle", ["dqs_rx"])
+    assert (folder, header, netlist) == (tmp_path.resolve(), tmp_path / "h.spice", tmp_path / "n.spice")
+    assert (corner.name, corner.vdd, corner.wirescale) == ("ff", 0.735, 2.0)
+    parser, args = command_args(["--corner", "tt"])
+    with pytest.raises(SystemExit):
+        blocks.command_setup(parser, args, "idle", ["dqs_rx"])

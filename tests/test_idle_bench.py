@@ -368,3 +368,17 @@ def test_deck_alters_each_receiver_and_refuses_another(tmp_path):
     assert "Xrx_fall rx_dqs_c rx_dqs_t fall" in text
     with pytest.raises(ValueError):
         idle_bench.deck(tmp_path / "h", tmp_path / "c", plan, VDD, {"xrx": {"ninp_p": 2e-3}})
+
+
+def test_run_all_returns_every_run_by_name_and_passes_its_error_on():
+    runs = [("b", 2), ("a", 1), ("c", None)]
+    results = idle_bench.run_all(runs, lambda name, shifts: (name, shifts))
+    assert results == {"b": ("b", 2), "a": ("a", 1), "c": ("c", None)}
+
+    def job(name, shifts):
+        if name == "a":
+            raise idle_bench.ngspice.SimulationError("run a stopped")
+        return name
+
+    with pytest.raises(idle_bench.RUN_ERRORS, match="run a stopped"):
+        idle_bench.run_all(runs, job)

@@ -150,10 +150,10 @@ model and reads the logic into Yosys with `read_slang` and synthesises it.
 | `rtl/` | the byte-lane logic, one module a file |
 | `model/` | the real-number model of the analog slice, the channel and the DRAM |
 | `bench/` | ngspice testbenches, the channel, DRAM driver, clock-pin and Vref-pin bench models, the Verilator and Icarus testbenches, and the development codes of the lane |
-| `dasher/` | bench commands (lane, model, logic, channel, offset, deskew, idle strobe, ibis, flow), block measurement, the IBIS generator, the AMI build and eye, the reach estimate, the crossed-corner and doubled-wire sweeps, raw-file reader, measurements and the code sweep |
+| `dasher/` | bench commands (lane, model, logic, channel, offset, deskew, idle strobe, first pulse, ibis, flow), block measurement, the IBIS generator, the AMI build and eye, the reach estimate, the crossed-corner and doubled-wire sweeps, raw-file reader, measurements and the code sweep |
 | `ami/` | the C++ source of the IBIS-AMI receive model |
 | `views/` | the generated IBIS file and AMI parameter file |
 | `flow/` | the OpenROAD flow settings, constraints and timing script of the logic |
-| `tests/` | unit tests, the typical parameter file in `tests/cases/`, and the fault patches |
+| `tests/` | unit tests, the typical parameter file and the duty cases' files in `tests/cases/`, and the fault patches |
 | `doc/` | lane, logic, model, block and channel documents, the design review, design failures and plots |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
