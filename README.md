@@ -81,11 +81,7 @@ signoff/dasher.toml` in the CI run of this release on a fresh clone (the
 datasheet names it). The five faults (`rx_bias_reference`,
 `dl_cell_unit_fins`, `gate_timeout`, `fail_safe_skew` and
 `flow_fast_corner`) are each caught by the row that they must fail. The
-reach and the model's PRBS check are model estimates.  under `signoff run
-signoff/dasher.toml` in CI, except the rows marked by hand, which come from
-`signoff sim` or the bench's own command on the present design (the IBIS, AMI,
-reach and flow documents name each run), and which CI holds on every landing.
-The reach and the model's PRBS check are model estimates. The PRBS7 check on the model is an estimate that holds
+reach and the model's PRBS check are model estimates. The PRBS7 check on the model is an estimate that holds
 only for what the model assumes: the measured receiver noise (0.42 to 0.72 mV
 rms), 1.5 ps rms of jitter on every sampler clock edge and per-bit receiver
 offsets drawn at the measured sigma (2.7 to 3.1 mV). 10,240 bits cannot show a
