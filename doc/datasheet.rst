@@ -1014,8 +1014,7 @@ named there.
      - 52.9
 
 The delay line hardly moves, because its switched nets carry no long wire.
-The deskew range and the idle strobe do not move by more than 0.5 ps or a
-count. The receiver spread grows by 0.7 ps, and the first strobe pulse loses
+The deskew range moves by 0.5 ps, and the idle strobe's counts not at all. The receiver spread grows by 0.7 ps, and the first strobe pulse loses
 4 ps. The strobe pair and the gate's latch keep the strobe's duty, so the
 lane at ss with doubled wire trains on the model and reads every bit. The
 eye closure of the deskew line, the gate's close decision and the margins at
