@@ -803,6 +803,22 @@ Attempt 6, eight threads (``build/flow-t8`` and ``build/flow-t8-fault``)
    eight threads, but each whole flow still takes 25 to 40 minutes, and CI
    runs two.
 
+Fault run of the idle bench stopped at its time limit (CI run of ``9a9fa42``)
+   A second CI run on a fresh clone, of the commit after ``f0285d6`` (shared
+   bench set-up, no change to any circuit, deck or figure), printed every
+   specification figure of the first run unchanged, but the fault
+   ``fail_safe_skew`` was not caught, and CI ended with ``SIGNOFF FAIL`` after
+   5,975 s. With the mirror skew removed, the receivers toggle on the idle
+   noise, ngspice stops with a time step too small and the bench runs each
+   part again with steps of at most 1 ps, about 1,000 s of ngspice CPU a
+   corner. The fault's copy ran the bench at tt, ss and ff one after the
+   other, beside the fault's run of the flow on eight threads. tt gave its
+   figures in 12 minutes, but ss and ff were stopped by the bench's 15-minute
+   limit, and signoff counts a row with a run that gave no value as not
+   failed. In the first CI run the three corners took 9, 10 and 9 minutes.
+   The bench now has 30 minutes. No figure, row or fault changes, and the
+   fault phase can take longer by as much.
+
 Thirty minutes
    CI cannot meet its 30-minute aim while it runs two whole flows of this
    block. The detailed router's first two passes took 21 to 25 minutes on four
