@@ -816,8 +816,13 @@ Fault run of the idle bench stopped at its time limit (CI run of ``9a9fa42``)
    figures in 12 minutes, but ss and ff were stopped by the bench's 15-minute
    limit, and signoff counts a row with a run that gave no value as not
    failed. In the first CI run the three corners took 9, 10 and 9 minutes.
-   The bench now has 30 minutes. No figure, row or fault changes, and the
-   fault phase can take longer by as much.
+   The bench now has 30 minutes. On a patched copy with nothing else running,
+   ``signoff sim signoff/dasher.toml idle_strobe --corner ss`` ran ss and ss
+   with wirescale 2 side by side in 616 s of wall time (755 and 781 s of
+   ngspice CPU) and printed 4 and 3 idle edges, so the fault is caught there,
+   and 30 minutes is about three times a corner's time on a quiet machine. No
+   figure, row or fault changes, and the fault phase can take longer. CI was
+   not run again after this change.
 
 Thirty minutes
    CI cannot meet its 30-minute aim while it runs two whole flows of this
