@@ -393,22 +393,25 @@ module lane_tb;
     endtask
 
     // Train over three Vref codes from low in steps of 4, which is enough to
-    // show a flagged failure and keeps the case short
-    task automatic short_training(input logic [7:0] low, output logic [31:0] value, output bit in_time);
+    // show a flagged failure and keeps the case short. The case passes when
+    // training ends in time with every bit of flagged set and none of cleared.
+    task automatic flagged_training_case(input string name, input logic [7:0] low,
+                                         input logic [31:0] flagged, input logic [31:0] cleared);
+        logic [31:0] value;
+        bit in_time;
+        longint start = cycle;
         apb_write(VREF_SWEEP, {12'd0, 4'd4, low + 8'd8, low});
         apb_write(ENABLE, 32'h3);
         apb_write(TRAIN_CONTROL, 32'h3);
         wait_training(TRAIN_BOUND, value, in_time);
         $display("train_status = %s", in_time ? status_word(value) : "bound");
+        verdict(name, in_time && (value & flagged) == flagged && (value & cleared) == 0, start,
+                in_time ? status_word(value) : "cycle bound reached");
     endtask
 
     // Expect a flagged failure when one DQ bit never toggles
     task automatic stuck_bit_case();
-        logic [31:0] value;
-        bit in_time;
-        longint start = cycle;
-        short_training(8'd40, value, in_time);
-        verdict("stuck_bit", in_time && value[NO_WINDOW], start, in_time ? status_word(value) : "cycle bound reached");
+        flagged_training_case("stuck_bit", 8'd40, 32'(1) << NO_WINDOW, 32'd0);
     endtask
 
     // Check that the trims took out the duty error with the right sign and size
@@ -421,12 +424,7 @@ module lane_tb;
     // Expect the trims to be flagged out of range when the model's odd clock
     // lies further from the even one than they can take
     task automatic duty_beyond_case();
-        logic [31:0] value;
-        bit in_time;
-        longint start = cycle;
-        short_training(8'd44, value, in_time);
-        verdict("duty_beyond", in_time && value[CODE_RANGE] && !value[NO_WINDOW], start,
-                in_time ? status_word(value) : "cycle bound reached");
+        flagged_training_case("duty_beyond", 8'd44, 32'(1) << CODE_RANGE, 32'(1) << NO_WINDOW);
     endtask
 
     initial begin

@@ -212,8 +212,8 @@ def main(argv=None):
         runs.append((f"seed {late} on rise and {early} on fall", {"xrx_rise": blocks.mismatch(devices, late),
                                                                     "xrx_fall": blocks.mismatch(devices, early)}))
 
-        results = idle_bench.run_all(runs, lambda name, shifts: run_one(folder / name.replace(" ", ""), header,
-                                                                         cells, vdd, name, shifts), WORKERS)
+        results = idle_bench.run_all(folder, runs, lambda where, name, shifts: run_one(where, header, cells, vdd,
+                                                                                       name, shifts), WORKERS)
     except idle_bench.RUN_ERRORS as error:
         log(f"failed: {error}")
         return 1

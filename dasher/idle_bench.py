@@ -552,10 +552,12 @@ def seeded_runs(devices, chosen):
 RUN_ERRORS = (ngspice.SimulationError, raw.RawError, measure.MeasureError, blocks.BlockError, OSError, ValueError)
 
 
-def run_all(runs, job, workers=WORKERS):
-    """job(name, shifts) for every (name, shifts) of runs, on workers ngspice runs at once, by name."""
+def run_all(folder, runs, job, workers=WORKERS):
+    """job(run folder, name, shifts) for every (name, shifts) of runs, each in a folder of its own below
+    folder, on workers ngspice runs at once, by name."""
     with ThreadPoolExecutor(workers) as pool:
-        futures = [(name, pool.submit(job, name, shifts)) for name, shifts in runs]
+        futures = [(name, pool.submit(job, Path(folder) / name.replace(" ", ""), name, shifts))
+                   for name, shifts in runs]
         return {name: future.result() for name, future in futures}
 
 
@@ -681,8 +683,8 @@ def main(argv=None):
                                         for state, begin, end in plan.windows) +
             f", burst from {plan.burst_start * 1e9:.3f} ns")
         runs = [("nominal", None)] + seeded_runs(devices, chosen)
-        results = run_all(runs, lambda name, shifts: run_plan(folder / name.replace(" ", ""), header, cells,
-                                                              plan, vdd, name, shifts))
+        results = run_all(folder, runs, lambda where, name, shifts: run_plan(where, header, cells, plan, vdd,
+                                                                             name, shifts))
     except RUN_ERRORS as error:
         log(f"failed: {error}")
         return 1

@@ -1,5 +1,7 @@
 """Known-answer tests of the block measurement."""
 
+import argparse
+
 import numpy as np
 import pytest
 
@@ -478,7 +480,6 @@ def test_the_command_fails_on_an_unknown_corner_or_override(tmp_path, monkeypatc
 # Set-up of a command bench
 
 def command_args(argv):
-    import argparse
     parser = argparse.ArgumentParser()
     blocks.command_arguments(parser)
     return parser, parser.parse_args(argv)

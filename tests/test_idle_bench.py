@@ -1,5 +1,7 @@
 """Idle bench counters"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -372,13 +374,15 @@ def test_deck_alters_each_receiver_and_refuses_another(tmp_path):
 
 def test_run_all_returns_every_run_by_name_and_passes_its_error_on():
     runs = [("b", 2), ("a", 1), ("c", None)]
-    results = idle_bench.run_all(runs, lambda name, shifts: (name, shifts))
+    results = idle_bench.run_all("top", runs, lambda where, name, shifts: (name, shifts))
     assert results == {"b": ("b", 2), "a": ("a", 1), "c": ("c", None)}
+    folders = idle_bench.run_all("top", [("seeds 3 and 4", None)], lambda where, name, shifts: where)
+    assert folders == {"seeds 3 and 4": Path("top") / "seeds3and4"}
 
-    def job(name, shifts):
+    def job(where, name, shifts):
         if name == "a":
             raise idle_bench.ngspice.SimulationError("run a stopped")
         return name
 
     with pytest.raises(idle_bench.RUN_ERRORS, match="run a stopped"):
-        idle_bench.run_all(runs, job)
+        idle_bench.run_all("top", runs, job)
