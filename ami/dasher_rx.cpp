@@ -1,10 +1,19 @@
 // DQ receive model
 
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
+#include <climits>
 #include <cmath>
+#include <cstdarg>
+#include <cstdint>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
+#include <exception>
+#include <map>
+#include <memory>
+#include <mutex>
 #include <string>
 #include <vector>
 
@@ -14,7 +23,13 @@ namespace {
 
 const char *const ROOT_NAME = "dasher_rx";
 const int MAX_POLES = 3;
-const int MAX_DELAY_UI = 100;   // bounds the delay line's memory
+const int MAX_DELAY_UI = 100;
+const double MAX_DELAY_SAMPLES = 1e7;   // bounds the delay line at 80 MB
+const double MIN_SAMPLE = 1e-14;        // s
+const double MAX_SAMPLES_PER_UI = 1e7;
+const double MIN_BIT_TIME = 1e-12;      // s
+const double MAX_BIT_TIME = 1e-6;       // s
+const size_t MESSAGE_SIZE = 512;
 
 struct Settings {
     int poles = 0;
@@ -105,10 +120,97 @@ struct Model {
     double step = 0.0;
     std::string message;
     std::string parameters_out;
-    bool ready = false;
     bool started = false;
     Receiver receiver;
 };
+
+// Live models
+
+// The handle is a serial number, never an address, so a closed or foreign
+// handle is refused even when a later model reuses the memory.
+struct Registry {
+    std::mutex lock;
+    std::map<std::uintptr_t, std::shared_ptr<Model>> models;
+    std::uintptr_t next = 1;
+};
+
+// Leave the registry undestroyed, so a tool that closes a model while the
+// process exits does not meet a destroyed map.
+Registry &registry() {
+    static Registry *instance = new Registry;
+    return *instance;
+}
+
+void *open_model(const std::shared_ptr<Model> &model) {
+    Registry &live = registry();
+    std::lock_guard<std::mutex> hold(live.lock);
+    std::uintptr_t handle = live.next++;
+    live.models[handle] = model;
+    return reinterpret_cast<void *>(handle);
+}
+
+std::shared_ptr<Model> find_model(void *handle) {
+    Registry &live = registry();
+    std::lock_guard<std::mutex> hold(live.lock);
+    auto entry = live.models.find(reinterpret_cast<std::uintptr_t>(handle));
+    if (entry == live.models.end()) return nullptr;
+    return entry->second;
+}
+
+bool close_model(void *handle) {
+    // Free the model after the lock is released
+    std::shared_ptr<Model> model;
+    Registry &live = registry();
+    std::lock_guard<std::mutex> hold(live.lock);
+    auto entry = live.models.find(reinterpret_cast<std::uintptr_t>(handle));
+    if (entry == live.models.end()) return false;
+    model = entry->second;
+    live.models.erase(entry);
+    return true;
+}
+
+// Failure messages
+
+// Compose failures in fixed buffers with no allocation, so a message can
+// still be given after std::bad_alloc. Each stays valid until the same
+// entry point fails again on the same thread.
+thread_local char init_failure[MESSAGE_SIZE];
+thread_local char wave_failure[MESSAGE_SIZE];
+char no_parameters[] = "(dasher_rx)";
+
+void compose(char *buffer, const char *head, const char *tail, const char *format, va_list values) {
+    size_t used = static_cast<size_t>(std::snprintf(buffer, MESSAGE_SIZE, "%s", head));
+    size_t room = MESSAGE_SIZE - used - std::strlen(tail);
+    int written = std::vsnprintf(buffer + used, room, format, values);
+    size_t end = used + (written < 0 ? 0 : std::min(static_cast<size_t>(written), room - 1));
+
+    // Keep an exception's text from closing the quoted message
+    for (; used < end; ++used)
+        if (buffer[used] == '"') buffer[used] = '\'';
+    std::snprintf(buffer + used, MESSAGE_SIZE - used, "%s", tail);
+}
+
+__attribute__((format(printf, 1, 2))) long init_fails(const char *format, ...) {
+    va_list values;
+    va_start(values, format);
+    compose(init_failure, "dasher_rx: AMI_Init failed: ", "", format, values);
+    va_end(values);
+    return 0;
+}
+
+// GetWave's only text out is its parameter string, so the message goes there
+// as a quoted value and the string still parses.
+__attribute__((format(printf, 1, 2))) long wave_fails(const char *format, ...) {
+    va_list values;
+    va_start(values, format);
+    compose(wave_failure, "(dasher_rx (Message \"dasher_rx: AMI_GetWave failed: ", "\"))", format, values);
+    va_end(values);
+    return 0;
+}
+
+const char *kind(double value) {
+    return std::isnan(value) ? "NaN" : "an infinite value";
+}
 
 // Parameter string
 
@@ -279,58 +381,83 @@ std::string describe(const Model &model) {
     return text;
 }
 
-}  // namespace
 
-AMI_EXPORT long AMI_Init(double *impulse_matrix, long number_of_rows, long aggressors, double sample_interval,
-                         double bit_time, char *AMI_parameters_in, char **AMI_parameters_out,
-                         void **AMI_memory_handle, char **AMI_msg) {
-    static char no_handle[] = "dasher_rx: AMI_Init failed: no memory handle was passed";
-    if (!AMI_memory_handle) {
-        if (AMI_msg) *AMI_msg = no_handle;
-        return 0;
-    }
-    Model *model = new Model;
-    model->parameters_out = std::string("(") + ROOT_NAME + ")";
-    *AMI_memory_handle = model;
-    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(model->parameters_out.c_str());
+// Entry points
 
-    // Check the call and read the parameters
+long initialize(double *impulse_matrix, long number_of_rows, long aggressors, double sample_interval,
+                double bit_time, const char *parameters_in, char **parameters_out, void **memory_handle,
+                char **message) {
+    if (!memory_handle) return init_fails("no memory handle was passed");
+    *memory_handle = nullptr;
+    if (parameters_out) *parameters_out = no_parameters;
+
+    // Check the call before any allocation
+    if (!impulse_matrix) return init_fails("no impulse response was passed");
+    if (number_of_rows < 1) return init_fails("the row size must be positive, not %ld", number_of_rows);
+    if (aggressors < 0) return init_fails("the number of aggressors must not be negative, not %ld", aggressors);
+    if (aggressors >= LONG_MAX / number_of_rows)
+        return init_fails("the impulse matrix of %ld rows and %ld aggressors is too large", number_of_rows,
+                          aggressors);
+    if (!(sample_interval > 0) || !std::isfinite(sample_interval))
+        return init_fails("the sample interval must be positive, not %g s", sample_interval);
+    if (sample_interval < MIN_SAMPLE)
+        return init_fails("the sample interval %g s is under 0.01 ps", sample_interval);
+    if (!(bit_time > 0) || !std::isfinite(bit_time))
+        return init_fails("the bit time must be positive, not %g s", bit_time);
+    if (bit_time < MIN_BIT_TIME || bit_time > MAX_BIT_TIME)
+        return init_fails("the bit time %g s lies outside 1 ps to 1 us", bit_time);
+    if (bit_time / sample_interval > MAX_SAMPLES_PER_UI)
+        return init_fails("the sample interval %g s gives more than 1e7 samples a UI", sample_interval);
+    if (!parameters_in) return init_fails("no parameter string was passed");
+    long size = (aggressors + 1) * number_of_rows;
+    for (long k = 0; k < size; ++k)
+        if (!std::isfinite(impulse_matrix[k]))
+            return init_fails("the impulse response holds %s at sample %ld of column %ld", kind(impulse_matrix[k]),
+                              k % number_of_rows, k / number_of_rows);
+
+    // Read the parameters
+    Settings settings;
     std::string error;
-    if (!impulse_matrix || number_of_rows < 1 || aggressors < 0)
-        error = "no impulse response was passed";
-    else if (!(sample_interval > 0) || !std::isfinite(sample_interval))
-        error = "the sample interval must be positive";
-    else if (!(bit_time > 0) || !std::isfinite(bit_time))
-        error = "the bit time must be positive";
-    else if (read_settings(AMI_parameters_in, model->settings, error) &&
-             model->settings.delay > MAX_DELAY_UI * bit_time)
-        error = "parameter delay_ps must be below " + std::to_string(MAX_DELAY_UI) + " bit times";
-    if (!error.empty()) {
-        model->message = std::string(ROOT_NAME) + ": AMI_Init failed: " + error;
-        if (AMI_msg) *AMI_msg = const_cast<char *>(model->message.c_str());
-        return 0;
-    }
+    if (!read_settings(parameters_in, settings, error)) return init_fails("%s", error.c_str());
+    if (settings.delay > MAX_DELAY_UI * bit_time)
+        return init_fails("parameter delay_ps must be below %d bit times", MAX_DELAY_UI);
+    if (settings.delay / sample_interval > MAX_DELAY_SAMPLES)
+        return init_fails("parameter delay_ps spans more than 1e7 samples");
+
+    // Allocate both delay lines at full length before the matrix is touched.
+    // The later setup calls reuse that memory, so the filtering cannot throw.
+    auto model = std::make_shared<Model>();
+    model->settings = settings;
     model->step = sample_interval;
+    model->parameters_out = std::string("(") + ROOT_NAME + ")";
+    model->message = describe(*model);
+    model->receiver.setup(settings, sample_interval, 0.0);
+    Receiver receiver;
+    receiver.setup(settings, sample_interval, 0.0);
+    void *handle = open_model(model);
 
     // Filter every column from rest
     for (long column = 0; column <= aggressors; ++column) {
         double *response = impulse_matrix + column * number_of_rows;
-        Receiver receiver;
-        receiver.setup(model->settings, sample_interval, 0.0);
+        receiver.setup(settings, sample_interval, 0.0);
         for (long k = 0; k < number_of_rows; ++k) response[k] = receiver.advance(response[k]);
     }
 
-    model->ready = true;
-    model->message = describe(*model);
-    if (AMI_msg) *AMI_msg = const_cast<char *>(model->message.c_str());
+    *memory_handle = handle;
+    if (parameters_out) *parameters_out = const_cast<char *>(model->parameters_out.c_str());
+    if (message) *message = const_cast<char *>(model->message.c_str());
     return 1;
 }
 
-AMI_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_parameters_out,
-                            void *AMI_memory) {
-    Model *model = static_cast<Model *>(AMI_memory);
-    if (!model || !model->ready || !wave || wave_size < 0) return 0;
-    if (AMI_parameters_out) *AMI_parameters_out = const_cast<char *>(model->parameters_out.c_str());
+long get_wave(double *wave, long wave_size, double *clock_times, char **parameters_out, void *memory) {
+    std::shared_ptr<Model> model = find_model(memory);
+    if (!model) return wave_fails("the memory handle is not one that AMI_Init returned and AMI_Close left open");
+    if (!wave) return wave_fails("no wave was passed");
+    if (wave_size < 0) return wave_fails("the wave size must not be negative, not %ld", wave_size);
+    for (long k = 0; k < wave_size; ++k)
+        if (!std::isfinite(wave[k])) return wave_fails("the wave holds %s at sample %ld", kind(wave[k]), k);
+
+    if (parameters_out) *parameters_out = const_cast<char *>(model->parameters_out.c_str());
     if (clock_times) clock_times[0] = -1.0;
     if (wave_size == 0) return 1;
 
@@ -345,7 +472,42 @@ AMI_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times, c
     return 1;
 }
 
+}  // namespace
+
+AMI_EXPORT long AMI_Init(double *impulse_matrix, long number_of_rows, long aggressors, double sample_interval,
+                         double bit_time, char *AMI_parameters_in, char **AMI_parameters_out,
+                         void **AMI_memory_handle, char **AMI_msg) {
+    long result = 0;
+    try {
+        result = initialize(impulse_matrix, number_of_rows, aggressors, sample_interval, bit_time,
+                            AMI_parameters_in, AMI_parameters_out, AMI_memory_handle, AMI_msg);
+    } catch (const std::exception &error) {
+        result = init_fails("%s", error.what());
+    } catch (...) {
+        result = init_fails("unknown exception");
+    }
+    if (!result && AMI_msg) *AMI_msg = init_failure;
+    return result;
+}
+
+AMI_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_parameters_out,
+                            void *AMI_memory) {
+    long result = 0;
+    try {
+        result = get_wave(wave, wave_size, clock_times, AMI_parameters_out, AMI_memory);
+    } catch (const std::exception &error) {
+        result = wave_fails("%s", error.what());
+    } catch (...) {
+        result = wave_fails("unknown exception");
+    }
+    if (!result && AMI_parameters_out) *AMI_parameters_out = wave_failure;
+    return result;
+}
+
 AMI_EXPORT long AMI_Close(void *AMI_memory) {
-    delete static_cast<Model *>(AMI_memory);
-    return 1;
+    try {
+        return close_model(AMI_memory) ? 1 : 0;
+    } catch (...) {
+        return 0;
+    }
 }

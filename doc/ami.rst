@@ -27,8 +27,9 @@ filter is exact for an input that is linear between samples. With more poles
 a later section takes its curved input as linear, as in the real-number
 model. At tau = 0 a section passes its input unchanged and the model is a pure
 delay. Init_Returns_Impulse and GetWave_Exists are both True. Any sample
-interval works, and the lane bench uses 1 ps, 125 samples a UI, the grid of
-the block measurement's step responses.
+interval of 0.01 ps or more that gives at most 1e7 samples a UI works, and the
+lane bench uses 1 ps, 125 samples a UI, the grid of the block measurement's
+step responses.
 
 Parameters
 ----------
@@ -59,12 +60,76 @@ parameter.
        mid-swing (121.3 mV), which is ``dq_idle_v`` plus half of
        ``corner_vddq`` times the last sample of ``dq_self_step``
 
-``AMI_Init`` returns 0 and names the fault in its message for an unknown
-parameter, a parameter that is missing or given twice, a value that is not a
-finite number or lies outside the range above, a parameter string for another
-root name, and a missing impulse matrix or a sample interval or bit time that is
-not positive. ``AMI_GetWave`` returns 0 before a successful ``AMI_Init``. It
-writes no clock times (the first is -1).
+``AMI_Init`` refuses an unknown parameter, a parameter that is missing or
+given twice, a value that is not a finite number or lies outside the range
+above, and a parameter string for another root name. Its message names the
+parameter.
+
+Refused calls
+-------------
+
+The library checks every call before it allocates the model or writes to
+your arrays, and no exception leaves it. A refused call returns 0 and leaves the
+impulse matrix, the wave and the clock times as they were. The message of a
+refused ``AMI_Init`` is returned in ``AMI_msg`` and starts with ``dasher_rx:
+AMI_Init failed:``. ``AMI_GetWave`` has no message argument, so a refused call
+returns its message in ``AMI_parameters_out`` as a parameter string that still
+parses (``(dasher_rx (Message "dasher_rx: AMI_GetWave failed: ..."))``). Both
+messages stay valid until the same entry point is refused again on the same
+thread.
+
+.. list-table:: Calls that the library refuses, each with return value 0
+   :header-rows: 1
+
+   * - Call
+     - Refused when
+     - Message names
+   * - ``AMI_Init``
+     - the memory handle, impulse matrix or parameter string is a null pointer
+     - the missing argument
+   * - ``AMI_Init``
+     - the row size is below 1 or the number of aggressors is negative
+     - the value passed
+   * - ``AMI_Init``
+     - the impulse matrix holds a NaN or an infinite sample
+     - the sample and its column
+   * - ``AMI_Init``
+     - the sample interval is not a positive finite number, is under 0.01 ps,
+       or gives more than 1e7 samples a UI
+     - the sample interval
+   * - ``AMI_Init``
+     - the bit time is not a positive finite number or lies outside 1 ps to
+       1 us
+     - the bit time
+   * - ``AMI_Init``
+     - ``delay_ps`` is 100 bit times or more, or more than 1e7 samples
+     - ``delay_ps``
+   * - ``AMI_Init``
+     - an exception is thrown inside the model
+     - the exception's text
+   * - ``AMI_GetWave``
+     - the handle was not returned by ``AMI_Init`` or has been closed
+     - the handle
+   * - ``AMI_GetWave``
+     - the wave is a null pointer, its size is negative, or it holds a NaN or
+       an infinite sample
+     - the fault and the sample
+   * - ``AMI_Close``
+     - the handle was not returned by ``AMI_Init`` or has been closed, which
+       includes a second close and the null handle of a refused ``AMI_Init``
+     - nothing, because ``AMI_Close`` has no message
+
+A refused ``AMI_Init`` sets the memory handle to null, so you can pass it to
+``AMI_Close`` without harm. The handle is a serial number that the library
+keeps in a table of open models, not the model's address, so a handle that
+was closed is refused even after a later model takes the same memory. A model
+whose ``AMI_GetWave`` was refused keeps its state and takes the next wave as if
+the refused call had not been made. ``AMI_GetWave`` writes no clock times (the
+first is -1).
+
+``tests/test_ami_calls.py`` makes each refused call and one good call in a
+child process through ctypes, and fails when the child ends by a signal or
+the call does not return 0 with its message.
 
 Slicing level
 -------------
