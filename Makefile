@@ -58,9 +58,11 @@ logic:
 crossed: deps
 	$(PYTHON) -m dasher.crossed
 
-# AMI receive model: the view from the typical block measurement, and the library in build/ami
+# AMI receive model: the view from the typical block measurement, the library in build/ami, and
+# a second copy of the library beside the IBIS file, where its [Algorithmic Model] finds it
 ami:
 	$(PYTHON) -m dasher.ami --params tests/cases/typical.params --output views/dasher_rx.ami --build build/ami
+	$(PYTHON) -m dasher.ami --build views
 
 # IBIS view of the DQ and DQS pins, swept at tt, ss and ff into views/dasher_strobe.ibs
 ibis: deps

@@ -14,15 +14,23 @@ CELLS = ["term", "rx_bias", "dq_rx", "dqs_rx"]
 VIEW = ROOT / "views" / "dasher_strobe.ibs"
 COMMAND = "python3 -m dasher.ibis (make ibis)"
 
+# The AMI parameter file declares AMI_Version 7.0, which an IBIS file below 5.1 may not carry
+IBIS_VERSION = "7.0"
+
 # IBIS columns: the specification puts ss in min and ff in max.
 COLUMNS = ("tt", "ss", "ff")
 
 # Pins of the byte lane and their models
 DQ_MODEL = "DQ_ODT40"
+DQ_OFF_MODEL = "DQ_ODT_OFF"
+DQ_SELECTOR = "DQ"
 DQS_MODEL = "DQS_ODT40"
 DQS_C_MODEL = "DQS_C_ODT40"
-PINS = [(f"DQ{bit}", DQ_MODEL) for bit in range(8)] + [("DQS_t", DQS_MODEL), ("DQS_c", DQS_C_MODEL)]
+PINS = [(f"DQ{bit}", DQ_SELECTOR) for bit in range(8)] + [("DQS_t", DQS_MODEL), ("DQS_c", DQS_C_MODEL)]
 KINDS = ("dq", "dqs", "dqs_c")
+
+# Swept pin circuits: label, pin kind and the node on the ODT enable
+SWEPT = (("dq", "dq", "odt_en"), ("dqs", "dqs", "odt_en"), ("dqs_c", "dqs_c", "odt_en"), ("dq_off", "dq", "0"))
 SUPPLY_PINS = [("VDD", "POWER"), ("VSS", "GND")]
 
 # Sweep and table grids, V
@@ -42,6 +50,19 @@ VREF_STEP = 2.5e-3          # V a Vref code
 # up to 16 mV. Codes from the lane bench's training in CI (Lane codes, Trained codes).
 TRAINED_VREF_CODE = {"tt": 47, "ss": 50, "ff": 43}
 
+# Vref either side of the trained level for Threshold_sensitivity, V
+VREF_OFFSETS = (("dq_low", -0.020), ("dq", 0.0), ("dq_high", 0.020))
+
+# The dq_rx delay fit holds for edges no slower than the slowest of its deck, so Tslew_ac is
+# the time that edge takes across the window of Vinl_ac to Vinh_ac.
+SLOWEST_EDGE = min(abs(after - before) / ramp for before, after, ramp, _ in blocks.RX_EDGES)   # V/ps
+TSLEW_AC = 2 * OFFSET_ALLOWANCE / SLOWEST_EDGE * 1e-12                                         # s
+
+# AMI receive model of the DQ pins, named relative to the folder of the IBIS file
+PLATFORM = "Linux_gcc_64"
+AMI_LIBRARY = "dasher_rx.so"
+AMI_PARAMETERS = "dasher_rx.ami"
+
 # Strobe crossing slope after the channel stand-in of the dqs_rx duty bench
 STROBE_SLOPE = 2.8e9        # V/s
 
@@ -60,7 +81,7 @@ def log(text):
 
 # Pin circuits
 
-def pin_circuit(name, kind, pad, other, vdd, enable):
+def pin_circuit(name, kind, pad, other, vdd, enable, odt="odt_en"):
     """Lines of one pin as it sits in the lane: its term cell and its receiver inputs with rx_bias.
 
     other is the receivers' second input (Vref for DQ, the other strobe pin for DQS). A strobe pin
@@ -69,7 +90,7 @@ def pin_circuit(name, kind, pad, other, vdd, enable):
     """
     if kind not in KINDS:
         raise IbisError(f"unknown pin kind {kind!r}")
-    lines = [f"Xterm_{name} {pad} odt_en 0 term", f"Xbias_{name} {enable} vbn_{name} vbp_{name} {vdd} 0 rx_bias"]
+    lines = [f"Xterm_{name} {pad} {odt} 0 term", f"Xbias_{name} {enable} vbn_{name} vbp_{name} {vdd} 0 rx_bias"]
     if kind == "dq":
         receivers = [(f"Xrx_{name}", f"{pad} {other}", f"out_{name}", "dq_rx")]
     else:
@@ -153,6 +174,8 @@ class PinData:
     vinh: float
     threshold: float            # upper switching point
     threshold_low: float        # lower switching point, the same as threshold for DQ
+    vref_points: tuple = ()     # (Vref, switching point) pairs of DQ, V
+    sensitivity: float = float("nan")   # dVth/dVref of DQ
 
 
 @dataclass
@@ -181,12 +204,12 @@ def sweep_deck(header, netlist, corner):
 
     # Sweep each pin with bias on and off, each copy on its own supply
     lines.append("Vpin pin 0 0")
-    for kind in KINDS:
+    for label, kind, odt in SWEPT:
         other = "vref" if kind == "dq" else "mid"
         for state in ("on", "off"):
-            name = f"{kind}_{state}"
+            name = f"{label}_{state}"
             lines += [f"Vsense_{name} pin pad_{name} 0", f"Vdd_{name} vdd_{name} 0 {{vdd}}"]
-            lines += pin_circuit(name, kind, f"pad_{name}", other, f"vdd_{name}", f"bias_{state}")
+            lines += pin_circuit(name, kind, f"pad_{name}", other, f"vdd_{name}", f"bias_{state}", odt)
 
     # Find each receiver's threshold against its second input
     lines += ["Vthreshold thr 0 0", "Vdd_thr vdd_thr 0 {vdd}"]
@@ -195,12 +218,12 @@ def sweep_deck(header, netlist, corner):
     lines += pin_circuit("dqs_c_thr", "dqs_c", "thr", "mid", "vdd_thr", "bias_on")
 
     # Measure the admittance at three levels of the swing
-    for kind in KINDS:
+    for label, kind, odt in SWEPT:
         other = "vref" if kind == "dq" else "mid"
         for index, share in enumerate(BIAS_SHARES):
-            name = f"{kind}_ac{index}"
+            name = f"{label}_ac{index}"
             lines += [f"Vac_{name} pad_{name} 0 dc {share * vddq:.6f} ac 1", f"Vdd_{name} vdd_{name} 0 {{vdd}}"]
-            lines += pin_circuit(name, kind, f"pad_{name}", other, f"vdd_{name}", "bias_on")
+            lines += pin_circuit(name, kind, f"pad_{name}", other, f"vdd_{name}", "bias_on", odt)
 
     start, stop, step = SWEEP
     low, high, fine = THRESHOLD_SPAN
@@ -210,28 +233,88 @@ def sweep_deck(header, netlist, corner):
     return lines
 
 
+def threshold_deck(header, netlist, corner):
+    """DC sweep of each receiver input with its other input where the lane holds it, and of
+    the DQ receiver with Vref moved either side of the trained level."""
+    low, high, step = THRESHOLD_SPAN
+    vref = trained_vref(corner.name)
+    lines = ["* Receiver switching points of the transistor pads", f".include {header}", f".include {netlist}",
+             ".option rshunt=1e11", "Vsupply vdd 0 {vdd}", "Vodt odt_en 0 {vdd}",
+             f"Vmid mid 0 {0.25 * corner.vddq:.6f}", "Vthreshold thr 0 0"]
+    for name, offset in VREF_OFFSETS:
+        lines.append(f"Vref_{name} vref_{name} 0 {vref + offset:.6f}")
+        lines += pin_circuit(name, "dq", "thr", f"vref_{name}", "vdd", "vdd")
+    for kind in ("dqs", "dqs_c"):
+        lines += pin_circuit(kind, kind, "thr", "mid", "vdd", "vdd")
+    lines += [".control", f"dc Vthreshold {low} {high} {step}", "write ibis_threshold.raw", ".endc", ".end"]
+    return lines
+
+
+def vref_switching(vectors, vdd, corner_name):
+    """(Vref, switching point) of the DQ receiver at each Vref of the threshold deck, V."""
+    vref = trained_vref(corner_name)
+    points = []
+    for name, offset in VREF_OFFSETS:
+        key = f"v(out_{name})"
+        if "v(thr)" not in vectors or key not in vectors:
+            raise IbisError(f"the threshold sweep lacks {key if 'v(thr)' in vectors else 'v(thr)'}")
+        point, _ = switching(vectors["v(thr)"], [vectors[key]], vdd, name)
+        points.append((vref + offset, point))
+    return points
+
+
+def sensitivity(points):
+    """Least-squares slope of the switching point against Vref from (Vref, point) pairs."""
+    try:
+        data = np.asarray(points, dtype=float)
+    except (TypeError, ValueError):
+        raise IbisError(f"switching points are garbled: {points!r}") from None
+    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 2:
+        raise IbisError(f"need two or more (Vref, switching point) pairs, got {points!r}")
+    if not np.all(np.isfinite(data)):
+        raise IbisError("a Vref or switching point is not finite")
+    vrefs, switching_points = data[:, 0], data[:, 1]
+    if np.ptp(vrefs) < 1e-3:
+        raise IbisError("the Vref values lie within 1 mV, too close for a slope")
+    return float(np.polyfit(vrefs, switching_points, 1)[0])
+
+
 def measure_corner(folder, header, netlist, corner):
     folder = Path(folder)
     run_deck(folder, "sweep", sweep_deck(header, netlist, corner))
-    kinds = KINDS
-    currents = [f"i(vsense_{kind}_{state})" for kind in kinds for state in ("on", "off")]
-    sweep = read_vectors(folder / "sweep.raw", ["v(pin)"] + currents + [f"i(vdd_{kind}_off)" for kind in kinds])
-    threshold = read_vectors(folder / "threshold.raw", ["v(thr)"] + [f"v({out})" for kind in kinds
+
+    # Move Vref either side of the trained level
+    run_deck(folder, "ibis_threshold", threshold_deck(header, netlist, corner))
+    vref_points = vref_switching(read_vectors(folder / "ibis_threshold.raw", ["v(thr)"]), corner.vdd, corner.name)
+    slope = sensitivity(vref_points)
+    log(f"{corner.name} dq: switching at " + ", ".join(f"{point * 1e3:.2f}" for _, point in vref_points) +
+        " mV with Vref at " + ", ".join(f"{vref * 1e3:.1f}" for vref, _ in vref_points) +
+        f" mV, dVth/dVref {slope:.4f}")
+
+    labels = [label for label, _, _ in SWEPT]
+    currents = [f"i(vsense_{label}_{state})" for label in labels for state in ("on", "off")]
+    sweep = read_vectors(folder / "sweep.raw", ["v(pin)"] + currents + [f"i(vdd_{label}_off)" for label in labels])
+    threshold = read_vectors(folder / "threshold.raw", ["v(thr)"] + [f"v({out})" for kind in KINDS
                                                                      for out in outputs(f"{kind}_thr", kind)])
-    admittance = read_vectors(folder / "admittance.raw", ["frequency"] + [f"i(vac_{k}_ac{index})" for k in kinds
+    admittance = read_vectors(folder / "admittance.raw", ["frequency"] + [f"i(vac_{label}_ac{index})"
+                                                                           for label in labels
                                                                            for index in range(len(BIAS_SHARES))])
     pins = {}
-    for kind in kinds:
-        gnd_clamp, power_clamp = split_clamps(sweep["v(pin)"], sweep[f"i(vsense_{kind}_on)"],
-                                              sweep[f"i(vdd_{kind}_off)"], corner.vdd)
-        points = [pin_capacitance(admittance[f"i(vac_{kind}_ac{index})"][0], admittance["frequency"][0])
+    for label, kind, _ in SWEPT:
+        gnd_clamp, power_clamp = split_clamps(sweep["v(pin)"], sweep[f"i(vsense_{label}_on)"],
+                                              sweep[f"i(vdd_{label}_off)"], corner.vdd)
+        points = [pin_capacitance(admittance[f"i(vac_{label}_ac{index})"][0], admittance["frequency"][0])
                   for index in range(len(BIAS_SHARES))]
+
+        # The receiver is swept on its own, so the DQ switching point holds with ODT off too
         lower, upper = switching(threshold["v(thr)"], [threshold[f"v({out})"] for out in outputs(f"{kind}_thr", kind)],
                                  corner.vdd, kind)
-        pins[kind] = PinData(gnd_clamp, power_clamp, float(np.mean(points)), points,
-                             lower - OFFSET_ALLOWANCE, upper + OFFSET_ALLOWANCE, upper, lower)
+        pins[label] = PinData(gnd_clamp, power_clamp, float(np.mean(points)), points,
+                              lower - OFFSET_ALLOWANCE, upper + OFFSET_ALLOWANCE, upper, lower)
+        if kind == "dq":
+            pins[label].vref_points, pins[label].sensitivity = tuple(vref_points), slope
         at_mid = np.interp(0.125, table_voltages(), gnd_clamp)
-        log(f"{corner.name} {kind}: C_comp {np.mean(points) * 1e15:.1f} fF (" +
+        log(f"{corner.name} {label}: C_comp {np.mean(points) * 1e15:.1f} fF (" +
             ", ".join(f"{c * 1e15:.1f}" for c in points) + " fF at " +
             ", ".join(f"{share * corner.vddq * 1e3:.0f}" for share in BIAS_SHARES) + " mV), switching at "
             f"{lower * 1e3:.1f} and {upper * 1e3:.1f} mV, pin current {at_mid * 1e3:.3f} mA at 0.125 V")
@@ -306,6 +389,27 @@ def table_lines(keyword, grid, columns):
     return lines
 
 
+def relative_threshold_lines(data):
+    """[Receiver Thresholds] of DQ against the trained Vref of typ, and [External Reference]."""
+    typ = data["tt"].pins["dq"]
+    if not np.isfinite(typ.sensitivity):
+        raise IbisError("no Threshold_sensitivity measured for DQ at tt")
+    offset = OFFSET_ALLOWANCE
+    return ["[Receiver Thresholds]",
+            f"Vth = {typ.threshold:.4f}",
+            f"Vinh_ac = {offset:+.4f}", f"Vinh_dc = {offset:+.4f}",
+            f"Vinl_ac = {-offset:+.4f}", f"Vinl_dc = {-offset:+.4f}",
+            f"Tslew_ac = {TSLEW_AC * 1e12:.0f}ps",
+            f"Threshold_sensitivity = {typ.sensitivity:.4f}",
+            "Reference_supply Ext_ref",
+            "[External Reference] " + " ".join(f"{trained_vref(corner):.4f}" for corner in COLUMNS)]
+
+
+def algorithmic_model_lines():
+    return ["[Algorithmic Model]", f"Executable {PLATFORM} {AMI_LIBRARY} {AMI_PARAMETERS}",
+            "[End Algorithmic Model]"]
+
+
 def model_lines(name, kind, data, note):
     typ, slow, fast = (data[corner].pins[kind] for corner in COLUMNS)
     capacitances = [pin.c_comp for pin in (typ, slow, fast)]
@@ -318,6 +422,8 @@ def model_lines(name, kind, data, note):
              f"Vinh {typ.vinh:.4f} {slow.vinh:.4f} {fast.vinh:.4f}",
              "[Temperature Range] " + " ".join(f"{data[corner].temp:g}" for corner in COLUMNS),
              "[Voltage Range] " + " ".join(f"{data[corner].vdd:.4f}" for corner in COLUMNS)]
+    if kind in ("dq", "dq_off"):
+        lines += relative_threshold_lines(data) + algorithmic_model_lines()
     grid = table_voltages()
     lines += table_lines("GND Clamp", grid, [pin.gnd_clamp for pin in (typ, slow, fast)])
     lines += table_lines("POWER Clamp", grid, [pin.power_clamp for pin in (typ, slow, fast)])
@@ -347,6 +453,7 @@ def ibis_text(data):
         raise IbisError(f"no sweeps at {', '.join(missing)}")
     offsets = strobe_offsets(data)
     vrefs = " ".join(f"{trained_vref(corner) * 1e3:.1f}" for corner in COLUMNS)
+    slopes = " ".join(f"{data[corner].pins['dq'].sensitivity:.3f}" for corner in COLUMNS)
     switching = [" ".join(f"{offsets[corner][side] * 1e3:+.1f}" for corner in COLUMNS) for side in range(4)]
     every = [abs(value) for values in offsets.values() for value in values]
     shift = max(every) / STROBE_SLOPE
@@ -354,7 +461,7 @@ def ibis_text(data):
     lines = [f"| Generated by {COMMAND}",
              "| from ngspice sweeps of the schematic pin circuits at tt, ss and ff.",
              "| Do not edit by hand.",
-             "[IBIS Ver] 5.0",
+             f"[IBIS Ver] {IBIS_VERSION}",
              f"[File Name] {VIEW.name}",
              "[File Rev] 1.0",
              "[Source] ngspice DC and AC sweeps of the ASAP7 schematic cells term,",
@@ -363,11 +470,19 @@ def ibis_text(data):
              "[Notes] Receive pins of the Dasher-strobe read slice with the 40 ohm",
              "on-die termination on. The clamp tables hold the termination leg, the",
              "strobe pull-ups and pull-downs and the receiver inputs. The controller",
-             "package is not modelled, so the package values are zero.",
-             "DQ: Vref is trained. Vinl and Vinh of each column lie 25 mV either side",
-             "of the receiver's switching point with Vref at the trained level of",
-             f"that corner ({vrefs} mV for typ, min and max). Move them with",
-             "the Vref that your controller trains.",
+             "package is not modelled, so the package values are zero. The DQ pins",
+             f"take their model from [Model Selector] {DQ_SELECTOR}: {DQ_MODEL} by default, as every",
+             f"read has it, or {DQ_OFF_MODEL}, the same pin with the termination off.",
+             "DQ: Vref is trained. [Receiver Thresholds] gives Vth with Vref at the",
+             "typ value of [External Reference] and moves it by Threshold_sensitivity",
+             "times any change of the reference, so set the reference to the Vref",
+             f"that your controller trains. dVth/dVref is {slopes}",
+             "(typ, min, max) over 40 mV of Vref. Vinl and Vinh in [Model Spec] are",
+             "absolute and lie 25 mV either side of the switching point with Vref at",
+             f"the trained level of each corner ({vrefs} mV). Tslew_ac is",
+             "the slowest edge at which the receiver delay was characterised.",
+             f"Both DQ models carry the AMI receive model {AMI_LIBRARY} with",
+             f"{AMI_PARAMETERS}, both in the folder of this file.",
              "DQS: each pin carries the true input of one dqs_rx and the inverting",
              "input of another. The strobe goes high when DQS_t - DQS_c rises above",
              f"{switching[0]} mV (typ, min, max) with DQS_c at vddq/4 and",
@@ -395,7 +510,10 @@ def ibis_text(data):
         lines.append(f"{number:<4} {signal:<8} {model}")
     lines += ["[Diff Pin] inv_pin vdiff tdelay_typ tdelay_min tdelay_max",
               f"{numbers['DQS_t']:<4} {numbers['DQS_c']:<4} {high:.4f} 0 NA NA", ""]
+    lines += [f"[Model Selector] {DQ_SELECTOR}", f"{DQ_MODEL:<12} ODT on, 40 ohm to vss, for every read",
+              f"{DQ_OFF_MODEL:<12} ODT off", ""]
     lines += model_lines(DQ_MODEL, "dq", data, "DQ bit against the trained Vref of each corner")
+    lines += model_lines(DQ_OFF_MODEL, "dq_off", data, "DQ bit with odt_en low, the receiver as in DQ_ODT40")
     lines += model_lines(DQS_MODEL, "dqs", data, "DQS_t with DQS_c at vddq/4")
     lines += model_lines(DQS_C_MODEL, "dqs_c", data, "DQS_c with DQS_t at vddq/4")
     lines.append("[End]")

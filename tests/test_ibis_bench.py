@@ -1,5 +1,8 @@
 """Known-answer tests of the IBIS bench."""
 
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -237,3 +240,169 @@ def test_switching_points_of_known_receivers():
     del vectors["v(out_dqs_c_fall)"]
     with pytest.raises(bench.BenchError, match="out_dqs_c_fall"):
         bench.switching_points(vectors, 0.7)
+
+
+# thresholds relative to Vref
+
+RELATIVE = """[Model] DQ_ODT40
+Model_type Input
+[Receiver Thresholds]
+Vth = 0.1177
+Vinh_ac = +0.0250
+Vinh_dc = +0.0250
+Vinl_ac = -0.0250
+Vinl_dc = -0.0250
+Tslew_ac = 50ps
+Threshold_sensitivity = 0.9992
+Reference_supply Ext_ref
+[External Reference] 0.1175 0.1250 0.1075
+[GND Clamp]
+[End]
+"""
+
+# switching points of the pad at the ss Vref and 20 mV either side
+SS_POINTS = [(0.105, 0.10503), (0.125, 0.12494), (0.145, 0.14494)]
+
+
+def test_relative_thresholds_are_read():
+    values = bench.relative_thresholds(RELATIVE, ibis.DQ_MODEL)
+    assert values["Vth"] == pytest.approx(0.1177)
+    assert values["Threshold_sensitivity"] == pytest.approx(0.9992)
+    assert values["Vinl_dc"] == pytest.approx(-0.025) and values["Vinh_ac"] == pytest.approx(0.025)
+    assert values["Tslew_ac"] == pytest.approx(50e-12)
+    assert values["External_reference"] == pytest.approx([0.1175, 0.125, 0.1075])
+    assert bench.relative_thresholds(RELATIVE.replace("0.1177", "117.7mV"), ibis.DQ_MODEL)["Vth"] == \
+        pytest.approx(0.1177)
+
+
+def test_missing_or_garbled_relative_thresholds_fail():
+    with pytest.raises(bench.BenchError, match="no \\[Receiver Thresholds\\]"):
+        bench.relative_thresholds(RELATIVE.replace("[Receiver Thresholds]", ""), ibis.DQ_MODEL)
+    with pytest.raises(bench.BenchError, match="lacks Threshold_sensitivity"):
+        bench.relative_thresholds(RELATIVE.replace("Threshold_sensitivity = 0.9992\n", ""), ibis.DQ_MODEL)
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.relative_thresholds(RELATIVE.replace("Vth = 0.1177", "Vth = high"), ibis.DQ_MODEL)
+    with pytest.raises(bench.BenchError, match="Pullup_ref"):
+        bench.relative_thresholds(RELATIVE.replace("Ext_ref", "Pullup_ref"), ibis.DQ_MODEL)
+    with pytest.raises(bench.BenchError, match="wrong sign"):
+        bench.relative_thresholds(RELATIVE.replace("Vinl_dc = -0.0250", "Vinl_dc = +0.0250"), ibis.DQ_MODEL)
+    with pytest.raises(bench.BenchError, match="no \\[External Reference\\]"):
+        bench.relative_thresholds(RELATIVE.replace("[External Reference] 0.1175 0.1250 0.1075\n", ""),
+                                  ibis.DQ_MODEL)
+    with pytest.raises(bench.BenchError, match="typ, min and max"):
+        bench.relative_thresholds(RELATIVE.replace("0.1175 0.1250 0.1075", "0.1175 0.1250"), ibis.DQ_MODEL)
+    with pytest.raises(bench.BenchError, match="unparsed"):
+        bench.relative_thresholds(RELATIVE.replace("Reference_supply Ext_ref", "Reference_supply Ext ref"),
+                                  ibis.DQ_MODEL)
+
+
+def test_relative_window_on_the_switching_points_passes():
+    values = bench.relative_thresholds(RELATIVE, ibis.DQ_MODEL)
+    largest = bench.check_relative(values, "min", SS_POINTS)
+    print(f"largest error {largest * 1e3:.2f} mV")
+    assert 0.2e-3 < largest < 0.4e-3
+
+
+def test_relative_window_off_or_with_a_wrong_slope_fails():
+    values = bench.relative_thresholds(RELATIVE, ibis.DQ_MODEL)
+    shifted = [(vref, point + 1.5e-3) for vref, point in SS_POINTS]
+    with pytest.raises(bench.BenchError, match="-1.[0-9] mV"):
+        bench.check_relative(values, "min", shifted)
+    shifted = [(vref, point - 1.5e-3) for vref, point in SS_POINTS]
+    with pytest.raises(bench.BenchError, match="\\+1.[0-9] mV"):
+        bench.check_relative(values, "min", shifted)
+    with pytest.raises(bench.BenchError, match="Vref 105.0 mV"):
+        bench.check_relative(dict(values, Threshold_sensitivity=2 * 0.9992), "min", SS_POINTS)
+    with pytest.raises(bench.BenchError, match="Vref 105.0 mV"):
+        bench.check_relative(dict(values, Threshold_sensitivity=0.0), "min", SS_POINTS)
+    with pytest.raises(bench.BenchError, match="no switching points"):
+        bench.check_relative(values, "min", [])
+
+
+# link to the AMI model
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_a_model_without_an_algorithmic_model_fails():
+    with pytest.raises(bench.BenchError, match="no \\[Algorithmic Model\\]"):
+        bench.resolve_link(CASES / "ibis_link_none.ibs")
+
+
+def test_a_link_without_a_row_for_this_platform_fails():
+    with pytest.raises(bench.BenchError, match="no Executable row for this platform.*windows 64 bits"):
+        bench.resolve_link(CASES / "ibis_link_windows.ibs")
+
+
+def test_a_link_to_a_missing_file_fails(tmp_path):
+    view = tmp_path / "ibis_link.ibs"
+    shutil.copyfile(CASES / "ibis_link.ibs", view)
+    with pytest.raises(bench.BenchError, match="dasher_rx.so, which is not in"):
+        bench.resolve_link(view)
+    (tmp_path / "dasher_rx.so").write_bytes(b"")
+    with pytest.raises(bench.BenchError, match="dasher_rx.ami, which is not in"):
+        bench.resolve_link(view)
+    (tmp_path / "dasher_rx.ami").write_text("")
+    assert bench.resolve_link(view) == (tmp_path / "dasher_rx.so", tmp_path / "dasher_rx.ami")
+
+
+def test_a_link_resolves_in_the_folder_of_the_file_not_the_working_one(tmp_path, monkeypatch):
+    view = tmp_path / "kit" / "ibis_link.ibs"
+    view.parent.mkdir()
+    shutil.copyfile(CASES / "ibis_link.ibs", view)
+    for name in ("dasher_rx.so", "dasher_rx.ami"):
+        (tmp_path / name).write_text("")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(bench.BenchError, match="not in"):
+        bench.resolve_link(view)
+
+
+def test_dc_gain_of_a_known_response():
+    impulse = np.zeros(1000)
+    impulse[0] = 1e12
+    decay = np.exp(-np.arange(1000) / 16.0)
+    assert bench.dc_gain(impulse, 1e12 * decay / decay.sum()) == pytest.approx(1.0)
+    assert bench.dc_gain(impulse, 0.5e12 * decay / decay.sum()) == pytest.approx(0.5)
+
+
+def test_dc_gain_of_a_garbled_response_fails():
+    impulse = np.zeros(100)
+    impulse[0] = 1e12
+    with pytest.raises(bench.BenchError, match="not finite"):
+        bench.dc_gain(impulse, np.full(100, np.nan))
+    with pytest.raises(bench.BenchError, match="99 samples for 100"):
+        bench.dc_gain(impulse, np.zeros(99))
+    with pytest.raises(bench.BenchError, match="no area"):
+        bench.dc_gain(np.zeros(100), np.zeros(100))
+
+
+def test_the_link_of_a_file_without_one_fails_before_a_build(tmp_path):
+    with pytest.raises(bench.BenchError, match="no \\[Algorithmic Model\\]"):
+        bench.check_link(CASES / "ibis_link_none.ibs", tmp_path)
+    assert not (tmp_path / "dasher_rx.so").exists()
+
+
+def test_the_link_needs_the_ami_file_beside_the_view(tmp_path):
+    view = tmp_path / "views" / "dasher_strobe.ibs"
+    view.parent.mkdir()
+    shutil.copyfile(ibis.VIEW, view)
+    with pytest.raises(bench.BenchError, match="dasher_rx.ami, which is not in"):
+        bench.check_link(view, tmp_path / "run")
+
+
+def test_the_committed_link_loads_with_unity_gain(tmp_path):
+    gain = bench.check_link(ibis.VIEW, tmp_path)
+    print(f"DC gain {gain:.5f}")
+    assert gain == pytest.approx(1.0, abs=bench.GAIN_TOLERANCE)
+    for name in ("dasher_strobe.ibs", "dasher_rx.ami", "dasher_rx.so"):
+        assert (tmp_path / name).is_file()
+
+
+def test_the_odt_off_model_is_reached_through_the_selector(tmp_path):
+    models = bench.load_view(ibis.VIEW, "tt")
+    assert set(models) == {"dq", "dq_off", "dqs", "dqs_c"}
+    text = ibis.VIEW.read_text()
+    path = tmp_path / "dasher_strobe.ibs"
+    path.write_text(text.replace(f"{ibis.DQ_OFF_MODEL:<12} ODT off\n", ""))
+    with pytest.raises(bench.BenchError, match=f"no pin of .* uses {ibis.DQ_OFF_MODEL}"):
+        bench.load_view(path, "tt")
