@@ -3,13 +3,16 @@ IBIS view
 
 ``views/dasher_strobe.ibs`` describes the receive pins of the read slice for
 board simulation: the eight DQ bits and the DQS pair of one byte lane, with the
-40 ohm on-die termination on. Each pin is an IBIS ``Input`` model whose clamp
+40 ohm on-die termination on, and the DQ bits also with it off. Each pin is an
+IBIS ``Input`` model whose clamp
 tables carry everything that hangs on the pad in the lane: the termination leg
 of the ``term`` cell, the pull-ups and pull-downs of the two ``dqs_rx`` on the
 strobe pins, and the gates of the receiver input pairs. ``C_comp`` carries the pad and
 ESD capacitance of ``term`` together with the receiver input and the wire
 estimates. Every number in the file comes from ngspice sweeps of the schematic
-cells (pre-layout, ASAP7 BSIM-CMG) at tt, ss and ff.
+cells (pre-layout, ASAP7 BSIM-CMG) at tt, ss and ff. The DQ models carry
+their receiver thresholds relative to Vref and name the IBIS-AMI receive model,
+so a board tool reaches the AMI receive model ``dasher_rx`` from the pin.
 
 The file is generated and committed. Its header names the command that wrote
 it. Do not edit it by hand.
@@ -26,9 +29,11 @@ Pins and models
      - What the model contains
    * - 1 to 8
      - DQ0 to DQ7
-     - ``DQ_ODT40``
+     - ``DQ``, a ``[Model Selector]`` of ``DQ_ODT40`` (the default) and
+       ``DQ_ODT_OFF``
      - ``term`` (200 fF, 35 ohm and the ODT switch to vss) and the ``dq_rx``
-       input, with Vref on the receiver's other input
+       input, with Vref on the receiver's other input. ``DQ_ODT_OFF`` is the
+       same pin with ``odt_en`` low
    * - 9
      - DQS_t
      - ``DQS_ODT40``
@@ -49,6 +54,14 @@ manufacturer are both named Dasher-strobe. The controller package is not part
 of the project, so ``R_pkg``, ``L_pkg`` and ``C_pkg`` are zero and the tables
 sit at the die pad.
 
+Read data always arrives with the termination on, so ``DQ_ODT40`` is listed
+first and is the model a tool takes unless you select ``DQ_ODT_OFF``. Use
+``DQ_ODT_OFF`` for a pin that is idle or being written, where the termination
+is off. Its clamp tables hold only leakage between 0 V and vdd, and its
+``C_comp`` is about 13 fF larger than with the termination on (218.6 fF at tt),
+which is consistent with the node between the 35 ohm leg and the open switch
+now being seen from the pin.
+
 How the tables are measured
 ---------------------------
 
@@ -60,7 +73,9 @@ circuit is placed as the lane has it, with ``odt_en`` at vdd and its own
 
 The pin is swept from -0.9 to 1.55 V in 5 mV steps, which covers -vdd to 2 vdd
 at every corner. Two copies of each pin circuit are swept together, one with the
-receiver bias on and one with it off, each on its own vdd source.
+receiver bias on and one with it off, each on its own vdd source. The DQ pin is
+swept twice, with ``odt_en`` at vdd for ``DQ_ODT40`` and at vss for
+``DQ_ODT_OFF``.
 
 * The pin current of the copy with the bias on is the total that the two clamp
   tables must reproduce, because a simulator sums both tables at every pin
@@ -104,9 +119,7 @@ CI (Lane codes, Trained codes), at 2.5 mV a code. The switching point lies
 within 0.4 mV of Vref because ``dq_rx`` has no built-in offset, so each column
 is centred on the threshold that the lane actually uses. The pad's best
 thresholds from the same runs (119.5, 125.5 and 111.0 mV) lie 0.5 to 3.5 mV
-above the trained Vref, well inside the window. You must use the Vref
-that your own controller trains. If it differs from the value in the table, move
-``Vinl`` and ``Vinh`` with it.
+above the trained Vref, well inside the window.
 
 .. list-table:: DQ thresholds in ``[Model Spec]``
    :header-rows: 1
@@ -132,15 +145,80 @@ that your own controller trains. If it differs from the value in the table, move
      - 107.8
      - 82.8, 132.8
 
-IBIS 5.0 does offer a threshold that follows a reference. ``[Receiver
-Thresholds]`` with ``Threshold_sensitivity = 1`` and ``Reference_supply
-Ext_ref`` ties ``Vth`` to the voltage of ``[External Reference]`` (I/O Buffer
-Information Specification, Version 5.0, Section 6, ``[Receiver Thresholds]``).
-The file does not use it. The IBIS parser of pyibis-ami 10.1.0 skips the
-keyword, so the bench could not read it back, and its required ``Tslew_ac`` has
-no measured value in this project. The per-column ``[Model Spec]`` values are
-therefore the only thresholds, and a tool that runs a column uses them as
-written.
+These absolute values hold only at the trained Vref of the table. If your
+controller trains another Vref, use the thresholds relative to Vref instead.
+Both DQ models carry them in ``[Receiver Thresholds]`` (I/O Buffer Information
+Specification, Version 7.0, ``[Receiver Thresholds]``):
+
+.. list-table:: ``[Receiver Thresholds]`` of ``DQ_ODT40`` and ``DQ_ODT_OFF``
+   :header-rows: 1
+
+   * - Subparameter
+     - Value
+     - Source
+   * - ``Vth``
+     - 117.7 mV
+     - switching point at tt with Vref at 117.5 mV
+   * - ``Threshold_sensitivity``
+     - 0.9992
+     - dVth/dVref at tt, below
+   * - ``Reference_supply``
+     - ``Ext_ref``
+     - Vref is supplied to the receiver, not taken from a rail
+   * - ``[External Reference]``
+     - 117.5, 125.0, 107.5 mV (typ, min, max)
+     - the trained Vref of each corner
+   * - ``Vinh_ac``, ``Vinh_dc``
+     - +25 mV
+     - the untrimmed offset limit
+   * - ``Vinl_ac``, ``Vinl_dc``
+     - -25 mV
+     - the untrimmed offset limit
+   * - ``Tslew_ac``
+     - 50 ps
+     - the 50 mV from ``Vinl_ac`` to ``Vinh_ac`` at 1 mV/ps, the slowest
+       edge (200 mV in 200 ps) at which the ``dq_rx`` delay is characterised
+
+A tool takes the threshold as ``Vth`` plus ``Threshold_sensitivity`` times the
+difference between your reference and the typ ``[External Reference]``, and
+places the ac and dc levels at the offsets above and below it. Set the
+reference to the Vref that your controller trains. The receiver has a single
+switching point, so the ac and dc offsets are the same.
+
+``Threshold_sensitivity`` is measured, not assumed. ``python3 -m dasher.ibis``
+runs one small deck a corner (``ibis_threshold``, 5 to 8 s of ngspice CPU) that
+sweeps the pad in 0.5 mV steps against three copies of ``dq_rx``, each with its
+own ``rx_bias``, with Vref at the trained level and 20 mV either side. The
+slope is a least-squares fit of the three switching points against Vref.
+
+.. list-table:: DQ switching points against Vref (``make ibis``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Vref (mV)
+     - Switching points (mV)
+     - dVth/dVref
+   * - tt
+     - 97.5, 117.5, 137.5
+     - 97.77, 117.75, 137.74
+     - 0.9992
+   * - ss
+     - 105.0, 125.0, 145.0
+     - 105.03, 124.94, 144.94
+     - 0.9978
+   * - ff
+     - 87.5, 107.5, 127.5
+     - 88.11, 107.79, 127.76
+     - 0.9915
+
+The file carries the tt slope. With it, the relative thresholds give the
+switching point at every Vref of the table within 0.38 mV (worst at ff with
+Vref at 87.5 mV, with ``Vth`` as the file rounds it to 0.1 mV), so a single ``Vth`` with the typ reference also covers the
+ss and ff columns, and the file gives no ``Vth_min`` or ``Vth_max``.
+
+The IBIS parser of pyibis-ami 10.1.0 skips ``[Model Spec]``,
+``[Receiver Thresholds]`` and ``[External Reference]``, so the bench reads
+all three from the text of the file.
 
 The strobe pins have a model each, but since each pin carries one true and one
 inverting receiver input, the two models have the same tables and thresholds.
@@ -197,6 +275,28 @@ When you budget strobe timing (tDQSQ and the DQS high and low phases), take the
 high and low phases at the 0 V crossings of your own channel, and the strobe
 delay as the switching point over the crossing slope. The receiver pair no
 longer shortens the high phase.
+
+AMI receive model
+-----------------
+
+Both DQ models end their keywords with the link to the IBIS-AMI receive model
+(AMI model of the DQ receive path)::
+
+   [Algorithmic Model]
+   Executable Linux_gcc_64 dasher_rx.so dasher_rx.ami
+   [End Algorithmic Model]
+
+The row is for 64-bit Linux with g++, the platform on which the project builds
+the library. A tool looks for both files in the folder of the IBIS file, so
+``views/`` is the kit: ``dasher_strobe.ibs`` and ``dasher_rx.ami`` are
+committed there, and ``make ami`` builds ``views/dasher_rx.so`` beside them
+(``.gitignore`` keeps the library out of the repository). A tool on another
+platform finds no row for itself and must not load this library.
+
+The ``.ami`` file declares ``AMI_Version`` 7.0, which an IBIS file below
+version 5.1 may not carry, so the file says ``[IBIS Ver] 7.0``. A plain
+``Executable`` row is the form for an ``Input`` model. pyibis-ami 10.1.0 reads
+the row and reports no rule broken for either DQ model.
 
 Corners and columns
 -------------------
@@ -255,6 +355,10 @@ if it allows.
      - 205.3
      - 245.0 (max column)
      - 166.0 (min column)
+   * - ``C_comp``, DQ_ODT_OFF (fF)
+     - 218.6
+     - 257.3 (max column)
+     - 179.9 (min column)
    * - ``C_comp``, DQS_ODT40 and DQS_C_ODT40 (fF)
      - 210.1
      - 249.4 (max column)
@@ -287,10 +391,26 @@ tables as one B source of two ``pwl`` terms (the power table against the rail of
 the column) and ``C_comp`` as a capacitor. Next to each load it places the
 transistor pad with the corner's header and netlist, as the lane has it
 (``term`` and ``dq_rx`` with the trained Vref behind 2 kohm and 1 pF, or
-``term`` on both strobe pins and both ``dqs_rx``). Each load is driven by its own
-copy of the DRAM driver model (40 ohm to vddq or to ground, 25 ps edges) from
-the same data: an 18-bit pattern on DQ and a toggling strobe with its complement
-on DQS_t and DQS_c.
+``term`` on both strobe pins and both ``dqs_rx``). ``DQ_ODT_OFF`` is compared
+with a second DQ pad whose ``odt_en`` is at vss, with its own Vref network. Each
+load is driven by its own copy of the DRAM driver model (40 ohm to vddq or to
+ground, 25 ps edges) from the same data: an 18-bit pattern on both DQ pins and a
+toggling strobe with its complement on DQS_t and DQS_c. The DQ pins reach their
+two models through ``[Model Selector] DQ``, and the bench fails if a model is
+used by no pin, directly or through a selector.
+
+The bench then follows the AMI link as a board tool would. It reads the
+``Executable`` row of ``DQ_ODT40`` for this platform through pyibis-ami's
+parser (``dll_file`` and ``ami_file``), and fails if the model has no
+``[Algorithmic Model]``, if no row matches the platform, or if ``DQ_ODT_OFF``
+names other files. It copies the IBIS file and the ``.ami`` file beside it into
+its run folder, builds ``dasher_rx.so`` there with ``dasher.ami.build()``, and
+resolves both names against the folder of the copied IBIS file, failing if
+either file is missing. It loads the library with pyibis-ami's ``AMIModel`` and
+the ``.ami`` file with its parameter parser, and calls ``AMI_Init`` with the
+file's parameters on a unit impulse (one sample of 1/(1 ps), 2000 samples, no
+aggressors). The output must be finite and its area, the DC gain, within 0.01
+of 1. The log gives the gain.
 
 Before the transient, the bench checks the thresholds. pyibis-ami skips ``[Model
 Spec]``, so the bench reads ``Vinl`` and ``Vinh`` of each model's column from
@@ -299,11 +419,22 @@ in 0.5 mV steps, with ``dq_rx`` against the corner's trained Vref and both
 ``dqs_rx`` against the other strobe pin at vddq/4, and fails if the centre of a
 window lies more than 1 mV from the pad's switching point, or for a strobe pin
 from the middle of its two switching points. With the untrained Vref in the
-min column the check fails at ss by 13.2 mV.
+min column the check fails at ss by 13.2 mV. ``DQ_ODT_OFF`` is held to the
+switching point of ``DQ_ODT40``, because the receiver is the same.
+
+The same sweep (the deck that the generator runs) carries two more copies of
+``dq_rx`` with Vref 20 mV either side of the trained level. For both DQ
+models the bench reads ``[Receiver Thresholds]`` and ``[External Reference]``,
+checks that the reference of its column is the trained Vref, and computes the
+window centre at each of the three Vref values as ``Vth`` plus
+``Threshold_sensitivity`` times Vref less the typ reference, plus the mean of
+``Vinl_dc`` and ``Vinh_dc``. It fails if a centre lies more than 1 mV from the
+pad's switching point at that Vref. A sensitivity of 0 or of 2 fails by 20 mV at
+the outer Vref values.
 
 The figure ``pin_error_pct`` is the largest difference between the two pin
-waveforms as a percentage of the transistor waveform's swing, worst over DQ,
-DQS_t and DQS_c. Each pin's figure is logged. The specification's limit is 5 %
+waveforms as a percentage of the transistor waveform's swing, worst over DQ
+with the termination on and off, DQS_t and DQS_c. Each pin's figure is logged. The specification's limit is 5 %
 at every corner.
 
 .. list-table:: Bench results (schematic against the IBIS file)
@@ -311,36 +442,44 @@ at every corner.
 
    * - Corner
      - DQ (%)
+     - DQ, ODT off (%)
      - DQS_t (%)
      - DQS_c (%)
      - pin_error_pct (%)
-     - Swing at DQ (mV)
+     - AMI link DC gain
    * - tt
      - 0.04
+     - 0.19
      - 0.20
      - 0.20
      - 0.204
-     - 249.9
+     - 1.00000
    * - ss
      - 0.03
-     - 0.10
-     - 0.11
-     - 0.105
-     - 261.8
+     - 0.14
+     - 0.20
+     - 0.20
+     - 0.203
+     - 1.00000
    * - ff
      - 0.04
-     - 0.13
-     - 0.12
-     - 0.126
-     - 232.7
+     - 0.25
+     - 0.23
+     - 0.23
+     - 0.252
+     - 1.00000
 
 These come from ``signoff sim signoff/dasher.toml ibis --corner CORNER`` on the
-file in ``views/`` (a threshold sweep and 2.5 ns of transient a corner, 3 to 5 s
-of ngspice CPU). The tt row is the run on the present file, with both strobe
-receivers on each DQS pin, and its three threshold windows lay within 0.05 mV of
-the pads' switching points (for a strobe pin, of the middle of its two). The ss
-and ff rows were taken on the earlier file with one receiver and were not run
-again on the present one.
+present file in ``views/`` (run folders ``build/signoff/dasher.sim.ibis`` for tt,
+``build/signoff/ibis_ss`` and ``build/signoff/ibis_ff``; about 16 s of CPU a
+corner, the library build included). The swing is 249.9, 261.8 and 232.7 mV at
+tt, ss and ff with the termination on, and vddq (500, 475 and 525 mV) with it
+off. Every absolute threshold window lay within 0.05 mV of the pad's switching
+point (for a strobe pin, of the middle of its two). The relative thresholds
+missed the switching points by -0.05 mV at tt, +0.18 to +0.26 mV at ss and
+-0.38 to -0.07 mV at ff, against the 1 mV limit. The same command also reports
+the row ``ibis_drive`` as not measured, because the DQ output model of the write
+slice does not exist yet.
 
 What the comparison tests
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -362,7 +501,7 @@ loads, 2.5 ns of transient each):
      - Corner
      - pin_error_pct (%)
      - Caught
-   * - none (the table above)
+   * - none (an earlier file)
      - tt, ss, ff
      - 0.108, 0.105, 0.126
      - not applicable
@@ -399,13 +538,16 @@ The comparison does not test the following:
   pin by about 1 mV, so a missing or reversed ``[POWER Clamp]`` passes.
 * The split between ``[GND Clamp]`` and ``[POWER Clamp]``. The bench sums both
   tables at the rail the generator used, so only the sum is compared.
-* The tables outside 0 to about 0.26 V. No overshoot case drives the pin beyond
-  the DRAM's own levels, so 11 of the 91 rows are exercised.
+* The tables outside 0 to about 0.26 V, or 0 to vddq for ``DQ_ODT_OFF``. No
+  overshoot case drives the pin beyond the DRAM's own levels, so 11 of the 91
+  rows are exercised with the termination on and about 21 with it off.
 * An error in the pin circuit itself. The transistor side is built by the same
   function of the generator that built the sweep circuits, so a pin circuit that
   differs from the lane's pad is not seen.
 * ``vdiff`` of ``[Diff Pin]``, and any threshold away from the operating
   points of the threshold check below.
+* The AMI model beyond the link and its DC gain. Its eye is compared with the
+  transistors' on the lane bench (AMI receive model).
 
 To run the bench by hand, for example on a file you have just generated::
 
@@ -417,16 +559,20 @@ Regenerating the file
 Run ``make ibis`` after any change to ``term``, ``rx_bias``, ``dq_rx`` or
 ``dqs_rx``, and after any change of the trained Vref codes, which the generator
 holds in ``TRAINED_VREF_CODE`` and does not read from a run. It sweeps the three
-corners one after the other (about 35 s of ngspice CPU each), keeps the decks
-and raw files in ``build/ibis/CORNER``, and rewrites
-``views/dasher_strobe.ibs``. Commit the new file with the change and run the
-``ibis`` bench at every corner.
+corners one after the other (two decks a corner), keeps the decks and raw files
+in ``build/ibis/CORNER``, and rewrites ``views/dasher_strobe.ibs``. Commit the
+new file with the change and run the ``ibis`` bench at every corner.
+
+Run ``make ami`` after any change to the AMI model. Besides the ``.ami`` file
+and ``build/ami/dasher_rx.so``, it builds ``views/dasher_rx.so``, so that the
+``views`` folder is a kit that a board tool can load through the IBIS file. The
+bench builds its own copy and does not need this one.
 
 What is not modelled
 --------------------
 
-* The termination off. Read data always arrives with ODT on, so the file has
-  no ``[Model Selector]`` for an unterminated pin.
+* The termination off on the strobe pins. Only the DQ pins have an ODT-off
+  model.
 * A driver. The pins only receive in this slice, so there are no ``[Pullup]``,
   ``[Pulldown]``, ``[Ramp]`` or waveform tables.
 * The package. The controller's package is outside the project.
@@ -435,6 +581,7 @@ What is not modelled
   0.13 % that the bench measures.
 * The dependence of the pin capacitance on voltage, about 1 fF over the swing.
 * Random offset beyond the 25 mV allowance in ``Vinl`` and ``Vinh``.
-* A Vref other than the trained level of the table in Receiver thresholds.
+* The spread of the DQ switching point between corners at the same Vref apart
+  from what the tt slope predicts (at most 0.38 mV at the Vref values swept).
 * The offset threshold of the strobe pair, which ``[Diff Pin]`` cannot carry
   (see Receiver thresholds for the correction you must add).
