@@ -110,8 +110,8 @@ def receiver_levels(header, cells, codes, vdd, folder):
     """Settled levels of the receivers and of Vref, from an operating point.
 
     The lane starts from these, because eight receivers coming up from 0 V
-    kick Vref by about 2.5 mV, and behind 2 kohm and 1 pF that lasts into
-    the first read.
+    kick Vref by millivolts, and behind 2 kohm and the Vref decoupling that
+    lasts into the first read.
     """
     ngspice.run(receiver_deck(header, cells, codes, vdd), folder, name="levels")
     vectors = raw.read(Path(folder) / "levels.raw")
@@ -370,6 +370,31 @@ def best_threshold(t, pad, gates, sent, low=THRESHOLD_RANGE[0], high=THRESHOLD_R
     return float(levels[middle]), float(eyes[middle])
 
 
+def vref_ripple(t, vref, gates):
+    """(mean, peak to peak) of Vref in V over the read windows in gates.
+
+    The mean is weighted by time, because the simulator's steps crowd
+    around the data edges, where Vref is kicked.
+    """
+    t, vref = measure._waveform(t, vref, "vref")
+    if not gates:
+        raise measure.MeasureError("vref: no read windows")
+    area = duration = 0.0
+    low, high = np.inf, -np.inf
+    for start, end in gates:
+        if not end > start:
+            raise measure.MeasureError(f"vref: read window {start:g} to {end:g} s is empty")
+        if start < t[0] or end > t[-1]:
+            raise measure.MeasureError(f"vref: read window {start:g} to {end:g} s lies outside the waveform")
+        inside = (t > start) & (t < end)
+        times = np.concatenate([[start], t[inside], [end]])
+        values = np.interp(times, t, vref)
+        area += float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)))
+        duration += end - start
+        low, high = min(low, values.min()), max(high, values.max())
+    return area / duration, float(high - low)
+
+
 def sampler_windows(edges, sent):
     """(first even edge, last odd edge, transitions) of each read."""
     found = []
@@ -433,8 +458,9 @@ def evaluate(vectors, reads, sent, lead, vdd):
     """The lane's figures from its waveforms, as a dict.
 
     errors, bits, eye_ui (sampler input), energy_pj, the eyes at the pad (at
-    the Vref used and at the pad's best threshold, with that threshold), at
-    the dq_rx output and at d, and the worst setup and hold margins.
+    the Vref used and at the pad's best threshold, with that threshold), the
+    mean and ripple of Vref over the reads, the eyes at the dq_rx output and
+    at d, and the worst setup and hold margins.
     """
     for name in ("time", "v(xlane.d)", "v(xlane.db)", "v(clk_even)", "v(clk_odd)", "v(word_clk)",
                  "i(vsupply)", "v(pad_dq)", "v(vref)", "v(xlane.dq_rx_out)"):
@@ -460,11 +486,8 @@ def evaluate(vectors, reads, sent, lead, vdd):
     figures["pad_eye_ui"] = stage_eye(t, pad - vref, 0.0, gates, sent, "pad against vref")
     threshold, figures["pad_best_eye_ui"] = best_threshold(t, pad, gates, sent)
     figures["pad_threshold_mv"] = threshold * 1e3
-    inside = np.zeros(t.shape, dtype=bool)
-    for start, end in gates:
-        inside |= (t >= start) & (t < end)
-    figures["vref_mv"] = float(np.mean(vref[inside]) * 1e3)
-    figures["vref_ripple_mv"] = float((np.max(vref[inside]) - np.min(vref[inside])) * 1e3)
+    mean, ripple = vref_ripple(t, vref, gates)
+    figures["vref_mv"], figures["vref_ripple_mv"] = mean * 1e3, ripple * 1e3
     figures["rx_eye_ui"] = stage_eye(t, vectors["v(xlane.dq_rx_out)"], vdd / 2, gates, sent, "dq_rx output")
     if "v(xlane.deskew_out)" in vectors:
         figures["deskew_eye_ui"] = stage_eye(t, vectors["v(xlane.deskew_out)"], vdd / 2, gates, sent,
@@ -591,7 +614,8 @@ def report(figures):
         log(f"ngspice took {figures['cpu_s']:.0f} s of CPU")
     for key in ("errors", "bits"):
         print(f"{key} = {figures[key]}")
-    for key in ("eye_ui", "energy_pj", "pad_eye_ui", "pad_best_eye_ui", "pad_threshold_mv", "rx_eye_ui",
+    for key in ("eye_ui", "energy_pj", "pad_eye_ui", "pad_best_eye_ui", "pad_threshold_mv", "vref_mv",
+                "vref_ripple_mv", "rx_eye_ui",
                 "setup_ps", "hold_ps", "first_setup_ps", "first_hold_ps"):
         if key in figures:
             print(f"{key} = {figures[key]:.4f}")

@@ -288,3 +288,64 @@ def test_deck_takes_the_corner_step_and_reltol(tmp_path):
     text, _ = lane.deck(tmp_path / "header.spice", tmp_path / "cells.spice", codes, stimulus.plan(), 0.7,
                         max_step=lane.MAX_STEP["tt"])
     assert ".tran 1p 28000p 0 3p uic" in text.splitlines()
+
+
+def test_vref_ripple_of_a_known_wave():
+    # 2 mV sine on 120 mV inside two windows, a 50 mV start-up spike before them
+    print("vref ripple: sine of 2 mV amplitude in two read windows")
+    t = np.arange(0, 10e-9, 1e-12)
+    vref = 0.120 + 0.002 * np.sin(2 * np.pi * 1e9 * t)
+    vref[t < 0.5e-9] += 0.05
+    mean, ripple = lane.vref_ripple(t, vref, [(1e-9, 5e-9), (6e-9, 9e-9)])
+    assert ripple == pytest.approx(4e-3, rel=1e-3)
+    assert mean == pytest.approx(0.120, abs=1e-6)
+
+
+def test_vref_ripple_counts_a_kick_in_either_window():
+    print("vref ripple: one 3 mV kick, in the first window and then the second")
+    t = np.arange(0, 10e-9, 1e-12)
+    for kick_at in (2e-9, 7e-9):
+        vref = np.full_like(t, 0.110)
+        vref[(t >= kick_at) & (t < kick_at + 100e-12)] -= 0.003
+        mean, ripple = lane.vref_ripple(t, vref, [(1e-9, 5e-9), (6e-9, 9e-9)])
+        assert ripple == pytest.approx(3e-3, rel=1e-3)
+        assert mean == pytest.approx(0.110 - 0.003 * 0.1 / 7, rel=1e-3)
+
+
+def test_vref_mean_is_weighted_by_time():
+    # 1 ns at 100 mV in 1000 steps, a ramp to 120 mV over 0.5 ns, then 0.5 ns at 120 mV
+    print("vref mean: crowded samples on the low part")
+    t = np.concatenate([np.linspace(0, 1e-9, 1001), [1.5e-9, 2e-9]])
+    vref = np.where(t <= 1e-9, 0.100, 0.120)
+    vref[1000] = 0.100
+    mean, ripple = lane.vref_ripple(t, vref, [(0, 2e-9)])
+    assert mean == pytest.approx(0.1075, abs=1e-6)
+    assert ripple == pytest.approx(0.020, rel=1e-6)
+
+
+def test_vref_ripple_rejects_garbled_input():
+    print("vref ripple: garbled waveforms and windows must fail")
+    t = np.arange(0, 10e-9, 1e-12)
+    vref = np.full_like(t, 0.12)
+    broken = vref.copy()
+    broken[500] = np.nan
+    cases = [(t, broken, [(1e-9, 2e-9)]), (t, vref[:-1], [(1e-9, 2e-9)]), (t[::-1], vref, [(1e-9, 2e-9)]),
+             (t, vref, []), (t, vref, [(2e-9, 2e-9)]), (t, vref, [(9e-9, 11e-9)])]
+    for times, values, gates in cases:
+        with pytest.raises(measure.MeasureError):
+            lane.vref_ripple(times, values, gates)
+
+
+def test_lane_prints_vref_and_its_ripple(capsys):
+    print("lane: 3 mV square ripple on vref reaches the printed figures")
+    vectors, reads, sent = synthetic()
+    t = vectors["time"]
+    vectors["v(vref)"] = PAD_HIGH / 2 + 1.5e-3 * np.sign(np.sin(2 * np.pi * t / 1e-9) + 1e-9)
+    figures = lane.evaluate(vectors, reads, sent, LEAD, VDD)
+    assert figures["vref_ripple_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["vref_mv"] == pytest.approx(PAD_HIGH / 2 * 1e3, abs=0.05)
+    lane.report(figures)
+    output = capsys.readouterr().out
+    for key in ("vref_ripple_mv = 3.0000", "vref_mv = ", "pad_eye_ui = ", "pad_best_eye_ui = ",
+                "pad_threshold_mv = "):
+        assert key in output
