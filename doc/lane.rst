@@ -130,15 +130,204 @@ their own. Four of them follow the pad of the first aggressor and three the pad
 of the second, through 20 ohm, so their inputs, tails and drains move with real
 data as their own bits would. The two groups carry unrelated PRBS phases 30 ps
 apart, so they cancel part of each other's kick, but within a group the kick
-adds in full, which is more than seven independent bits give. The ripple of
-Vref over the reads is 4.5 mV at ss, 5.6 mV at tt and 6.7 mV at ff (peak to
-peak, lane runs of the table below).
+adds in full, which is more than seven independent bits give.
 
 The lane starts with ``uic``, because the back end's latches have no operating
 point. Eight receivers coming up from 0 V would kick Vref by millivolts, and
-behind 2 kohm and 1 pF the kick would last into the first read. The lane command
+behind 2 kohm the kick would last into the first read. The lane command
 therefore first takes an operating point of the receivers, Vref and its load
 with the pads low, and starts the lane from those levels.
+
+Vref ripple
+-----------
+
+Vref is decoupled in the lane by 6 pF (``Cvref``, times ``cscale``) beside the
+150 um wire. Each receiver on Vref kicks it on every edge of its own pad,
+because the input pair's tails and drains follow the pad and the gates of the
+Vref side carry that swing into Vref. The kick measured below is about 0.3 fC a
+receiver and a transition at every corner, so eight bits switching together
+(a word of zeros followed by a word of ones) move 2.5 fC. With 6 pF, or 4.8 pF
+at ff where ``cscale`` is 0.8, that step is 0.52 mV at ff and 0.41 mV at tt,
+about a fifth of a Vref code step (2.5 mV), and at the receiver's 1.5 ps a
+millivolt it costs under 1 ps of edge. A DDR designer sizes the Vref
+decoupling of a byte in the same way, from the byte's worst simultaneous kick
+against a small part of one Vref step, which gives a few picofarads here. The
+1 pF that the lane carried before let the same word of ones move Vref by
+3 mV at ff, more than a code step.
+
+The larger capacitor slows Vref's response to a new code. Behind the bench's
+2 kohm the time constant grows from about 2 ns to about 12 ns at tt and 15 ns
+at ss. Read centring waits 32 controller cycles after each Vref change, which
+was sized for 1 pF and is 2.1 time constants at ss, so 11 % of a Vref step
+(0.28 mV of a one-code step) is left when the strobe sweep starts. The sweep
+then takes one read of at least 7 cycles for each strobe code, from code 0
+upward, and Vref settles further while it runs. The model's Vref is ideal, so
+no bench measures this, and a longer settle count in read centring would
+remove it.
+
+How the ripple was measured
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m dasher.vref_kick RAW --corner CORNER --code CODE`` reads a lane
+run's waveforms. It fits Vref's slope on a 2 ps grid over the read windows as a
+decay towards the source plus one kernel for each kind of pad transition (the
+victim's pad and each aggressor's pad, rising and falling, at mid swing), so
+the kernels give Vref's step after each transition and the decay gives the
+time constant. The charge of a receiver is that step times the capacitance
+behind 2 kohm, divided by the receivers that follow the pad (one for the
+victim, four and three for the aggressors). It also splits the pad eye's loss
+at Vref into the part of the ripple (against the eye at Vref's mean, held
+constant) and the part of the offset (against the eye at the best threshold).
+
+The table below comes from the waveforms of the CI run of commit ``f0285d6``
+(bench ``lane``, schematic, 1 pF, ``build/signoff/dasher/spec/lane/CORNER/lane.raw``
+of that run) at its trained codes.
+
+.. list-table:: Vref kick and ripple with 1 pF of decoupling (bench lane, CI run, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, wirescale 2
+   * - Vref time constant (ns)
+     - 2.25
+     - 2.92
+     - 1.68
+     - 3.01
+   * - step after a rise and a fall of the victim's pad, one receiver (mV)
+     - +0.28, -0.32
+     - +0.21, -0.25
+     - +0.35, -0.47
+     - +0.21, -0.24
+   * - the same for the first aggressor's pad, four receivers (mV)
+     - +1.14, -1.10
+     - +0.83, -0.80
+     - +1.58, -1.45
+     - +0.81, -0.77
+   * - the same for the second aggressor's pad, three receivers (mV)
+     - +0.82, -0.83
+     - +0.60, -0.60
+     - +1.15, -1.10
+     - +0.58, -0.59
+   * - charge a receiver and a transition, least and most (fC)
+     - 0.31, 0.36
+     - 0.29, 0.36
+     - 0.29, 0.39
+     - 0.29, 0.36
+   * - Vref above its source at the first strobe edge of read 1 (mV)
+     - 2.69
+     - 2.66
+     - 2.67
+     - 2.66
+   * - ripple over the reads, peak to peak (mV)
+     - 5.60
+     - 4.47
+     - 6.70
+     - 4.40
+   * - pad eye at Vref, at Vref's mean, at the best threshold (UI)
+     - 0.788, 0.791, 0.803
+     - 0.772, 0.790, 0.805
+     - 0.764, 0.794, 0.798
+     - 0.783, 0.784, 0.805
+   * - loss to the ripple and to the offset (UI)
+     - 0.003, 0.012
+     - 0.018, 0.015
+     - 0.030, 0.004
+     - 0.002, 0.021
+
+A kick has the sign of the pad's edge. About 60 % of it has arrived 20 ps after
+the pad crosses mid swing, and the rest follows as the pad settles, within
+about 150 ps. It then decays with the time constant, which is 13 to 24 UI, so
+the kicks pile up into a slow wander rather than a row of short spikes: over
+the first read, 62 to 77 % of the ripple's power lies below 250 MHz and 8 to
+15 % between 1 and 3 GHz. The victim's own receiver kicks no harder than each
+of the other seven, so the others give seven eighths of the ripple, and the
+victim's own pattern counts for one eighth.
+
+Two parts of the wander cost eye. The lane's ``uic`` start kicks Vref 2.5 to
+4.6 mV above its source in the first time step, and 2.7 mV of it remains at
+the first strobe edge of read 1. At every read start the pads leave their idle
+low level for the data's mean, and Vref follows by about half the sum of the
+kicks before it decays back. At ff the ripple explains 0.030 UI of the
+0.034 UI between the pad eye at Vref and at the best threshold, and the offset
+of the trained Vref the other 0.004 UI. At tt and with doubled wire at ss the
+offset dominates.
+
+Lane with 6 pF
+~~~~~~~~~~~~~~
+
+The lane was run again at ff with 6 pF (``signoff sim signoff/dasher.toml lane
+--corner ff``, which also runs ff with doubled wire, schematic). The model
+trained the same codes as in the CI run, because the model's Vref is ideal.
+
+.. list-table:: Lane at ff with 1 pF and 6 pF of Vref decoupling (bench lane, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1 pF (CI run of ``f0285d6``)
+     - ff, 6 pF
+     - ff, wirescale 2, 6 pF
+   * - bits in error
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
+   * - Vref and strobe codes
+     - 45, 48
+     - 45, 48
+     - 43, 50
+   * - eye at the sampler input (UI)
+     - 0.729
+     - 0.749
+     - 0.743
+   * - mean Vref over the reads (mV), and its ripple peak to peak (mV)
+     - 112.84, 6.70
+     - 113.08, 1.81
+     - 108.08, 1.81
+   * - pad eye at Vref, at the best threshold (UI), and that threshold (mV)
+     - 0.764, 0.798, 111.0
+     - 0.781, 0.798, 111.0
+     - 0.774, 0.798, 111.0
+   * - Vref time constant (ns)
+     - 1.68
+     - 9.01
+     - 9.11
+   * - step after a rise of the first aggressor's pad, four receivers (mV)
+     - +1.58
+     - +0.28
+     - +0.28
+   * - Vref above its source at the first strobe edge of read 1 (mV)
+     - 2.67
+     - 1.36
+     - 1.36
+   * - loss to the ripple and to the offset (UI)
+     - 0.030, 0.004
+     - 0.011, 0.007
+     - 0.000, 0.025
+   * - model eye at the sampler input (UI), and its error
+     - 0.773, 6.04 %
+     - 0.773, 3.27 %
+     - 0.741, 0.28 %
+   * - energy (pJ/bit)
+     - 0.452
+     - 0.452
+     - 0.474
+   * - ngspice CPU time of the lane (s)
+     - 870
+     - 754
+     - 686
+
+The kicks shrank by the ratio of the capacitances, and the charge of a receiver
+stayed between 0.28 and 0.37 fC. The sum of one kick of each pad is now
+0.55 mV at ff. Most of the 1.81 mV of ripple that is left is the lane's start,
+which now decays over 9 ns instead of 1.7 ns, so 1.36 mV of it remains at the
+first strobe edge of read 1. The eye at the sampler input opened by 0.020 UI.
+The mean Vref lies 2.1 mV above the best threshold with wirescale 1 and
+2.9 mV below it with wirescale 2, where the model trained code 43, so the
+offset of the trained Vref is now the larger loss at ff. It comes from
+training on the model and is not changed here. The ngspice CPU times were
+taken on a shared machine and do not compare closely.
 
 Results
 -------
@@ -249,8 +438,9 @@ lane --corner CORNER``), which trains the codes on the model at the corner
 The columns come from ``signoff sim signoff/dasher.toml lane --corner CORNER
 --at wirescale=1 -j 1``, and ``--at wirescale=2`` for the last, which train the
 codes on the model at the corner and run the transistor lane on them, 144 bits
-each. At ss the model trained Vref 51, 2.4 mV above the pad's best threshold,
-where the lane with one receiver trained 50, so the pad eye at Vref is 0.772 UI
+each. They were run with 1 pF of Vref decoupling, and the section on Vref
+ripple gives the lane with 6 pF. At ss the model trained Vref 51, 2.4 mV above
+the pad's best threshold, where the lane with one receiver trained 50, so the pad eye at Vref is 0.772 UI
 against 0.805 UI at the best threshold, and the model eye comes out 4.4 ps wider
 than the transistors'. At ff it trained Vref 45, 1.8 mV above the best
 threshold, against 43 with one receiver. The model's eye is compared with the

@@ -626,7 +626,10 @@ What the model leaves out
   peak to peak and closes the pad eye by about 2 ps, which is most of the
   model's optimism in the table above. Against the ideal Vref level the
   transistors' pad eye is 100.3, 100.5 and 99.3 ps at tt, ss and ff, and the
-  model's 100.6, 100.7 and 100.1 ps.
+  model's 100.6, 100.7 and 100.1 ps. Those runs had 1 pF of Vref decoupling.
+  With 6 pF a receiver's kick moves Vref by 0.06 to 0.08 mV at ff, and the
+  lane at ff keeps 1.8 mV of ripple, most of it left from the lane's start
+  (:doc:`lane`, Vref ripple).
 * Offset and noise of ``dqs_rx`` beyond its built-in offset, and any variation
   of the strobe path between bits, since one ``clk_buf`` serves the byte.
 * The start-up of the bias: the receivers follow ``rx_en`` at once.

@@ -2,7 +2,7 @@
 
 `timescale 1ps / 1fs
 
-// The Vref source is ideal. Its 2 kohm source resistance, the 1 pF decoupling
+// The Vref source is ideal. Its 2 kohm source resistance, the 6 pF decoupling
 // and the kickback of the eight receivers are left out.
 module byte_model #(
   parameter real LATENCY_PS = 0.0

@@ -52,7 +52,10 @@ Xterm_dqs_c dqs_c odt_en vss term
 
 * Vref decoupling and its 150 um run
 * The receivers of the other seven bits hang on vref outside the lane.
-Cvref vref vss {1p*cscale}
+* Each receiver's input pair kicks about 0.3 fC into vref on every data edge,
+* so eight bits switching together give 2.5 fC. 6 pF keeps that step at
+* 0.52 mV at ff (cscale 0.8), about a fifth of a Vref code step.
+Cvref vref vss {6p*cscale}
 Cwire_vref vref vss {30f*wirescale*cscale}
 
 * receivers
