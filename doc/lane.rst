@@ -142,14 +142,18 @@ Vref ripple
 -----------
 
 Vref is decoupled in the lane by 6 pF (``Cvref``, times ``cscale``) beside the
-150 um wire. Each receiver on Vref kicks it on every edge of its own pad,
-because the input pair's tails and drains follow the pad and the gates of the
-Vref side carry that swing into Vref. The kick measured below is about 0.3 fC a
-receiver and a transition at every corner, so eight bits switching together
-(a word of zeros followed by a word of ones) move 2.5 fC. With 6 pF, or 4.8 pF
-at ff where ``cscale`` is 0.8, that step is 0.52 mV at ff and 0.41 mV at tt,
-about a fifth of a Vref code step (2.5 mV), and at the receiver's 1.5 ps a
-millivolt it costs under 1 ps of edge. A DDR designer sizes the Vref
+150 um wire. Each receiver on Vref kicks it on every edge of its own pad, with
+the sign of the edge, as a capacitive coupling through the input stage would.
+The seven other bits are stood in for by copies of ``dq_rx``'s input pairs,
+tails and first loads alone, and each of them kicks Vref as hard as the
+victim's whole ``dq_rx``, so the kick comes from the input stage and not from
+the second stage. It is about 0.3 fC a receiver and a transition at every
+corner. Taking it out in the input stage would mean smaller input pairs, which
+are sized for offset, so the kick is absorbed by decoupling instead. Eight bits
+switching together (a word of zeros followed by a word of ones) move 2.5 fC.
+With 6 pF, or 4.8 pF at ff where ``cscale`` is 0.8, that step is 0.52 mV at ff
+and 0.41 mV at tt, about a fifth of a Vref code step (2.5 mV), and at the
+receiver's 1.5 ps a millivolt it costs under 1 ps of edge. A DDR designer sizes the Vref
 decoupling of a byte in the same way, from the byte's worst simultaneous kick
 against a small part of one Vref step, which gives a few picofarads here. The
 1 pF that the lane carried before let the same word of ones move Vref by
@@ -239,7 +243,7 @@ of that run) at its trained codes.
 
 A kick has the sign of the pad's edge. About 60 % of it has arrived 20 ps after
 the pad crosses mid swing, and the rest follows as the pad settles, within
-about 150 ps. It then decays with the time constant, which is 13 to 24 UI, so
+about 200 ps. It then decays with the time constant, which is 13 to 24 UI, so
 the kicks pile up into a slow wander rather than a row of short spikes: over
 the first read, 62 to 77 % of the ripple's power lies below 250 MHz and 8 to
 15 % between 1 and 3 GHz. The victim's own receiver kicks no harder than each
@@ -258,76 +262,131 @@ offset dominates.
 Lane with 6 pF
 ~~~~~~~~~~~~~~
 
-The lane was run again at ff with 6 pF (``signoff sim signoff/dasher.toml lane
---corner ff``, which also runs ff with doubled wire, schematic). The model
-trained the same codes as in the CI run, because the model's Vref is ideal.
+The lane was run again with 6 pF at ff and at tt (``signoff sim
+signoff/dasher.toml lane --corner ff``, then ``--corner tt``, each of which
+also runs its corner with doubled wire, schematic). The columns with 1 pF are
+the CI run of commit ``f0285d6``, and the Vref figures of every column come
+from ``python3 -m dasher.vref_kick`` on the run's waveforms. With wirescale 1
+the model trained the same codes as in the CI run, because the model's Vref is
+ideal. Every row of the lane is met in these runs (0 errors in 144 bits, the
+eye at least 0.5 UI, the energy at most 0.8 pJ/bit, and the model's and AMI
+model's eye errors at most 20 % at tt). The lane at ss was not run with 6 pF.
 
-.. list-table:: Lane at ff with 1 pF and 6 pF of Vref decoupling (bench lane, schematic)
+.. list-table:: Lane at tt and ff with 1 pF and 6 pF of Vref decoupling (bench lane, schematic)
    :header-rows: 1
 
    * - Figure
-     - ff, 1 pF (CI run of ``f0285d6``)
+     - tt, 1 pF
+     - tt, 6 pF
+     - tt, wirescale 2, 6 pF
+     - ff, 1 pF
      - ff, 6 pF
      - ff, wirescale 2, 6 pF
    * - bits in error
      - 0 of 144
      - 0 of 144
      - 0 of 144
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
    * - Vref and strobe codes
+     - 47, 46
+     - 47, 46
+     - 47, 48
      - 45, 48
      - 45, 48
      - 43, 50
    * - eye at the sampler input (UI)
+     - 0.752
+     - 0.755
+     - 0.761
      - 0.729
      - 0.749
      - 0.743
-   * - mean Vref over the reads (mV), and its ripple peak to peak (mV)
+   * - mean Vref over the reads, and its ripple peak to peak (mV)
+     - 117.87, 5.60
+     - 118.01, 1.32
+     - 118.01, 1.31
      - 112.84, 6.70
-     - 113.08, 1.81
+     - 113.07, 1.81
      - 108.08, 1.81
    * - pad eye at Vref, at the best threshold (UI), and that threshold (mV)
+     - 0.788, 0.803, 119.5
+     - 0.793, 0.803, 119.5
+     - 0.793, 0.803, 119.5
      - 0.764, 0.798, 111.0
      - 0.781, 0.798, 111.0
      - 0.774, 0.798, 111.0
-   * - Vref time constant (ns)
+   * - loss to the ripple and to the offset (UI)
+     - 0.003, 0.012
+     - 0.000, 0.010
+     - 0.000, 0.011
+     - 0.030, 0.004
+     - 0.011, 0.007
+     - 0.000, 0.025
+   * - Vref time constant, fitted (ns)
+     - 2.25
+     - 13.71
+     - 13.79
      - 1.68
      - 9.01
      - 9.11
    * - step after a rise of the first aggressor's pad, four receivers (mV)
+     - +1.14
+     - +0.20
+     - +0.20
      - +1.58
      - +0.28
      - +0.28
    * - Vref above its source at the first strobe edge of read 1 (mV)
+     - 2.69
+     - 1.04
+     - 1.03
      - 2.67
      - 1.36
      - 1.36
-   * - loss to the ripple and to the offset (UI)
-     - 0.030, 0.004
-     - 0.011, 0.007
-     - 0.000, 0.025
    * - model eye at the sampler input (UI), and its error
+     - 0.739, 1.75 %
+     - 0.739, 2.15 %
+     - 0.747, 1.80 %
      - 0.773, 6.04 %
      - 0.773, 3.27 %
      - 0.741, 0.28 %
+   * - AMI eye at the sampler input (UI), and its error
+     - 0.743, 1.14 %
+     - 0.743, 1.54 %
+     - 0.743, 2.25 %
+     -
+     -
+     -
    * - energy (pJ/bit)
+     - 0.329
+     - 0.329
+     - 0.353
      - 0.452
      - 0.452
      - 0.474
    * - ngspice CPU time of the lane (s)
+     - 686
+     - 581
+     - 589
      - 870
      - 754
      - 686
 
 The kicks shrank by the ratio of the capacitances, and the charge of a receiver
-stayed between 0.28 and 0.37 fC. The sum of one kick of each pad is now
-0.55 mV at ff. Most of the 1.81 mV of ripple that is left is the lane's start,
-which now decays over 9 ns instead of 1.7 ns, so 1.36 mV of it remains at the
-first strobe edge of read 1. The eye at the sampler input opened by 0.020 UI.
-The mean Vref lies 2.1 mV above the best threshold with wirescale 1 and
-2.9 mV below it with wirescale 2, where the model trained code 43, so the
-offset of the trained Vref is now the larger loss at ff. It comes from
-training on the model and is not changed here. The ngspice CPU times were
-taken on a shared machine and do not compare closely.
+stayed between 0.28 and 0.37 fC. The sum of one kick of each pad is now about
+0.55 mV at ff. Most of the ripple that is left is the lane's start, which now
+decays over 9 to 14 ns instead of 2 ns, so 1.0 to 1.4 mV of it remains at the
+first strobe edge of read 1. The fitted time constants lie within about 12 %
+of 2 kohm times the capacitance on Vref, because the reads are short against
+them. The eye at the sampler input opened by 0.020 UI at ff and 0.003 UI at tt.
+The offset of the trained Vref from the pad's best threshold is now the larger
+loss at both corners: the mean Vref lies 1.5 mV below the best threshold at
+tt, 2.1 mV above it at ff and 2.9 mV below it at ff with doubled wire, where
+the model trained code 43. It comes from training on the model and is not
+changed here. The ngspice CPU times were taken on a shared machine and do not
+compare closely.
 
 Results
 -------
