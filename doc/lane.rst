@@ -251,8 +251,11 @@ of the other seven, so the others give seven eighths of the ripple, and the
 victim's own pattern counts for one eighth.
 
 Two parts of the wander cost eye. The lane's ``uic`` start kicks Vref 2.5 to
-4.6 mV above its source in the first time step, and 2.7 mV of it remains at
-the first strobe edge of read 1. At every read start the pads leave their idle
+4.6 mV above its source in the first time step. The start also throws the
+victim's ``dq_rx`` output high for about 0.4 ns, and its fall back adds about
+as much again (at tt Vref stands 3.3 mV above its source at the first time
+point and 5.1 mV at 1 ns). 2.7 mV of it remains at the first strobe edge of
+read 1. At every read start the pads leave their idle
 low level for the data's mean, and Vref follows by about half the sum of the
 kicks before it decays back. At ff the ripple explains 0.030 UI of the
 0.034 UI between the pad eye at Vref and at the best threshold, and the offset
@@ -262,131 +265,120 @@ offset dominates.
 Lane with 6 pF
 ~~~~~~~~~~~~~~
 
-The lane was run again with 6 pF at ff and at tt (``signoff sim
-signoff/dasher.toml lane --corner ff``, then ``--corner tt``, each of which
-also runs its corner with doubled wire, schematic). The columns with 1 pF are
-the CI run of commit ``f0285d6``, and the Vref figures of every column come
-from ``python3 -m dasher.vref_kick`` on the run's waveforms. With wirescale 1
-the model trained the same codes as in the CI run, because the model's Vref is
-ideal. Every row of the lane is met in these runs (0 errors in 144 bits, the
-eye at least 0.5 UI, the energy at most 0.8 pJ/bit, and the model's and AMI
-model's eye errors at most 20 % at tt). The lane at ss was not run with 6 pF.
+The lane was run again with 6 pF at ff, tt and ss, in that order
+(``signoff sim signoff/dasher.toml lane --corner CORNER``, each of which also
+runs its corner with doubled wire, schematic). Each cell below gives the CI run
+of commit ``f0285d6`` with 1 pF, then the run with 6 pF, and the Vref figures
+come from ``python3 -m dasher.vref_kick`` on the run's waveforms. The model
+trained the same codes as in the CI run, because the model's Vref is ideal.
+Every row of the lane is met in these runs (0 errors in 144 bits, the eye at
+least 0.5 UI, the energy at most 0.8 pJ/bit, and the model's and AMI model's
+eye errors at most 20 % at tt), the rows with doubled wire at ss among them.
 
-.. list-table:: Lane at tt and ff with 1 pF and 6 pF of Vref decoupling (bench lane, schematic)
+.. list-table:: Lane with 1 pF / 6 pF of Vref decoupling (bench lane, schematic)
    :header-rows: 1
 
    * - Figure
-     - tt, 1 pF
-     - tt, 6 pF
-     - tt, wirescale 2, 6 pF
-     - ff, 1 pF
-     - ff, 6 pF
-     - ff, wirescale 2, 6 pF
+     - tt
+     - ss
+     - ff
+     - ss, wirescale 2
    * - bits in error
-     - 0 of 144
-     - 0 of 144
-     - 0 of 144
-     - 0 of 144
-     - 0 of 144
-     - 0 of 144
+     - 0 of 144 / 0 of 144
+     - 0 of 144 / 0 of 144
+     - 0 of 144 / 0 of 144
+     - 0 of 144 / 0 of 144
    * - Vref and strobe codes
-     - 47, 46
-     - 47, 46
-     - 47, 48
-     - 45, 48
-     - 45, 48
-     - 43, 50
+     - 47, 46 / 47, 46
+     - 51, 37 / 51, 37
+     - 45, 48 / 45, 48
+     - 49, 40 / 49, 40
    * - eye at the sampler input (UI)
-     - 0.752
-     - 0.755
-     - 0.761
-     - 0.729
-     - 0.749
-     - 0.743
-   * - mean Vref over the reads, and its ripple peak to peak (mV)
-     - 117.87, 5.60
-     - 118.01, 1.32
-     - 118.01, 1.31
-     - 112.84, 6.70
-     - 113.07, 1.81
-     - 108.08, 1.81
-   * - pad eye at Vref, at the best threshold (UI), and that threshold (mV)
-     - 0.788, 0.803, 119.5
-     - 0.793, 0.803, 119.5
-     - 0.793, 0.803, 119.5
-     - 0.764, 0.798, 111.0
-     - 0.781, 0.798, 111.0
-     - 0.774, 0.798, 111.0
+     - 0.752 / 0.755
+     - 0.710 / 0.713
+     - 0.729 / 0.749
+     - 0.720 / 0.728
+   * - mean Vref over the reads (mV)
+     - 117.87 / 118.01
+     - 127.91 / 127.95
+     - 112.84 / 113.07
+     - 122.91 / 122.95
+   * - Vref ripple, peak to peak (mV)
+     - 5.60 / 1.32
+     - 4.47 / 0.99
+     - 6.70 / 1.81
+     - 4.40 / 0.98
+   * - pad eye at Vref (UI)
+     - 0.788 / 0.793
+     - 0.772 / 0.786
+     - 0.764 / 0.781
+     - 0.783 / 0.785
+   * - pad eye at the best threshold (UI), and that threshold (mV)
+     - 0.803, 119.5 / 0.803, 119.5
+     - 0.805, 125.5 / 0.805, 125.5
+     - 0.798, 111.0 / 0.798, 111.0
+     - 0.805, 125.5 / 0.805, 125.5
    * - loss to the ripple and to the offset (UI)
-     - 0.003, 0.012
-     - 0.000, 0.010
-     - 0.000, 0.011
-     - 0.030, 0.004
-     - 0.011, 0.007
-     - 0.000, 0.025
-   * - Vref time constant, fitted (ns)
-     - 2.25
-     - 13.71
-     - 13.79
-     - 1.68
-     - 9.01
-     - 9.11
+     - 0.003, 0.012 / 0.000, 0.010
+     - 0.018, 0.015 / 0.004, 0.015
+     - 0.030, 0.004 / 0.011, 0.007
+     - 0.002, 0.021 / 0.000, 0.020
    * - step after a rise of the first aggressor's pad, four receivers (mV)
-     - +1.14
-     - +0.20
-     - +0.20
-     - +1.58
-     - +0.28
-     - +0.28
+     - +1.14 / +0.20
+     - +0.83 / +0.15
+     - +1.58 / +0.28
+     - +0.81 / +0.14
    * - Vref above its source at the first strobe edge of read 1 (mV)
-     - 2.69
-     - 1.04
-     - 1.03
-     - 2.67
-     - 1.36
-     - 1.36
+     - 2.69 / 1.04
+     - 2.66 / 0.82
+     - 2.67 / 1.36
+     - 2.66 / 0.82
+   * - Vref time constant, fitted (ns)
+     - 2.25 / 13.7
+     - 2.92 / 20.6
+     - 1.68 / 9.0
+     - 3.01 / 20.8
    * - model eye at the sampler input (UI), and its error
-     - 0.739, 1.75 %
-     - 0.739, 2.15 %
-     - 0.747, 1.80 %
-     - 0.773, 6.04 %
-     - 0.773, 3.27 %
-     - 0.741, 0.28 %
+     - 0.739, 1.75 % / 0.739, 2.15 %
+     - 0.745, 4.86 % / 0.745, 4.43 %
+     - 0.773, 6.04 % / 0.773, 3.27 %
+     - 0.716, 0.60 % / 0.716, 1.65 %
    * - AMI eye at the sampler input (UI), and its error
-     - 0.743, 1.14 %
-     - 0.743, 1.54 %
-     - 0.743, 2.25 %
+     - 0.743, 1.14 % / 0.743, 1.54 %
      -
      -
      -
    * - energy (pJ/bit)
-     - 0.329
-     - 0.329
-     - 0.353
-     - 0.452
-     - 0.452
-     - 0.474
+     - 0.329 / 0.329
+     - 0.259 / 0.259
+     - 0.452 / 0.452
+     - 0.284 / 0.284
    * - ngspice CPU time of the lane (s)
-     - 686
-     - 581
-     - 589
-     - 870
-     - 754
-     - 686
+     - 686 / 581
+     - 693 / 671
+     - 870 / 754
+     - 644 / 663
 
-The kicks shrank by the ratio of the capacitances, and the charge of a receiver
-stayed between 0.28 and 0.37 fC. The sum of one kick of each pad is now about
+The same runs with doubled wire at tt and ff, which the CI run does not have,
+give 0 errors at both, an eye of 0.761 and 0.743 UI at the sampler input and
+1.31 and 1.81 mV of ripple. At ff with doubled wire the model trained Vref code
+43, and the pad eye is 0.774 UI at Vref against 0.798 UI at the best threshold
+of 111.0 mV.
+
+The kicks shrank by 5.6 to 5.7 times, close to the ratio of the capacitances
+on Vref (5.1 to 5.8 times). The sum of one kick of each pad is now about
 0.55 mV at ff. Most of the ripple that is left is the lane's start, which now
-decays over 9 to 14 ns instead of 2 ns, so 1.0 to 1.4 mV of it remains at the
-first strobe edge of read 1. The fitted time constants lie within about 12 %
-of 2 kohm times the capacitance on Vref, because the reads are short against
-them. The eye at the sampler input opened by 0.020 UI at ff and 0.003 UI at tt.
+decays over 10 to 15 ns instead of 2 ns, so 0.8 to 1.4 mV of it remains at the
+first strobe edge of read 1. The fit's time constant is less certain once it is
+longer than the reads: against 2 kohm times the capacitance on Vref (12.2 ns
+at tt, 14.9 ns at ss and 9.7 ns at ff) it comes out 7 % low to 38 % high, so
+the charge of a receiver is read from the runs with 1 pF. The eye at the
+sampler input opened by 0.020 UI at ff and by 0.003 to 0.008 UI at tt and ss.
 The offset of the trained Vref from the pad's best threshold is now the larger
-loss at both corners: the mean Vref lies 1.5 mV below the best threshold at
-tt, 2.1 mV above it at ff and 2.9 mV below it at ff with doubled wire, where
-the model trained code 43. It comes from training on the model and is not
-changed here. The ngspice CPU times were taken on a shared machine and do not
-compare closely.
+loss at every corner: the mean Vref lies 1.5 mV below the best threshold at tt,
+2.5 mV above it at ss and 2.1 mV above it at ff. It comes from training on the
+model and is not changed here. The ngspice CPU times were taken on a shared
+machine and do not compare closely.
 
 Results
 -------
