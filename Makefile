@@ -58,6 +58,12 @@ logic:
 crossed: deps
 	$(PYTHON) -m dasher.crossed
 
+# demultiplexer supply 1 us after the strobe stops, at ss and at ff with 0.665 V and 105 C, outside CI
+.PHONY: demux-idle
+demux-idle: deps
+	$(PYTHON) -m dasher.demux_idle --corner ss --folder build/demux_idle/ss
+	$(PYTHON) -m dasher.demux_idle --crossing fast_hot_low_supply --folder build/demux_idle/fast_hot_low_supply
+
 # AMI receive model: the view from the typical block measurement, and the library in build/ami
 ami:
 	$(PYTHON) -m dasher.ami --params tests/cases/typical.params --output views/dasher_rx.ami --build build/ami
