@@ -55,7 +55,9 @@ line with the strobe inverted, because loaded delay cells wear a narrow high
 pulse down faster than a narrow low one, and ``clk_buf`` turns it back for the
 samplers. Vref is not generated in the slice. You
 supply it from ``vref_code`` in 2.5 mV steps, and the benches model it as a
-source behind 2 kohm that the slice decouples with 1 pF.
+source behind 2 kohm that the slice decouples with 6 pF. The decoupling is
+sized so that the whole byte switching together moves Vref by about a fifth of
+a Vref step (:doc:`lane`, Vref ripple).
 
 Read sequence
 -------------
@@ -141,7 +143,7 @@ is high when its code exceeds i.
    * - ``vref``
      - input
      - 1
-     - DQ threshold, 150 um to the eight receivers, 1 pF of decoupling inside
+     - DQ threshold, 150 um to the eight receivers, 6 pF of decoupling inside
    * - ``odt_en``
      - input
      - 1
@@ -875,11 +877,17 @@ two pin waveforms as a share of the swing, worst over the DQ and DQS pins (row
 
 The receiver thresholds of each column sit 25 mV either side of the receiver's
 switching point at the Vref that training sets at that corner (117.5, 125.0 and
-107.5 mV). Vref is trained, so your board simulation must use the Vref that
-your controller trains. The strobe receiver switches at its built-in offset of
-about +28 to +34 mV, which ``[Diff Pin]`` cannot carry: move each strobe edge
-by 10 to 12 ps (rising later, falling earlier) in your timing budget.
-:doc:`ibis` gives the rule and what the 5 % comparison does not test.
+107.5 mV). If your controller trains another Vref, use ``[Receiver
+Thresholds]`` of the DQ models instead. It gives Vth at the typ Vref of
+``[External Reference]``, the measured ``Threshold_sensitivity`` (0.9992 at
+tt) and the ac and dc windows as offsets from Vth. The DQ pins choose between
+``DQ_ODT40`` and ``DQ_ODT_OFF`` through ``[Model Selector] DQ``, and both DQ
+models reach the AMI receive model through ``[Algorithmic Model]``
+(``Executable Linux_gcc_64 dasher_rx.so dasher_rx.ami``). ``make ami`` builds
+the library beside the file. The strobe receiver switches at its built-in
+offset of about +28 to +34 mV, which ``[Diff Pin]`` cannot carry: move each
+strobe edge by 10 to 12 ps (rising later, falling earlier) in your timing
+budget. :doc:`ibis` gives the rule and what the 5 % comparison does not test.
 
 AMI model
 ---------
@@ -901,7 +909,13 @@ input as a share of that eye (row ``ami_eye``). The AMI eye at tt is 0.743 UI
 against 0.752 UI on the transistors (144 bits, no noise or jitter in the
 model), from the AMI step of bench ``lane`` at tt in the CI run named in
 Results.
-:doc:`ami` gives the parameters and what the model leaves out.
+The library never ends its caller's process. It refuses a second or unknown
+``AMI_Close``, ``AMI_GetWave`` after close, NaN or infinite samples, sample
+intervals under 0.01 ps or over 1e7 samples a UI and empty rows with a failure
+return and a message, and catches every exception at its C interface
+(``tests/test_ami_calls.py``, each call in a child process).
+:doc:`ami` gives the parameters, the refused calls and what the model leaves
+out.
 
 Logic implementation
 --------------------
@@ -1156,11 +1170,12 @@ attempts at each missed limit are recorded in :doc:`failures`.
   block measurement (-3.7 to 6.5 ps from the clock edge), against 8 ps in the
   sampling budget. The aperture of the sampler bench, by the criterion of
   :doc:`blocks/backend`, is 4.08 ps at tt.
-* The findings T3 to T6 and T8 of the design review (:doc:`design_review`)
-  are not built: the IBIS file does not reach the AMI model, the AMI model
-  does not refuse every bad call, the DQ thresholds hold only at the trained
-  Vref, and the Vref ripple and the demultiplexer's idle current are not
-  measured.
+* The odd sampler's behaviour in idle is not measured. With its clock stopped
+  high it cannot hold a decision of 1 once DQ falls to the ODT level, and
+  ngspice stops where its latch begins to flip (``sampler.idle_hold``).
+* The IBIS file has no package section, and the AMI model holds only the tt
+  fit of ``dq_rx`` with no offset, aperture, noise or clock times (design
+  review T8).
 
 Limits of this release
 ----------------------

@@ -619,7 +619,8 @@ from the CI run of the views work (netlists, lane logs and the waveforms at
 the receiver outputs, the gated strobe and the sampler clocks), and the two
 views were loaded from outside the project. That reading gave T1 to T8. T1,
 T2 and T7 are answered by the strobe pair, the fifth fault and the flow work
-below. T3 to T6 and T8 are not built yet, and each is listed here as open.
+below, T3 and T4 by the IBIS link and the hardened AMI library, T5 by the
+larger Vref decoupling and T6 by the demultiplexer's keepers.
 
 .. list-table::
    :header-rows: 1
@@ -667,25 +668,79 @@ below. T3 to T6 and T8 are not built yet, and each is listed here as open.
        its caller (a second ``AMI_Close``, an absurd sample interval, a NaN
        in the impulse).
      - serious
-     - Not built.
-     - Open.
+     - Both DQ models carry ``[Algorithmic Model]`` with the row
+       ``Executable Linux_gcc_64 dasher_rx.so dasher_rx.ami`` (``[IBIS Ver]``
+       7.0), and ``make ami`` builds the library beside the file. Every entry
+       point of the library catches every exception and reports it in its
+       message. Handles are serial numbers in a table, so a second or unknown
+       ``AMI_Close`` and ``AMI_GetWave`` after close are refused. NaN or
+       infinite samples, sample intervals under 0.01 ps or over 1e7 samples a
+       UI, bad bit times and empty rows are refused before any allocation
+       (:doc:`ami`, Refused calls).
+     - Built: bench ``ibis`` reads the row through pyibis-ami, builds the
+       library in its run folder, loads it and the ``.ami`` file through the
+       row and runs ``AMI_Init`` on a unit impulse (DC gain 1.00000 at tt, ss
+       and ff by hand), and fails on a missing section, platform row or file
+       (``tests/test_ibis_bench.py``). ``tests/test_ami_calls.py`` runs each
+       bad call in a child process (33 cases); the unmended library failed
+       29 of them, three by SIGABRT. Good calls give the same bytes as
+       before on 45 fixed sequences and on the tt lane run's channel.
    * - T4
      - The DQ thresholds hold only at the project's own trained Vref.
      - moderate
-     - Not built.
-     - Open.
+     - ``[Receiver Thresholds]`` gives Vth at the typ Vref of
+       ``[External Reference]``, the measured ``Threshold_sensitivity``
+       (0.9992 at tt, 0.9978 at ss, 0.9915 at ff) with ``Reference_supply
+       Ext_ref``, and the ac and dc windows as offsets from Vth, beside the
+       absolute Vinl and Vinh (:doc:`ibis`).
+     - Built: bench ``ibis`` checks the relative thresholds against the
+       pad's switching point at the trained Vref and 20 mV either side, within
+       1 mV, at every corner (by hand, -0.38 to +0.26 mV).
    * - T5
      - Vref carries 4.5 to 6.7 mV of ripple from the receivers' kick, and at
        ff the trained Vref lies 3.2 mV below the pad's best threshold.
      - moderate
-     - Not built.
-     - Open.
+     - Measured on the waveforms of the CI run of commit ``f0285d6``: every
+       receiver's input stage moves about 0.3 fC into Vref on each edge of its
+       own pad, and behind 2 kohm and 1 pF the kicks pile up into a slow
+       wander (62 to 77 % of its power below 250 MHz). ``Cvref`` is now 6 pF,
+       sized so that a whole byte switching together moves Vref by about a
+       fifth of a code step (:doc:`lane`, Vref ripple). The block benches
+       (``rx``, ``offset``, ``deskew``, ``ibis``) keep 1 pF on Vref, which is
+       the harder case for them. Read centring still waits 32 cycles after a
+       Vref step, 2.1 time constants at ss with 6 pF, so about 0.3 mV of a
+       one-code step is left when its strobe sweep starts. The model's Vref
+       is ideal, so no bench shows this.
+     - Built: bench ``lane`` prints ``vref_mv``, ``vref_ripple_mv``,
+       ``pad_eye_ui`` and ``pad_best_eye_ui`` at every corner. By hand with
+       6 pF the ripple fell to 1.32 / 0.99 / 1.81 mV at tt / ss / ff and the
+       pad eye at Vref rose to 0.793 / 0.786 / 0.781 UI (best threshold
+       0.803 / 0.805 / 0.798 UI), schematic, ``signoff sim
+       signoff/dasher.toml lane``. Most of what is left is the lane's start
+       from ``uic``, which kicks Vref by 2.5 to 4.6 mV.
    * - T6
      - The demultiplexer's dynamic shift chain has no measurement after the
        strobe stops.
      - moderate
-     - Not built.
-     - Open.
+     - Measured with ``python3 -m dasher.demux_idle`` (both samplers, the
+       word timer and both demultiplexers on their own supply, four data
+       patterns). Without keepers the current 1 us after the last edge was
+       2.84 uA at ss and 3.66 uA at ff, 0.665 V, 105 C, under the 10 uA
+       bar, but chain nodes drifted to 43 and 49 % of vdd and 20 and 13 of 56
+       flipped. Every chain latch now has a clocked keeper that is on only
+       while the latch is opaque (one rvt fin a device), which brought the
+       current to 38 and 71 nA and every node to its rail
+       (:doc:`blocks/backend`, Idle current of the demultiplexers).
+     - Built: ``make demux-idle`` (outside CI), runs in
+       ``build/demux_idle/after/ss`` and ``fast_hot_low_supply``, schematic.
+       With the keepers the back end gives 0 errors in 32 bits at tt, ss and
+       ff and the lane at tt 0 errors in 144 bits by hand, and CI runs the
+       lane at every corner. Open: with its clock stopped high the odd
+       sampler cannot hold a decision of 1 once DQ falls to the ODT level,
+       and ngspice stops with a time step too small where its latch begins to
+       flip, so the bench holds DQ at its last bit and the sampler's own idle
+       behaviour is not measured (``sampler.idle_hold`` in
+       ``signoff/pending``).
    * - T7
      - CI runs two whole flows of the logic, the bench ``flow`` and the fault
        ``flow_fast_corner``, one after the other, and took about an hour and
@@ -705,8 +760,13 @@ below. T3 to T6 and T8 are not built yet, and each is listed here as open.
        only the tt fit, and the IBIS file has no package or ODT selector.
      - minor
      - The aperture is listed in ``signoff/pending`` (``sampler.aperture``).
-       The rest is not built.
-     - Open.
+       The IBIS file now has ``[Model Selector] DQ`` with ``DQ_ODT40`` and
+       ``DQ_ODT_OFF``, the second swept with ``odt_en`` low. The package
+       section and the AMI model's corner fits, offset, aperture, noise and
+       clock times are not built.
+     - ``DQ_ODT_OFF`` is held by ``pin_error_pct`` of bench ``ibis`` against
+       an unterminated transistor pad (0.19 / 0.14 / 0.25 % at tt / ss / ff
+       by hand). The rest is open.
 
 Review of the strobe pair, read centring and the fifth fault
 -------------------------------------------------------------

@@ -470,6 +470,24 @@ Too few reads for the reach
    reads, because the rare patterns that close it were missing. The estimate
    runs 127 reads.
 
+AMI library trusted its caller
+   The library deleted whatever handle ``AMI_Close`` was given, so a second
+   close aborted the calling process with a double free, and it sized its
+   delay line from the sample interval unchecked, so 1e-21 s threw
+   ``std::bad_alloc`` through the C interface and aborted. A NaN in the
+   impulse returned success with NaN outputs. Handles are now serial numbers
+   in a table, the inputs are checked before any allocation, the delay line is
+   capped at 1e7 samples, and every entry point catches every exception and
+   reports it in its message. ``tests/test_ami_calls.py`` runs each bad call in
+   a child process, capped at 2 GB, because the first run of the unmended
+   library at 1e-21 s asked for about 24 GB.
+
+IBIS platform name
+   An ``Executable`` row for ``Linux_gcc_x86_64`` was refused by pyibis-ami's
+   parser, because the platform field ends in 32 or 64. The row names
+   ``Linux_gcc_64``, and ``[IBIS Ver]`` is 7.0 because the .ami file declares
+   ``AMI_Version`` 7.0.
+
 Logic implementation
 --------------------
 
@@ -588,6 +606,44 @@ Doubled-wire row run beside the plain one
    ``-j 1``, so two block measurements ran side by side with two ngspice
    decks each. The later runs added ``--at wirescale=1``, which leaves one run
    of the bench a corner.
+
+Vref ripple and idle chain
+--------------------------
+
+Vref ripple from the receivers' kick
+   Every receiver's input stage moves about 0.3 fC into Vref on each edge of
+   its own pad, and behind 2 kohm and 1 pF the kicks of eight receivers piled
+   up into 4.4 to 6.7 mV of slow wander (CI run of commit ``f0285d6``). At ff
+   this cost 0.030 UI of pad eye at Vref. ``Cvref`` is now 6 pF, and the
+   ripple by hand is 1.32 / 0.99 / 1.81 mV at tt / ss / ff (:doc:`lane`, Vref
+   ripple). Most of what is left is the lane's start from ``uic``, whose first
+   time step and a short glitch at the victim's ``dq_rx`` output kick Vref by
+   2.5 to 4.6 mV, which now decays over 10 to 15 ns. It is left, because the
+   bench's 2 kohm must not change and a longer lead-in costs CPU.
+
+Demultiplexer chain floated in idle
+   With the strobe stopped, the opaque chain latches had no driver. At ss
+   ``shift_a`` rose from ground at about 1.7 mV/ns and took ``shift_b`` to
+   mid-rail after about 400 ns, and each latch then pushed the next one off
+   its rail (4.0 uA at 700 ns). At ff, 0.665 V, 105 C nodes reached 49 % of
+   vdd. Each latch now has its own inverter and a clocked feedback inverter
+   that is on only while the latch is opaque, one rvt fin a device, and the
+   demultiplexer's ``clk`` pin went from 12 to 19 fins (:doc:`blocks/backend`).
+
+Idle bench stopped on its time step
+   The first idle runs stopped in ngspice with a time step too small wherever
+   the step had grown past a few picoseconds before an event (the supply ramp,
+   the reset pulse, the end of the last ``load``, a latch flip). A source with
+   a corner every 2 ps holds the step through the burst, and the step may grow
+   to 200 ps after it.
+
+Odd sampler loses its decision in idle (open)
+   With its clock stopped high, the odd sampler cannot hold a decision of 1
+   once DQ falls to the ODT level after the read. At ss its low sense node
+   rose from 0.07 to 0.32 V in about 60 ns, and ngspice stopped where the latch
+   began to flip, at every maximum step from 20 ps to 2 ns. The idle bench
+   therefore holds DQ at its last bit, and the sampler's idle behaviour is
+   listed as ``sampler.idle_hold`` in ``signoff/pending``.
 
 Strobe path at doubled wire
 ---------------------------

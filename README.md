@@ -10,8 +10,8 @@ the switched-load delay lines, the fixed match and splitter of the DQ path, the
 sampler clock buffer with its trims, the half-rate StrongARM samplers, the 1:4
 demultiplexers and the word timer), the byte-lane logic that trains it, and the
 real-number model that the logic trains on, an IBIS view of the DQ and DQS pins
-(`views/dasher_strobe.ibs`), an IBIS-AMI receive model (`ami/`,
-`views/dasher_rx.ami`) and the logic's implementation through the kit's stock
+(`views/dasher_strobe.ibs`), whose DQ models reach an IBIS-AMI receive model
+(`ami/`, `views/dasher_rx.ami`) through `[Algorithmic Model]`, and the logic's implementation through the kit's stock
 OpenROAD flow (`flow/`). The channel and the DRAM are bench models. The
 datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the
 specification with the run that made it. The write path (serializer, final
@@ -125,7 +125,9 @@ faults, in which the fault's run of the flow took 26 minutes. That is longer
 than the 30 minutes CI aims at, and the item is open in `signoff/pending`
 (`ci.time`). `make ibis` regenerates the IBIS
 view from ngspice sweeps at the three corners, `make ami` regenerates the AMI
-parameter file and builds the model with g++ under `build/ami`, and `make flow`
+parameter file and builds the model with g++ under `build/ami` and beside the
+IBIS file in `views/`, `make demux-idle` measures the demultiplexers' supply
+1 us after the strobe stops (outside CI), and `make flow`
 runs the OpenROAD flow of the logic by hand into `build/flow`. Two longer sweeps are make
 targets outside CI, and their results are recorded in the documents:
 `make crossed` runs each block's shortest bench at the crossed corners
