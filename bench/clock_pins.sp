@@ -8,8 +8,8 @@ Neven_tail vss clk_even vss vss nmos_lvt l=20n nfin={6*bits}
 Neven_precharge vdd_aux clk_even vdd_aux vdd_aux pmos_rvt l=20n nfin={4*bits}
 
 * even demux clock pin
-Neven_clock_n vss clk_even vss vss nmos_rvt l=20n nfin={8*bits}
-Neven_clock_p vdd_aux clk_even vdd_aux vdd_aux pmos_rvt l=20n nfin={9*bits}
+Neven_clock_n vss clk_even vss vss nmos_rvt l=20n nfin={5*bits}
+Neven_clock_p vdd_aux clk_even vdd_aux vdd_aux pmos_rvt l=20n nfin={5*bits}
 Neven_shift_n vss clk_even vss vss nmos_lvt l=20n nfin={2*bits}
 
 * odd sampler clock pin
@@ -17,8 +17,8 @@ Nodd_tail vss clk_odd vss vss nmos_lvt l=20n nfin={6*bits}
 Nodd_precharge vdd_aux clk_odd vdd_aux vdd_aux pmos_rvt l=20n nfin={4*bits}
 
 * odd demux clock pin
-Nodd_clock_n vss clk_odd vss vss nmos_rvt l=20n nfin={8*bits}
-Nodd_clock_p vdd_aux clk_odd vdd_aux vdd_aux pmos_rvt l=20n nfin={9*bits}
+Nodd_clock_n vss clk_odd vss vss nmos_rvt l=20n nfin={5*bits}
+Nodd_clock_p vdd_aux clk_odd vdd_aux vdd_aux pmos_rvt l=20n nfin={5*bits}
 Nodd_shift_n vss clk_odd vss vss nmos_lvt l=20n nfin={2*bits}
 
 * load pins of both demuxes

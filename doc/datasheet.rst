@@ -1170,6 +1170,9 @@ attempts at each missed limit are recorded in :doc:`failures`.
   block measurement (-3.7 to 6.5 ps from the clock edge), against 8 ps in the
   sampling budget. The aperture of the sampler bench, by the criterion of
   :doc:`blocks/backend`, is 4.08 ps at tt.
+* Between reads the demultiplexers' opaque chain nodes drift to 43 to 49 % of
+  vdd within 1 us, and the chain draws 2.8 to 3.7 uA a bit, under the 10 uA
+  bar (``demux.idle_nodes``, :doc:`blocks/backend`).
 * The odd sampler's behaviour in idle is not measured. With its clock stopped
   high it cannot hold a decision of 1 once DQ falls to the ODT level, and
   ngspice stops where its latch begins to flip (``sampler.idle_hold``).

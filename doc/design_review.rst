@@ -620,7 +620,7 @@ the receiver outputs, the gated strobe and the sampler clocks), and the two
 views were loaded from outside the project. That reading gave T1 to T8. T1,
 T2 and T7 are answered by the strobe pair, the fifth fault and the flow work
 below, T3 and T4 by the IBIS link and the hardened AMI library, T5 by the
-larger Vref decoupling and T6 by the demultiplexer's keepers.
+larger Vref decoupling, and T6 by the demultiplexer's idle bench.
 
 .. list-table::
    :header-rows: 1
@@ -724,23 +724,21 @@ larger Vref decoupling and T6 by the demultiplexer's keepers.
      - moderate
      - Measured with ``python3 -m dasher.demux_idle`` (both samplers, the
        word timer and both demultiplexers on their own supply, four data
-       patterns). Without keepers the current 1 us after the last edge was
-       2.84 uA at ss and 3.66 uA at ff, 0.665 V, 105 C, under the 10 uA
-       bar, but chain nodes drifted to 43 and 49 % of vdd and 20 and 13 of 56
-       flipped. Every chain latch now has a clocked keeper that is on only
-       while the latch is opaque (one rvt fin a device), which brought the
-       current to 38 and 71 nA and every node to its rail
-       (:doc:`blocks/backend`, Idle current of the demultiplexers).
+       patterns). The current 1 us after the last edge is 2.84 uA at ss and
+       3.66 uA at ff, 0.665 V, 105 C, under the 10 uA bar, but chain nodes
+       drift to 43 and 49 % of vdd and 20 and 13 of 56 flip
+       (:doc:`blocks/backend`, Idle current of the demultiplexers). Clocked
+       keepers on every chain latch held every node at its rail (38 and
+       71 nA), but at ss with doubled wire the back end then ended with a
+       wrong held word, because the output register there closes 6.4 to
+       6.7 ps after the slot reopens, so they were removed.
      - Built: ``make demux-idle`` (outside CI), runs in
-       ``build/demux_idle/after/ss`` and ``fast_hot_low_supply``, schematic.
-       With the keepers the back end gives 0 errors in 32 bits at tt, ss and
-       ff and the lane at tt 0 errors in 144 bits by hand, and CI runs the
-       lane at every corner. Open: with its clock stopped high the odd
-       sampler cannot hold a decision of 1 once DQ falls to the ODT level,
-       and ngspice stops with a time step too small where its latch begins to
-       flip, so the bench holds DQ at its last bit and the sampler's own idle
-       behaviour is not measured (``sampler.idle_hold`` in
-       ``signoff/pending``).
+       ``build/demux_idle/before/ss`` and ``fast_hot_low_supply``,
+       schematic. Open: the idle drift (``demux.idle_nodes`` in
+       ``signoff/pending``), and the odd sampler's own idle behaviour, which
+       the bench leaves out by holding DQ at its last bit because ngspice
+       stops where the sampler's latch begins to flip
+       (``sampler.idle_hold``).
    * - T7
      - CI runs two whole flows of the logic, the bench ``flow`` and the fault
        ``flow_fast_corner``, one after the other, and took about an hour and

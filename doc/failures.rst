@@ -622,13 +622,21 @@ Vref ripple from the receivers' kick
    bench's 2 kohm must not change and a longer lead-in costs CPU.
 
 Demultiplexer chain floated in idle
-   With the strobe stopped, the opaque chain latches had no driver. At ss
+   With the strobe stopped, the opaque chain latches have no driver. At ss
    ``shift_a`` rose from ground at about 1.7 mV/ns and took ``shift_b`` to
    mid-rail after about 400 ns, and each latch then pushed the next one off
    its rail (4.0 uA at 700 ns). At ff, 0.665 V, 105 C nodes reached 49 % of
-   vdd. Each latch now has its own inverter and a clocked feedback inverter
-   that is on only while the latch is opaque, one rvt fin a device, and the
-   demultiplexer's ``clk`` pin went from 12 to 19 fins (:doc:`blocks/backend`).
+   vdd. The current stays under 10 uA. Each latch was given its own inverter
+   and a clocked feedback inverter, on only while the latch is opaque, one rvt
+   fin a device, with the demultiplexer's ``clk`` pin going from 12 to 19
+   fins. That held every node at its rail, but in the CI run of commit
+   ``175539c`` the model's block measurement at ss with doubled wire stopped
+   on a wrong held word of the back end (``q2`` at 0.664 V for a sent 0), so
+   the rows ``model_training_wire``, ``prbs_wire``, ``prbs_bits_wire`` and
+   ``eye_slow_wire`` gave no value. The back end's hold margin there is
+   -6.7 ps with the keepers and -6.4 ps without, and the cell without keepers
+   holds its word only because the slot node changes slowly. The keepers were
+   removed, and the drift stays open as ``demux.idle_nodes``.
 
 Idle bench stopped on its time step
    The first idle runs stopped in ngspice with a time step too small wherever

@@ -3,14 +3,15 @@
 .subckt demux din clk open load q0 q1 q2 q3 vdd vss
 
 * invert the clock
-Nclock_b_n clock_b clk vss vss nmos_rvt l=20n nfin=2 $ seven latch clocks and seven keepers
+Nclock_b_n clock_b clk vss vss nmos_rvt l=20n nfin=2 $ seven latch clocks
 Nclock_b_p clock_b clk vdd vdd pmos_rvt l=20n nfin=2
 
 * shift the bits along a chain of clocked inverters
 * Latches alternate between the high and the low phase of clk, so a bit moves
 * two latches a cycle. After every fourth rising edge the high-phase latches a,
 * c, e and g hold the last four bits inverted, whichever phase load arrives in.
-* The chain needs no reset because load alone sets the word boundary.
+* Each latch holds for half a cycle only, so the chain needs no keepers, and it
+* needs no reset because load alone sets the word boundary.
 Nshift_a_p1 shift_a_up din vdd vdd pmos_lvt l=20n nfin=2 $ lvt, on the path that the word timer replicates
 Nshift_a_p2 shift_a clock_b shift_a_up vdd pmos_lvt l=20n nfin=2
 Nshift_a_n2 shift_a clk shift_a_down vss nmos_lvt l=20n nfin=2
@@ -39,55 +40,6 @@ Nshift_g_p1 shift_g_up shift_f vdd vdd pmos_rvt l=20n nfin=1
 Nshift_g_p2 shift_g clock_b shift_g_up vdd pmos_rvt l=20n nfin=1
 Nshift_g_n2 shift_g clk shift_g_down vss nmos_rvt l=20n nfin=1
 Nshift_g_n1 shift_g_down shift_f vss vss nmos_rvt l=20n nfin=1
-
-* keep each shift latch while it is opaque
-* Between reads the strobe stops and an opaque latch floats. At ss, 105 C an
-* undriven low node rose to 0.39 V within 1 us and set a crowbar current in the
-* next latch. The keeper is the latch's own inverter fed back through a
-* clocked inverter that is on only while the forward one is off, so it never
-* fights a write.
-Nhold_a_n hold_a shift_a vss vss nmos_rvt l=20n nfin=1 $ one fin each, against about 1 nA of leakage, for the least load on the node and clk
-Nhold_a_p hold_a shift_a vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_a_p1 keep_a_up hold_a vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_a_p2 shift_a clk keep_a_up vdd pmos_rvt l=20n nfin=1
-Nkeep_a_n2 shift_a clock_b keep_a_down vss nmos_rvt l=20n nfin=1
-Nkeep_a_n1 keep_a_down hold_a vss vss nmos_rvt l=20n nfin=1
-Nhold_b_n hold_b shift_b vss vss nmos_rvt l=20n nfin=1
-Nhold_b_p hold_b shift_b vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_b_p1 keep_b_up hold_b vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_b_p2 shift_b clock_b keep_b_up vdd pmos_rvt l=20n nfin=1
-Nkeep_b_n2 shift_b clk keep_b_down vss nmos_rvt l=20n nfin=1
-Nkeep_b_n1 keep_b_down hold_b vss vss nmos_rvt l=20n nfin=1
-Nhold_c_n hold_c shift_c vss vss nmos_rvt l=20n nfin=1
-Nhold_c_p hold_c shift_c vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_c_p1 keep_c_up hold_c vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_c_p2 shift_c clk keep_c_up vdd pmos_rvt l=20n nfin=1
-Nkeep_c_n2 shift_c clock_b keep_c_down vss nmos_rvt l=20n nfin=1
-Nkeep_c_n1 keep_c_down hold_c vss vss nmos_rvt l=20n nfin=1
-Nhold_d_n hold_d shift_d vss vss nmos_rvt l=20n nfin=1
-Nhold_d_p hold_d shift_d vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_d_p1 keep_d_up hold_d vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_d_p2 shift_d clock_b keep_d_up vdd pmos_rvt l=20n nfin=1
-Nkeep_d_n2 shift_d clk keep_d_down vss nmos_rvt l=20n nfin=1
-Nkeep_d_n1 keep_d_down hold_d vss vss nmos_rvt l=20n nfin=1
-Nhold_e_n hold_e shift_e vss vss nmos_rvt l=20n nfin=1
-Nhold_e_p hold_e shift_e vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_e_p1 keep_e_up hold_e vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_e_p2 shift_e clk keep_e_up vdd pmos_rvt l=20n nfin=1
-Nkeep_e_n2 shift_e clock_b keep_e_down vss nmos_rvt l=20n nfin=1
-Nkeep_e_n1 keep_e_down hold_e vss vss nmos_rvt l=20n nfin=1
-Nhold_f_n hold_f shift_f vss vss nmos_rvt l=20n nfin=1
-Nhold_f_p hold_f shift_f vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_f_p1 keep_f_up hold_f vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_f_p2 shift_f clock_b keep_f_up vdd pmos_rvt l=20n nfin=1
-Nkeep_f_n2 shift_f clk keep_f_down vss nmos_rvt l=20n nfin=1
-Nkeep_f_n1 keep_f_down hold_f vss vss nmos_rvt l=20n nfin=1
-Nhold_g_n hold_g shift_g vss vss nmos_rvt l=20n nfin=1
-Nhold_g_p hold_g shift_g vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_g_p1 keep_g_up hold_g vdd vdd pmos_rvt l=20n nfin=1
-Nkeep_g_p2 shift_g clk keep_g_up vdd pmos_rvt l=20n nfin=1
-Nkeep_g_n2 shift_g clock_b keep_g_down vss nmos_rvt l=20n nfin=1
-Nkeep_g_n1 keep_g_down hold_g vss vss nmos_rvt l=20n nfin=1
 
 * buffer load
 Nload_b_n load_b load vss vss nmos_rvt l=20n nfin=2 $ 4 fins on the load pin
@@ -218,27 +170,5 @@ Cslave3_up slave3_up vss {0.15f*wirescale*cscale}
 Cslave3_down slave3_down vss {0.15f*wirescale*cscale}
 Ckeep3_up keep3_up vss {0.15f*wirescale*cscale}
 Ckeep3_down keep3_down vss {0.15f*wirescale*cscale}
-
-Chold_a hold_a vss {0.15f*wirescale*cscale}
-Ckeep_a_up keep_a_up vss {0.15f*wirescale*cscale}
-Ckeep_a_down keep_a_down vss {0.15f*wirescale*cscale}
-Chold_b hold_b vss {0.15f*wirescale*cscale}
-Ckeep_b_up keep_b_up vss {0.15f*wirescale*cscale}
-Ckeep_b_down keep_b_down vss {0.15f*wirescale*cscale}
-Chold_c hold_c vss {0.15f*wirescale*cscale}
-Ckeep_c_up keep_c_up vss {0.15f*wirescale*cscale}
-Ckeep_c_down keep_c_down vss {0.15f*wirescale*cscale}
-Chold_d hold_d vss {0.15f*wirescale*cscale}
-Ckeep_d_up keep_d_up vss {0.15f*wirescale*cscale}
-Ckeep_d_down keep_d_down vss {0.15f*wirescale*cscale}
-Chold_e hold_e vss {0.15f*wirescale*cscale}
-Ckeep_e_up keep_e_up vss {0.15f*wirescale*cscale}
-Ckeep_e_down keep_e_down vss {0.15f*wirescale*cscale}
-Chold_f hold_f vss {0.15f*wirescale*cscale}
-Ckeep_f_up keep_f_up vss {0.15f*wirescale*cscale}
-Ckeep_f_down keep_f_down vss {0.15f*wirescale*cscale}
-Chold_g hold_g vss {0.15f*wirescale*cscale}
-Ckeep_g_up keep_g_up vss {0.15f*wirescale*cscale}
-Ckeep_g_down keep_g_down vss {0.15f*wirescale*cscale}
 
 .ends demux

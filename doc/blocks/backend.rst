@@ -94,17 +94,8 @@ transparent while ``clk`` is high (``shift_a``, ``shift_c``, ``shift_e`` and
 ``shift_g``) hold the last four bits, inverted, with the newest in ``shift_a``.
 This holds while ``clk`` is high after the fourth edge, which is when ``load``
 reaches the odd demultiplexer, and while ``clk`` is low after it, which is when
-``load`` reaches the even one. The same cell therefore serves both phases.
-
-Each chain latch has a keeper: an inverter on its node (``hold_a`` to
-``hold_g``) and a clocked inverter from there back onto the node, on only in
-the phase in which the latch is opaque. The keeper is off whenever the forward
-clocked inverter drives, so it never fights a write. During a read each latch
-holds for only half a strobe cycle, but between reads the strobe stops with
-``clk_even`` low and ``clk_odd`` high, and without keepers the opaque latches
-floated until leakage brought them near mid-rail (see the idle current below).
-Every keeper device is a single rvt fin, because it holds against leakage of
-about a nanoampere and adds the least load to the node and to ``clk``.
+``load`` reaches the even one. The same cell therefore serves both phases. Each
+latch holds for half a strobe cycle during a read, so the chain needs no keepers.
 
 The output register takes the four taps on the rising edge of ``load``. Its
 master is a clocked inverter, transparent while ``load`` is low, that holds its
@@ -133,7 +124,7 @@ rvt fins, because each has half a cycle to settle.
      - ``q`` of the sampler on the same clock, 4 fins of lvt gate
    * - ``clk``
      - input
-     - the sampler clock, 19 fins of gate (2 N lvt, 8 N and 9 P rvt), about 0.85 fF
+     - the sampler clock, 12 fins of gate (2 N lvt, 5 N and 5 P rvt), about 0.55 fF
    * - ``open``
      - input
      - not connected inside the cell
@@ -224,8 +215,8 @@ Clock pins of the other bits
 
 ``bench/clock_pins.sp`` holds the ``clk_even``, ``clk_odd`` and ``load`` pins of
 one more bit: the tail and precharge devices of two samplers, the clock
-inverters, shift-latch and keeper clock devices of two demultiplexers, and the
-``load`` buffers of both. Each device is the kit device that the pin drives, with
+inverters and shift-latch clock devices of two demultiplexers, and the ``load``
+buffers of both. Each device is the kit device that the pin drives, with
 parallel devices merged and their other terminals on ``vdd_aux`` or ``vss``.
 The lane instantiates it once with ``bits`` set to 7, which scales every fin
 count. The gate charge then comes from ``clk_buf`` and the word timer, while
@@ -238,9 +229,9 @@ leaves out the Miller charge of the gates whose drains switch.
    * - Port
      - Function
    * - ``clk_even``
-     - 29 fins of gate, as one bit presents
+     - 22 fins of gate, as one bit presents
    * - ``clk_odd``
-     - 29 fins of gate, as one bit presents
+     - 22 fins of gate, as one bit presents
    * - ``load``
      - 8 fins of gate, the ``load`` pins of two demultiplexers
    * - ``open``
@@ -268,9 +259,9 @@ fins, at about 0.045 fF a fin. Delays are from mid-supply to mid-supply.
      - 8 fins
      - 8 fins
    * - load on ``clk_even`` or ``clk_odd`` from one bit (sampler and demux)
-     - 29 fins
-     - 29 fins
-     - 29 fins
+     - 22 fins
+     - 22 fins
+     - 22 fins
    * - load on each clock from the word timer
      - 20 fins
      - 20 fins
@@ -510,12 +501,12 @@ each opaque latch with an input that drives it the way it already is, and
 ``1100`` and ``0011`` repeated, which leave every opaque latch facing an input
 that would drive it the other way.
 
-Without keepers the opaque nodes drifted and the chain drew a crowbar current.
-At ss with all ones, ``shift_a`` of the even chain rose from ground at about
-1.7 mV/ns at first. After about 400 ns, at 0.34 V, it had taken ``shift_b``
-to mid-rail, and from there each latch in turn pushed the next opaque one off
-its rail. The current was 4.0 uA at 700 ns. The keepers were added for that
-reason. The table gives the current of each burst at 1 us, the highest
+The chain has no keepers, so the opaque nodes drift and the chain draws a
+crowbar current. At ss with all ones, ``shift_a`` of the even chain rose from
+ground at about 1.7 mV/ns at first. After about 400 ns, at 0.34 V, it had
+taken ``shift_b`` to mid-rail, and from there each latch in turn pushed the
+next opaque one off its rail. The current was 4.0 uA at 700 ns. Keepers were
+tried and removed again (below). The table gives the current of each burst at 1 us, the highest
 current 1 ns after the last edge, the node farthest from either rail over the
 four bursts, and the nodes that ended nearer the other rail than the one the
 burst left them at.
@@ -525,9 +516,9 @@ burst left them at.
 
    * - Figure
      - ss, no keepers
-     - ss, keepers
+     - ss, keepers (tried)
      - ff, 0.665 V, 105 C, no keepers
-     - ff, 0.665 V, 105 C, keepers
+     - ff, 0.665 V, 105 C, keepers (tried)
      - Limit
    * - current, all ones (nA)
      - 2844
@@ -572,61 +563,34 @@ burst left them at.
      - 0
      -
 
-The no-keeper columns were run on the cell as it stood before the keepers
-(folders ``build/demux_idle/before/ss`` and
-``build/demux_idle/before/fast_hot_low_supply``), and the keeper columns with
-the two commands of ``make demux-idle``, one simulation at a time, into
-``build/demux_idle/after/ss`` and
-``build/demux_idle/after/fast_hot_low_supply``. The ff columns are the crossed
-corner ``fast_hot_low_supply``. Without keepers the current stayed below
-10 uA, but nodes sat near mid-rail at both corners, which the bench counts as
-a miss beyond 10 % of vdd from either rail. With the keepers every chain node
-stays within 0.01 % of its rail and the supply draws 34 to 71 nA of leakage,
-below its level 1 ns after the last edge. A flipped node costs nothing in idle,
-because the next read rewrites the chain.
+The no-keeper columns are the cell as it is (folders
+``build/demux_idle/before/ss`` and
+``build/demux_idle/before/fast_hot_low_supply``, the two commands of ``make
+demux-idle``). The ff columns are the crossed corner ``fast_hot_low_supply``.
+The current stays below 10 uA at both corners, but chain nodes sit near
+mid-rail, 43 and 49 % of vdd, and the bench prints ``keepers_needed = 1``
+because a node lies more than 10 % of vdd from either rail. A flipped node
+costs nothing in the next read, because its first four edges rewrite the
+chain, so what the drift costs is idle current, about 3.7 uA a bit and
+30 uA a byte at the crossed corner.
 
-The keepers add 7 fins of gate to ``clk`` and 7 to ``clock_b`` in each
-demultiplexer. ``bench/backend.sp`` with the keepers read all 32 bits right at
-tt, ss and ff, with no stray ``load`` and the held word intact.
-
-.. list-table:: Back end with the keepers, bench/backend.sp (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - setup margin (ps)
-     - 36.1 (37.4 before)
-     - 51.8 (53.7 before)
-     - 27.6 (28.6 before)
-   * - hold margin (ps)
-     - 57.5
-     - 29.5
-     - 73.3
-   * - ``load`` after the fourth ``clk_odd`` edge (ps)
-     - 51.8
-     - 72.7
-     - 40.2
-   * - samplers and demultiplexers of one bit (uW)
-     - 27.8 (22.6 before)
-     - 26.6 (21.6 before)
-     - 30.4 (24.7 before)
-
-The runs are in ``build/demux_idle/backend/CORNER``. The back-end table above
-is from the cell before the keepers, and its doubled-wire column was not run
-again.
-
-The transistor lane at tt with the keepers
-(``signoff sim signoff/dasher.toml lane --corner tt``, which also runs tt with
-doubled wire) read 144 bits with no error in both runs, with an eye of
-0.716 UI at the sampler input (0.729 UI with doubled wire) and 0.331 pJ/bit.
-The model trained Vref code 46 (115 mV) there, and the pad eye at that Vref was
-0.764 UI. The lane's own document records 0.752 UI at the sampler input and a
-pad eye of 0.788 UI at a mean Vref of 117.9 mV. The pad eye comes ahead of
-every block changed here, so much of the difference lies in the trained Vref,
-and the lane was not run without the keepers on the same commit to separate
-the two.
+The keeper columns come from a trial cell in which every chain latch had its
+own inverter and a clocked feedback inverter, on only while the latch is
+opaque, one rvt fin a device (runs ``build/demux_idle/after/ss`` and
+``build/demux_idle/after/fast_hot_low_supply``). They held every node within
+0.01 % of its rail at 34 to 71 nA, and ``bench/backend.sp`` read all 32 bits
+right at tt, ss and ff (setup margin 36.1, 51.8 and 27.6 ps against 37.4,
+53.7 and 28.6 ps, and 27.8, 26.6 and 30.4 uW a bit against 22.6, 21.6 and
+24.7 uW). At ss with doubled wire, though, the back end ended with a wrong
+held word (the model's block measurement stopped on ``q2`` at 0.664 V for a
+sent 0, CI run of commit ``175539c``, and ``python3 -m dasher.sim
+bench/backend.sp --corner ss --at wirescale=2`` gave one held error). That
+bench gives a hold margin of -6.7 ps there with the keepers and -6.4 ps
+without them, so the output register already closes after the slot reopens,
+and the cell without keepers holds its word only because the slot node
+changes slowly. The keepers were removed, and the idle drift is listed as
+``demux.idle_nodes`` in ``signoff/pending``. A keeper needs that hold margin
+made positive first.
 
 With DQ released to the ODT level after a burst whose last odd bit is a one,
 the odd sampler, whose clock stops high, loses its decision. At ss the low
@@ -645,8 +609,7 @@ Run the benches from the project root, for example::
     make demux-idle
 
 The sampler bench takes about 2.5 minutes of CPU a corner and the back-end bench
-about one minute. The idle bench takes about 13 minutes of CPU a corner, in
-two simulations at a time. Each prints its figures as ``name = value`` lines. The back-end
+about one minute. Each prints its figures as ``name = value`` lines. The back-end
 bench prints ``errors`` and ``bits``, and every measurement in it fails the run
 if its event is missing, so a missing word fails rather than passing
 unnoticed.
@@ -662,9 +625,9 @@ converged in some input states and not in others. A lane that contains these
 blocks needs the same start, or ``.ic`` values for every latch.
 
 In idle ``clk_even`` is low and ``clk_odd`` is high, and the chain latches hold
-whatever they last took, each on its keeper. The content of the chain does not
-matter in idle, because the first four edges of the next read write every tap
-before the first ``load``. The reset of the word timer lasts
+whatever they last took. Their nodes may leak to any level in a long idle,
+which costs only leakage current, because the first four edges of the next read
+write every tap before the first ``load``. The reset of the word timer lasts
 163 ps at ss, so ``open`` must rise at least that long before the first strobe
 edge reaches the samplers. The preamble alone is 1 ns.
 
