@@ -499,7 +499,7 @@ Results
 
 The table holds every row of the specification with its limit as signoff
 judges it. Every figure comes from the bench named in the Run column under
-``signoff run signoff/dasher.toml`` in the CI run of commit ``f0285d6`` on a
+``signoff run signoff/dasher.toml`` in the CI run of commit ``18e8c7b`` on a
 fresh clone with an empty home folder, which ended with every read row met and
 every fault caught. The column "ss, wirescale 2" holds the rows named _wire,
 which run their bench at ss with every estimated wire load doubled in place
@@ -566,10 +566,10 @@ corner for which no figure is given.
      - met
    * - ``eye_slow``, ``eye_slow_wire``
      - at least 0.5 UI at ss
-     - (0.752)
-     - 0.710
-     - (0.729)
-     - 0.720
+     - (0.755)
+     - 0.713
+     - (0.749)
+     - 0.728
      - ``lane``
      - schematic
      - met
@@ -584,16 +584,16 @@ corner for which no figure is given.
      - met
    * - ``model_eye``
      - at most 20 % at tt
-     - 1.75 %
-     - (4.86 %)
-     - (6.04 %)
-     - (0.60 %)
+     - 2.15 %
+     - (4.43 %)
+     - (3.27 %)
+     - (1.65 %)
      - ``lane``
      - model against schematic
      - met
    * - ``ami_eye``
      - at most 20 % at tt
-     - 1.14 %
+     - 1.54 %
      - —
      - —
      - —
@@ -766,7 +766,7 @@ corner for which no figure is given.
      - at most 5 % of the swing
      - 0.204 %
      - 0.203 %
-     - 0.235 %
+     - 0.252 %
      - —
      - ``ibis``
      - IBIS model against schematic
@@ -906,7 +906,7 @@ at tt on the channel of the lane and takes its eye at the threshold that
 training set. It prints ``ami_eye_ui`` and
 ``ami_eye_error_pct``, the difference from the transistor eye at the sampler
 input as a share of that eye (row ``ami_eye``). The AMI eye at tt is 0.743 UI
-against 0.752 UI on the transistors (144 bits, no noise or jitter in the
+against 0.755 UI on the transistors (144 bits, no noise or jitter in the
 model), from the AMI step of bench ``lane`` at tt in the CI run named in
 Results.
 The library never ends its caller's process. It refuses a second or unknown
@@ -988,12 +988,12 @@ named there.
      - 0
    * - eye at the sampler input (UI)
      - at least 0.5
-     - 0.710
-     - 0.720
+     - 0.713
+     - 0.728
    * - model eye against transistors
      - at most 20 % at tt
-     - 4.86 %
-     - 0.60 %
+     - 4.43 %
+     - 1.65 %
    * - failed training cases on the model
      - 0
      - 0
@@ -1158,10 +1158,10 @@ attempts at each missed limit are recorded in :doc:`failures`.
   benches, models, the IBIS driver model and its fault are open.
 * The stretch row ``reach`` is unmet, 8.79 dB at tt against 10 dB, because
   the receiver has no equaliser. It is printed and gates nothing.
-* CI takes longer than the 30 minutes it aims at: 4,904 s (81.7 minutes) on
+* CI takes longer than the 30 minutes it aims at: 4,574 s (76.2 minutes) on
   8 cores in the CI run named in Results. The flow of the logic runs twice,
   once for its bench and once for the fault ``flow_fast_corner``, one phase
-  after the other, and each whole flow took 26 to 35 minutes there, most of
+  after the other, and each whole flow took 27 to 31 minutes there, most of
   it in detailed route (``ci.time``).
 * The transistor lane takes more than its budget of 8 CPU minutes a corner
   (``lane.cpu``).

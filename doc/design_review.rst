@@ -680,7 +680,7 @@ larger Vref decoupling, and T6 by the demultiplexer's idle bench.
      - Built: bench ``ibis`` reads the row through pyibis-ami, builds the
        library in its run folder, loads it and the ``.ami`` file through the
        row and runs ``AMI_Init`` on a unit impulse (DC gain 1.00000 at tt, ss
-       and ff by hand), and fails on a missing section, platform row or file
+       and ff by hand and in the CI run of commit ``18e8c7b``), and fails on a missing section, platform row or file
        (``tests/test_ibis_bench.py``). ``tests/test_ami_calls.py`` runs each
        bad call in a child process (33 cases); the unmended library failed
        29 of them, three by SIGABRT. Good calls give the same bytes as
@@ -716,8 +716,9 @@ larger Vref decoupling, and T6 by the demultiplexer's idle bench.
        6 pF the ripple fell to 1.32 / 0.99 / 1.81 mV at tt / ss / ff and the
        pad eye at Vref rose to 0.793 / 0.786 / 0.781 UI (best threshold
        0.803 / 0.805 / 0.798 UI), schematic, ``signoff sim
-       signoff/dasher.toml lane``. Most of what is left is the lane's start
-       from ``uic``, which kicks Vref by 2.5 to 4.6 mV.
+       signoff/dasher.toml lane``, and the same figures in the CI run of
+       commit ``18e8c7b``. Most of what is left is the lane's start from
+       ``uic``, which kicks Vref by 2.5 to 4.6 mV.
    * - T6
      - The demultiplexer's dynamic shift chain has no measurement after the
        strobe stops.
@@ -750,8 +751,9 @@ larger Vref decoupling, and T6 by the demultiplexer's idle bench.
        repeats the four-thread figures. A fault copy that stops after global
        route cannot tell the fault from the clean block. No flow setting that
        a row reads was eased.
-     - Open: CI took 4,904 s on a fresh clone of commit ``f0285d6`` with
-       the flow on eight threads (``ci.time`` in ``signoff/pending``). The
+     - Open: CI took 4,904 s on a fresh clone of commit ``f0285d6`` and
+       4,574 s on one of commit ``18e8c7b``, with the flow on eight threads
+       (``ci.time`` in ``signoff/pending``). The
        attempts are in :doc:`failures` (Logic flow run time).
    * - T8
      - The sampler's aperture exceeds its budget line, the AMI model holds

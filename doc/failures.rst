@@ -906,5 +906,8 @@ Thirty minutes
    started 15.2 minutes into its phase and ran 35.4 minutes beside the
    transistor benches, to the phase's end. The fault's run of the flow
    started with the other four faults and took the whole fault phase. The
-   other benches ended within 39 minutes of the phase's start. The measured
-   time of CI is in ``signoff/pending`` (``ci.time``).
+   other benches ended within 39 minutes of the phase's start. With 6 pF of
+   Vref decoupling, CI on a fresh clone of commit ``18e8c7b`` took 4,574 s
+   (2,665 s for the specification rows, in which the flow ran 1,871 s, and
+   1,748 s for the faults). The measured time of CI is in
+   ``signoff/pending`` (``ci.time``).
