@@ -211,9 +211,12 @@ def ps(value):
     return f"{value:.3f}p"
 
 
-def pwl_source(name, node, points):
-    pairs = " ".join(f"{ps(t)} {v:.6g}" for t, v in points)
-    return f"V{name} {node} 0 pwl({pairs})"
+def pwl_source(name, node, points, per_line=None):
+    pairs = [f"{ps(t)} {v:.6g}" for t, v in points]
+    if per_line is None:
+        return f"V{name} {node} 0 pwl({' '.join(pairs)})"
+    rows = [" ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
+    return f"V{name} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
 def ramps(levels, edges):

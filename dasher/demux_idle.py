@@ -3,12 +3,11 @@
 import argparse
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks, crossed, measure, ngspice, raw
+from . import blocks, crossed, idle_bench, measure, ngspice, raw
 
 CELLS = ["sampler", "demux", "word_timer"]
 BENCH_MODELS = ["bench/clock_pins.sp"]
@@ -168,10 +167,9 @@ def data_points(vdd, bits):
     return points
 
 
-def pwl_line(name, node, points, per_line=8):
-    pairs = [f"{time * 1e12:.1f}p {level:.6g}" for time, level in points]
-    rows = [" ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line)]
-    return f"{name} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
+def pwl_line(name, node, points):
+    """A PWL voltage source of points in seconds, eight corners a line."""
+    return blocks.pwl_source(name, node, [(time * 1e12, level) for time, level in points], per_line=8)
 
 
 def deck(header, cells, vdd, bits, name="demux_idle"):
@@ -188,8 +186,8 @@ def deck(header, cells, vdd, bits, name="demux_idle"):
     lines += [f"V{supply} vdd_{supply} 0 {ramp}" for supply in ("demux", "sampler", "timer", "drive", "aux")]
 
     # drive the clocks at 4 GHz through two inverters each
-    lines += ["", "* strobe clocks", pwl_line("Veven", "even_in", clock_points(vdd, cycles, True)),
-              pwl_line("Vodd", "odd_in", clock_points(vdd, cycles, False))]
+    lines += ["", "* strobe clocks", pwl_line("even", "even_in", clock_points(vdd, cycles, True)),
+              pwl_line("odd", "odd_in", clock_points(vdd, cycles, False))]
     for clock in ("even", "odd"):
         lines += [f"N{clock}_pre_n {clock}_mid {clock}_in 0 0 nmos_rvt l=20n nfin=4",
                   f"N{clock}_pre_p {clock}_mid {clock}_in vdd_drive vdd_drive pmos_rvt l=20n nfin=4",
@@ -202,15 +200,15 @@ def deck(header, cells, vdd, bits, name="demux_idle"):
               "Xpins clk_even clk_odd load open vdd_aux 0 clock_pins bits=7"]
 
     # send the burst
-    lines += ["", "* data", pwl_line("Vdata", "data_in", data_points(vdd, bits)),
-              pwl_line("Vdata_b", "data_b_in", [(time, vdd - level) for time, level in data_points(vdd, bits)]),
+    lines += ["", "* data", pwl_line("data", "data_in", data_points(vdd, bits)),
+              pwl_line("data_b", "data_b_in", [(time, vdd - level) for time, level in data_points(vdd, bits)]),
               "Nd_n d data_in 0 0 nmos_rvt l=20n nfin=2", "Nd_p d data_in vdd_drive vdd_drive pmos_rvt l=20n nfin=2",
               "Ndb_n db data_b_in 0 0 nmos_rvt l=20n nfin=2",
               "Ndb_p db data_b_in vdd_drive vdd_drive pmos_rvt l=20n nfin=2", "Cd d 0 1f", "Cdb db 0 1f"]
 
     # raise open for the read and drop it before the last clk_odd edge, as the gate does
     fall = last - HALF
-    lines += ["", "* open", pwl_line("Vopen", "open_in", [(0.0, 0.0), (OPEN_RISE - EDGE / 2, 0.0),
+    lines += ["", "* open", pwl_line("open", "open_in", [(0.0, 0.0), (OPEN_RISE - EDGE / 2, 0.0),
                                                         (OPEN_RISE + EDGE / 2, vdd), (fall - EDGE / 2, vdd),
                                                         (fall + EDGE / 2, 0.0)]),
               "Nopen_pre_n open_mid open_in 0 0 nmos_rvt l=20n nfin=1",
@@ -233,7 +231,7 @@ def deck(header, cells, vdd, bits, name="demux_idle"):
     # step near 2 ps through the supply ramp and the burst. A longer step
     # anywhere there stopped the run with a time step too small.
     steps = range(0, int(round((last + QUIET) / STEP)) + 1)
-    lines += ["", "* step pacing", pwl_line("Vpace", "pace", [(k * STEP, 1e-3 * (k % 2)) for k in steps]),
+    lines += ["", "* step pacing", pwl_line("pace", "pace", [(k * STEP, 1e-3 * (k % 2)) for k in steps]),
               "Rpace pace 0 1k"]
 
     probes = ["v(clk_even)", "v(clk_odd)", "i(vdemux)", "v(load)", "v(q_even)", "v(q_odd)"]
@@ -296,16 +294,15 @@ def main(argv=None):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # run the patterns, two at a time
-    def one(pattern):
+    def one(where, pattern, bits):
         log(f"{pattern}: started")
-        state = run_one(folder / pattern, header, cells, corner.vdd, PATTERNS[pattern], pattern)
+        state = run_one(where, header, cells, corner.vdd, bits, pattern)
         log(f"{pattern}: {state['current'] * 1e9:.2f} nA at {IDLE * 1e6:g} us, "
             f"{state['settled_current'] * 1e9:.2f} nA at {SETTLED * 1e9:g} ns")
-        return pattern, state
+        return state
 
     try:
-        with ThreadPoolExecutor(args.workers) as pool:
-            results = dict(pool.map(one, chosen))
+        results = idle_bench.run_all(folder, [(pattern, PATTERNS[pattern]) for pattern in chosen], one, args.workers)
     except (ngspice.SimulationError, raw.RawError, measure.MeasureError) as error:
         log(f"failed: {error}")
         return 1

@@ -124,7 +124,7 @@ def main(argv=None):
         reads = stimulus.plan()
         edges = lane.read_edges(vectors, reads, args.lead, vdd)
         gates = [(start, end) for start, end, _, _ in edges]
-        vset = args.code * 2.5e-3
+        vset = lane.vref_volts({"vref": args.code})
 
         # kicks of each pad's transitions
         transitions = {}

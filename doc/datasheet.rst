@@ -880,7 +880,7 @@ switching point at the Vref that training sets at that corner (117.5, 125.0 and
 107.5 mV). If your controller trains another Vref, use ``[Receiver
 Thresholds]`` of the DQ models instead. It gives Vth at the typ Vref of
 ``[External Reference]``, the measured ``Threshold_sensitivity`` (0.9992 at
-tt) and the ac and dc windows as offsets from Vth. The DQ pins choose between
+tt, ``make ibis``, schematic) and the ac and dc windows as offsets from Vth. The DQ pins choose between
 ``DQ_ODT40`` and ``DQ_ODT_OFF`` through ``[Model Selector] DQ``, and both DQ
 models reach the AMI receive model through ``[Algorithmic Model]``
 (``Executable Linux_gcc_64 dasher_rx.so dasher_rx.ami``). ``make ami`` builds

@@ -690,7 +690,7 @@ larger Vref decoupling, and T6 by the demultiplexer's idle bench.
      - moderate
      - ``[Receiver Thresholds]`` gives Vth at the typ Vref of
        ``[External Reference]``, the measured ``Threshold_sensitivity``
-       (0.9992 at tt, 0.9978 at ss, 0.9915 at ff) with ``Reference_supply
+       (0.9992 at tt, 0.9978 at ss, 0.9915 at ff, ``make ibis``, schematic) with ``Reference_supply
        Ext_ref``, and the ac and dc windows as offsets from Vth, beside the
        absolute Vinl and Vinh (:doc:`ibis`).
      - Built: bench ``ibis`` checks the relative thresholds against the
