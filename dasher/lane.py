@@ -216,8 +216,9 @@ def deck(header, cells, codes, reads, vdd, stand_ins=(), levels=None, max_step=D
         probes.append("v(xlane.xgate.dqs)")
     # A shunt of 100 Gohm on every node gives the nodes between two off devices
     # a path to ground, because they leak only picoamperes at 0 C.
+    inside = {"xlane.xgate.": "dqs_gate", "xlane.xtimer.": "word_timer"}
     start = {node: value for node, value in initial_levels(vdd).items()
-             if "dqs_gate" not in stand_ins or not node.startswith("xlane.xgate.")}
+             if not any(node.startswith(prefix) and name in stand_ins for prefix, name in inside.items())}
     start["vref"] = vref_volts(codes)
     start.update(levels or {})
     start = [f"v({node})={value:.6g}" for node, value in start.items()]
@@ -232,7 +233,7 @@ def deck(header, cells, codes, reads, vdd, stand_ins=(), levels=None, max_step=D
 
 
 def initial_levels(vdd):
-    """Settled levels of the delay lines, dq_split and clk_buf with the strobe and DQ low.
+    """Settled levels of the delay lines, dq_split and clk_buf with the strobe and DQ low, and a word timer left armed.
 
     The lane starts from these levels with uic. Its operating point does not
     converge, because every latch of the back end starts balanced, and a run
@@ -264,6 +265,15 @@ def initial_levels(vdd):
     for name in low:
         levels[f"xlane.xclk_buf.{name}"] = 0.0
     levels["clk_even"], levels["clk_odd"] = 0.0, vdd
+
+    # start the word timer armed, with its ring one edge past a word
+    # Its latches can come up either way, and the first opening of the gate
+    # must clear this state without a load.
+    high = ["armed", "arm_b", "count_a", "count_d", "fire_b", "start_b", "hold_b", "stop_b", "reset_b",
+            "open_late_b", "resolved"]
+    low = ["armed_b", "clock_b", "count_b", "count_c", "count_d_b", "start", "reset", "replica_q_b"]
+    levels.update({f"xlane.xtimer.{name}": vdd for name in high})
+    levels.update({f"xlane.xtimer.{name}": 0.0 for name in low})
     return levels
 
 

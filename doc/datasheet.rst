@@ -82,7 +82,9 @@ demultiplexer by the edge that sampled it. After every fourth ``clk_odd`` edge
 the word timer fires a self-timed ``load`` pulse, which moves the 8 bits of each
 DQ bit into the output register and leaves as ``word_clk``. The last word of a
 read therefore needs no further strobe edge. The logic takes the word on the
-falling edge of ``word_clk``.
+falling edge of ``word_clk``. The rising edge of ``open`` resets the word
+counter, and it fires no ``load`` even when the timer was left armed at
+power-up or by a read of one to three strobe cycles (bench ``word_timer``).
 
 The table gives the timing at the interface. The ``load``
 figures are from schematic runs of ``bench/backend.sp`` by hand
@@ -106,7 +108,7 @@ figures are from schematic runs of ``bench/backend.sp`` by hand
    * - ``gate_en`` high time a read, as the logic drives it
      - 2(b+1) + 4 ``clk`` cycles
    * - ``load`` after the fourth ``clk_odd`` edge, tt / ss / ff
-     - 51.9 / 72.8 / 40.2 ps
+     - 52.5 / 73.6 / 40.8 ps
    * - ``load`` and ``word_clk`` width, tt / ss / ff
      - 402 / 555 to 574 / 258 ps
    * - word held at the outputs

@@ -767,6 +767,11 @@ larger Vref decoupling, and T6 by the demultiplexer's idle bench.
      - ``DQ_ODT_OFF`` is held by ``pin_error_pct`` of bench ``ibis`` against
        an unterminated transistor pad (0.19 / 0.14 / 0.25 % at tt / ss / ff
        by hand). The rest is open.
+   * - T9
+     - An opening with ``armed`` still set fired a stale ``load``; first read 17 words at ss.
+     - serious
+     - ``reset_b`` cuts the fire stack and holds ``fire_b`` high.
+     - Built: rows word_timer_*, and the lane starting armed.
 
 Review of the strobe pair, read centring and the fifth fault
 -------------------------------------------------------------

@@ -425,6 +425,41 @@ Lane time step at ff
    first sampling edges moved the stop to 4.53 ns. The ff lane keeps 2 ps, and
    a 4 ps step stopped the tt lane at 3.73 ns as before.
 
+Stale load when the gate opened on an armed word timer
+   A lane started with ``armed`` set in the word timer, as its latch can come
+   up at power-up and as every read of one to three strobe cycles leaves it,
+   read 17 words in its first read at ss and at ss with wirescale 2, and 72 of
+   144 bits were wrong (``signoff sim signoff/dasher.toml lane --corner ss``
+   on commit ``13c6fae`` with the lane's new start). The reset sets
+   ``count_b`` and ``count_d`` through one device each but clears ``armed``
+   through ``armed_b`` and then ``armed``, so ``fire_b`` saw all four of its
+   inputs high at the opening and the pulse latch caught it. Bench
+   ``word_timer`` gave 2 stale loads and 6 errors at ss and 4 loads and 16
+   errors with doubled wire, and at tt and ff ``fire_b`` fell to 0.42 and
+   0.55 of vdd without a load. A first repair made the set of ``count_b`` and
+   ``count_d`` wait for ``armed`` to fall, through a P device gated by
+   ``armed`` in series with each set device. It kept the ``load`` delay, but
+   ``fire_b`` still fell to 0.40 of vdd at ss and 3 stale loads remained with
+   doubled wire, because the P device conducts while ``armed`` still holds
+   the fire stack on. ``reset_b`` now cuts the fire stack through a 16-fin
+   device and holds ``fire_b`` high through a P device, and the bench gives
+   no stale load, with ``fire_b`` above 0.80 of vdd at every corner. An 8-fin
+   device added 1.4 to 2.3 ps to ``load``, and the 16-fin one adds 0.8 to
+   1.2 ps, which moves the back end's hold margin at ss with doubled wire from
+   -6.4 to -8.0 ps (``bench/backend.sp``, every word still right). The lane
+   now starts the word timer armed.
+
+Word timer bench stopped on its own edges
+   The first ``bench/word_timer.sp`` changed DQ about 100 ps after the last
+   ``clk_odd`` edge of a short read at ss with wirescale 2, while the odd
+   sampler was still resolving, and ngspice stopped with a time step too
+   small. DQ now changes 250 ps before each opening. With the default
+   truncation tolerance the run with the repaired word timer stopped again at
+   an opening at ss with doubled wire, and ``trtol=1`` with a 2 ps largest
+   step, as in the lane, ran every corner in about half the CPU time. With a
+   stop at 16.8 ns the ss run then stopped at its last point with a step of
+   2.5e-24 s, so the run now ends at 16.8005 ns.
+
 Views
 -----
 

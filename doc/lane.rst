@@ -137,6 +137,10 @@ point. Eight receivers coming up from 0 V would kick Vref by millivolts, and
 behind 2 kohm the kick would last into the first read. The lane command
 therefore first takes an operating point of the receivers, Vref and its load
 with the pads low, and starts the lane from those levels.
+The word timer starts armed, with its ring one edge past a word, as its
+latches can come up at power-up. The gate's first opening must then reset it
+without a ``load``, so a stale load in the first read would show as a read of
+17 words and a shifted stream (see the word timer in :doc:`blocks/backend`).
 
 Vref ripple
 -----------

@@ -94,14 +94,19 @@ Narmed_b_p2 armed_b start_b vdd vdd pmos_rvt l=20n nfin=1
 Narmed_b_p3 armed_b reset_b vdd vdd pmos_rvt l=20n nfin=1
 
 * start load on the fourth edge
+* reset_b cuts the stack and holds fire_b high. The reset sets count_b and
+* count_d through one device each but clears armed only through armed_b, so
+* a timer left armed would otherwise fire a stale load as the gate opens.
 Nfire_n1 fire_b resolved fire_stack1 vss nmos_slvt l=20n nfin=4 $ slvt, on the load path
 Nfire_n2 fire_stack1 armed fire_stack2 vss nmos_slvt l=20n nfin=4
 Nfire_n3 fire_stack2 count_b fire_stack3 vss nmos_slvt l=20n nfin=4
-Nfire_n4 fire_stack3 count_d vss vss nmos_slvt l=20n nfin=4
+Nfire_n4 fire_stack3 count_d fire_stack4 vss nmos_slvt l=20n nfin=4
+Nfire_n5 fire_stack4 reset_b vss vss nmos_slvt l=20n nfin=16 $ on between resets, wide to add little delay
 Nfire_p1 fire_b resolved vdd vdd pmos_slvt l=20n nfin=2
 Nfire_p2 fire_b armed vdd vdd pmos_slvt l=20n nfin=1
 Nfire_p3 fire_b count_b vdd vdd pmos_slvt l=20n nfin=1
 Nfire_p4 fire_b count_d vdd vdd pmos_slvt l=20n nfin=1
+Nfire_p5 fire_b reset_b vdd vdd pmos_slvt l=20n nfin=1
 Nstart_n1 start fire_b start_stack vss nmos_slvt l=20n nfin=6
 Nstart_n2 start_stack hold_b vss vss nmos_slvt l=20n nfin=6
 Nstart_p1 start fire_b vdd vdd pmos_slvt l=20n nfin=6
@@ -175,6 +180,7 @@ Cfire_b fire_b vss {0.15f*wirescale*cscale}
 Cfire_stack1 fire_stack1 vss {0.15f*wirescale*cscale}
 Cfire_stack2 fire_stack2 vss {0.15f*wirescale*cscale}
 Cfire_stack3 fire_stack3 vss {0.15f*wirescale*cscale}
+Cfire_stack4 fire_stack4 vss {0.15f*wirescale*cscale}
 Cstart start vss {0.15f*wirescale*cscale}
 Cstart_stack start_stack vss {0.15f*wirescale*cscale}
 Chold_b hold_b vss {0.15f*wirescale*cscale}

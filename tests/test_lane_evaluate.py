@@ -290,6 +290,18 @@ def test_deck_takes_the_corner_step_and_reltol(tmp_path):
     assert ".tran 1p 28000p 0 3p uic" in text.splitlines()
 
 
+def test_deck_starts_the_word_timer_armed(tmp_path):
+    codes = {"vref": 47, "strobe": 49, "deskew": 0, "trim_even": 8, "trim_odd": 24, "gate_lead": 1}
+    text, _ = lane.deck(tmp_path / "header.spice", tmp_path / "cells.spice", codes, stimulus.plan(), 0.7)
+    start = " ".join(line for line in text.splitlines() if line.startswith(".ic"))
+    for node, level in (("armed", 0.7), ("armed_b", 0), ("count_b", 0), ("count_d", 0.7), ("resolved", 0.7)):
+        assert f"v(xlane.xtimer.{node})={level:g} " in start + " "
+    text, _ = lane.deck(tmp_path / "header.spice", tmp_path / "cells.spice", codes, stimulus.plan(), 0.7,
+                        stand_ins=["word_timer"])
+    assert "xlane.xtimer." not in text
+    assert "v(xlane.xgate.dqs)=0" in text
+
+
 def test_vref_ripple_of_a_known_wave():
     # 2 mV sine on 120 mV inside two windows, a 50 mV start-up spike before them
     print("vref ripple: sine of 2 mV amplitude in two read windows")

@@ -172,6 +172,15 @@ first low phase of ``clk_odd`` after the pulse has ended. Each fourth edge
 therefore gives exactly one pulse, the last word of a read needs no further
 strobe edge, and no pulse starts in idle.
 
+``armed`` can still be set when the gate opens. Its latch may come up set at
+power-up, and a read that has a low phase of ``clk_odd`` after its last load
+pulse leaves it set, as every read of one to three edges does, and a read of
+4k+2 or 4k+3 edges does at some corners. The reset sets ``count_b`` and
+``count_d`` through one device each but clears ``armed`` only through
+``armed_b``, so ``reset_b`` also cuts the stack of the fire gate and holds
+``fire_b`` high for as long as the reset lasts. The 16-fin device that cuts the
+stack is on between resets and adds about 1 ps to ``load``.
+
 The pulse ends when ``stop_b`` falls. ``stop_b`` is discharged through a
 resistor into a capacitor when ``start`` rises and is recharged through a P
 device when ``start`` falls, so it is back within a few tens of picoseconds.
@@ -275,9 +284,9 @@ fins, at about 0.045 fF a fin. Delays are from mid-supply to mid-supply.
      - 5.70
      - 3.20
    * - ``load`` after the fourth ``clk_odd`` edge (ps)
-     - 51.9
-     - 72.8
-     - 40.2
+     - 52.5
+     - 73.6
+     - 40.8
    * - word output after ``load`` (ps)
      - 61.5
      - 99.2
@@ -402,10 +411,10 @@ gap.
      - 0
      - 0
    * - ``load`` after the fourth ``clk_odd`` edge (ps)
-     - 51.9
-     - 72.8
-     - 40.2
-     - 98.9
+     - 52.5
+     - 73.6
+     - 40.8
+     - 100.1
      - 45 to 60 at tt
    * - ``load`` width, shortest and longest (ps)
      - 402, 402
@@ -420,16 +429,16 @@ gap.
      - 559
      -
    * - setup margin, odd bit 3 settled at its tap to register clocked (ps)
-     - 37.4
-     - 53.7
-     - 28.6
-     - 74.1
+     - 38.1
+     - 54.5
+     - 29.2
+     - 75.3
      - above half a clock to q
    * - hold margin, register clocked to the next ``clk_even`` edge at the pins (ps)
-     - 57.4
-     - 29.4
-     - 73.2
-     - -6.8
+     - 56.7
+     - 28.5
+     - 72.7
+     - -8.0
      - see below
    * - word output after ``load`` (ps)
      - 61.5
@@ -441,7 +450,7 @@ gap.
      - 22.6
      - 21.6
      - 24.7
-     - 33.8
+     - 33.9
      - 500 at tt
    * - word timer, with the ``load`` distribution (uW)
      - 33.7
@@ -450,10 +459,10 @@ gap.
      - 50.0
      -
    * - clock edge at the pins, 20 to 80 % (ps)
-     - 21.7
-     - 35.6
-     - 14.6
-     - 59.9
+     - 20.5
+     - 33.9
+     - 13.5
+     - 58.1
      -
    * - data edge at the pins, 20 to 80 % (ps)
      - 14.6
@@ -471,14 +480,96 @@ gap.
 The setup margin is taken on a word in which the last odd bit is a falling
 ``q``, the slower output. The hold margin runs to the mid-supply crossing of
 ``clk_even`` at the pins, which is when the even taps start to move, one clocked
-inverter later. With doubled wire the bench clock drivers give edges of 60 ps
-at ss, about twice those of ``clk_buf``, so the register is clocked 6.8 ps after
+inverter later. With doubled wire the bench clock drivers give edges of 58 ps
+at ss, about twice those of ``clk_buf``, so the register is clocked 8.0 ps after
 that crossing, and the run still reads every bit right. The old slot-latch
 demultiplexer measured 21 ps to its slot enable, which lies two gate delays
 after the same crossing, so the two designs have the same margin there. Power
 is the average over the 3 ns of the first read. The charge of the clock pins
 comes from the clock drivers and is not in the sampler and demultiplexer
-figure.
+figure. The table comes from ``python3 -m dasher.sim bench/backend.sp`` at each
+corner, with ``--at wirescale=2`` for the last column, on the word timer whose
+reset cuts its fire gate (run folders ``build/sim/backend-tt``, ``-ss``, ``-ff``
+and ``-ss-wire``).
+
+Reset with ``armed`` set
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/word_timer.sp`` opens the gate on a word timer that is already armed.
+Both samplers, both demultiplexers and the word timer sit behind ``clk_buf``
+with both trims at code 16, and a ``dl_cell`` drives ``clk_buf`` from the strobe
+as the strobe line's last cell does. ``open`` is driven by copies of the gate's
+``hold_b`` and ``open`` inverters into 30 fF of wire, and ``load``, the clocks
+and the word outputs carry the lane's wire loads and the pins of seven more
+bits. The run starts with ``armed`` set and the ring one edge past a word, a
+state that the latches can take at power-up. It then opens the gate for a read
+of four ``clk_odd`` edges, and after reads of one, two and three edges, each of
+which leaves ``armed`` set with the ring that many edges past a word, for a read
+of four edges again. Each opening comes 500 ps ahead of the first strobe edge.
+The short reads send zeros and the others ones, so a stale load also shows in
+the first word, which the bench reads at the first falling edge of
+``word_clk`` after the opening, as the logic takes it.
+
+The rows ``word_timer_stale_loads``, ``word_timer_errors``, ``word_timer_bits``
+and ``word_timer_armed`` hold the bench at tt, ss and ff, and the first three
+again at ss with doubled wire. A stale load is a load that rises before the
+fourth edge of a read of four edges, or any load in a short read.
+
+.. list-table:: Word timer reset, bench/word_timer.sp (schematic, ``signoff sim signoff/dasher.toml word_timer``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, wirescale 2
+     - Limit
+   * - stale loads
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bit errors in the first words
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - word bits compared
+     - 32
+     - 32
+     - 32
+     - 32
+     - at least 32
+   * - openings with ``armed`` set
+     - 4
+     - 4
+     - 4
+     - 4
+     - 4
+   * - lowest ``fire_b`` at an opening (% of vdd)
+     - 87.7
+     - 82.2
+     - 88.6
+     - 80.3
+     -
+   * - highest ``start`` at an opening (% of vdd)
+     - 0.5
+     - 1.1
+     - 0.4
+     - 1.2
+     -
+   * - ``load`` after the fourth ``clk_odd`` edge (ps)
+     - 50.4
+     - 69.8
+     - 40.0
+     - 93.7
+     -
+
+The bench takes about 50 s of ngspice CPU a corner. Its ``load`` delay is a
+little shorter than the back-end bench's, because ``clk_buf`` gives sharper
+clock edges than the bench drivers there.
 
 Idle current of the demultiplexers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -606,6 +697,7 @@ Run the benches from the project root, for example::
 
     python3 -m dasher.sim bench/sampler.sp --corner ss
     python3 -m dasher.sim bench/backend.sp --corner ss --at wirescale=2
+    signoff sim signoff/dasher.toml word_timer --corner ss
     make demux-idle
 
 The sampler bench takes about 2.5 minutes of CPU a corner and the back-end bench
@@ -623,6 +715,9 @@ counters. The operating point of this many latches did not converge on the back
 end, with or without ``rshunt``. The demultiplexer and the word timer alone
 converged in some input states and not in others. A lane that contains these
 blocks needs the same start, or ``.ic`` values for every latch.
+The word timer bench and the lane start instead from ``.ic`` levels with the
+supplies up, and both start the word timer armed with its ring one edge past a
+word, so that the first opening of the gate tests its reset.
 
 In idle ``clk_even`` is low and ``clk_odd`` is high, and the chain latches hold
 whatever they last took. Their nodes may leak to any level in a long idle,
@@ -648,3 +743,5 @@ What was not run
 * ``word_clk`` was loaded with 5 fF, and ``open`` with 10 fF, both estimates.
 * Only the PRBS stretch above was run through the back end, 32 bits at each
   corner.
+* The word timer bench opens the gate 500 ps before the first strobe edge
+  reaches ``clk_buf``. Openings closer to the strobe were not run.

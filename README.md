@@ -58,6 +58,7 @@ rows named _wire) stand in for layout.
 | Energy, one DQ bit with its DQS path, tt | 0.329 pJ/bit | at most 0.8 | bench `lane` at tt, schematic |
 | Vref ripple over the reads, peak to peak, tt / ss / ff / ss with doubled wire; pad eye at Vref and at the best threshold, tt | 1.32 / 0.99 / 1.81 / 0.98 mV; 0.794 and 0.803 UI | none (design review T5) | bench `lane`, schematic |
 | Training and PRBS7 check on the model, tt / ss / ff / ss with doubled wire | 0 / 0 / 0 / 0 failures, 0 errors in 10,240 bits each | 0 failures | bench `model` |
+| Loads before the fourth edge when the gate opens on an armed word timer, and errors in the first words, tt / ss / ff / ss with doubled wire | 0 / 0 / 0 / 0 loads, 0 of 32 bits each | 0 (the project's own rows) | bench `word_timer`, schematic |
 | First strobe pulse after the preamble at the clocks, narrowest, tt / ss / ff / ss with doubled wire | 96.7 / 89.6 / 97.7 / 85.6 ps | at least 75 ps (the project's goal) | bench `first_pulse`, schematic |
 | Logic bench cases, failures | 11 cases, 0 failures | at least 4, 0 | bench `logic` (model, typical parameters) |
 | Unknown output bits after reset | 0 | 0 | bench `logic` (Icarus) |
