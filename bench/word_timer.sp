@@ -113,8 +113,8 @@ Cwire_hold_b hold_b 0 {0.15f*wirescale*cscale}
 Cwire_drive_b drive_b 0 {0.15f*wirescale*cscale}
 
 * start idle with armed set and the ring one edge past a word
-* The latches of the word timer can come up either way. This start is the
-* one that a read of 4k+1 edges leaves, with the strobe line and clk_buf
+* The latches of the word timer can come up either way. This start puts the
+* ring where a read of one edge leaves it, with the strobe line and clk_buf
 * settled on an idle strobe.
 .ic v(drive_b)={vdd} v(drive_out)=0 v(dqs_d)={vdd} v(clk_odd)={vdd} v(clk_even)=0
 .ic v(xclk_buf.split_b)=0 v(xclk_buf.even_head)={vdd} v(xclk_buf.odd_head)={vdd}
@@ -131,6 +131,9 @@ Cwire_drive_b drive_b 0 {0.15f*wirescale*cscale}
 .ic v(xtimer.hold_b)={vdd} v(xtimer.stop_b)={vdd} v(xtimer.reset_b)={vdd} v(xtimer.reset)=0
 .ic v(xtimer.open_late_b)={vdd} v(xtimer.resolved)={vdd} v(xtimer.replica_q_b)=0
 
+* step as the lane does
+* The default truncation tolerance stopped a run at an opening with a time
+* step too small, and a stop on the 2 ps grid stopped one at its last point.
 .option rshunt=1e11 trtol=1
 .tran 1p 16.8005n 0 2p uic
 

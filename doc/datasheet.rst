@@ -501,7 +501,7 @@ Results
 
 The table holds every row of the specification with its limit as signoff
 judges it. Every figure comes from the bench named in the Run column under
-``signoff run signoff/dasher.toml`` in the CI run of commit ``18e8c7b`` on a
+``signoff run signoff/dasher.toml`` in the CI run of commit ``4e5b466`` on a
 fresh clone with an empty home folder, which ended with every read row met and
 every fault caught. The column "ss, wirescale 2" holds the rows named _wire,
 which run their bench at ss with every estimated wire load doubled in place
@@ -569,7 +569,7 @@ corner for which no figure is given.
    * - ``eye_slow``, ``eye_slow_wire``
      - at least 0.5 UI at ss
      - (0.755)
-     - 0.713
+     - 0.727
      - (0.749)
      - 0.728
      - ``lane``
@@ -586,16 +586,16 @@ corner for which no figure is given.
      - met
    * - ``model_eye``
      - at most 20 % at tt
-     - 2.15 %
-     - (4.43 %)
+     - 2.09 %
+     - (3.48 %)
      - (3.27 %)
-     - (1.65 %)
+     - (1.66 %)
      - ``lane``
      - model against schematic
      - met
    * - ``ami_eye``
      - at most 20 % at tt
-     - 1.54 %
+     - 1.48 %
      - —
      - —
      - —
@@ -710,6 +710,15 @@ corner for which no figure is given.
      - ``first_pulse``
      - schematic
      - met
+   * - ``word_timer_stale_loads``, ``word_timer_errors`` and their _wire rows (the project's own rows)
+     - 0 loads before the fourth edge, 0 bits in error
+     - 0, 0 of 32
+     - 0, 0 of 32
+     - 0, 0 of 32
+     - 0, 0 of 32
+     - ``word_timer``
+     - schematic
+     - met
    * - ``logic_bench``
      - 0 failed cases
      - 0
@@ -817,6 +826,13 @@ two seeds nearest the threshold and the pair of seeds that narrows the pulse
 most. Each row records the narrowest figure over its corners, and its goal
 holds it to at least 75 ps, because a fully loaded cell at ss with doubled
 wire eats a 75 ps pulse within five cells (:doc:`blocks/dqs_gate`).
+
+The rows named ``word_timer_`` are also the project's own. Bench
+``word_timer`` opens the gate on a word timer left armed, once from the start
+and once after each read of one, two and three strobe cycles, and counts loads
+before the fourth edge and errors in the first word that follows
+(:doc:`blocks/backend`). ``word_timer_bits`` and ``word_timer_armed`` hold it
+to 32 bits compared and 4 openings that found ``armed`` set, at every corner.
 
 For ``model_training`` the bench trains the gate, Vref, the strobe code, the
 trims and the deskew codes on the model and checks 10,240 bits of PRBS7 at each
@@ -990,12 +1006,12 @@ named there.
      - 0
    * - eye at the sampler input (UI)
      - at least 0.5
-     - 0.713
+     - 0.727
      - 0.728
    * - model eye against transistors
      - at most 20 % at tt
-     - 4.43 %
-     - 1.65 %
+     - 3.48 %
+     - 1.66 %
    * - failed training cases on the model
      - 0
      - 0
@@ -1024,6 +1040,10 @@ named there.
      - at least 75 (goal)
      - 89.6
      - 85.6
+   * - word timer opened while armed, stale loads and bits in error of 32
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - setup of the gate's close decision (ps, ``bench/dqs_gate.sp`` by hand)
      - none
      - 76.2
@@ -1160,13 +1180,11 @@ attempts at each missed limit are recorded in :doc:`failures`.
   benches, models, the IBIS driver model and its fault are open.
 * The stretch row ``reach`` is unmet, 8.79 dB at tt against 10 dB, because
   the receiver has no equaliser. It is printed and gates nothing.
-* CI takes longer than the 30 minutes it aims at: 4,574 s (76.2 minutes) on
+* CI takes longer than the 30 minutes it aims at: 2,191 s (36.5 minutes) on
   8 cores in the CI run named in Results. The flow of the logic runs twice,
   once for its bench and once for the fault ``flow_fast_corner``, one phase
-  after the other, and each whole flow took 27 to 31 minutes there, most of
-  it in detailed route (``ci.time``).
-* The transistor lane takes more than its budget of 8 CPU minutes a corner
-  (``lane.cpu``).
+  after the other, and the two whole flows took 21 and 13 minutes there
+  (``ci.time``).
 * The ODT leg at ``slow_low_passives`` (above). No lane runs at that crossing.
 * The sampler's undecided window is 10.2 ps at tt by the 10 % criterion of the
   block measurement (-3.7 to 6.5 ps from the clock edge), against 8 ps in the

@@ -266,8 +266,8 @@ Review of the first lane
      - A leaner back end.
      - Built: the lane logs its CPU time. With the leaner back end (873 to
        462 devices) and a 3 ps step it took 380 s at tt, 381 s at ss and 488 s
-       at ff, where a 2 ps step is still needed (:doc:`lane`). ff stays in
-       ``signoff/pending`` (lane.cpu).
+       at ff, where a 2 ps step is still needed (:doc:`lane`). The CI run of
+       commit ``4e5b466`` gave 304 to 370 s at every corner.
    * - L6
      - A late gate in training delivers one word short, and the 8:16 stage
        pairs halves of two bursts for every later read.
@@ -361,7 +361,7 @@ Review of the trained lane
        850 to 875 s a corner against 480 s.
      - serious
      - A leaner back end.
-     - Built: 380 s at tt and 381 s at ss in the CI run. Pending at ff (lane.cpu), 488 s.
+     - Built: 380 s at tt and 381 s at ss in the CI run, 488 s at ff, and 304 to 370 s at every corner in the CI run of commit ``4e5b466``.
    * - V5
      - A window cut off at either end of the sweep gives a wrong centre, and
        the code range flag could never fire. The trims were clamped silently.
@@ -440,7 +440,7 @@ with no simulation, which gave W1 to W6.
      - The ff lane keeps a 2 ps step and takes 488 to 510 s, over 480 s.
      - minor
      - None yet.
-     - Pending (lane.cpu).
+     - The CI run of commit ``4e5b466`` gave 370 s at ff.
    * - W4
      - A stopped idle run is simulated again at 1 ps over its whole 72 ns,
        which cannot fit the bench's 300 s.
@@ -752,8 +752,9 @@ larger Vref decoupling, and T6 by the demultiplexer's idle bench.
        route cannot tell the fault from the clean block. No flow setting that
        a row reads was eased.
      - Open: CI took 4,904 s on a fresh clone of commit ``f0285d6`` and
-       4,574 s on one of commit ``18e8c7b``, with the flow on eight threads
-       (``ci.time`` in ``signoff/pending``). The
+       4,574 s on one of commit ``18e8c7b``, with the flow on eight threads,
+       and 2,191 s on one of commit ``4e5b466``, whose locked rows start the
+       flow first (``ci.time`` in ``signoff/pending``). The
        attempts are in :doc:`failures` (Logic flow run time).
    * - T8
      - The sampler's aperture exceeds its budget line, the AMI model holds

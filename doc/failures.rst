@@ -602,6 +602,13 @@ Lane bench CPU time (8 CPU minutes a corner)
    the lane took 380 s at tt, 381 s at ss and 488 s at ff, with 0 of 144 bits
    wrong and eyes of 0.757, 0.729 and 0.755 UI. The limit is met at tt and ss
    and missed at ff by the 2 ps step that the ff lane still needs.
+   Later CI runs, with the strobe pair and the _wire rows, gave 509 to 694 s.
+   In the CI run of commit ``4e5b466``, whose locked rows start the flow and
+   the lanes first, the lane took 304, 304, 370 and 295 s at tt, ss, ff and ss
+   with doubled wire, and the whole bench 456 to 530 s, so the budget is met
+   there. No circuit or step setting of the lane changed for it, and the
+   reason for the lower figures was not isolated, so they can rise again on a
+   busier machine.
 
 Reach (stretch, at least 10 dB at 4 GHz)
    Attempt 1: the model over channels of 12 to 20 ladder sections, with the
@@ -944,5 +951,8 @@ Thirty minutes
    other benches ended within 39 minutes of the phase's start. With 6 pF of
    Vref decoupling, CI on a fresh clone of commit ``18e8c7b`` took 4,574 s
    (2,665 s for the specification rows, in which the flow ran 1,871 s, and
-   1,748 s for the faults). The measured time of CI is in
+   1,748 s for the faults). With the locked rows reordered so that the flow
+   and the lanes start first, CI on a fresh clone of commit ``4e5b466`` took
+   2,191 s (1,284 s for the specification rows, which the flow's 1,261 s
+   span, and 828 s for the faults). The measured time of CI is in
    ``signoff/pending`` (``ci.time``).

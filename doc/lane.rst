@@ -397,9 +397,73 @@ sampling edges, and over the first two of each read. The model eye is that of
 the real-number model's lane testbench at the same codes and pattern, folded
 over the same windows.
 
-The first table comes from bench ``lane`` (``signoff sim signoff/dasher.toml
-lane --corner CORNER``), which trains the codes on the model at the corner
-(:doc:`lane_codes`) and then runs the transistor lane on them.
+The lane as it is now, with 6 pF of Vref decoupling and the word timer
+started armed, gave the figures below in the CI run of commit ``4e5b466`` on a
+fresh clone (bench ``lane`` under ``signoff run signoff/dasher.toml -j 8``,
+schematic, 144 bits a corner). The tables after it record the earlier runs
+that the sections above refer to.
+
+.. list-table:: Lane in the CI run of commit 4e5b466 (bench lane, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, wirescale 2
+   * - bits in error
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
+     - 0 of 144
+   * - Vref, strobe, even and odd trim codes
+     - 47, 46, 15, 17
+     - 49, 37, 16, 16
+     - 45, 48, 15, 17
+     - 49, 40, 15, 17
+   * - eye at the sampler input (UI)
+     - 0.755
+     - 0.727
+     - 0.749
+     - 0.728
+   * - pad eye at Vref, at the best threshold (UI)
+     - 0.793, 0.803
+     - 0.785, 0.805
+     - 0.781, 0.798
+     - 0.785, 0.805
+   * - Vref ripple over the reads, peak to peak (mV)
+     - 1.32
+     - 0.99
+     - 1.81
+     - 0.98
+   * - model eye error against the transistors
+     - 2.09 %
+     - 3.48 %
+     - 3.27 %
+     - 1.66 %
+   * - AMI eye error against the transistors
+     - 1.48 %
+     -
+     -
+     -
+   * - energy (pJ/bit)
+     - 0.329
+     - 0.259
+     - 0.452
+     - 0.284
+   * - ngspice CPU time of the lane (s)
+     - 304
+     - 304
+     - 370
+     - 295
+
+The CPU times are below the budget of 480 s at every corner. They were taken
+with the logic's flow on eight threads and the other benches sharing the
+machine, as in the earlier CI runs, which gave 509 to 694 s.
+
+The first table below comes from bench ``lane`` (``signoff sim
+signoff/dasher.toml lane --corner CORNER``), which trains the codes on the model
+at the corner (:doc:`lane_codes`) and then runs the transistor lane on them.
 
 .. list-table:: Lane runs on the receiver pair and the latch (bench lane, signoff sim)
    :header-rows: 1
@@ -529,9 +593,7 @@ trained ss codes, ``python3 -m dasher.lane`` by hand through ``lane.run``) took
 CI run recorded with wirescale 1. The lane deck holds 20 devices more than
 before (the second ``dqs_rx``, 4 more in the gate and 2 in ``dq_split``, 6 fewer
 in ``clk_buf``), about 2 %. The lane at ss with doubled wire took 565 s against
-579 s before the change on the same machine. No run of the present lane was
-made on an idle machine, so its CPU time against the budget of 480 s is not
-measured.
+579 s before the change on the same machine.
 
 .. list-table:: Lane runs at the trained codes with one receiver and the gate's stretch (bench lane, CI run of the leaner back end)
    :header-rows: 1

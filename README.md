@@ -53,16 +53,16 @@ rows named _wire) stand in for layout.
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | PRBS7 bit errors through pads and channel, tt / ss / ff / ss with doubled wire | 0 / 0 / 0 / 0 of 144 bits each | 0 of at least 128 | bench `lane`, schematic |
-| Eye width at the sampler input, ss (tt, ff) | 0.713 UI (0.755, 0.749); 0.728 UI at ss with doubled wire | at least 0.5 UI at ss, and at ss with doubled wire | bench `lane`, schematic |
-| Model eye against transistors at the sampler input, tt (ss, ff, ss with doubled wire) | 2.15 % (4.43 %, 3.27 %, 1.65 %) | at most 20 % at tt | bench `lane`, model and schematic |
+| Eye width at the sampler input, ss (tt, ff) | 0.727 UI (0.755, 0.749); 0.728 UI at ss with doubled wire | at least 0.5 UI at ss, and at ss with doubled wire | bench `lane`, schematic |
+| Model eye against transistors at the sampler input, tt (ss, ff, ss with doubled wire) | 2.09 % (3.48 %, 3.27 %, 1.66 %) | at most 20 % at tt | bench `lane`, model and schematic |
 | Energy, one DQ bit with its DQS path, tt | 0.329 pJ/bit | at most 0.8 | bench `lane` at tt, schematic |
-| Vref ripple over the reads, peak to peak, tt / ss / ff / ss with doubled wire; pad eye at Vref and at the best threshold, tt | 1.32 / 0.99 / 1.81 / 0.98 mV; 0.794 and 0.803 UI | none (design review T5) | bench `lane`, schematic |
+| Vref ripple over the reads, peak to peak, tt / ss / ff / ss with doubled wire; pad eye at Vref and at the best threshold, tt | 1.32 / 0.99 / 1.81 / 0.98 mV; 0.793 and 0.803 UI | none (design review T5) | bench `lane`, schematic |
 | Training and PRBS7 check on the model, tt / ss / ff / ss with doubled wire | 0 / 0 / 0 / 0 failures, 0 errors in 10,240 bits each | 0 failures | bench `model` |
 | Loads before the fourth edge when the gate opens on an armed word timer, and errors in the first words, tt / ss / ff / ss with doubled wire | 0 / 0 / 0 / 0 loads, 0 of 32 bits each | 0 (the project's own rows) | bench `word_timer`, schematic |
 | First strobe pulse after the preamble at the clocks, narrowest, tt / ss / ff / ss with doubled wire | 96.7 / 89.6 / 97.7 / 85.6 ps | at least 75 ps (the project's goal) | bench `first_pulse`, schematic |
 | Logic bench cases, failures | 11 cases, 0 failures | at least 4, 0 | bench `logic` (model, typical parameters) |
 | Unknown output bits after reset | 0 | 0 | bench `logic` (Icarus) |
-| Transistor lane CPU time, tt / ss / ff / ss with doubled wire | 570 / 582 / 694 / 509 s, on the shared CI machine | 8 minutes, not met | bench `lane` |
+| Transistor lane CPU time, tt / ss / ff / ss with doubled wire | 304 / 304 / 370 / 295 s, on the shared CI machine | 8 minutes | bench `lane` |
 | Channel insertion loss at 4 GHz | 7.0025 dB | 6.9 to 7.1 | bench `channel` at tt |
 | Channel pulse response against the inverse FFT of S21 | 0.0011 % | at most 3 % | bench `channel` at tt |
 | DQ receiver delay spread, ±50 mV, 0.05 to 0.25 V, tt / ss / ff / ss with doubled wire | 2.76 / 5.39 / 1.94 / 6.05 ps | at most 20 ps | bench `rx`, schematic |
@@ -74,7 +74,7 @@ rows named _wire) stand in for layout.
 | Edges in 20 ns each of terminated, shorted and open idle, tt / ss / ff / ss with doubled wire | 0 / 0 / 0 / 0 | 0 | bench `idle_strobe`, schematic |
 | Rising edges in the burst after the idle, tt / ss / ff / ss with doubled wire | 8 / 8 / 8 / 8 | exactly 8 | bench `idle_strobe`, schematic |
 | IBIS pin waveform against the transistor pad, tt / ss / ff | 0.204 / 0.203 / 0.252 % of the swing (DQ with ODT on and off, DQS) | at most 5 % | bench `ibis`, IBIS model and schematic |
-| AMI eye against transistors at the sampler input, tt | 1.54 % (0.743 against 0.755 UI) | at most 20 % at tt | AMI step of bench `lane`, AMI model and schematic |
+| AMI eye against transistors at the sampler input, tt | 1.48 % (0.743 against 0.755 UI) | at most 20 % at tt | AMI step of bench `lane`, AMI model and schematic |
 | Reach at 1e-12 with 0.3 UI of eye, tt / ss / ff / ss with doubled wire | 8.79 / 8.46 / 9.03 / 8.39 dB | at least 10 dB (stretch) | bench `model`, model estimate |
 | Routed logic: worst setup and hold slack at slow and fast, route violations | setup 0.0312 ns (slow), hold 0.0126 ns (fast), 0 violations | at least 0 ns, 0 | bench `flow`, routed logic |
 
@@ -120,11 +120,11 @@ make test     # unit tests and lint, then signoff run on signoff/dasher.toml
 ```
 
 `make test` is the test command that CI runs. On a fresh clone with 8 cores
-`.ci/run` took 76 minutes (4,574 s): 2 minutes of unit tests and lint, 44
-minutes for the specification rows, in which the logic's flow ran 31 minutes
-on eight threads beside the transistor benches, and 29 minutes for the five
-faults, in which the fault's run of the flow and the fail-safe fault's idle
-bench at three corners each took about 27 minutes. That is longer
+`.ci/run` took 37 minutes (2,191 s): 80 s of unit tests and lint, 21
+minutes for the specification rows, which the logic's flow on eight threads
+spans from start to end beside the transistor benches, and 14 minutes for the
+five faults, in which the fault's run of the flow and the fail-safe fault's
+idle bench at three corners set the length. That is longer
 than the 30 minutes CI aims at, and the item is open in `signoff/pending`
 (`ci.time`). `make ibis` regenerates the IBIS
 view from ngspice sweeps at the three corners, `make ami` regenerates the AMI
