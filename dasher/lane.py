@@ -21,6 +21,8 @@ LEAVES = ["term", "rx_bias", "dq_rx", "dqs_rx", "dqs_gate", "dl_cell", "dq_split
 PARENTS = ["spice/delay_line.sp", "spice/lane.sp"]
 BENCH_MODELS = ["bench/channel.sp", "bench/dram.sp", "bench/clock_pins.sp", "bench/vref_pins.sp"]
 STAND_INS = [name for name in LEAVES if name != "dq_split"] + ["delay_line"]
+# start levels that a stand-in of the block named drops, by node prefix
+STAND_IN_NODES = {"xlane.xgate.": "dqs_gate", "xlane.xtimer.": "word_timer"}
 CODES = ROOT / "bench" / "lane_codes.toml"
 CODE_TOPS = {"vref": 255, "strobe": 127, "deskew": 127, "trim_even": 32, "trim_odd": 32, "gate_lead": 2}
 OTHER_BITS = 7
@@ -216,9 +218,8 @@ def deck(header, cells, codes, reads, vdd, stand_ins=(), levels=None, max_step=D
         probes.append("v(xlane.xgate.dqs)")
     # A shunt of 100 Gohm on every node gives the nodes between two off devices
     # a path to ground, because they leak only picoamperes at 0 C.
-    inside = {"xlane.xgate.": "dqs_gate", "xlane.xtimer.": "word_timer"}
     start = {node: value for node, value in initial_levels(vdd).items()
-             if not any(node.startswith(prefix) and name in stand_ins for prefix, name in inside.items())}
+             if not any(node.startswith(prefix) and name in stand_ins for prefix, name in STAND_IN_NODES.items())}
     start["vref"] = vref_volts(codes)
     start.update(levels or {})
     start = [f"v({node})={value:.6g}" for node, value in start.items()]
